@@ -1,0 +1,313 @@
+# ----------------------------------------------------------------------------
+# kuma.tcl  Core of the KUMA structure package for Magic
+# ----------------------------------------------------------------------------
+
+namespace eval kuma {
+    variable here [file dirname [file normalize [info script]]]
+
+    # Leaf cells and the unit finger they hold
+    variable leaves {hvn_unit hvp_unit tap_unit cmim_unit}
+    variable unit_w 3.6
+    variable unit_l 0.72
+    variable devices {
+        hv_nmos {leaf hvn_unit model sg13_hv_nmos body VSS well 0}
+        hv_pmos {leaf hvp_unit model sg13_hv_pmos body VDD well 1}
+    }
+
+    # Finger row geometry in um, taken from the leaf drawings
+    variable finger_pitch  1.10
+    variable column_offset 0.15
+    variable column_width  0.26
+    variable gate_offset   0.55
+    variable tie_y         -0.80
+    variable tie_height    0.30
+    variable tracks        {4.40 5.00 5.60 6.20 6.80 7.40}
+    variable strap_width   0.30
+    variable via_size      0.20
+
+    # Tap strip segment
+    variable tap_length 0.34
+    variable tap_width  0.60
+
+    # Structures built in this session: name -> dict
+    variable structures [dict create]
+}
+
+# ----------------------------------------------------------------------------
+# Option handling
+# ----------------------------------------------------------------------------
+
+# Parses "-key value" and bare flags against a dict of defaults. A default
+# of the literal "flag" marks a switch that takes no value.
+proc kuma::options {command defaults arguments} {
+    set result [dict create]
+    dict for {key value} $defaults {
+        dict set result $key [expr {$value eq "flag" ? 0 : $value}]
+    }
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments key]
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            error "$command: unknown option \"$key\" (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
+        }
+        if {[dict get $defaults $name] eq "flag"} {
+            dict set result $name 1
+            continue
+        }
+        if {![llength $arguments]} {
+            error "$command: option \"$key\" needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc kuma::check_name {command name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$command: bad cell name \"$name\" (letters, digits and _ only)"
+    }
+    if {[dict exists $kuma::structures $name]} {
+        error "$command: structure \"$name\" exists already"
+    }
+}
+
+proc kuma::check_device {command device} {
+    if {![dict exists $kuma::devices $device]} {
+        error "$command: unknown device \"$device\" (known: [join [dict keys $kuma::devices] {, }])"
+    }
+    return [dict get $kuma::devices $device]
+}
+
+# The unit finger is a property of the kit leaf, so any other size is refused.
+proc kuma::check_size {command w l} {
+    foreach {key value unit} [list w $w $kuma::unit_w l $l $kuma::unit_l] {
+        if {![string is double -strict $value] || abs($value - $unit) > 1e-6} {
+            error "$command: -$key $value does not match the leaf finger ($key = $unit um)"
+        }
+    }
+}
+
+proc kuma::check_count {command key value minimum} {
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "$command: -$key must be a whole number of at least $minimum, not \"$value\""
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Finger rows
+# ----------------------------------------------------------------------------
+
+# Turns a unit sequence ({A B B A ...}, one entry per two-finger unit) and
+# a dummy count into the finger list of a row. Finger i spans columns i and
+# i+1; even fingers have their source on the left, odd ones are mirrored, so
+# units share drains inside and sources between them.
+proc kuma::row_plan {units dummies tail} {
+    set fingers {}
+    set count [llength $units]
+    for {set index [expr {-$dummies}]} {$index < 2 * $count + $dummies} {incr index} {
+        set mirrored [expr {$index % 2 != 0}]
+        if {$index < 0 || $index >= 2 * $count} {
+            set gate $tail
+            set source $tail
+            set drain $tail
+            set role dummy
+        } else {
+            set branch [lindex $units [expr {$index / 2}]]
+            set gate [dict get $branch gate]
+            set source [dict get $branch source]
+            set drain [dict get $branch drain]
+            set role [dict get $branch device]
+        }
+        set left [expr {$mirrored ? $drain : $source}]
+        set right [expr {$mirrored ? $source : $drain}]
+        lappend fingers [dict create index $index mirrored $mirrored gate $gate \
+            left $left right $right source $source drain $drain role $role]
+    }
+    return $fingers
+}
+
+# Net of every diffusion column; a column touched by two nets is an error.
+proc kuma::row_columns {command fingers} {
+    set columns [dict create]
+    foreach finger $fingers {
+        set index [dict get $finger index]
+        foreach {column net} [list $index [dict get $finger left] [expr {$index + 1}] [dict get $finger right]] {
+            if {[dict exists $columns $column] && [dict get $columns $column] ne $net} {
+                error "$command: diffusion column $column joins nets [dict get $columns $column] and $net"
+            }
+            dict set columns $column $net
+        }
+    }
+    return $columns
+}
+
+# ----------------------------------------------------------------------------
+# Drawing helpers (Magic)
+# ----------------------------------------------------------------------------
+
+proc kuma::um {value} {
+    return [format %.3fum $value]
+}
+
+proc kuma::paint_box {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc kuma::pin {net layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+    label $net c $layer
+    port make
+}
+
+proc kuma::place {leaf instance orientation childx childy x y} {
+    box 0 0 0 0
+    if {$orientation eq ""} {
+        getcell $leaf child [um $childx] [um $childy] parent [um $x] [um $y]
+    } else {
+        getcell $leaf $orientation child [um $childx] [um $childy] parent [um $x] [um $y]
+    }
+    identify $instance
+}
+
+# Opens a fresh cell for editing; an existing cell of that name is an error.
+proc kuma::open_cell {command name} {
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "$command: cell \"$name\" exists already"
+    }
+    load $name -silent
+    snap internal
+}
+
+# Removes a half-built cell, so a failed command leaves nothing behind.
+proc kuma::drop_cell {name} {
+    catch {load kuma_scratch -silent}
+    catch {cellname delete $name -noprompt}
+    catch {cellname delete kuma_scratch -noprompt}
+}
+
+# Bounding box in um of everything in the edit cell.
+proc kuma::cell_box {} {
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+# Draws a finger row with its straps and vias. Returns the strap span.
+proc kuma::draw_row {leaf fingers columns track_of} {
+    variable finger_pitch
+    variable column_offset
+    variable gate_offset
+    variable tracks
+    variable strap_width
+    variable via_size
+
+    # Fingers
+    foreach finger $fingers {
+        set index [dict get $finger index]
+        set column_x [expr {$column_offset + $finger_pitch * $index}]
+        set instance [string map {- m} "F$index"]
+        if {[dict get $finger mirrored]} {
+            place $leaf $instance h 1.25 0 $column_x 0
+        } else {
+            place $leaf $instance "" 0 0 [expr {$finger_pitch * $index}] 0
+        }
+    }
+
+    # Straps across the full row
+    set first [lindex [lsort -integer [dict keys $columns]] 0]
+    set last [lindex [lsort -integer [dict keys $columns]] end]
+    set x0 [expr {$column_offset + $finger_pitch * $first - 0.13}]
+    set x1 [expr {$column_offset + $finger_pitch * $last + 0.13}]
+    dict for {net track} $track_of {
+        set y [lindex $tracks $track]
+        paint_box metal2 $x0 [expr {$y - $strap_width / 2}] $x1 [expr {$y + $strap_width / 2}]
+    }
+
+    # Vias from columns and gates to their straps
+    set half [expr {$via_size / 2}]
+    dict for {column net} $columns {
+        set x [expr {$column_offset + $finger_pitch * $column}]
+        set y [lindex $tracks [dict get $track_of $net]]
+        paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    foreach finger $fingers {
+        set x [expr {$column_offset + $finger_pitch * [dict get $finger index] + $gate_offset}]
+        set y [lindex $tracks [dict get $track_of [dict get $finger gate]]]
+        paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    return [list $x0 $x1]
+}
+
+# ----------------------------------------------------------------------------
+# Records and outputs
+# ----------------------------------------------------------------------------
+
+proc kuma::record {name kind cell box ports devices} {
+    variable structures
+    dict set structures $name [dict create kind $kind cell $cell box $box \
+        ports $ports devices $devices ring {}]
+}
+
+proc kuma::structure {name} {
+    variable structures
+    if {![dict exists $structures $name]} {
+        error "kuma: no structure \"$name\""
+    }
+    return [dict get $structures $name]
+}
+
+# Structure list for the ring check: CELL STRUCTURE KIND X0 Y0 X1 Y1 (um).
+proc kuma::write_structures {file} {
+    variable structures
+    set channel [open $file w]
+    puts $channel "# Structure list written by kuma::write_structures"
+    dict for {name record} $structures {
+        puts $channel [format "%-12s %-12s %-8s %s" [dict get $record cell] $name \
+            [dict get $record kind] [join [lmap value [dict get $record box] {format %.3f $value}]]]
+    }
+    close $channel
+}
+
+# Structural netlist from the generator's own device list.
+proc kuma::write_netlist {name file} {
+    set record [structure $name]
+    set channel [open $file w]
+    puts $channel "* $name  Structural netlist written by kuma::write_netlist"
+    puts $channel ".subckt $name [join [dict get $record ports]]"
+    set index 0
+    foreach device [dict get $record devices] {
+        lassign $device model drain gate source body
+        puts $channel "XM[incr index] $drain $gate $source $body $model w=${kuma::unit_w}u l=${kuma::unit_l}u ng=1"
+    }
+    puts $channel ".ends"
+    close $channel
+}
+
+# Writes the GDS, .mag and netlist of every structure into a build folder.
+proc kuma::write {folder} {
+    variable structures
+    set folder [file normalize $folder]
+    foreach sub {mag gds netlist layout lef} {
+        file mkdir [file join $folder $sub]
+    }
+    set start [pwd]
+    dict for {name record} $structures {
+        load $name -silent
+        gds write [file join $folder gds $name.gds]
+        write_netlist $name [file join $folder netlist $name.spice]
+        cd [file join $folder mag]
+        save $name
+        cd $start
+    }
+    write_structures [file join $folder layout structures.txt]
+}
+
+source [file join $kuma::here pair.tcl]
+source [file join $kuma::here guard.tcl]
+source [file join $kuma::here lef.tcl]
+
+package provide kuma 0.1

@@ -1,0 +1,93 @@
+# ----------------------------------------------------------------------------
+# pair.tcl  kuma::pair, a matched device pair in one row
+# ----------------------------------------------------------------------------
+
+# Unit order of a pair: one entry (A or B) per two-finger unit.
+proc kuma::pair_pattern {command pattern fingers} {
+    set units [expr {$fingers / 2}]
+    switch -- $pattern {
+        ABBA {
+            if {$units % 2} {
+                error "$command: ABBA needs an even unit count, so -nf must be a multiple of 4 (got $fingers)"
+            }
+            set order {}
+            for {set index 0} {$index < $units / 2} {incr index} {
+                lappend order A B B A
+            }
+        }
+        ABAB {
+            set order {}
+            for {set index 0} {$index < $units} {incr index} {
+                lappend order A B
+            }
+        }
+        default {
+            error "$command: unknown pattern \"$pattern\" (known: ABBA, ABAB)"
+        }
+    }
+    return $order
+}
+
+# Checks every option and returns the plan; draws nothing.
+proc kuma::pair_plan {name arguments} {
+    set command "kuma::pair $name"
+    set options [options $command {dev "" w 3.6 l 0.72 nf 2 pattern ABBA dummies 1} $arguments]
+    check_name $command $name
+    set device [check_device $command [dict get $options dev]]
+    check_size $command [dict get $options w] [dict get $options l]
+    check_count $command nf [dict get $options nf] 1
+    check_count $command dummies [dict get $options dummies] 0
+    set fingers [dict get $options nf]
+    if {$fingers % 2} {
+        error "$command: -nf $fingers is odd; a unit is two fingers sharing their drain"
+    }
+
+    set order [pair_pattern $command [dict get $options pattern] $fingers]
+    set units [lmap side $order {
+        dict create device $side gate G$side drain D$side source S
+    }]
+    set plan [row_plan $units [dict get $options dummies] S]
+    set columns [row_columns $command $plan]
+    return [dict create options $options device $device order $order fingers $plan columns $columns]
+}
+
+proc kuma::pair {name args} {
+    variable tie_y
+    variable tie_height
+
+    set plan [pair_plan $name $args]
+    set device [dict get $plan device]
+    set body [dict get $device body]
+    set ports [list DA DB GA GB S]
+    if {$body ne "VSS"} {
+        lappend ports $body
+    }
+    lappend ports VSS
+
+    if {[catch {
+        open_cell "kuma::pair $name" $name
+        lassign [draw_row [dict get $device leaf] [dict get $plan fingers] [dict get $plan columns] \
+            {S 0 GA 1 GB 2 DA 3 DB 4}] x0 x1
+
+        # Labels at the left end of each strap, body on the tie strip
+        foreach {net track} {S 0 GA 1 GB 2 DA 3 DB 4} {
+            set y [lindex $kuma::tracks $track]
+            pin $net metal2 $x0 [expr {$y - 0.15}] [expr {$x0 + 0.30}] [expr {$y + 0.15}]
+        }
+        if {$body ne "VSS"} {
+            set half [expr {$tie_height / 2}]
+            pin $body metal1 0.0 [expr {$tie_y - $half}] 0.30 [expr {$tie_y + $half}]
+        }
+        set box [cell_box]
+    } message]} {
+        drop_cell $name
+        error $message
+    }
+
+    set model [dict get $device model]
+    set devices [lmap finger [dict get $plan fingers] {
+        list $model [dict get $finger drain] [dict get $finger gate] [dict get $finger source] $body
+    }]
+    record $name pair $name $box $ports $devices
+    return $name
+}

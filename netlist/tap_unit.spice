@@ -1,0 +1,3 @@
+* tap_unit  Substrate tie strip segment
+.subckt tap_unit VSS
+.ends

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# guard_ring.py  Ptap ring check for listed pairs and mirrors
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    print("ERROR klayout.db cannot be imported, run this under $PYTHON_EXE")
+    sys.exit(2)
+
+# ----------------------------------------------------------------------------
+# Layers and limits
+# ----------------------------------------------------------------------------
+ACTIV   = (1, 0)
+PSD     = (14, 0)
+NWELL   = (31, 0)
+CONT    = (6, 0)
+METALS  = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
+VIAS    = [(19, 0), (29, 0), (49, 0), (66, 0)]
+
+# Magic writes label text on datatype 25 and port pins on datatype 2
+LABEL_DATATYPES = (25, 2)
+
+CHECKED_KINDS   = ("pair", "mirror")
+KNOWN_KINDS     = CHECKED_KINDS + ("caparray", "ring", "stack")
+TOLERANCE_UM    = 0.005
+GROUND_LABEL    = "VSS"
+GDS_HEADER      = b"\x00\x06\x00\x02"
+
+
+class InputError(Exception):
+    pass
+
+
+class Structure:
+    def __init__(self, line_number, cell, name, kind, box):
+        self.line_number = line_number
+        self.cell = cell
+        self.name = name
+        self.kind = kind
+        self.box = box
+
+    @property
+    def title(self):
+        return f"{self.cell}/{self.name}"
+
+
+# ----------------------------------------------------------------------------
+# Structure list
+# ----------------------------------------------------------------------------
+def read_list(path):
+    if not os.path.isfile(path):
+        raise InputError(f"structure list {path} is missing")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"structure list {path} cannot be read: {error}")
+
+    structures = []
+    seen = set()
+    for number, text in enumerate(lines, start=1):
+        fields = text.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(fields) != 7:
+            raise InputError(f"{where} has {len(fields)} fields, 7 expected")
+        cell, name, kind = fields[:3]
+        if kind not in KNOWN_KINDS:
+            raise InputError(f"{where} has unknown kind {kind}")
+        try:
+            x0, y0, x1, y1 = (float(value) for value in fields[3:])
+        except ValueError:
+            raise InputError(f"{where} has a box that is not four numbers")
+        if not all(abs(value) < 1e6 for value in (x0, y0, x1, y1)):
+            raise InputError(f"{where} has a box coordinate out of range")
+        if x1 <= x0 or y1 <= y0:
+            raise InputError(f"{where} has an empty box")
+        if (cell, name) in seen:
+            raise InputError(f"{where} lists {cell}/{name} a second time")
+        seen.add((cell, name))
+        structures.append(Structure(number, cell, name, kind,
+                                    db.DBox(x0, y0, x1, y1)))
+
+    if not structures:
+        raise InputError(f"structure list {path} holds no structure")
+    return structures
+
+
+# ----------------------------------------------------------------------------
+# Flattened layers of one top cell
+# ----------------------------------------------------------------------------
+class CellLayers:
+    def __init__(self, gds_dir, cell_name):
+        path = os.path.join(gds_dir, cell_name + ".gds")
+        if not os.path.isfile(path):
+            raise InputError(f"{path} is missing")
+        with open(path, "rb") as handle:
+            if handle.read(4) != GDS_HEADER:
+                raise InputError(f"{path} is not a GDS stream")
+
+        self.layout = db.Layout()
+        try:
+            self.layout.read(path)
+        except RuntimeError as error:
+            raise InputError(f"{path} cannot be read: {error}")
+        self.top = self.layout.cell(cell_name)
+        if self.top is None:
+            raise InputError(f"{path} holds no cell {cell_name}")
+        self.dbu = self.layout.dbu
+
+        self.activ = self.region(ACTIV)
+        nwell = self.region(NWELL)
+        self.ptap = ((self.activ & self.region(PSD)) - nwell).merged()
+        self.cont = self.region(CONT)
+        self.metals = [self.region(layer).merged() for layer in METALS]
+        self.vias = [self.region(layer) for layer in VIAS]
+        self.ground_texts = [self.ground_labels(layer) for layer in METALS]
+
+    def region(self, layer):
+        index = self.layout.find_layer(*layer)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index))
+
+    def ground_labels(self, metal):
+        texts = db.Texts()
+        for datatype in LABEL_DATATYPES:
+            index = self.layout.find_layer(metal[0], datatype)
+            if index is not None:
+                texts += db.Texts(self.top.begin_shapes_rec(index))
+        return texts.with_text(GROUND_LABEL, False)
+
+    def to_box(self, box):
+        return box.to_itype(self.dbu)
+
+
+# ----------------------------------------------------------------------------
+# Ring rules
+# ----------------------------------------------------------------------------
+def innermost_ring(layers, box):
+    """Smallest ptap hole that contains the box, as (polygon, hole region)."""
+    target = db.Region(box)
+    best = None
+    for polygon in layers.ptap.each():
+        for hole_index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(hole_index)))
+            if not box.inside(hole.bbox()):
+                continue
+            hole_region = db.Region(hole)
+            if not (target - hole_region).is_empty():
+                continue
+            if best is None or hole.area() < best[1].area():
+                best = (polygon, hole, hole_region)
+    if best is None:
+        return None
+    return best[0], best[2]
+
+
+def hole_intruders(layers, structure, neighbours, hole_region):
+    box = layers.to_box(structure.box)
+    names = []
+    claimed = db.Region()
+    for other in neighbours:
+        other_box = db.Region(layers.to_box(other.box))
+        if not (other_box & hole_region).is_empty():
+            names.append(other.name)
+            claimed += other_box
+
+    # Activ of a named neighbour is already reported through its name
+    tolerance = int(round(TOLERANCE_UM / layers.dbu))
+    allowed = db.Region(box.enlarged(tolerance, tolerance)) + claimed
+    stray = (layers.activ & hole_region) - allowed
+    if not stray.is_empty():
+        first = stray.bbox().to_dtype(layers.dbu)
+        names.append(f"Activ outside its box within "
+                     f"({first.left:.3f} {first.bottom:.3f} "
+                     f"{first.right:.3f} {first.top:.3f})")
+    return names
+
+
+def tied_to_ground(layers, ring_polygon):
+    contacts = layers.cont.interacting(db.Region(ring_polygon))
+    reached = [layers.metals[0].interacting(contacts)]
+    reached += [db.Region() for _ in layers.vias]
+
+    # Walk up and down the via stack until no new metal piece joins
+    changed = True
+    while changed:
+        changed = False
+        for level, vias in enumerate(layers.vias):
+            up = layers.metals[level + 1].interacting(
+                vias.interacting(reached[level]))
+            down = layers.metals[level].interacting(
+                vias.interacting(reached[level + 1]))
+            if not (up - reached[level + 1]).is_empty():
+                reached[level + 1] = (reached[level + 1] + up).merged()
+                changed = True
+            if not (down - reached[level]).is_empty():
+                reached[level] = (reached[level] + down).merged()
+                changed = True
+
+    return any(not metal.interacting(texts).is_empty()
+               for metal, texts in zip(reached, layers.ground_texts))
+
+
+def check_structure(layers, structure, neighbours):
+    box = layers.to_box(structure.box)
+    tag = structure.title
+
+    if (layers.activ & db.Region(box)).is_empty():
+        return [f"FAIL {tag}: box holds no Activ, structure absent"]
+
+    ring = innermost_ring(layers, box)
+    if ring is None:
+        return [f"FAIL {tag}: no closed ptap ring around it"]
+    ring_polygon, hole_region = ring
+
+    failures = []
+    intruders = hole_intruders(layers, structure, neighbours, hole_region)
+    if intruders:
+        failures.append(f"FAIL {tag}: ring hole holds {', '.join(intruders)}")
+    if not tied_to_ground(layers, ring_polygon):
+        failures.append(f"FAIL {tag}: ring not tied to {GROUND_LABEL} "
+                        f"through metal")
+    return failures
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(
+        description="Check the ptap ring of every listed pair and mirror.")
+    parser.add_argument("--list", default="build/layout/structures.txt")
+    parser.add_argument("--gds-dir", default="build/gds")
+    arguments = parser.parse_args()
+
+    # Inputs
+    errors = []
+    layers_by_cell = {}
+    try:
+        structures = read_list(arguments.list)
+    except InputError as error:
+        errors.append(str(error))
+        structures = []
+    for structure in structures:
+        if structure.cell in layers_by_cell:
+            continue
+        try:
+            layers_by_cell[structure.cell] = CellLayers(arguments.gds_dir,
+                                                        structure.cell)
+        except InputError as error:
+            layers_by_cell[structure.cell] = None
+            errors.append(str(error))
+    if errors:
+        for error in errors:
+            print(f"ERROR {error}")
+        print("ring check: input error, nothing checked")
+        return 2
+
+    # Rules
+    checked = 0
+    failed = 0
+    for structure in structures:
+        if structure.kind not in CHECKED_KINDS:
+            continue
+        neighbours = [other for other in structures
+                      if other.cell == structure.cell and other is not structure]
+        failures = check_structure(layers_by_cell[structure.cell], structure,
+                                   neighbours)
+        checked += 1
+        if failures:
+            failed += 1
+            print("\n".join(failures))
+        else:
+            print(f"PASS {structure.title}: closed ptap ring, hole holds "
+                  f"{structure.name} alone, tied to {GROUND_LABEL}")
+
+    print(f"ring check: {checked} structures, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SystemExit:
+        raise
+    except BaseException as error:
+        # A crash must never read as a pass or as a plain rule failure
+        print(f"ERROR check crashed: {type(error).__name__}: {error}")
+        sys.exit(2)
