@@ -3,8 +3,13 @@
 # structures.tcl  Types out the structural netlists of the test structures
 # ----------------------------------------------------------------------------
 # Written apart from the layout generator, so LVS compares two descriptions.
+# Usage: tclsh netlist/structures.tcl [FOLDER]   (default netlist/structures)
 
-set here [file dirname [file normalize [info script]]]
+set folder [file join [file dirname [file normalize [info script]]] structures]
+if {$argc > 0} {
+    set folder [file normalize [lindex $argv 0]]
+}
+file mkdir $folder
 
 # pair NAME MODEL FINGERS DUMMIES BODY
 # One instance per finger, dummies with every terminal on the tail.
@@ -39,7 +44,7 @@ set structures {
 }
 
 foreach {name model fingers dummies body} $structures {
-    set file [open [file join $here $name.spice] w]
+    set file [open [file join $folder $name.spice] w]
     puts -nonewline $file [pair $name $model $fingers $dummies $body]
     close $file
 }

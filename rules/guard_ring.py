@@ -116,7 +116,11 @@ class CellLayers:
 
         self.activ = self.region(ACTIV)
         nwell = self.region(NWELL)
-        self.ptap = ((self.activ & self.region(PSD)) - nwell).merged()
+
+        # Segments that meet only at a corner must not close a ring
+        ptap = (self.activ & self.region(PSD)) - nwell
+        self.ptap = ptap.merged(True, 0)
+
         self.cont = self.region(CONT)
         self.metals = [self.region(layer).merged() for layer in METALS]
         self.vias = [self.region(layer) for layer in VIAS]

@@ -60,7 +60,7 @@ class Case:
         self.top.shapes(index).insert(db.DText(string, x, y))
 
     def place(self, cell, x, y, rotation=db.DTrans.R0):
-        transform = db.DTrans(rotation, False, x, y)
+        transform = db.DTrans(db.DVector(x, y)) * rotation
         self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
 
     def list_line(self, name, kind, box):
@@ -145,10 +145,10 @@ class Case:
             pieces.append((("left", index), self.tap, x0, y, db.DTrans.R90))
             pieces.append((("right", index), self.tap, x1 + RING_WIDTH, y,
                            db.DTrans.R90))
-        for x in (x0 - RING_WIDTH, x1):
-            for y in (y0 - RING_WIDTH, y1):
-                pieces.append((("corner", x, y), self.corner, x, y,
-                               db.DTrans.R0))
+        corners = [(x0 - RING_WIDTH, y0 - RING_WIDTH), (x1, y0 - RING_WIDTH),
+                   (x1, y1), (x0 - RING_WIDTH, y1)]
+        for index, (x, y) in enumerate(corners):
+            pieces.append((("corner", index), self.corner, x, y, db.DTrans.R0))
         for key, cell, x, y, rotation in pieces:
             if key != skip:
                 self.place(cell, x, y, rotation)
@@ -216,10 +216,7 @@ def tap_removed(case):
 
 
 def corner_removed(case):
-    box = case.nmos_row("pair_a", 0, 0)
-    columns = math.ceil(round((box.width() + 2 * RING_GAP) / SEGMENT, 6))
-    x1 = box.left - RING_GAP + columns * SEGMENT
-    case.ring(box, skip=("corner", x1, box.bottom - RING_GAP - RING_WIDTH))
+    case.ring(case.nmos_row("pair_a", 0, 0), skip=("corner", 1))
 
 
 def untied_no_label(case):
@@ -291,7 +288,7 @@ def pmos_ring_in_well(case):
 
 def two_rings(order, faulty):
     def build(case):
-        boxes = {"pair_a": db.DBox(0, 0, 0, 0), "pair_b": db.DBox(0, 0, 0, 0)}
+        boxes = {}
         for name in order:
             x = 0 if name == "pair_a" else 14
             boxes[name] = case.nmos_row(name, x, 0)
@@ -357,7 +354,12 @@ LAYOUT_CASES = {
 # ----------------------------------------------------------------------------
 # Cases with broken inputs
 # ----------------------------------------------------------------------------
-def broken_inputs(folder):
+BROKEN_CASES = ["list_missing", "list_field_count", "list_bad_number",
+                "list_bad_kind", "list_empty", "gds_missing", "gds_garbled",
+                "gds_truncated"]
+
+
+def write_broken_inputs(folder):
     def intact_case(name):
         case = Case(name)
         intact(case)
@@ -404,10 +406,6 @@ def broken_inputs(folder):
     with open(path, "wb") as out:
         out.write(data[: len(data) // 2])
 
-    return ["list_missing", "list_field_count", "list_bad_number",
-            "list_bad_kind", "list_empty", "gds_missing", "gds_garbled",
-            "gds_truncated"]
-
 
 # ----------------------------------------------------------------------------
 # Main
@@ -419,10 +417,7 @@ def main():
     folder = sys.argv[1]
     os.makedirs(folder, exist_ok=True)
 
-    names = list(LAYOUT_CASES) + ["list_missing", "list_field_count",
-                                  "list_bad_number", "list_bad_kind",
-                                  "list_empty", "gds_missing", "gds_garbled",
-                                  "gds_truncated"]
+    names = list(LAYOUT_CASES) + BROKEN_CASES
     for name in names:
         shutil.rmtree(os.path.join(folder, name), ignore_errors=True)
 
@@ -430,7 +425,7 @@ def main():
         case = Case(name)
         build(case)
         case.write(folder)
-    broken_inputs(folder)
+    write_broken_inputs(folder)
     print(f"{len(names)} ring cases written to {folder}")
     return 0
 

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# pelgrom.py  Monte Carlo offset sigma against the hand figure
+# ----------------------------------------------------------------------------
+import csv
+import math
+import re
+import sys
+
+USAGE = "usage: pelgrom.py VALUES_CSV ROW HAND_MV [TOLERANCE]"
+DEFAULT_TOLERANCE = 0.30
+
+
+class InputError(Exception):
+    pass
+
+
+def parse_number(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise InputError(f"{what} is not a number: {text!r}")
+    if not math.isfinite(value):
+        raise InputError(f"{what} is not finite: {text!r}")
+    return value
+
+
+def read_row(path, row_name):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except csv.Error as error:
+        raise InputError(f"{path} is not CSV: {error}")
+
+    # header and row
+    needed = {"row", "where", "value", "unit", "netlist"}
+    if not rows or not needed <= set(rows[0].keys()):
+        raise InputError(f"{path} lacks the columns {sorted(needed)}")
+    picked = [row for row in rows if row["row"] == row_name]
+    if len(picked) != 2:
+        raise InputError(f"{path} holds {len(picked)} values of {row_name}, not 2")
+
+    # both values from one 3sigma statistic
+    wheres = {row["where"] for row in picked}
+    netlists = {row["netlist"] for row in picked}
+    units = {row["unit"] for row in picked}
+    if len(wheres) != 1 or len(netlists) != 1:
+        raise InputError(f"the two values of {row_name} come from different runs")
+    if units != {"mV"}:
+        raise InputError(f"{row_name} is in {sorted(units)}, not mV")
+    where = wheres.pop()
+    match = re.search(r"3sigma of (\d+) samples", where)
+    if not match:
+        raise InputError(f"{row_name} is not a 3sigma row: {where!r}")
+
+    values = [parse_number(row["value"], row_name) for row in picked]
+    return min(values), max(values), int(match.group(1)), netlists.pop()
+
+
+def main(argv):
+    if len(argv) not in (4, 5):
+        print(USAGE, file=sys.stderr)
+        return 2
+    try:
+        hand = parse_number(argv[3], "HAND_MV")
+        tolerance = parse_number(argv[4], "TOLERANCE") if len(argv) == 5 else DEFAULT_TOLERANCE
+        if hand <= 0 or not 0 < tolerance < 1:
+            raise InputError("HAND_MV must be positive and TOLERANCE between 0 and 1")
+        low, high, samples, netlist = read_row(argv[1], argv[2])
+    except InputError as error:
+        print(f"pelgrom: {error}", file=sys.stderr)
+        return 2
+
+    # signoff prints a 3sigma row as mean - 3 s and mean + 3 s
+    sigma = (high - low) / 6
+    mean = (high + low) / 2
+    ratio = sigma / hand
+    print(f"netlist  = {netlist}")
+    print(f"samples  = {samples}")
+    print(f"mean_mv  = {mean:.4f}")
+    print(f"sigma_mv = {sigma:.4f}")
+    print(f"hand_mv  = {hand:.4f}")
+    print(f"ratio    = {ratio:.4f}")
+
+    # exit 1 outside the band, 2 for unreadable input
+    if abs(ratio - 1) > tolerance:
+        print(f"pelgrom: sigma is {ratio:.3f} of the hand figure, "
+              f"outside 1 +/- {tolerance:.2f}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
