@@ -9,7 +9,7 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists signoff ringcheck test clean
+.PHONY: all setup layout netlists signoff ringcheck study-steer test clean
 
 all: layout netlists
 
@@ -40,6 +40,15 @@ signoff: setup all
 	signoff run signoff/$(CELL).toml
 
 include rules/ringcheck.mk
+
+# ----------------------------------------------------------------------------
+# Study benches, run by hand
+# ----------------------------------------------------------------------------
+
+study-steer:
+	mkdir -p build/study
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
+	cd build/study && PDK=ihp-sg13g2 ngspice -b ../../benches/study/ypair_steer.sp | grep gm_ratio
 
 # ----------------------------------------------------------------------------
 # Tests
