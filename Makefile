@@ -9,7 +9,7 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists signoff ringcheck study-steer test clean
+.PHONY: all setup layout netlists signoff ringcheck test clean
 
 all: layout netlists
 
@@ -45,10 +45,10 @@ include rules/ringcheck.mk
 # Study benches, run by hand
 # ----------------------------------------------------------------------------
 
-study-steer:
+study-%: benches/study/%.sp
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
-	cd build/study && PDK=ihp-sg13g2 ngspice -b ../../benches/study/ypair_steer.sp | grep gm_ratio
+	cd build/study && PDK=ihp-sg13g2 ngspice -b ../../$< | grep ' = '
 
 # ----------------------------------------------------------------------------
 # Tests

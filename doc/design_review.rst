@@ -79,7 +79,7 @@ says "open" with the part that will cover it.
 ================
 
 A second reading of the plan gave the cases below. Both hold for the plan.
-Case S1 was shown by ``make study-steer`` (``benches/study/ypair_steer.sp``),
+Case S1 was shown by ``make study-ypair_steer`` (``benches/study/ypair_steer.sp``),
 which sweeps the differential input of the ``ypair`` schematic at tt and
 -25 C with a 40 uA tail and prints the transconductance at +/-100 mV as a
 fraction of its value at zero (0.33 on both sides). Case S2 is arithmetic on

@@ -132,12 +132,16 @@ class CellLayers:
             return db.Region()
         return db.Region(self.top.begin_shapes_rec(index))
 
+    # Only the top cell's own labels count. Every tap leaf carries a VSS
+    # label of its own, which would tie any ring built from it.
     def ground_labels(self, metal):
         texts = db.Texts()
         for datatype in LABEL_DATATYPES:
             index = self.layout.find_layer(metal[0], datatype)
             if index is not None:
-                texts += db.Texts(self.top.begin_shapes_rec(index))
+                shapes = self.top.begin_shapes_rec(index)
+                shapes.max_depth = 0
+                texts += db.Texts(shapes)
         return texts.with_text(GROUND_LABEL, False)
 
     def to_box(self, box):

@@ -49,6 +49,7 @@ CASES = {
     "corner_removed":       Expect(1, {"pair_a": NO_RING}),
     "untied_no_label":      Expect(1, {"pair_a": UNTIED}),
     "untied_isolated":      Expect(1, {"pair_a": UNTIED}),
+    "leaf_label_only":      Expect(1, {"pair_a": UNTIED}),
     "tied_metal3":          Expect(0, passes=["pair_a"]),
     "label_on_metal2_pin":  Expect(0, passes=["pair_a"]),
     "shared_ring":          Expect(1, {"pair_a": "ring hole holds pair_b",

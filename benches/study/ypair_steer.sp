@@ -1,5 +1,5 @@
 * ypair_steer.sp  Y pair transconductance against differential input
-* Run with: make study-steer (ypair schematic, tt, -25 C, 40 uA tail)
+* Run with: make study-ypair_steer (ypair schematic, tt, -25 C, 40 uA tail)
 .lib cornerMOShv.lib mos_tt
 .include ../../netlist/structures/ypair.spice
 .temp -25

@@ -231,6 +231,12 @@ def untied_isolated(case):
     case.text(METAL1_TEXT, "VSS", box.right + 5.5, 0.5)
 
 
+def leaf_label_only(case):
+    case.ring(case.nmos_row("pair_a", 0, 0), label=None)
+    index = case.layout.layer(*METAL1_TEXT)
+    case.tap.shapes(index).insert(db.DText("VSS", SEGMENT / 2, RING_WIDTH / 2))
+
+
 def tied_metal3(case):
     box = case.nmos_row("pair_a", 0, 0)
     middle = case.ring(box, label=None)
@@ -332,6 +338,7 @@ LAYOUT_CASES = {
     "corner_removed":        corner_removed,
     "untied_no_label":       untied_no_label,
     "untied_isolated":       untied_isolated,
+    "leaf_label_only":       leaf_label_only,
     "tied_metal3":           tied_metal3,
     "label_on_metal2_pin":   label_on_metal2_pin,
     "shared_ring":           shared_ring,

@@ -1,0 +1,289 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_kuma_plan.tcl  KUMA option checks and plans without Magic
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kuma kuma.tcl]
+
+set failures 0
+
+# ----------------------------------------------------------------------------
+# Case helpers
+# ----------------------------------------------------------------------------
+
+proc report {name reason} {
+    if {$reason eq ""} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name [string map {\n { }} $reason]"
+        incr ::failures
+    }
+}
+
+# The script must fail with a message matching pattern.
+proc refuses {name pattern script} {
+    set kuma::structures [dict create]
+    if {![catch {uplevel 1 $script} message]} {
+        report $name "accepted, returned \"$message\""
+    } elseif {![regexp -- $pattern $message]} {
+        report $name "message \"$message\" does not match \"$pattern\""
+    } else {
+        report $name ""
+    }
+}
+
+proc accepts {name script} {
+    set kuma::structures [dict create]
+    if {[catch {uplevel 1 $script} message]} {
+        report $name "refused: $message"
+    } else {
+        report $name ""
+    }
+}
+
+proc plan {name args} {
+    return [kuma::pair_plan $name $args]
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) < 1e-6}]
+}
+
+# ----------------------------------------------------------------------------
+# Pair options
+# ----------------------------------------------------------------------------
+
+set good {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1}
+
+refuses device_unknown  {unknown device "hv_nmosx"}  {kuma::pair p -dev hv_nmosx -nf 4}
+refuses device_missing  {unknown device ""}          {kuma::pair p -nf 4}
+accepts device_nmos                                  {plan p -dev hv_nmos -nf 4}
+accepts device_pmos                                  {plan p -dev hv_pmos -nf 4}
+
+refuses w_over          {-w 3.61 does not match}     {kuma::pair p {*}$good -w 3.61}
+refuses w_under         {-w 3.59 does not match}     {kuma::pair p {*}$good -w 3.59}
+refuses l_over          {-l 0.73 does not match}     {kuma::pair p {*}$good -l 0.73}
+refuses l_under         {-l 0.71 does not match}     {kuma::pair p {*}$good -l 0.71}
+refuses w_text          {-w wide does not match}     {kuma::pair p {*}$good -w wide}
+accepts size_exact                                   {plan p {*}$good -w 3.6 -l 0.72}
+
+refuses pattern_unknown {unknown pattern "AABB"}     {kuma::pair p {*}$good -pattern AABB}
+refuses pattern_case    {unknown pattern "abba"}     {kuma::pair p {*}$good -pattern abba}
+
+refuses nf_zero         {-nf must be a whole number} {kuma::pair p {*}$good -pattern ABAB -nf 0}
+refuses nf_negative     {-nf must be a whole number} {kuma::pair p {*}$good -pattern ABAB -nf -2}
+refuses nf_one          {-nf 1 is odd}               {kuma::pair p {*}$good -pattern ABAB -nf 1}
+refuses nf_odd          {-nf 5 is odd}               {kuma::pair p {*}$good -pattern ABAB -nf 5}
+accepts abab_nf2                                     {plan p {*}$good -pattern ABAB -nf 2}
+refuses abba_nf2        {ABBA needs an even unit}    {kuma::pair p {*}$good -pattern ABBA -nf 2}
+refuses abba_nf6        {ABBA needs an even unit}    {kuma::pair p {*}$good -pattern ABBA -nf 6}
+accepts abba_nf4                                     {plan p {*}$good -pattern ABBA -nf 4}
+accepts abba_nf8                                     {plan p {*}$good -pattern ABBA -nf 8}
+
+refuses dummies_minus   {-dummies must be a whole}   {kuma::pair p {*}$good -dummies -1}
+accepts dummies_zero                                 {plan p {*}$good -dummies 0}
+
+refuses nf_fraction     {-nf must be a whole number} {kuma::pair p {*}$good -nf 2.5}
+refuses nf_text         {-nf must be a whole number} {kuma::pair p {*}$good -nf four}
+refuses nf_empty        {-nf must be a whole number} {kuma::pair p {*}$good -nf {}}
+refuses dummies_frac    {-dummies must be a whole}   {kuma::pair p {*}$good -dummies 1.5}
+
+refuses option_unknown  {unknown option "-fingers"}  {kuma::pair p {*}$good -fingers 4}
+refuses option_bare     {unknown option "hv_nmos"}   {kuma::pair p hv_nmos -nf 4}
+refuses option_novalue  {option "-dummies" needs a value} {kuma::pair p {*}$good -dummies}
+
+refuses name_dash       {bad cell name "pair-a"}     {kuma::pair pair-a {*}$good}
+refuses name_digit      {bad cell name "9pair"}      {kuma::pair 9pair {*}$good}
+refuses name_empty      {bad cell name ""}           {kuma::pair {} {*}$good}
+accepts name_plain                                   {plan pair_a9 {*}$good}
+
+# A structure recorded by hand stands in for one built earlier in Magic.
+refuses name_twice      {structure "ypair" exists already} {
+    kuma::record ypair pair ypair {0 0 10 8} {DA DB GA GB S VSS} {}
+    kuma::pair ypair {*}$good
+}
+
+# ----------------------------------------------------------------------------
+# Unit order
+# ----------------------------------------------------------------------------
+
+set orders {
+    ABBA 4  {A B B A}
+    ABBA 8  {A B B A A B B A}
+    ABBA 12 {A B B A A B B A A B B A}
+    ABAB 2  {A B}
+    ABAB 4  {A B A B}
+    ABAB 6  {A B A B A B}
+    ABAB 8  {A B A B A B A B}
+}
+foreach {pattern fingers expected} $orders {
+    set name order_[string tolower $pattern]_nf$fingers
+    set kuma::structures [dict create]
+    if {[catch {plan p {*}$good -pattern $pattern -nf $fingers} result]} {
+        report $name "refused: $result"
+        continue
+    }
+    set order [dict get $result order]
+    set reason ""
+    if {$order ne $expected} {
+        set reason "order {$order}, expected {$expected}"
+    } elseif {[llength [lsearch -all $order A]] != $fingers / 2 || [llength [lsearch -all $order B]] != $fingers / 2} {
+        set reason "A or B does not hold [expr {$fingers / 2}] units"
+    } elseif {$pattern eq "ABBA"} {
+        set centre_a [expr {[tcl::mathop::+ {*}[lsearch -all $order A]] / double($fingers / 2)}]
+        set centre_b [expr {[tcl::mathop::+ {*}[lsearch -all $order B]] / double($fingers / 2)}]
+        if {![near $centre_a $centre_b]} {
+            set reason "centroid of A at $centre_a, of B at $centre_b"
+        }
+    }
+    report $name $reason
+}
+
+# ----------------------------------------------------------------------------
+# Column nets of a small pair
+# ----------------------------------------------------------------------------
+
+# Nets gathered from the fingers themselves, then compared with the plan.
+proc column_nets {fingers} {
+    set nets [dict create]
+    foreach finger $fingers {
+        set index [dict get $finger index]
+        dict lappend nets $index [dict get $finger left]
+        dict lappend nets [expr {$index + 1}] [dict get $finger right]
+    }
+    return $nets
+}
+
+proc check_columns {name pattern fingers dummies expected} {
+    set kuma::structures [dict create]
+    if {[catch {plan p -dev hv_nmos -nf $fingers -pattern $pattern -dummies $dummies} result]} {
+        report $name "refused: $result"
+        return
+    }
+    set nets [column_nets [dict get $result fingers]]
+    set reason ""
+    set found {}
+    foreach column [lsort -integer [dict keys $nets]] {
+        set unique [lsort -unique [dict get $nets $column]]
+        if {[llength $unique] != 1} {
+            set reason "column $column carries {$unique}"
+            break
+        }
+        lappend found $unique
+        if {[dict get $result columns $column] ne $unique} {
+            set reason "plan gives column $column [dict get $result columns $column], fingers give $unique"
+            break
+        }
+    }
+    if {$reason eq "" && [llength $found] != 2 * $fingers + 2 * $dummies + 1} {
+        set reason "[llength $found] columns, expected [expr {2 * $fingers + 2 * $dummies + 1}]"
+    }
+    if {$reason eq "" && $found ne $expected} {
+        set reason "columns {$found}, expected {$expected}"
+    }
+    if {$reason eq ""} {
+        foreach finger [dict get $result fingers] {
+            if {[dict get $finger role] ne "dummy"} continue
+            foreach key {gate left right} {
+                if {[dict get $finger $key] ne "S"} {
+                    set reason "dummy [dict get $finger index] has $key on [dict get $finger $key]"
+                }
+            }
+        }
+    }
+    report $name $reason
+}
+
+check_columns columns_abba_nf4 ABBA 4 1 {S S DA S DB S DB S DA S S}
+check_columns columns_abab_nf4 ABAB 4 2 {S S S DA S DB S DA S DB S S S}
+check_columns columns_abab_nf2 ABAB 2 0 {S DA S DB S}
+
+# ----------------------------------------------------------------------------
+# Generator check on joined columns
+# ----------------------------------------------------------------------------
+
+proc unit {side source} {
+    return [dict create device $side gate G$side drain D$side source $source]
+}
+
+refuses join_sources {diffusion column 2 joins nets SA and SB} {
+    kuma::row_columns test [kuma::row_plan [list [unit A SA] [unit B SB]] 0 SA]
+}
+refuses join_dummy_rail {joins nets VSS and S} {
+    kuma::row_columns test [kuma::row_plan [list [unit A S] [unit B S]] 1 VSS]
+}
+accepts join_none {
+    kuma::row_columns test [kuma::row_plan [list [unit A S] [unit B S] [unit B S] [unit A S]] 2 S]
+}
+
+# ----------------------------------------------------------------------------
+# Guard options
+# ----------------------------------------------------------------------------
+
+proc recorded {script} {
+    kuma::record ypair pair ypair {-1.1 -1.0 10.2 7.6} {DA DB GA GB S VSS} {}
+    uplevel 1 $script
+}
+
+refuses guard_unknown   {no structure "nopair"}            {kuma::guard nopair}
+refuses guard_ntap      {unknown ring type "ntap"}         {recorded {kuma::guard ypair -type ntap}}
+refuses guard_gap_small {-gap must be at least 1.0}        {recorded {kuma::guard ypair -gap 0.99}}
+refuses guard_gap_zero  {-gap must be at least 1.0}        {recorded {kuma::guard ypair -gap 0}}
+refuses guard_gap_text  {-gap must be at least 1.0}        {recorded {kuma::guard ypair -gap wide}}
+refuses guard_option    {unknown option "-width"}          {recorded {kuma::guard ypair -width 1}}
+refuses guard_novalue   {option "-gap" needs a value}      {recorded {kuma::guard ypair -gap}}
+
+set kuma::structures [dict create]
+recorded {catch {kuma::guard ypair -type ntap}}
+report guard_ntap_norecord [expr {[dict get $kuma::structures ypair ring] eq "" ? "" : "ring recorded after refusal"}]
+
+# ----------------------------------------------------------------------------
+# Ring geometry
+# ----------------------------------------------------------------------------
+
+proc check_ring {name box gap} {
+    set ring [kuma::ring_plan $box $gap]
+    lassign $box x0 y0 x1 y1
+    lassign [dict get $ring inner] inner_x0 inner_y0 inner_x1 inner_y1
+    lassign [dict get $ring outer] outer_x0 outer_y0 outer_x1 outer_y1
+    set across [dict get $ring across]
+    set up [dict get $ring up]
+    set pitch $kuma::tap_length
+    set width $kuma::tap_width
+    set tolerance 1e-6
+
+    set faults {}
+    if {$x0 - $inner_x0 < $gap - $tolerance} { lappend faults "left gap [expr {$x0 - $inner_x0}]" }
+    if {$y0 - $inner_y0 < $gap - $tolerance} { lappend faults "bottom gap [expr {$y0 - $inner_y0}]" }
+    if {$inner_x1 - $x1 < $gap - $tolerance} { lappend faults "right gap [expr {$inner_x1 - $x1}]" }
+    if {$inner_y1 - $y1 < $gap - $tolerance} { lappend faults "top gap [expr {$inner_y1 - $y1}]" }
+    if {![string is integer -strict $across] || $across < 1} { lappend faults "across $across" }
+    if {![string is integer -strict $up] || $up < 1} { lappend faults "up $up" }
+    if {![near [expr {$outer_x1 - $outer_x0}] [expr {$across * $pitch}]]} {
+        lappend faults "outer width [expr {$outer_x1 - $outer_x0}] is not $across segments"
+    }
+    if {![near [expr {$inner_y1 - $inner_y0}] [expr {$up * $pitch}]]} {
+        lappend faults "inner height [expr {$inner_y1 - $inner_y0}] is not $up segments"
+    }
+    foreach side {x0 y0} {
+        if {![near [set inner_$side] [expr {[set outer_$side] + $width}]]} {
+            lappend faults "outer $side is not inner - $width"
+        }
+    }
+    foreach side {x1 y1} {
+        if {![near [set outer_$side] [expr {[set inner_$side] + $width}]]} {
+            lappend faults "outer $side is not inner + $width"
+        }
+    }
+    report $name [join $faults {, }]
+}
+
+check_ring ring_wide   {0.0 0.0 30.0 2.0}         1.0
+check_ring ring_tall   {0.0 0.0 2.0 30.0}         1.0
+check_ring ring_pair   {-1.1 -1.0 10.2 7.6}       1.0
+check_ring ring_offset {-0.13 -0.97 5.555 3.333}  1.0
+check_ring ring_gap    {-0.13 -0.97 5.555 3.333}  1.57
+check_ring ring_ypair  {-1.1 -1.0 37.7 7.6}       1.0
+
+exit [expr {$failures > 0}]
