@@ -1,0 +1,197 @@
+# ----------------------------------------------------------------------------
+# kuma_magic_cases.tcl  KUMA pair, guard and lef cases inside Magic
+# ----------------------------------------------------------------------------
+# Run from the project root by tests/test_kuma_magic.sh.
+
+set root [pwd]
+set out [file join $root build tests kuma_magic]
+lappend auto_path [file join $root kuma]
+addpath [file join $root leaf]
+
+set failures 0
+
+# ----------------------------------------------------------------------------
+# Case helpers
+# ----------------------------------------------------------------------------
+
+proc report {name reason} {
+    if {$reason eq ""} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name [string map {\n { }} $reason]"
+        incr ::failures
+    }
+}
+
+proc has_cell {name} {
+    return [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
+}
+
+# Port names of a cell in Magic's own order. Magic commands are called by
+# their plain names, because Magic dispatches on the name it was called with.
+proc layout_ports {cell} {
+    load $cell -silent
+    set names {}
+    set index [port first]
+    while {$index >= 0 && [llength $names] < 100} {
+        lappend names [port $index name]
+        set index [port $index next]
+    }
+    return $names
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) < 0.0051}]
+}
+
+# A bad option must stop with a matching message and leave no cell behind.
+proc refuses_clean {name cell pattern arguments} {
+    if {![catch {kuma::pair $cell {*}$arguments} message]} {
+        report $name "accepted, returned \"$message\""
+    } elseif {![regexp -- $pattern $message]} {
+        report $name "message \"$message\" does not match \"$pattern\""
+    } elseif {[has_cell $cell]} {
+        report $name "cell $cell left behind"
+    } elseif {[dict exists $kuma::structures $cell]} {
+        report $name "structure $cell recorded"
+    } else {
+        report $name ""
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+
+proc run_cases {} {
+    global out
+
+    package require kuma
+    set good {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1}
+
+    # Bad options
+    refuses_clean nocell_device  bad_device  {unknown device}      {-dev hv_nmosx -nf 4}
+    refuses_clean nocell_size    bad_size    {does not match}      [concat $good -w 3.61]
+    refuses_clean nocell_pattern bad_pattern {unknown pattern}     [concat $good -pattern AABB]
+    refuses_clean nocell_nf      bad_nf      {ABBA needs an even}  [concat $good -nf 6]
+    refuses_clean nocell_option  bad_option  {unknown option}      [concat $good -fingers 4]
+
+    # Good pair
+    if {[catch {kuma::pair kpair {*}$good} message]} {
+        report pair_build "refused: $message"
+        return
+    }
+    report pair_build [expr {[has_cell kpair] ? "" : "no cell kpair"}]
+
+    set record [kuma::structure kpair]
+    set ports [dict get $record ports]
+    report pair_ports [expr {$ports eq {DA DB GA GB S VSS} ? "" : "ports {$ports}"}]
+
+    set devices [dict get $record devices]
+    set expected {}
+    foreach unit {S A B B A S} {
+        if {$unit eq "S"} {
+            lappend expected {sg13_hv_nmos S S S VSS}
+        } else {
+            lappend expected [list sg13_hv_nmos D$unit G$unit S VSS] [list sg13_hv_nmos D$unit G$unit S VSS]
+        }
+    }
+    if {[llength $devices] != 2 * 4 + 2 * 1} {
+        report pair_devices "[llength $devices] devices, expected 10"
+    } elseif {$devices ne $expected} {
+        report pair_devices "devices {$devices}"
+    } else {
+        report pair_devices ""
+    }
+
+    set missing {}
+    foreach port [layout_ports kpair] {
+        if {$port ni $ports} {
+            lappend missing $port
+        }
+    }
+    report pair_labels [expr {$missing eq "" ? "" : "layout ports not recorded: $missing"}]
+
+    # Names already taken
+    set before [dict get $kuma::structures kpair]
+    if {![catch {kuma::pair kpair {*}$good} message]} {
+        report taken_structure "accepted a second kpair"
+    } elseif {![regexp {exists already} $message]} {
+        report taken_structure "message \"$message\""
+    } elseif {![has_cell kpair] || [dict get $kuma::structures kpair] ne $before} {
+        report taken_structure "kpair lost or changed"
+    } else {
+        report taken_structure ""
+    }
+
+    load handmade -silent
+    box 0 0 1um 1um
+    paint metal1
+    if {![catch {kuma::pair handmade {*}$good} message]} {
+        report taken_cell "accepted over the cell handmade"
+    } elseif {![regexp {exists already} $message]} {
+        report taken_cell "message \"$message\""
+    } elseif {![has_cell handmade]} {
+        report taken_cell "refused, but the existing cell handmade was deleted"
+    } else {
+        report taken_cell ""
+    }
+
+    # Guard ring
+    set plan [kuma::ring_plan [dict get $record box] 1.0]
+    if {[catch {kuma::guard kpair -type ptap} message]} {
+        report guard_build "refused: $message"
+        return
+    }
+    set ring [dict get [kuma::structure kpair] ring]
+    report guard_record [expr {$ring eq [dict get $plan outer] ? "" : "ring {$ring}, plan {[dict get $plan outer]}"}]
+
+    set children [cellname list children kpair]
+    report guard_taps [expr {"tap_unit" in $children ? "" : "children {$children}"}]
+
+    load kpair -silent
+    select top cell
+    set extent [box values]
+    select clear
+    set reason ""
+    foreach value $extent expected [dict get $plan outer] {
+        if {![near $value $expected]} {
+            set reason "cell box {$extent}, ring {[dict get $plan outer]}"
+        }
+    }
+    report guard_extent $reason
+
+    set labels [lsort [layout_ports kpair]]
+    report guard_ports [expr {$labels eq [lsort $ports] ? "" : "layout ports {$labels}, recorded {[lsort $ports]}"}]
+
+    if {![catch {kuma::guard kpair} message]} {
+        report guard_twice "a second ring was accepted"
+    } else {
+        report guard_twice [expr {[regexp {has a ring already} $message] ? "" : "message \"$message\""}]
+    }
+
+    # LEF
+    if {![catch {kuma::lef nosuch $out} message]} {
+        report lef_unknown "wrote $message"
+    } else {
+        report lef_unknown [expr {[regexp {no structure or leaf cell "nosuch"} $message] ? "" : "message \"$message\""}]
+    }
+
+    if {[catch {kuma::lef kpair $out} message]} {
+        report lef_pair "refused: $message"
+    } else {
+        set channel [open $message]
+        set text [read $channel]
+        close $channel
+        report lef_pair [expr {[regexp {MACRO kpair} $text] ? "" : "no MACRO kpair in $message"}]
+    }
+}
+
+if {[catch run_cases message]} {
+    report magic_script $message
+}
+puts "kuma_magic_cases: done"
+if {$failures} {
+    exit 1
+}
+quit -noprompt
