@@ -88,8 +88,9 @@ proc kuma::check_size {command w l} {
     }
 }
 
+# Decimal digits only, so that 010 is not read as octal.
 proc kuma::check_count {command key value minimum} {
-    if {![string is integer -strict $value] || $value < $minimum} {
+    if {![regexp {^(0|[1-9][0-9]*)$} $value] || $value < $minimum} {
         error "$command: -$key must be a whole number of at least $minimum, not \"$value\""
     }
 }

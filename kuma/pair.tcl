@@ -31,7 +31,7 @@ proc kuma::pair_pattern {command pattern fingers} {
 # Checks every option and returns the plan; draws nothing.
 proc kuma::pair_plan {name arguments} {
     set command "kuma::pair $name"
-    set options [options $command {dev "" w 3.6 l 0.72 nf 2 pattern ABBA dummies 1} $arguments]
+    set options [options $command {dev "" w 3.6 l 0.72 nf 4 pattern ABBA dummies 1} $arguments]
     check_name $command $name
     set device [check_device $command [dict get $options dev]]
     check_size $command [dict get $options w] [dict get $options l]
@@ -64,8 +64,8 @@ proc kuma::pair {name args} {
     }
     lappend ports VSS
 
+    open_cell "kuma::pair $name" $name
     if {[catch {
-        open_cell "kuma::pair $name" $name
         lassign [draw_row [dict get $device leaf] [dict get $plan fingers] [dict get $plan columns] \
             {S 0 GA 1 GB 2 DA 3 DB 4}] x0 x1
 

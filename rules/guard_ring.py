@@ -185,10 +185,10 @@ def hole_intruders(layers, structure, neighbours, hole_region):
     allowed = db.Region(box.enlarged(tolerance, tolerance)) + claimed
     stray = (layers.activ & hole_region) - allowed
     if not stray.is_empty():
-        first = stray.bbox().to_dtype(layers.dbu)
+        extent = stray.bbox().to_dtype(layers.dbu)
         names.append(f"Activ outside its box within "
-                     f"({first.left:.3f} {first.bottom:.3f} "
-                     f"{first.right:.3f} {first.top:.3f})")
+                     f"({extent.left:.3f} {extent.bottom:.3f} "
+                     f"{extent.right:.3f} {extent.top:.3f})")
     return names
 
 
@@ -290,6 +290,9 @@ def main():
             print(f"PASS {structure.title}: closed ptap ring, hole holds "
                   f"{structure.name} alone, tied to {GROUND_LABEL}")
 
+    if not checked:
+        print("ERROR the list holds no pair or mirror, so nothing was checked")
+        return 2
     print(f"ring check: {checked} structures, {failed} failed")
     return 1 if failed else 0
 

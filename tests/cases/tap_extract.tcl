@@ -13,6 +13,7 @@ if {![file exists [file join $root leaf $cell.mag]]} {
 }
 load $cell
 select top cell
+extract path [pwd]
 extract all
 ext2spice lvs
 ext2spice cthresh infinite

@@ -281,6 +281,12 @@ def unchecked_kinds(case):
     case.nmos_row("stack_d", 30, 0, fingers=1, kind="stack")
 
 
+def no_checked_kind(case):
+    cap = db.DBox(0, 0, 3, 3)
+    case.shape(MIM, cap.left, cap.bottom, cap.right, cap.top)
+    case.list_line("cap_c", "caparray", cap)
+
+
 def pmos_ring(case):
     case.ring(case.pmos_row("mirror_p", 0, 0))
 
@@ -344,6 +350,7 @@ LAYOUT_CASES = {
     "shared_ring":           shared_ring,
     "foreign_in_hole":       foreign_in_hole,
     "unchecked_kinds":       unchecked_kinds,
+    "no_checked_kind":       no_checked_kind,
     "pmos_ring":             pmos_ring,
     "pmos_ring_in_well":     pmos_ring_in_well,
     "two_rings_ab":          two_rings(("pair_a", "pair_b"), None),
