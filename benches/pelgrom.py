@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # pelgrom.py  Monte Carlo offset sigma against the hand figure
 # ----------------------------------------------------------------------------
+
 import csv
 import math
 import re
@@ -31,7 +32,7 @@ def read_row(path, row_name):
             rows = list(csv.DictReader(handle))
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}")
-    except csv.Error as error:
+    except (csv.Error, UnicodeDecodeError) as error:
         raise InputError(f"{path} is not CSV: {error}")
 
     # header and row
@@ -41,6 +42,8 @@ def read_row(path, row_name):
     picked = [row for row in rows if row["row"] == row_name]
     if len(picked) != 2:
         raise InputError(f"{path} holds {len(picked)} values of {row_name}, not 2")
+    if any(None in row.values() or None in row for row in picked):
+        raise InputError(f"{path} has a short or long line in {row_name}")
 
     # both values from one 3sigma statistic
     wheres = {row["where"] for row in picked}
@@ -93,4 +96,9 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # a crash must not read as exit 1, which means outside the band
+    try:
+        sys.exit(main(sys.argv))
+    except Exception as error:
+        print(f"pelgrom: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -1,0 +1,153 @@
+# ypair input offset
+
+## 1. Device and bench
+
+The `ypair` cell is a matched pair of sg13_hv_nmos devices. Each device is
+16 unit fingers of W = 3.6 um and L = 0.72 um, placed ABBA with one dummy at
+each end inside a ptap ring. The dummies have gate, drain and source on S and
+carry no current. The offset of the pair is the row `ypair_offset` in
+`signoff/kuma.limits.toml`, where mean plus and minus 3 sigma of 40
+fixed-seed samples at tt must stay within 6 mV.
+
+The bench `benches/pairmc.sp` connects the ports as listed below.
+
+| port | function | bench connection |
+|---|---|---|
+| DA, DB | drains | held at vdd through 0 V current probes |
+| GA, GB | gates | vdd/2 + Vid/2 and vdd/2 - Vid/2 |
+| S | common source | 40 uA ideal tail current to VSS |
+| VSS | substrate, ptap ring | 0 V |
+
+Vid is swept from -50 mV to +50 mV in 0.2 mV steps, and the offset
+(`offset_mv`) is the Vid at which both drain currents are equal. It is
+positive when GA must sit above GB. The crossing is interpolated linearly
+between steps, which moved the result by 2 nV against a 0.05 mV sweep.
+The sweep spans about 30 sigma, so a sample with no crossing is a broken
+circuit and voids the run. One sample takes about 0.4 s of ngspice
+time, and 40 samples take 3 to 5 s on eight cores.
+
+The operating point of one finger at tt and 27 C is listed below. It was
+printed by `signoff sim signoff/kuma.toml pairop --schematic --corner tt
+--samples 0` (bench `benches/pairop.sp`).
+
+| quantity | value |
+|---|---|
+| drain current Id | 1.250 uA |
+| gm | 25.98 uS |
+| Id/gm | 48.1 mV |
+| V(S) | 0.825 V |
+
+The fingers run in moderate inversion, and gm/Id is 20.8 /V.
+
+## 2. Kit mismatch parameters
+
+The kit's model files `sg13g2_moshv_mismatch.lib` and
+`sg13g2_moshv_mod_mismatch.lib` give every sg13_hv_nmos instance its own
+random delvto and factuo, each with a sigma of the kit value divided by
+sqrt(m l w) with l and w in um. They also draw w and l of every instance
+with a 3 nm sigma that does not scale with area. Every finger is its own
+instance in the schematic and in the extracted netlist, so each device
+holds 16 independent draws.
+
+The sigma of one finger (l w = 2.592 um^2) follows in the table below.
+
+| parameter | kit value | sigma of one finger |
+|---|---|---|
+| delvto | 7 mV | 4.348 mV |
+| factuo | 0.005 | 0.311 % |
+| l | 3 nm | 3 nm (0.42 % of L) |
+| w | 3 nm | 3 nm (0.08 % of W) |
+
+## 3. Hand calculation
+
+The input offset is the sum of the deviation of each of the 32 active
+fingers times its weight, and the weights of the A and B fingers are equal
+and opposite. A threshold shift of one finger moves the offset by 1/16 of
+the shift, so the threshold term is 4.348 mV x sqrt(2/16) = 1.537 mV. A
+factuo deviation scales the finger current, and its weight is Id/gm/16, so
+the term is 0.311 % x 48.1 mV x sqrt(2/16) = 0.053 mV. The w and l draws are
+not Pelgrom terms. Their weights were taken from `benches/pairop.sp`, which
+moves one A finger both ways and takes the central difference of the
+offset, and each term is 3 nm x weight x sqrt(32).
+
+The weights of one A finger are compared with the hand values in the table
+below (same `pairop` command as in section 1).
+
+| parameter | simulated weight | hand weight |
+|---|---|---|
+| delvto | 0.0630 mV/mV | 1/16 = 0.0625 mV/mV |
+| factuo | -3.003 mV per unit | -Id/gm/16 = -3.007 mV per unit |
+| l | 0.00998 mV/nm | |
+| w | -0.00062 mV/nm | |
+
+The l weight is 2.4 times the 0.0042 mV/nm that the 1/L scaling of the
+current alone gives (Id/gm / L / 16). The rest is taken to be the change of
+threshold with L at this length.
+
+The terms add in quadrature as listed below.
+
+| term | sigma of the input offset |
+|---|---|
+| delvto | 1.537 mV |
+| factuo | 0.053 mV |
+| l | 0.169 mV |
+| w | 0.010 mV |
+| total | 1.547 mV |
+| total, 3 sigma | 4.64 mV |
+
+The threshold term carries 99% of the variance. The hand figure of
+1.547 mV is the reference of the test in section 5.
+
+## 4. Simulated offset
+
+The Monte Carlo results at tt and 27 C are listed below. Each row was made
+by `signoff sim signoff/kuma.toml pairmc --corner tt --samples N`, with
+`--schematic` for the schematic rows. The layout rows use the netlist that
+signoff extracts from `build/gds/ypair.gds`. Sigma is the sample standard
+deviation, taken from the two values that signoff writes to
+`spec/values.csv` (mean minus and plus 3 sigma).
+
+| netlist | samples | mean | sigma | sigma / hand | worst of mean +/- 3 sigma |
+|---|---|---|---|---|---|
+| schematic | 40 | 0.033 mV | 1.482 mV | 0.958 | 4.48 mV |
+| layout | 40 | -0.362 mV | 1.440 mV | 0.931 | -4.68 mV |
+| schematic | 300 | -0.158 mV | 1.596 mV | 1.032 | -4.95 mV |
+| layout | 300 | 0.145 mV | 1.449 mV | 0.936 | 4.49 mV |
+| schematic | 1000 | -0.042 mV | 1.592 mV | 1.029 | -4.82 mV |
+| layout | 1000 | 0.105 mV | 1.581 mV | 1.022 | 4.85 mV |
+
+The 1000-sample runs put sigma 2 to 3% above the hand figure, about one
+standard error (2.2% at 1000 samples). The nominal offset, with
+`--samples 0`, is below 1 nV on both netlists. The locked 40-sample row
+reads -4.68 mV on the layout against the 6 mV limit.
+
+The hand calculation and the kit model cover random mismatch only. Linear
+process gradients, which the ABBA order cancels, are not modelled, and the
+row is signed off at tt alone.
+
+## 5. Comparison test
+
+`tests/test_pair_pelgrom.sh` runs the 40-sample tt bench on the schematic,
+and on the layout once `build/gds/ypair.gds` is built. `benches/pelgrom.py`
+then requires the simulated sigma to lie within 1 +/- 0.30 of the hand
+figure. The sample sigma of 40 draws has 39 degrees of freedom, and its
+ratio to the true sigma lies between 0.715 and 1.296 with 99% probability.
+A correct hand figure therefore passes, while an error of a factor of 2
+either way leaves the band with a probability above 99.9%. The seeds are
+fixed, so the result of a given netlist does not change from run to run.
+The test takes about 10 s.
+
+The script exits 1 outside the band and 2 for input it cannot read. Its
+cases in `tests/cases/pelgrom/` are listed below.
+
+| case | content | exit |
+|---|---|---|
+| `inside_low.csv`, `outside_low.csv` | sigma 0.705 and 0.695 of the hand figure, smaller value first in one, larger in the other | 0, 1 |
+| `inside_high.csv`, `outside_high.csv` | sigma 1.295 and 1.305, in both orders as well | 0, 1 |
+| `other_rows.csv` | other rows around the two values | 0 |
+| `empty.csv`, `garbled_header.csv`, `garbled_value.csv` | unreadable file, header or number | 2 |
+| `one_value.csv`, `short_line.csv` | one value, a line short of a column | 2 |
+| `not_3sigma.csv`, `mixed_runs.csv` | another statistic, values of two runs | 2 |
+
+A missing file, a missing row and a garbled or negative hand figure must
+exit 2 as well.
