@@ -5,9 +5,9 @@ Design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below was shown with a failing case, and the plan was changed
-for each. The last column names the test or run that covers the finding, or
+Before design work the plan was worked through concrete failing cases by
+readers who had no part in it. Each finding below came with its failing case,
+and the plan was changed for each. The last column names the test or run that covers the finding, or
 says "open" with the part that will cover it.
 
 .. list-table::
