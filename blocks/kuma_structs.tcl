@@ -21,6 +21,8 @@ if {[catch {
     kuma::pair  ppair      -dev hv_pmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1
     kuma::guard ppair      -type ptap
 
+    # MIM arrays
+
     # Outputs
     kuma::write build
     foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair} {

@@ -247,10 +247,12 @@ proc kuma::draw_row {leaf fingers columns track_of} {
 # Records and outputs
 # ----------------------------------------------------------------------------
 
-proc kuma::record {name kind cell box ports devices} {
+# A device is {MOSMODEL drain gate source body} or {cap_cmim top bottom w l}.
+# Straps map each net to the box (um) of its full-width Metal2 strap.
+proc kuma::record {name kind cell box ports devices {straps {}}} {
     variable structures
     dict set structures $name [dict create kind $kind cell $cell box $box \
-        ports $ports devices $devices ring {}]
+        ports $ports devices $devices straps $straps ring {}]
 }
 
 proc kuma::structure {name} {
@@ -281,8 +283,13 @@ proc kuma::write_netlist {name file} {
     puts $channel ".subckt $name [join [dict get $record ports]]"
     set index 0
     foreach device [dict get $record devices] {
-        lassign $device model drain gate source body
-        puts $channel "XM[incr index] $drain $gate $source $body $model w=${kuma::unit_w}u l=${kuma::unit_l}u ng=1"
+        if {[lindex $device 0] eq "cap_cmim"} {
+            lassign $device model top bottom w l
+            puts $channel "XC[incr index] $top $bottom $model w=${w}u l=${l}u"
+        } else {
+            lassign $device model drain gate source body
+            puts $channel "XM[incr index] $drain $gate $source $body $model w=${kuma::unit_w}u l=${kuma::unit_l}u ng=1"
+        }
     }
     puts $channel ".ends"
     close $channel

@@ -88,6 +88,11 @@ proc kuma::pair {name args} {
     set devices [lmap finger [dict get $plan fingers] {
         list $model [dict get $finger drain] [dict get $finger gate] [dict get $finger source] $body
     }]
-    record $name pair $name $box $ports $devices
+    set straps [dict create]
+    foreach {net track} {S 0 GA 1 GB 2 DA 3 DB 4} {
+        set y [lindex $kuma::tracks $track]
+        dict set straps $net [list $x0 [expr {$y - $kuma::strap_width / 2}] $x1 [expr {$y + $kuma::strap_width / 2}]]
+    }
+    record $name pair $name $box $ports $devices $straps
     return $name
 }

@@ -34,10 +34,15 @@ proc read_netlist {file} {
             .subckt { set name [lindex $words 1]; set ports [lrange $words 2 end] }
             .ends   { set ended 1 }
             x* {
-                if {[llength $words] != 9} {
+                # nodes, then the model, then key=value sizes
+                set device [lrange $words 1 end]
+                set sizes [lsearch -all -inline -regexp $device {=}]
+                set rest [lrange $device 0 end-[llength $sizes]]
+                if {[llength $rest] < 3 || [lsearch -regexp $rest {=}] >= 0
+                        || [lsearch -not -regexp $sizes {^[a-z]+=[0-9.]+[a-z]*$}] >= 0} {
                     fail 2 "ERROR: $file: can't read \"$line\""
                 }
-                lappend devices [lrange $words 1 end]
+                lappend devices $device
             }
             default { fail 2 "ERROR: $file: can't read \"$line\"" }
         }
