@@ -21,11 +21,21 @@ if {[catch {
     kuma::pair  ppair      -dev hv_pmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1
     kuma::guard ppair      -type ptap
 
+    # Mirrors: the Zp copy, a 1:2 mirror, series-stacked and cascode rows
+    kuma::mirror zmir      -dev hv_pmos -ratio {1 1 1} -interdigitate -dummies 1
+    kuma::guard  zmir      -type ptap
+    kuma::mirror nmir12    -dev hv_nmos -ratio {1 2} -interdigitate -dummies 1
+    kuma::guard  nmir12    -type ptap
+    kuma::mirror smir4     -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1 -series 4
+    kuma::guard  smir4     -type ptap
+    kuma::mirror cmir      -dev hv_nmos -ratio {1 1} -dummies 1 -cascode
+    kuma::guard  cmir      -type ptap
+
     # MIM arrays
 
     # Outputs
     kuma::write build
-    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair} {
+    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir} {
         kuma::lef $cell build/lef
     }
 } message]} {

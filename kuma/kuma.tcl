@@ -99,31 +99,73 @@ proc kuma::check_count {command key value minimum} {
 # Finger rows
 # ----------------------------------------------------------------------------
 
-# Turns a unit sequence ({A B B A ...}, one entry per two-finger unit) and
-# a dummy count into the finger list of a row. Finger i spans columns i and
-# i+1; even fingers have their source on the left, odd ones are mirrored, so
-# units share drains inside and sources between them.
+# Turns a unit sequence and a dummy count into the finger list of a row. A
+# unit is a dict of device, gate, source, drain and optionally series (S):
+# 2S fingers from source up to the drain and back, so neighbouring units
+# share source columns. Where two neighbours have different sources a
+# diffusion break of one empty slot separates them. Finger slot k spans
+# columns k and k+1. Dummies carry the tail net, or with an empty tail the
+# net of the source column they share. Series nodes are named DRAIN__uNaK
+# and DRAIN__uNbK (N counts the units of that drain), and reach no strap.
 proc kuma::row_plan {units dummies tail} {
     set fingers {}
-    set count [llength $units]
-    for {set index [expr {-$dummies}]} {$index < 2 * $count + $dummies} {incr index} {
-        set mirrored [expr {$index % 2 != 0}]
-        if {$index < 0 || $index >= 2 * $count} {
-            set gate $tail
-            set source $tail
-            set drain $tail
-            set role dummy
-        } else {
-            set branch [lindex $units [expr {$index / 2}]]
-            set gate [dict get $branch gate]
-            set source [dict get $branch source]
-            set drain [dict get $branch drain]
-            set role [dict get $branch device]
+    if {![llength $units]} {
+        return $fingers
+    }
+    set left_tail [expr {$tail eq "" ? [dict get [lindex $units 0] source] : $tail}]
+    set right_tail [expr {$tail eq "" ? [dict get [lindex $units end] source] : $tail}]
+    set index [expr {-$dummies}]
+    set slot [expr {-$dummies}]
+
+    # Left dummies
+    for {set count 0} {$count < $dummies} {incr count} {
+        lappend fingers [dict create index $index slot $slot mirrored [expr {$index % 2 != 0}] \
+            gate $left_tail left $left_tail right $left_tail source $left_tail drain $left_tail role dummy]
+        incr index
+        incr slot
+    }
+
+    # Units
+    set previous ""
+    set seen [dict create]
+    foreach unit $units {
+        set source [dict get $unit source]
+        set drain [dict get $unit drain]
+        set series [expr {[dict exists $unit series] ? [dict get $unit series] : 1}]
+        if {$previous ne "" && $previous ne $source} {
+            incr slot
         }
-        set left [expr {$mirrored ? $drain : $source}]
-        set right [expr {$mirrored ? $source : $drain}]
-        lappend fingers [dict create index $index mirrored $mirrored gate $gate \
-            left $left right $right source $source drain $drain role $role]
+        dict incr seen $drain
+        set number [expr {[dict get $seen $drain] - 1}]
+        set chain [list $source]
+        for {set step 1} {$step < $series} {incr step} {
+            lappend chain "${drain}__u${number}a$step"
+        }
+        lappend chain $drain
+        for {set step [expr {$series - 1}]} {$step >= 1} {incr step -1} {
+            lappend chain "${drain}__u${number}b$step"
+        }
+        lappend chain $source
+        for {set step 0} {$step < 2 * $series} {incr step} {
+            set left [lindex $chain $step]
+            set right [lindex $chain [expr {$step + 1}]]
+            set rising [expr {$step < $series}]
+            lappend fingers [dict create index $index slot $slot mirrored [expr {$index % 2 != 0}] \
+                gate [dict get $unit gate] left $left right $right \
+                source [expr {$rising ? $left : $right}] drain [expr {$rising ? $right : $left}] \
+                role [dict get $unit device]]
+            incr index
+            incr slot
+        }
+        set previous $source
+    }
+
+    # Right dummies
+    for {set count 0} {$count < $dummies} {incr count} {
+        lappend fingers [dict create index $index slot $slot mirrored [expr {$index % 2 != 0}] \
+            gate $right_tail left $right_tail right $right_tail source $right_tail drain $right_tail role dummy]
+        incr index
+        incr slot
     }
     return $fingers
 }
@@ -132,8 +174,8 @@ proc kuma::row_plan {units dummies tail} {
 proc kuma::row_columns {command fingers} {
     set columns [dict create]
     foreach finger $fingers {
-        set index [dict get $finger index]
-        foreach {column net} [list $index [dict get $finger left] [expr {$index + 1}] [dict get $finger right]] {
+        set slot [dict get $finger slot]
+        foreach {column net} [list $slot [dict get $finger left] [expr {$slot + 1}] [dict get $finger right]] {
             if {[dict exists $columns $column] && [dict get $columns $column] ne $net} {
                 error "$command: diffusion column $column joins nets [dict get $columns $column] and $net"
             }
@@ -208,13 +250,13 @@ proc kuma::draw_row {leaf fingers columns track_of} {
 
     # Fingers
     foreach finger $fingers {
-        set index [dict get $finger index]
-        set column_x [expr {$column_offset + $finger_pitch * $index}]
-        set instance [string map {- m} "F$index"]
+        set slot [dict get $finger slot]
+        set column_x [expr {$column_offset + $finger_pitch * $slot}]
+        set instance [string map {- m} "F[dict get $finger index]"]
         if {[dict get $finger mirrored]} {
             place $leaf $instance h 1.25 0 $column_x 0
         } else {
-            place $leaf $instance "" 0 0 [expr {$finger_pitch * $index}] 0
+            place $leaf $instance "" 0 0 [expr {$finger_pitch * $slot}] 0
         }
     }
 
@@ -231,12 +273,15 @@ proc kuma::draw_row {leaf fingers columns track_of} {
     # Vias from columns and gates to their straps
     set half [expr {$via_size / 2}]
     dict for {column net} $columns {
+        if {[string match *__* $net]} {
+            continue
+        }
         set x [expr {$column_offset + $finger_pitch * $column}]
         set y [lindex $tracks [dict get $track_of $net]]
         paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
     foreach finger $fingers {
-        set x [expr {$column_offset + $finger_pitch * [dict get $finger index] + $gate_offset}]
+        set x [expr {$column_offset + $finger_pitch * [dict get $finger slot] + $gate_offset}]
         set y [lindex $tracks [dict get $track_of [dict get $finger gate]]]
         paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }
@@ -315,6 +360,7 @@ proc kuma::write {folder} {
 }
 
 source [file join $kuma::here pair.tcl]
+source [file join $kuma::here mirror.tcl]
 source [file join $kuma::here guard.tcl]
 source [file join $kuma::here lef.tcl]
 

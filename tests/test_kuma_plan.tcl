@@ -207,8 +207,14 @@ proc unit {side source} {
     return [dict create device $side gate G$side drain D$side source $source]
 }
 
-refuses join_sources {diffusion column 2 joins nets SA and SB} {
-    kuma::row_columns test [kuma::row_plan [list [unit A SA] [unit B SB]] 0 SA]
+# Units with different sources get a diffusion break of one empty slot.
+proc break_columns {} {
+    kuma::row_columns test [kuma::row_plan [list [unit A SA] [unit B SB]] 0 ""]
+}
+report join_sources [expr {[break_columns] eq {0 SA 1 DA 2 SA 3 SB 4 DB 5 SB} ? "" : "columns [break_columns]"}]
+refuses join_crafted {diffusion column 1 joins nets DA and DB} {
+    kuma::row_columns test [list \
+        [dict create slot 0 left S right DA] [dict create slot 1 left DB right S]]
 }
 refuses join_dummy_rail {joins nets VSS and S} {
     kuma::row_columns test [kuma::row_plan [list [unit A S] [unit B S]] 1 VSS]
