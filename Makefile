@@ -9,9 +9,9 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists signoff ringcheck test clean
+.PHONY: all setup layout netlists schematics signoff ringcheck test clean
 
-all: layout netlists
+all: layout netlists schematics
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -31,6 +31,17 @@ layout:
 
 netlists:
 	tclsh netlist/structures.tcl build/reference
+
+# xschem wants a folder of its own under HOME and the kit name in PDK
+SCHEMATICS := tblock
+schematics:
+	rm -rf build/xschem
+	mkdir -p build/xschem/home/.xschem
+	cd build/xschem && for cell in $(SCHEMATICS); do \
+	    PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
+	        ../../xschem/$$cell.sch > $$cell.out 2>&1; \
+	    grep -q "^\.subckt $$cell " $$cell.spice || { cat $$cell.out; echo "no netlist of $$cell"; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Sign-off and own checks

@@ -33,9 +33,15 @@ if {[catch {
 
     # MIM arrays
 
+    # Stacked test block: a pair fed by a mirror, joined by the spine
+    kuma::stack tblock {
+        {nmir12 {G IBIAS D1 TAIL}}
+        {ypair4 {DA OUTA DB OUTB GA INP GB INN S TAIL}}
+    }
+
     # Outputs
     kuma::write build
-    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir} {
+    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir tblock} {
         kuma::lef $cell build/lef
     }
 } message]} {

@@ -70,6 +70,16 @@ proc kuma::guard {name args} {
     pin VSS metal1 [expr {$outer_x0 + $tap_width}] [expr {$outer_y0 + $near}] \
         [expr {$outer_x0 + $tap_width + 0.60}] [expr {$outer_y0 + $far}]
 
+    # VSS strap on Metal2 over the bottom row, so a stack can reach the ring
+    set strap [list $outer_x0 [expr {$outer_y0 + $near}] $outer_x1 [expr {$outer_y0 + $far}]]
+    paint_box metal2 {*}$strap
+    set via [expr {$kuma::via_size / 2}]
+    set middle [expr {$outer_y0 + $tap_width / 2}]
+    for {set x [expr {$outer_x0 + 0.60}]} {$x < $outer_x1 - 0.60} {set x [expr {$x + 1.0}]} {
+        paint_box via1 [expr {$x - $via}] [expr {$middle - $via}] [expr {$x + $via}] [expr {$middle + $via}]
+    }
+    dict set structures $name ring_strap $strap
+
     dict set structures $name ring [dict get $ring outer]
     return $name
 }

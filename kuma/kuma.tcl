@@ -297,7 +297,7 @@ proc kuma::draw_row {leaf fingers columns track_of} {
 proc kuma::record {name kind cell box ports devices {straps {}}} {
     variable structures
     dict set structures $name [dict create kind $kind cell $cell box $box \
-        ports $ports devices $devices straps $straps ring {}]
+        ports $ports devices $devices straps $straps ring {} ring_strap {}]
 }
 
 proc kuma::structure {name} {
@@ -314,8 +314,20 @@ proc kuma::write_structures {file} {
     set channel [open $file w]
     puts $channel "# Structure list written by kuma::write_structures"
     dict for {name record} $structures {
-        puts $channel [format "%-12s %-12s %-8s %s" [dict get $record cell] $name \
-            [dict get $record kind] [join [lmap value [dict get $record box] {format %.3f $value}]]]
+        if {[dict get $record kind] ne "stack"} {
+            puts $channel [format "%-12s %-12s %-8s %s" [dict get $record cell] $name \
+                [dict get $record kind] [join [lmap value [dict get $record box] {format %.3f $value}]]]
+            continue
+        }
+
+        # A stack is listed by its parts, moved into the block
+        foreach part [dict get $record parts] {
+            lassign $part part_name map dx dy
+            lassign [dict get $structures $part_name box] x0 y0 x1 y1
+            puts $channel [format "%-12s %-12s %-8s %.3f %.3f %.3f %.3f" $name $part_name \
+                [dict get $structures $part_name kind] [expr {$x0 + $dx}] [expr {$y0 + $dy}] \
+                [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        }
     }
     close $channel
 }
@@ -362,6 +374,7 @@ proc kuma::write {folder} {
 source [file join $kuma::here pair.tcl]
 source [file join $kuma::here mirror.tcl]
 source [file join $kuma::here guard.tcl]
+source [file join $kuma::here stack.tcl]
 source [file join $kuma::here lef.tcl]
 
 package provide kuma 0.1
