@@ -1,0 +1,116 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_mirror_stack_plan.tcl  Mirror and stack option checks without Magic
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kuma kuma.tcl]
+
+set failures 0
+
+# ----------------------------------------------------------------------------
+# Case helpers
+# ----------------------------------------------------------------------------
+
+proc report {name reason} {
+    if {$reason eq ""} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name [string map {\n { }} $reason]"
+        incr ::failures
+    }
+}
+
+proc refuses {name pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        report $name "accepted, returned \"$message\""
+    } elseif {![regexp -- $pattern $message]} {
+        report $name "message \"$message\" does not match \"$pattern\""
+    } else {
+        report $name ""
+    }
+}
+
+proc accepts {name script} {
+    if {[catch {uplevel 1 $script} message]} {
+        report $name "refused: $message"
+    } else {
+        report $name ""
+    }
+}
+
+proc equals {name got wanted} {
+    report $name [expr {$got eq $wanted ? "" : "got {$got}, wanted {$wanted}"}]
+}
+
+# ----------------------------------------------------------------------------
+# Mirror options, with a case just past each limit
+# ----------------------------------------------------------------------------
+
+set kuma::structures [dict create]
+refuses mirror_device     {unknown device "nokit_nmos"}      {kuma::mirror_plan m {-dev nokit_nmos}}
+refuses mirror_width      {does not match the leaf finger}   {kuma::mirror_plan m {-dev hv_nmos -w 3.61}}
+refuses mirror_ratio_zero {-ratio must be a whole number of at least 1} {kuma::mirror_plan m {-dev hv_nmos -ratio {1 0}}}
+accepts mirror_ratio_one                                     {kuma::mirror_plan m {-dev hv_nmos -ratio {1 1}}}
+refuses mirror_ratio_text {-ratio must be a whole number}    {kuma::mirror_plan m {-dev hv_nmos -ratio {1 x}}}
+refuses mirror_branch_one {needs at least two branches}      {kuma::mirror_plan m {-dev hv_nmos -ratio {3}}}
+refuses mirror_series_0   {-series must be a whole number of at least 1} {kuma::mirror_plan m {-dev hv_nmos -series 0}}
+accepts mirror_series_1                                      {kuma::mirror_plan m {-dev hv_nmos -series 1}}
+refuses mirror_dummies    {-dummies must be a whole number of at least 0} {kuma::mirror_plan m {-dev hv_nmos -dummies -1}}
+accepts mirror_dummies_0                                     {kuma::mirror_plan m {-dev hv_nmos -dummies 0}}
+refuses mirror_option     {unknown option "-units"}          {kuma::mirror_plan m {-dev hv_nmos -units 2}}
+
+# Six strap tracks: a cascode of two branches needs five nets, of three seven
+accepts mirror_tracks_fit                                    {kuma::mirror_plan m {-dev hv_nmos -ratio {1 1} -cascode}}
+refuses mirror_tracks_over {7 nets do not fit the 6 strap tracks} {kuma::mirror_plan m {-dev hv_nmos -ratio {1 1 1} -cascode}}
+accepts mirror_plain_six                                     {kuma::mirror_plan m {-dev hv_pmos -ratio {1 1 1 1 1}}}
+refuses mirror_plain_seven {7 nets do not fit}               {kuma::mirror_plan m {-dev hv_pmos -ratio {1 1 1 1 1 1}}}
+
+# ----------------------------------------------------------------------------
+# Mirror unit order and nets
+# ----------------------------------------------------------------------------
+
+equals order_12_spread   [kuma::mirror_order {1 2} 1] {1 0 1}
+equals order_21_spread   [kuma::mirror_order {2 1} 1] {0 1 0}
+equals order_12_blocks   [kuma::mirror_order {1 2} 0] {0 1 1}
+equals order_22_spread   [kuma::mirror_order {2 2} 1] {0 1 0 1}
+equals order_111_spread  [kuma::mirror_order {1 1 1} 1] {0 1 2}
+
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1 1} -interdigitate}]
+equals zmir_ports [dict get $plan ports] {G D1 D2 VDD VSS}
+equals zmir_nets  [dict get $plan nets] {G D1 D2 VDD}
+equals zmir_columns [dict values [dict get $plan columns]] {VDD VDD G VDD D1 VDD D2 VDD VDD}
+
+set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 1} -cascode}]
+equals cmir_ports   [dict get $plan ports] {G D0 D1 S0 S1 VSS}
+equals cmir_columns [dict values [dict get $plan columns]] {S0 S0 D0 S0 S1 D1 S1 S1}
+equals cmir_break   [lmap finger [dict get $plan fingers] {dict get $finger slot}] {-1 0 1 3 4 5}
+
+# Series: two halves of S fingers, inner nodes reach no strap
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 2 -dummies 0}]
+equals series_columns [dict values [dict get $plan columns]] \
+    {VDD G__u0a1 G G__u0b1 VDD D1__u0a1 D1 D1__u0b1 VDD}
+
+# ----------------------------------------------------------------------------
+# Stack options
+# ----------------------------------------------------------------------------
+
+set kuma::structures [dict create]
+kuma::record p1 pair p1 {0 0 10 8} {DA DB GA GB S VSS} {}
+kuma::record m1 mirror m1 {0 0 10 8} {G D1 VSS} {}
+kuma::record s1 stack s1 {0 0 10 8} {A} {}
+
+refuses stack_empty      {no parts given}                  {kuma::stack b {}}
+refuses stack_unknown    {no structure "nokit_part"}       {kuma::stack b {p1 nokit_part}}
+refuses stack_twice      {part "p1" is given twice}        {kuma::stack b {p1 p1}}
+refuses stack_odd_map    {net map of "p1" has an odd length} {kuma::stack b {{p1 {DA}}}}
+refuses stack_bad_net    {"p1" has no net "DX"}            {kuma::stack b {{p1 {DX OUT}}}}
+refuses stack_bad_block  {bad block net name "1OUT"}       {kuma::stack b {{p1 {DA 1OUT}}}}
+refuses stack_nested     {"s1" is a stack}                 {kuma::stack b {p1 s1}}
+refuses stack_option     {unknown option "-gap"}           {kuma::stack b {p1} -gap 2}
+refuses stack_taken      {structure "p1" exists already}   {kuma::stack p1 {m1}}
+refuses stack_shape      {a part is NAME or}               {kuma::stack b {{p1 {DA OUT} extra}}}
+equals  stack_map        [kuma::stack_parts test {{p1 {DA OUT}} m1}] {{p1 {DA OUT}} {m1 {}}}
+equals  stack_block_net  [list [kuma::block_net {DA OUT} DA] [kuma::block_net {DA OUT} DB]] {OUT DB}
+
+exit [expr {$failures > 0}]
