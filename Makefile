@@ -31,6 +31,7 @@ layout:
 
 netlists:
 	tclsh netlist/structures.tcl build/reference
+	tclsh netlist/caparrays.tcl build/reference
 
 # xschem wants a folder of its own under HOME and the kit name in PDK
 SCHEMATICS := tblock

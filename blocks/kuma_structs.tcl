@@ -32,16 +32,19 @@ if {[catch {
     kuma::guard  cmir      -type ptap
 
     # MIM arrays
+    kuma::caparray cap5p  -units 40 -centroid
+    kuma::caparray capdiv -units {4 3} -centroid -nets {{ZP G} {G VSS}}
 
     # Stacked test block: a pair fed by a mirror, joined by the spine
     kuma::stack tblock {
         {nmir12 {G IBIAS D1 TAIL}}
         {ypair4 {DA OUTA DB OUTB GA INP GB INN S TAIL}}
+        {cap5p  {TOP OUTA}}
     }
 
     # Outputs
     kuma::write build
-    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir tblock} {
+    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir tblock cap5p capdiv} {
         kuma::lef $cell build/lef
     }
 } message]} {

@@ -70,6 +70,9 @@ proc kuma::check_name {command name} {
     if {[dict exists $kuma::structures $name]} {
         error "$command: structure \"$name\" exists already"
     }
+    if {$name in $kuma::leaves} {
+        error "$command: \"$name\" is a leaf cell"
+    }
 }
 
 proc kuma::check_device {command device} {
@@ -374,6 +377,7 @@ proc kuma::write {folder} {
 source [file join $kuma::here pair.tcl]
 source [file join $kuma::here mirror.tcl]
 source [file join $kuma::here guard.tcl]
+source [file join $kuma::here caparray.tcl]
 source [file join $kuma::here stack.tcl]
 source [file join $kuma::here lef.tcl]
 
