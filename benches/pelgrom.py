@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# pelgrom.py  Monte Carlo offset sigma against the hand figure
+# pelgrom.py  Monte Carlo mismatch sigma against the hand figure
 # ----------------------------------------------------------------------------
 
 import csv
@@ -8,8 +8,9 @@ import math
 import re
 import sys
 
-USAGE = "usage: pelgrom.py VALUES_CSV ROW HAND_MV [TOLERANCE]"
+USAGE = "usage: pelgrom.py [--unit mV|%] VALUES_CSV ROW HAND [TOLERANCE]"
 DEFAULT_TOLERANCE = 0.30
+SUFFIXES = {"mV": "mv", "%": "pct"}
 
 
 class InputError(Exception):
@@ -26,7 +27,7 @@ def parse_number(text, what):
     return value
 
 
-def read_row(path, row_name):
+def read_row(path, row_name, unit):
     try:
         with open(path, newline="") as handle:
             rows = list(csv.DictReader(handle))
@@ -51,8 +52,8 @@ def read_row(path, row_name):
     units = {row["unit"] for row in picked}
     if len(wheres) != 1 or len(netlists) != 1:
         raise InputError(f"the two values of {row_name} come from different runs")
-    if units != {"mV"}:
-        raise InputError(f"{row_name} is in {sorted(units)}, not mV")
+    if units != {unit}:
+        raise InputError(f"{row_name} is in {sorted(units)}, not {unit}")
     where = wheres.pop()
     match = re.search(r"3sigma of (\d+) samples", where)
     if not match:
@@ -63,15 +64,22 @@ def read_row(path, row_name):
 
 
 def main(argv):
+    unit = "mV"
+    if len(argv) > 1 and argv[1] == "--unit":
+        if len(argv) < 3 or argv[2] not in SUFFIXES:
+            print(USAGE, file=sys.stderr)
+            return 2
+        unit = argv[2]
+        argv = argv[:1] + argv[3:]
     if len(argv) not in (4, 5):
         print(USAGE, file=sys.stderr)
         return 2
     try:
-        hand = parse_number(argv[3], "HAND_MV")
+        hand = parse_number(argv[3], "HAND")
         tolerance = parse_number(argv[4], "TOLERANCE") if len(argv) == 5 else DEFAULT_TOLERANCE
         if hand <= 0 or not 0 < tolerance < 1:
-            raise InputError("HAND_MV must be positive and TOLERANCE between 0 and 1")
-        low, high, samples, netlist = read_row(argv[1], argv[2])
+            raise InputError("HAND must be positive and TOLERANCE between 0 and 1")
+        low, high, samples, netlist = read_row(argv[1], argv[2], unit)
     except InputError as error:
         print(f"pelgrom: {error}", file=sys.stderr)
         return 2
@@ -80,12 +88,13 @@ def main(argv):
     sigma = (high - low) / 6
     mean = (high + low) / 2
     ratio = sigma / hand
-    print(f"netlist  = {netlist}")
-    print(f"samples  = {samples}")
-    print(f"mean_mv  = {mean:.4f}")
-    print(f"sigma_mv = {sigma:.4f}")
-    print(f"hand_mv  = {hand:.4f}")
-    print(f"ratio    = {ratio:.4f}")
+    suffix = SUFFIXES[unit]
+    lines = [("netlist", netlist), ("samples", samples),
+             (f"mean_{suffix}", f"{mean:.4f}"), (f"sigma_{suffix}", f"{sigma:.4f}"),
+             (f"hand_{suffix}", f"{hand:.4f}"), ("ratio", f"{ratio:.4f}")]
+    width = max(len(name) for name, _ in lines)
+    for name, value in lines:
+        print(f"{name:<{width}} = {value}")
 
     # exit 1 outside the band, 2 for unreadable input
     if abs(ratio - 1) > tolerance:

@@ -33,12 +33,12 @@ says "open" with the part that will cover it.
      - ABAB and a 1:1:1 interdigitated mirror put two drains on one shared column, and dummies on VSS short the tail.
      - high
      - The placement unit is two mirrored fingers sharing their drain, neighbours share only source columns, and a dummy sits on the net of the column it shares.
-     - ``ypair4`` (ABBA, one dummy a side) and ``npair_abab`` (ABAB, two dummies a side) extracted alone and matched against their structural netlists in ``signoff run signoff/kuma.toml``; the generator refuses a row whose column touches two nets (``kuma::row_columns``, cases in ``tests/test_kuma_plan.tcl``). Mirrors {1 1 1} and {1 2} are open until ``kuma::mirror`` exists.
+     - ``ypair4`` (ABBA, one dummy a side) and ``npair_abab`` (ABAB, two dummies a side) extracted alone and matched against their structural netlists in ``signoff run signoff/kuma.toml``; the mirrors ``zmir`` ({1 1 1}, interdigitated) and ``nmir12`` ({1 2}, interdigitated) matched the same way; the generator refuses a row whose column touches two nets (``kuma::row_columns``, cases in ``tests/test_kuma_plan.tcl`` and ``tests/test_mirror_stack_plan.tcl``).
    * - R4
      - Unit devices at 120 uA give 43 mV of output offset at 3 sigma against the 15 mV row.
      - high
      - Class AB Xp output and Zp copy at 30 uA from series-stacked units, Y pairs of 16 fingers or more, VC tuned in every sample.
-     - The Y pair ``ypair`` has 16 fingers a device and its offset row ``ypair_offset`` is measured by the ``pairmc`` bench. The conveyor offset cases are open.
+     - The Y pair ``ypair`` has 16 fingers a device and its offset row ``ypair_offset`` is measured by the ``pairmc`` bench. ``kuma::mirror -series`` builds the series-stacked copy (``smir4``, signed off in ``signoff/kuma.toml``). The conveyor offset cases are open.
    * - R5
      - Alpha and beta built to the old magnitude targets give +1.4 dB to +1.6 dB of peaking past f0.
      - high
@@ -48,7 +48,7 @@ says "open" with the part that will cover it.
      - A plain L = 0.72 um mirror gives R_Zp of 81 kohm at ff_cold and -1.1 dB at 100 kHz.
      - high
      - Cascoded or series-stacked Zp output of at least 500 kohm at ff_cold.
-     - open: ``kuma::mirror -series`` and an operating-point bench printing R_Zp
+     - ``kuma::mirror -series`` (``smir4``) and ``kuma::mirror -cascode`` (``cmir``, the common-gate row of a cascode) are built and signed off; the operating-point bench printing R_Zp at ff_cold is open.
    * - R7
      - A step back from REF + 20 mV to REF - 100 mV gives the fall 100 mV of overdrive, so a slow fall passes.
      - high

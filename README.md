@@ -41,15 +41,33 @@ second runs the tests.
 
 ## 4. Structures
 
-The structures built by `blocks/kuma_structs.tcl` are listed below. Each sits
-in its own ptap ring.
+The package commands are listed below.
 
-| cell | device | fingers a device | pattern | dummies at each end |
-|---|---|---|---|---|
-| ypair | hv_nmos | 16 | ABBA | 1 |
-| ypair4 | hv_nmos | 4 | ABBA | 1 |
-| npair_abab | hv_nmos | 4 | ABAB | 2 |
-| ppair | hv_pmos | 4 | ABBA | 1 |
+| command | builds |
+|---|---|
+| `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies |
+| `kuma::mirror` | a mirror whose branches hold unit counts in a ratio, optionally interdigitated, series-stacked (`-series`) or as the common-gate row of a cascode (`-cascode`) |
+| `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units |
+| `kuma::guard` | a closed ptap ring around one pair or mirror, tied to VSS |
+| `kuma::stack` | a block of parts in a column, joined by a Metal3 spine, with Metal4 supply rails |
+| `kuma::lef` | a LEF abstract of a built cell |
+
+The structures built by `blocks/kuma_structs.tcl` are listed below. Every
+pair and mirror sits in its own ptap ring.
+
+| cell | command | content |
+|---|---|---|
+| ypair | pair | hv_nmos, 16 fingers a device, ABBA, one dummy a side |
+| ypair4 | pair | hv_nmos, 4 fingers a device, ABBA, one dummy a side |
+| npair_abab | pair | hv_nmos, 4 fingers a device, ABAB, two dummies a side |
+| ppair | pair | hv_pmos, 4 fingers a device, ABBA, one dummy a side |
+| zmir | mirror | hv_pmos, {1 1 1}, interdigitated |
+| nmir12 | mirror | hv_nmos, {1 2}, interdigitated |
+| smir4 | mirror | hv_pmos, {1 1}, four fingers in series |
+| cmir | mirror | hv_nmos, {1 1}, cascode row |
+| cap5p | caparray | 40 units, 5 pF |
+| capdiv | caparray | divider of 4 and 3 units |
+| tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
 
 ## 5. Open items
 
