@@ -1,0 +1,240 @@
+# zmir and smir4 current-ratio error
+
+## 1. Devices and bench
+
+Both mirrors are built from sg13_hv_pmos fingers of W = 3.6 um and
+L = 0.72 um with sources and body on VDD. In `zmir` each of the three
+branches is one two-finger unit, interdigitated with one dummy at each end.
+Branch 0 is the diode. In `smir4` each of the two branches is one unit made
+of two halves in parallel, and each half is a stack of four fingers in
+series (effective L = 2.88 um). The Zp copy of the conveyor runs near 30 uA,
+so both are measured at that current.
+
+The benches `benches/mirrormc_zmir.sp` and `benches/mirrormc_smir4.sp`
+connect the ports as listed below.
+
+| port | function | bench connection |
+|---|---|---|
+| G | diode drain and all gates | 30 uA drawn to VSS through a 0 V current probe |
+| D1, D2 | output drains (D2 in zmir only) | held at V(G) by a unity VCVS, through 0 V probes |
+| VDD | sources and body | vdd |
+| VSS | ptap ring | 0 V |
+
+The printed error of output k is `errk_pct` = (I(Dk) / I(G) - 1) x 100.
+The outputs follow the diode voltage, so every active finger sees the same
+Vsd and the error is mismatch alone. With the outputs at vdd/2 instead, the
+output conductance adds a systematic error that belongs to the circuit
+around the cell, not to the cell. The nominal error with `--samples 0` is
+below 1e-9 % on the schematic and on the layout.
+
+The operating point at tt and 27 C is listed below. It was printed by
+`signoff sim signoff/kuma.toml mirrorop_zmir --schematic --corner tt
+--samples 0` and the same command with `mirrorop_smir4` (benches
+`benches/mirrorop_zmir.sp` and `benches/mirrorop_smir4.sp`).
+
+| quantity | zmir | smir4 |
+|---|---|---|
+| current of one finger or stack | 15.00 uA | 15.00 uA |
+| Vsg of the diode | 1.065 V | 1.518 V |
+| gm/Id of one finger | 4.450 /V | |
+| gm/Id of one stack, from Vsg against Iref +/- 1 % | | 2.173 /V |
+| error with the outputs at vdd/2 (1.65 V) | 0.829 % | 0.054 % |
+
+Both mirrors run in strong inversion. The stack of smir4 is described in
+section 4.
+
+## 2. Kit mismatch parameters
+
+The kit's files `sg13g2_moshv_mismatch.lib` and
+`sg13g2_moshv_mod_mismatch.lib` give every sg13_hv_pmos instance its own
+random delvto and factuo, each with a sigma of the kit value divided by
+sqrt(m l w) with l and w in um, and draw w and l of every instance with a
+3 nm sigma that does not scale with area. Every finger is its own instance
+in the schematic and in the extracted netlist.
+
+The sigma of one finger (l w = 2.592 um^2) follows in the table below.
+
+| parameter | kit value | sigma of one finger |
+|---|---|---|
+| delvto | 4.5 mV | 2.795 mV |
+| factuo | 0.004 | 0.248 % |
+| l | 3 nm | 3 nm (0.42 % of L) |
+| w | 3 nm | 3 nm (0.08 % of W) |
+
+## 3. Hand calculation, zmir
+
+The diode branch carries exactly Iref, so its fingers set V(G), and the
+error of an output is the mean current deviation of its two fingers minus
+that of the two diode fingers at equal Vsg. Every finger enters with a
+weight of one half. A threshold shift moves the finger current by gm/Id
+times the shift, and factuo scales it directly. The w and l draws are not
+Pelgrom terms, and their weights were taken from `benches/mirrorop_zmir.sp`,
+which moves one finger both ways and takes the central difference of err1.
+
+The weights of one output finger (xm3) are compared with the hand values in
+the table below (command as in section 1). A diode finger (xm1) gives the
+same values with the opposite sign.
+
+| parameter | simulated weight | hand weight |
+|---|---|---|
+| delvto | -0.2261 % per mV | -(gm/Id)/2 = -0.2225 % per mV |
+| factuo | 0.4725 % per % | 1/2 = 0.5 % per % |
+| l | -0.0875 % per nm | |
+| w | 0.0134 % per nm | 1/(2 W) = 0.0139 % per nm |
+
+The 1/L scaling of the current alone gives an l weight of 0.0694 % per nm.
+The rest is taken to be the change of threshold with L at this length.
+
+Each term is the weight times the sigma of section 2 times sqrt(4), for the
+four fingers that enter one output. The terms add in quadrature as listed
+below.
+
+| term | sigma of err1 |
+|---|---|
+| delvto | 1.244 % |
+| factuo | 0.248 % |
+| l | 0.525 % |
+| w | 0.080 % |
+| total | 1.375 % |
+| total, 3 sigma | 4.12 % |
+
+The threshold term carries 82 % of the variance and the l term 15 %. The
+same figure holds for err2. The two outputs share the diode fingers, so
+err1 and err2 are correlated with a coefficient of 0.5.
+
+## 4. Hand calculation, smir4
+
+A unit is two halves in parallel, so the current deviation of a unit is the
+mean of those of its halves, and the error is that of the output unit minus
+that of the diode unit. Each instance therefore enters the error with half
+of its weight within its stack, and 16 instances enter in all.
+
+The four instances of a stack carry the same current, so each takes an
+equal share of the integral of inversion charge over channel potential
+along the stack. A threshold shift in one instance moves the current in
+proportion to the drop of inversion charge across that instance. In strong
+inversion the charge falls linearly with channel potential, which puts the
+inner nodes at 1 - sqrt(1 - k/4) of the saturation voltage (k = 1, 2, 3
+from VDD) and gives the instances threshold weights of 0.134, 0.159, 0.207
+and 0.500 of the stack's gm/Id. The drain-end instance alone carries half.
+In weak inversion the weights would be equal. A factuo deviation scales the
+share of one instance, so its weight is 1/4 of the stack current at any
+inversion level.
+
+The stack is therefore not a single device of L = 2.88 um. The threshold
+weights have a sum of squares of 0.336 instead of 0.25, so the threshold
+term is 16 % above that of the single device. The four l draws of 3 nm each
+also give twice the 1/L spread of one 2.88 um device, because they do not
+shrink with area.
+
+The simulated inner nodes sit at 0.0828 V, 0.1813 V and 0.3122 V below VDD.
+Scaled so that the third sits at 0.5, they are 0.133, 0.290 and 0.5,
+against 0.134, 0.293 and 0.5 from the square law. The weights of one output stack, xm9 at VDD to
+xm12 at D1, are compared with the hand values in the table below (command
+as in section 1). The diode stack, xm1 to xm4, gives the same values with
+the opposite sign.
+
+| instance | gm/Id | delvto weight | share of the stack | hand share | factuo weight | l weight | w weight |
+|---|---|---|---|---|---|---|---|
+| xm9 | 1.076 /V | -0.01375 % per mV | 0.124 | 0.134 | 0.1041 % per % | -0.0194 % per nm | 0.0033 % per nm |
+| xm10 | 1.348 /V | -0.01726 % per mV | 0.156 | 0.159 | 0.1072 % per % | -0.0197 % per nm | 0.0034 % per nm |
+| xm11 | 1.885 /V | -0.02441 % per mV | 0.221 | 0.207 | 0.1124 % per % | -0.0200 % per nm | 0.0034 % per nm |
+| xm12 | 4.430 /V | -0.05508 % per mV | 0.499 | 0.500 | 0.1155 % per % | -0.0222 % per nm | 0.0033 % per nm |
+
+The delvto weights add up to 0.1105 % per mV, which is (gm/Id)/2 for a
+stack gm/Id of 2.210 /V, 1.7 % above the 2.173 /V of section 1 (zmir shows
+the same 1.6 %). The hand factuo weight is 1/8 = 0.125 % per %, and the
+simulated ones add up to 0.88 of it. The hand l weight from 1/L alone is
+1/(8 L) = 0.0174 % per nm.
+
+The threshold term is (gm/Id) x 2.795 mV x sqrt(0.336), the factuo term is
+0.248 % x sqrt(16) / 8, and the l and w terms are 3 nm times the simulated
+weights over all 16 instances. The terms add in quadrature as listed below.
+
+| term | sigma of err1 |
+|---|---|
+| delvto | 0.352 % |
+| factuo | 0.124 % |
+| l | 0.244 % |
+| w | 0.040 % |
+| total | 0.448 % |
+| total, 3 sigma | 1.34 % |
+
+The threshold term carries 62 % of the variance and the l term 30 %. The
+simulated threshold and factuo weights give 0.359 % and 0.109 % for the
+first two terms and a total of 0.449 %.
+
+## 5. Simulated error
+
+The Monte Carlo results at tt and 27 C are listed below. Each row was made
+by `signoff sim signoff/kuma.toml mirrormc_zmir --corner tt --samples N`
+and the same command with `mirrormc_smir4`, with `--schematic` for the
+schematic rows. The layout rows use the netlists that signoff extracts from
+`build/gds/zmir.gds` and `build/gds/smir4.gds`. Sigma is the sample
+standard deviation, taken from the two values that signoff writes to
+`spec/values.csv` for the rows of section 6.
+
+| figure | netlist | samples | mean | sigma | sigma / hand | worst of mean +/- 3 sigma |
+|---|---|---|---|---|---|---|
+| zmir err1 | schematic | 40 | 0.023 % | 1.037 % | 0.754 | 3.13 % |
+| zmir err2 | schematic | 40 | 0.003 % | 1.294 % | 0.941 | 3.88 % |
+| zmir err1 | layout | 40 | 0.034 % | 1.531 % | 1.114 | 4.63 % |
+| zmir err2 | layout | 40 | 0.115 % | 1.563 % | 1.137 | 4.80 % |
+| zmir err1 | schematic | 1000 | 0.019 % | 1.388 % | 1.009 | 4.18 % |
+| zmir err2 | schematic | 1000 | -0.006 % | 1.365 % | 0.993 | -4.10 % |
+| zmir err1 | layout | 1000 | -0.005 % | 1.446 % | 1.052 | -4.34 % |
+| zmir err2 | layout | 1000 | -0.059 % | 1.383 % | 1.006 | -4.21 % |
+| smir4 err1 | schematic | 40 | -0.042 % | 0.387 % | 0.864 | -1.20 % |
+| smir4 err1 | layout | 40 | -0.078 % | 0.455 % | 1.016 | -1.44 % |
+| smir4 err1 | schematic | 1000 | -0.005 % | 0.441 % | 0.984 | -1.33 % |
+| smir4 err1 | layout | 1000 | 0.002 % | 0.444 % | 0.991 | 1.33 % |
+
+The 1000-sample runs lie within 5.2 % of the hand figures, less than 2.5
+standard errors (2.2 % at 1000 samples). A run of 40 samples takes about 2 s on eight
+cores, and one of 1000 samples 30 to 36 s.
+
+The Zp copy row of the architecture budget allows 1.5 mV at R_M = 5 kohm,
+which is 1 % of 30 uA. One sigma of smir4 is 0.134 uA or 0.67 mV there,
+and one of zmir 0.41 uA or 2.1 mV. The systematic error of zmir at vdd/2
+adds another 1.2 mV, and that of smir4 0.08 mV.
+
+## 6. Specification rows
+
+The rows below are stretch rows. They are printed by `signoff run` and gate
+nothing.
+
+| row | figure | samples, statistic | limits |
+|---|---|---|---|
+| zmir_err1 | mirrormc_zmir.err1_pct | 40, 3sigma | -6 % to 6 % |
+| zmir_err2 | mirrormc_zmir.err2_pct | 40, 3sigma | -6 % to 6 % |
+| smir4_err1 | mirrormc_smir4.err1_pct | 40, 3sigma | -2 % to 2 % |
+
+Each limit is 4.3 hand sigma, rounded up. The sample sigma of 40 draws
+stays below 1.30 of the true value and the sample mean within 0.41 sigma
+of zero with 99 % probability each, so a correct cell gives mean plus and
+minus 3 sigma within 3 x 1.30 + 0.41 = 4.3 sigma.
+
+## 7. Comparison test
+
+`tests/test_mirror_pelgrom.sh` runs both 40-sample tt benches on the
+schematic, and on the layout once `build/gds/zmir.gds` and
+`build/gds/smir4.gds` are built. `benches/pelgrom.py --unit %` then
+requires each simulated sigma to lie within 1 +/- 0.30 of the hand figure,
+the band that `doc/pair_offset.md` section 5 explains. A factor of 2 either
+way leaves the band with a probability above 99.9 %. The test takes about
+13 s.
+
+The cases of the percent mode in `tests/cases/pelgrom/percent_edges.csv`
+are listed below.
+
+| case | content | exit |
+|---|---|---|
+| `percent_inside_low`, `percent_outside_low` | sigma 0.705 and 0.695 of the hand figure, smaller value first in one, larger in the other | 0, 1 |
+| `percent_inside_high`, `percent_outside_high` | sigma 1.295 and 1.305, in both orders as well | 0, 1 |
+| `percent_read_as_mv` | a percent row read without `--unit %` | 2 |
+| `mv_read_as_percent` | an mV row read with `--unit %` | 2 |
+| `unknown_unit`, `unit_without_value`, `unit_without_hand` | `--unit uA`, `--unit` alone, no hand figure | 2 |
+
+The hand calculation and the kit model cover random mismatch only, and the
+rows are run at tt alone. Each branch is a single unit, so the row order
+does not cancel a linear gradient, and no gradient is modelled.
