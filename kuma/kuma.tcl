@@ -291,6 +291,39 @@ proc kuma::draw_row {leaf fingers columns track_of} {
     return [list $x0 $x1]
 }
 
+# Labels each strap at its left end, and the body on the tie strip where no
+# strap carries it.
+proc kuma::label_row {track_of x0 body} {
+    variable tracks
+    variable tie_y
+    variable tie_height
+    dict for {net track} $track_of {
+        set y [lindex $tracks $track]
+        pin $net metal2 $x0 [expr {$y - 0.15}] [expr {$x0 + 0.30}] [expr {$y + 0.15}]
+    }
+    if {$body ne "VSS" && ![dict exists $track_of $body]} {
+        set half [expr {$tie_height / 2}]
+        pin $body metal1 0.0 [expr {$tie_y - $half}] 0.30 [expr {$tie_y + $half}]
+    }
+}
+
+# Records a finger row with its devices and strap boxes.
+proc kuma::record_row {name kind device fingers track_of x0 x1 box ports} {
+    variable tracks
+    variable strap_width
+    set model [dict get $device model]
+    set body [dict get $device body]
+    set devices [lmap finger $fingers {
+        list $model [dict get $finger drain] [dict get $finger gate] [dict get $finger source] $body
+    }]
+    set straps [dict create]
+    dict for {net track} $track_of {
+        set y [lindex $tracks $track]
+        dict set straps $net [list $x0 [expr {$y - $strap_width / 2}] $x1 [expr {$y + $strap_width / 2}]]
+    }
+    record $name $kind $name $box $ports $devices $straps
+}
+
 # ----------------------------------------------------------------------------
 # Records and outputs
 # ----------------------------------------------------------------------------

@@ -107,12 +107,10 @@ proc kuma::mirror_plan {name arguments} {
 }
 
 proc kuma::mirror {name args} {
-    variable tracks
     variable tie_y
     variable tie_height
     variable column_offset
     variable finger_pitch
-    variable strap_width
 
     set plan [mirror_plan $name $args]
     set device [dict get $plan device]
@@ -138,30 +136,12 @@ proc kuma::mirror {name args} {
                 paint_box metal1 [expr {$x - 0.13}] [expr {$tie_y - $half}] [expr {$x + 0.13}] 0.10
             }
         }
-
-        # Labels at the left end of each strap, body on the tie strip
-        dict for {net track} $track_of {
-            set y [lindex $tracks $track]
-            pin $net metal2 $x0 [expr {$y - 0.15}] [expr {$x0 + 0.30}] [expr {$y + 0.15}]
-        }
-        if {$body ne "VSS" && ![dict exists $track_of $body]} {
-            pin $body metal1 0.0 [expr {$tie_y - $half}] 0.30 [expr {$tie_y + $half}]
-        }
+        label_row $track_of $x0 $body
         set box [cell_box]
     } message]} {
         drop_cell $name
         error $message
     }
-
-    set model [dict get $device model]
-    set devices [lmap finger [dict get $plan fingers] {
-        list $model [dict get $finger drain] [dict get $finger gate] [dict get $finger source] $body
-    }]
-    set straps [dict create]
-    dict for {net track} $track_of {
-        set y [lindex $tracks $track]
-        dict set straps $net [list $x0 [expr {$y - $strap_width / 2}] $x1 [expr {$y + $strap_width / 2}]]
-    }
-    record $name mirror $name $box [dict get $plan ports] $devices $straps
+    record_row $name mirror $device [dict get $plan fingers] $track_of $x0 $x1 $box [dict get $plan ports]
     return $name
 }

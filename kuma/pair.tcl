@@ -52,9 +52,6 @@ proc kuma::pair_plan {name arguments} {
 }
 
 proc kuma::pair {name args} {
-    variable tie_y
-    variable tie_height
-
     set plan [pair_plan $name $args]
     set device [dict get $plan device]
     set body [dict get $device body]
@@ -63,36 +60,18 @@ proc kuma::pair {name args} {
         lappend ports $body
     }
     lappend ports VSS
+    set track_of {S 0 GA 1 GB 2 DA 3 DB 4}
 
     open_cell "kuma::pair $name" $name
     if {[catch {
         lassign [draw_row [dict get $device leaf] [dict get $plan fingers] [dict get $plan columns] \
-            {S 0 GA 1 GB 2 DA 3 DB 4}] x0 x1
-
-        # Labels at the left end of each strap, body on the tie strip
-        foreach {net track} {S 0 GA 1 GB 2 DA 3 DB 4} {
-            set y [lindex $kuma::tracks $track]
-            pin $net metal2 $x0 [expr {$y - 0.15}] [expr {$x0 + 0.30}] [expr {$y + 0.15}]
-        }
-        if {$body ne "VSS"} {
-            set half [expr {$tie_height / 2}]
-            pin $body metal1 0.0 [expr {$tie_y - $half}] 0.30 [expr {$tie_y + $half}]
-        }
+            $track_of] x0 x1
+        label_row $track_of $x0 $body
         set box [cell_box]
     } message]} {
         drop_cell $name
         error $message
     }
-
-    set model [dict get $device model]
-    set devices [lmap finger [dict get $plan fingers] {
-        list $model [dict get $finger drain] [dict get $finger gate] [dict get $finger source] $body
-    }]
-    set straps [dict create]
-    foreach {net track} {S 0 GA 1 GB 2 DA 3 DB 4} {
-        set y [lindex $kuma::tracks $track]
-        dict set straps $net [list $x0 [expr {$y - $kuma::strap_width / 2}] $x1 [expr {$y + $kuma::strap_width / 2}]]
-    }
-    record $name pair $name $box $ports $devices $straps
+    record_row $name pair $device [dict get $plan fingers] $track_of $x0 $x1 $box $ports
     return $name
 }

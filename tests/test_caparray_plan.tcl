@@ -5,45 +5,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kuma kuma.tcl]
-
-set failures 0
+source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Case helpers
 # ----------------------------------------------------------------------------
-
-proc report {name reason} {
-    if {$reason eq ""} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name [string map {\n { }} $reason]"
-        incr ::failures
-    }
-}
-
-proc refuses {name pattern script} {
-    set kuma::structures [dict create]
-    if {![catch {uplevel 1 $script} message]} {
-        report $name "accepted"
-    } elseif {![regexp -- $pattern $message]} {
-        report $name "message \"$message\" does not match \"$pattern\""
-    } else {
-        report $name ""
-    }
-}
-
-proc accepts {name script} {
-    set kuma::structures [dict create]
-    if {[catch {uplevel 1 $script} message]} {
-        report $name "refused: $message"
-    } else {
-        report $name ""
-    }
-}
-
-proc equals {name got wanted} {
-    report $name [expr {$got eq $wanted ? "" : "got {$got}, wanted {$wanted}"}]
-}
 
 proc plan {args} {
     return [kuma::caparray_plan c $args]

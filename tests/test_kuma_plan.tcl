@@ -5,42 +5,13 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kuma kuma.tcl]
-
-set failures 0
+source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Case helpers
 # ----------------------------------------------------------------------------
 
-proc report {name reason} {
-    if {$reason eq ""} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name [string map {\n { }} $reason]"
-        incr ::failures
-    }
-}
-
 # The script must fail with a message matching pattern.
-proc refuses {name pattern script} {
-    set kuma::structures [dict create]
-    if {![catch {uplevel 1 $script} message]} {
-        report $name "accepted, returned \"$message\""
-    } elseif {![regexp -- $pattern $message]} {
-        report $name "message \"$message\" does not match \"$pattern\""
-    } else {
-        report $name ""
-    }
-}
-
-proc accepts {name script} {
-    set kuma::structures [dict create]
-    if {[catch {uplevel 1 $script} message]} {
-        report $name "refused: $message"
-    } else {
-        report $name ""
-    }
-}
 
 proc plan {name args} {
     return [kuma::pair_plan $name $args]

@@ -5,43 +5,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kuma kuma.tcl]
-
-set failures 0
+source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Case helpers
 # ----------------------------------------------------------------------------
-
-proc report {name reason} {
-    if {$reason eq ""} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name [string map {\n { }} $reason]"
-        incr ::failures
-    }
-}
-
-proc refuses {name pattern script} {
-    if {![catch {uplevel 1 $script} message]} {
-        report $name "accepted, returned \"$message\""
-    } elseif {![regexp -- $pattern $message]} {
-        report $name "message \"$message\" does not match \"$pattern\""
-    } else {
-        report $name ""
-    }
-}
-
-proc accepts {name script} {
-    if {[catch {uplevel 1 $script} message]} {
-        report $name "refused: $message"
-    } else {
-        report $name ""
-    }
-}
-
-proc equals {name got wanted} {
-    report $name [expr {$got eq $wanted ? "" : "got {$got}, wanted {$wanted}"}]
-}
 
 # ----------------------------------------------------------------------------
 # Mirror options, with a case just past each limit
@@ -100,6 +68,7 @@ kuma::record p1 pair p1 {0 0 10 8} {DA DB GA GB S VSS} {}
 kuma::record m1 mirror m1 {0 0 10 8} {G D1 VSS} {}
 kuma::record s1 stack s1 {0 0 10 8} {A} {}
 
+set keep_structures 1
 refuses stack_empty      {no parts given}                  {kuma::stack b {}}
 refuses stack_unknown    {no structure "nokit_part"}       {kuma::stack b {p1 nokit_part}}
 refuses stack_twice      {part "p1" is given twice}        {kuma::stack b {p1 p1}}

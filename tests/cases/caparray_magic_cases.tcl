@@ -4,40 +4,14 @@
 # Run from the project root by tests/test_caparray_magic.sh.
 
 set root [pwd]
-set out [file join $root build tests caparray_magic]
+set out [file join $root build tests caparray_magic_cases]
 lappend auto_path [file join $root kuma]
 addpath [file join $root leaf]
-
-set failures 0
+source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Case helpers
 # ----------------------------------------------------------------------------
-
-proc report {name reason} {
-    if {$reason eq ""} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name [string map {\n { }} $reason]"
-        incr ::failures
-    }
-}
-
-proc has_cell {name} {
-    return [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
-}
-
-# Port names of a cell in Magic's own order
-proc layout_ports {cell} {
-    load $cell -silent
-    set names {}
-    set index [port first]
-    while {$index >= 0 && [llength $names] < 100} {
-        lappend names [port $index name]
-        set index [port $index next]
-    }
-    return $names
-}
 
 # A refused call must match the pattern and leave no cell and no record.
 proc refuses_clean {name cell pattern arguments} {

@@ -4,41 +4,14 @@
 # Run from the project root by tests/test_kuma_magic.sh.
 
 set root [pwd]
-set out [file join $root build tests kuma_magic]
+set out [file join $root build tests kuma_magic_cases]
 lappend auto_path [file join $root kuma]
 addpath [file join $root leaf]
-
-set failures 0
+source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
 # Case helpers
 # ----------------------------------------------------------------------------
-
-proc report {name reason} {
-    if {$reason eq ""} {
-        puts "ok $name"
-    } else {
-        puts "not ok $name [string map {\n { }} $reason]"
-        incr ::failures
-    }
-}
-
-proc has_cell {name} {
-    return [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
-}
-
-# Port names of a cell in Magic's own order. Magic commands are called by
-# their plain names, because Magic dispatches on the name it was called with.
-proc layout_ports {cell} {
-    load $cell -silent
-    set names {}
-    set index [port first]
-    while {$index >= 0 && [llength $names] < 100} {
-        lappend names [port $index name]
-        set index [port $index next]
-    }
-    return $names
-}
 
 proc near {a b} {
     return [expr {abs($a - $b) < 0.0051}]
