@@ -31,6 +31,10 @@ if {[catch {
     kuma::mirror cmir      -dev hv_nmos -ratio {1 1} -dummies 1 -cascode
     kuma::guard  cmir      -type ptap
 
+    # Triode resistor row: two units of two fingers in series
+    kuma::resistor rtest   -dev hv_nmos -series 2 -units 2 -dummies 1
+    kuma::guard    rtest   -type ptap
+
     # MIM arrays
     kuma::caparray cap5p  -units 40 -centroid
     kuma::caparray capdiv -units {4 3} -centroid -nets {{ZP G} {G VSS}}
@@ -44,7 +48,7 @@ if {[catch {
 
     # Outputs
     kuma::write build
-    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir tblock cap5p capdiv} {
+    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir rtest tblock cap5p capdiv} {
         kuma::lef $cell build/lef
     }
 } message]} {

@@ -409,6 +409,7 @@ proc kuma::write {folder} {
 
 source [file join $kuma::here pair.tcl]
 source [file join $kuma::here mirror.tcl]
+source [file join $kuma::here resistor.tcl]
 source [file join $kuma::here guard.tcl]
 source [file join $kuma::here caparray.tcl]
 source [file join $kuma::here stack.tcl]

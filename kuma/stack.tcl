@@ -143,7 +143,7 @@ proc kuma::stack {name parts args} {
             set x [dict get $track_x $net]
             foreach strap [dict get $straps $net] {
                 lassign $strap sx0 sy0 sx1 sy1 part_name
-                if {[dict get $structures $part_name kind] ni {pair mirror}} {
+                if {[dict get $structures $part_name kind] ni {pair mirror resistor}} {
                     continue
                 }
                 set middle [expr {($sy0 + $sy1) / 2}]

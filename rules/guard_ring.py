@@ -25,7 +25,7 @@ VIAS    = [(19, 0), (29, 0), (49, 0), (66, 0)]
 # Magic writes label text on datatype 25 and port pins on datatype 2
 LABEL_DATATYPES = (25, 2)
 
-CHECKED_KINDS   = ("pair", "mirror")
+CHECKED_KINDS   = ("pair", "mirror", "resistor")
 KNOWN_KINDS     = CHECKED_KINDS + ("caparray", "ring", "stack")
 TOLERANCE_UM    = 0.005
 GROUND_LABEL    = "VSS"
@@ -244,7 +244,7 @@ def check_structure(layers, structure, neighbours):
 # ----------------------------------------------------------------------------
 def main():
     parser = argparse.ArgumentParser(
-        description="Check the ptap ring of every listed pair and mirror.")
+        description="Check the ptap ring of every listed pair, mirror and resistor.")
     parser.add_argument("--list", default="build/layout/structures.txt")
     parser.add_argument("--gds-dir", default="build/gds")
     arguments = parser.parse_args()
@@ -291,7 +291,7 @@ def main():
                   f"{structure.name} alone, tied to {GROUND_LABEL}")
 
     if not checked:
-        print("ERROR the list holds no pair or mirror, so nothing was checked")
+        print("ERROR the list holds no pair, mirror or resistor, so nothing was checked")
         return 2
     print(f"ring check: {checked} structures, {failed} failed")
     return 1 if failed else 0

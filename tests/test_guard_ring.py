@@ -56,7 +56,7 @@ CASES = {
                                        "pair_b": "ring hole holds pair_a"}),
     "foreign_in_hole":      Expect(1, {"pair_a": "ring hole holds cap_c"}),
     "unchecked_kinds":      Expect(0, passes=["pair_a"]),
-    "no_checked_kind":      Expect(2, error="holds no pair or mirror"),
+    "no_checked_kind":      Expect(2, error="holds no pair, mirror or resistor"),
     "pmos_ring":            Expect(0, passes=["mirror_p"]),
     "pmos_ring_in_well":    Expect(1, {"mirror_p": NO_RING}),
     "two_rings_ab":         Expect(0, passes=["pair_a", "pair_b"]),

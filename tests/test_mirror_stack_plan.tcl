@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# test_mirror_stack_plan.tcl  Mirror and stack option checks without Magic
+# test_mirror_stack_plan.tcl  Mirror, resistor and stack checks without Magic
 # ----------------------------------------------------------------------------
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -58,6 +58,23 @@ equals cmir_break   [lmap finger [dict get $plan fingers] {dict get $finger slot
 set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 2 -dummies 0}]
 equals series_columns [dict values [dict get $plan columns]] \
     {VDD G__u0a1 G G__u0b1 VDD D1__u0a1 D1 D1__u0b1 VDD}
+
+# ----------------------------------------------------------------------------
+# Resistor options and rows
+# ----------------------------------------------------------------------------
+
+refuses resistor_series_0 {-series must be a whole number of at least 1} {kuma::resistor_plan r {-dev hv_nmos -series 0}}
+accepts resistor_series_1                                      {kuma::resistor_plan r {-dev hv_nmos -series 1}}
+refuses resistor_units_0  {-units must be a whole number of at least 1}  {kuma::resistor_plan r {-dev hv_nmos -units 0}}
+accepts resistor_units_1                                       {kuma::resistor_plan r {-dev hv_nmos -units 1}}
+refuses resistor_length   {does not match the leaf finger}     {kuma::resistor_plan r {-dev hv_nmos -l 0.73}}
+refuses resistor_device   {unknown device "nokit_nmos"}        {kuma::resistor_plan r {-dev nokit_nmos}}
+
+set plan [kuma::resistor_plan r {-dev hv_nmos -series 2 -units 2 -dummies 1}]
+equals resistor_ports   [dict get $plan ports] {A B G VSS}
+equals resistor_columns [dict values [dict get $plan columns]] \
+    {A A B__u0a1 B B__u0b1 A B__u1a1 B B__u1b1 A A}
+equals resistor_fingers [llength [dict get $plan fingers]] 10
 
 # ----------------------------------------------------------------------------
 # Stack options
