@@ -47,8 +47,9 @@ The package commands are listed below.
 |---|---|
 | `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies |
 | `kuma::mirror` | a mirror whose branches hold unit counts in a ratio, optionally interdigitated, series-stacked (`-series`) or as the common-gate row of a cascode (`-cascode`) |
+| `kuma::resistor` | a triode MOS resistor row, units of fingers in series (`-series`) and in parallel (`-units`) |
 | `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units |
-| `kuma::guard` | a closed ptap ring around one pair or mirror, tied to VSS |
+| `kuma::guard` | a closed ptap ring around one pair, mirror or resistor, tied to VSS |
 | `kuma::stack` | a block of parts in a column, joined by a Metal3 spine, with Metal4 supply rails |
 | `kuma::lef` | a LEF abstract of a built cell |
 
@@ -65,6 +66,7 @@ pair and mirror sits in its own ptap ring.
 | nmir12 | mirror | hv_nmos, {1 2}, interdigitated |
 | smir4 | mirror | hv_pmos, {1 1}, four fingers in series |
 | cmir | mirror | hv_nmos, {1 1}, cascode row |
+| rtest | resistor | hv_nmos, two units of two fingers in series |
 | cap5p | caparray | 40 units, 5 pF |
 | capdiv | caparray | divider of 4 and 3 units |
 | tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
