@@ -9,9 +9,9 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists schematics signoff ringcheck test clean
+.PHONY: all setup layout netlists schematics sizing signoff ringcheck test clean
 
-all: layout netlists schematics
+all: layout netlists schematics sizing
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -43,6 +43,15 @@ schematics:
 	        ../../xschem/$$cell.sch > $$cell.out 2>&1; \
 	    grep -q "^\.subckt $$cell " $$cell.spice || { cat $$cell.out; echo "no netlist of $$cell"; exit 1; }; \
 	done
+
+# ----------------------------------------------------------------------------
+# Sizing table, committed as kuma/data/unit_triode.tsv
+# ----------------------------------------------------------------------------
+
+sizing:
+	rm -rf build/sizing
+	mkdir -p build/sizing
+	tclsh kuma/data/unit_triode.tcl build/sizing/unit_triode.tsv
 
 # ----------------------------------------------------------------------------
 # Sign-off and own checks

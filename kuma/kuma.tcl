@@ -412,6 +412,7 @@ source [file join $kuma::here mirror.tcl]
 source [file join $kuma::here resistor.tcl]
 source [file join $kuma::here guard.tcl]
 source [file join $kuma::here caparray.tcl]
+source [file join $kuma::here size.tcl]
 source [file join $kuma::here stack.tcl]
 source [file join $kuma::here lef.tcl]
 

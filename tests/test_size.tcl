@@ -1,0 +1,143 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_size.tcl  kuma::size options, choices and table reading
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kuma kuma.tcl]
+source [file join $root tests lib cases.tcl]
+set cases [file join $root tests cases size]
+set hand [file join $cases hand.tsv]
+
+# ----------------------------------------------------------------------------
+# Case helpers
+# ----------------------------------------------------------------------------
+
+proc size {args} {
+    return [kuma::size -quiet -table $::hand -corner hand -cgate 0 {*}$args]
+}
+
+proc near {name got wanted tolerance} {
+    if {![string is double -strict $got] || abs($got - $wanted) > $tolerance} {
+        report $name "got $got, wanted $wanted +/- $tolerance"
+    } else {
+        report $name ""
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Options, with a case just past each limit
+# ----------------------------------------------------------------------------
+
+refuses option_unknown    {unknown option "-l"}                     {size -l 0.72}
+refuses option_novalue    {option "-k" needs a value}               {size -k}
+refuses r_zero            {-r must be a number above 0, not "0"}    {size -r 0}
+refuses r_text            {-r must be a number above 0, not "5k"}   {size -r 5k}
+refuses r_hex             {-r must be a number above 0, not "0x10"} {size -r 0x10}
+refuses r_inf             {-r must be a number above 0, not "Inf"}  {size -r Inf}
+refuses r_nan             {-r must be a number above 0, not "NaN"}  {size -r NaN}
+accepts r_small                                                     {size -r 1e-3}
+refuses cunit_zero        {-cunit must be a number above 0}         {size -cunit 0}
+refuses c_zero            {-c must be a number above 0}             {size -c 0}
+refuses c_units_none      {is 0 units of}                           {size -c 0.49e-12 -cunit 1e-12}
+accepts c_units_one                                                 {size -c 0.51e-12 -cunit 1e-12}
+accepts c_units_most                                                {size -c 400.49e-12 -cunit 1e-12}
+refuses c_units_over      {is 401 units of .* outside 1 to 400}     {size -c 400.51e-12 -cunit 1e-12}
+refuses vc_zero           {-vc must be a number above 0 and at most 3.3, not "0"} {size -vc 0}
+accepts vc_low                                                      {size -vc 0.001}
+accepts vc_rail                                                     {size -vc 3.3}
+refuses vc_over           {-vc must be a number above 0 and at most 3.3, not "3.301"} {size -vc 3.301}
+refuses k_zero            {-k must be a number above 0 and below 2, not "0"} {size -k 0}
+accepts k_small                                                     {size -k 0.2}
+accepts k_high                                                      {size -k 1.999}
+refuses k_two             {-k must be a number above 0 and below 2, not "2"} {size -k 2}
+refuses cgate_missing     {-cgate is needed}                        {kuma::size -quiet -table $hand -corner hand}
+refuses cgate_negative    {-cgate must be a number at least 0, not "-1e-18"} {size -cgate -1e-18}
+refuses cgate_text        {-cgate must be a number}                 {size -cgate 30f}
+refuses cgate_huge        {-cgate must be a number}                 {size -cgate 1e400}
+refuses ktol_zero         {-ktol must be a number above 0 and at most 0.5} {size -ktol 0}
+accepts ktol_most                                                   {size -ktol 0.5}
+refuses ktol_over         {-ktol must be a number above 0 and at most 0.5, not "0.501"} {size -ktol 0.501}
+refuses fingers_one       {-fingers must be a whole number of at least 2, not "1"} {size -fingers 1}
+accepts fingers_two                                                 {size -fingers 2}
+accepts fingers_most                                                {size -fingers 200}
+refuses fingers_over      {-fingers 201 is more than the limit of 200} {size -fingers 201}
+refuses fingers_fraction  {-fingers must be a whole number}         {size -fingers 2.5}
+refuses divider_one       {-divider must be a whole number of at least 2, not "1"} {size -divider 1}
+accepts divider_most                                                {size -divider 400}
+refuses divider_over      {-divider 401 is more than the limit of 400 units} {size -divider 401}
+refuses corner_unknown    {corner "ss_warm" is not in .* \(known: near_low, } {size -corner ss_warm}
+
+# ----------------------------------------------------------------------------
+# Capacitor and f0
+# ----------------------------------------------------------------------------
+
+set result [kuma::size -quiet -cgate 0]
+near   f0_article         [dict get $result f0] 6.3662e6 100
+equals c_units            [dict get $result c_units] 40
+near   c_drawn            [dict get $result c_drawn] 5.0048e-12 1e-16
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+# Five units (3 + 2) give k = 1.2, inside 5 %, but a 2 x 3 array has no
+# centre cell, so seven units (4 + 3) are the first that can be placed.
+set result [size]
+equals divider_centroid   [dict get $result divider] {4 3}
+near   divider_k          [dict get $result k_divider] [expr {8 / 7.0}] 1e-9
+near   divider_series     [dict get $result c_divider] [expr {12 / 7.0 * 125.12e-15}] 1e-20
+refuses divider_total_short {no divider up to 6 units gives k = 1.15} {size -divider 6}
+equals divider_total_seven [dict get [size -divider 7] divider] {4 3}
+
+# 4 + 3 misses k by 0.621 %
+equals divider_ktol_inside [dict get [size -ktol 0.0063 -divider 7] divider] {4 3}
+refuses divider_ktol_outside {no divider up to 7 units gives k = 1.15 within 0.62 %} {size -ktol 0.0062 -divider 7}
+
+# One unit of gate load moves the divider to 4 + 2
+set result [size -cgate 125.12e-15 -fingers 2]
+equals divider_gate_load  [dict get $result divider] {4 2}
+near   divider_gate_k     [dict get $result k_divider] [expr {8 / 7.0}] 1e-9
+
+# R_M's own gate counts: 2 fingers of 10 fF beside the wiring
+near   gate_fingers       [dict get [size -corner loaded -fingers 2 -cgate 5e-15] c_gate] 25e-15 1e-20
+
+# ----------------------------------------------------------------------------
+# S and P on the hand table
+# ----------------------------------------------------------------------------
+
+# Up to 4 fingers: 1 x 1, 2 x 1 and 1 x 2 give VC = 2.65 + x/2, + x, + x/4
+set result [size -corner near_low -fingers 4]
+equals pick_below         [list [dict get $result series] [dict get $result parallel]] {1 1}
+near   pick_below_vc      [dict get $result vc near_low] 3.05 1e-3
+set result [size -corner near_high -fingers 4]
+equals pick_above         [list [dict get $result series] [dict get $result parallel]] {2 1}
+near   pick_above_vc      [dict get $result vc near_high] 3.35 1e-3
+
+# 2 x 1 and 4 x 2 both land on 3.2 V exactly
+set result [size -corner tie -fingers 24]
+equals pick_tie_fewest    [list [dict get $result series] [dict get $result parallel]] {2 1}
+near   pick_tie_vc        [dict get $result vc tie] 3.2 1e-3
+
+# The other corners for 1 x 1 at near_low, g1 = 1.04386e-4 S
+set result [size -corner near_low -fingers 4]
+near   corner_vc_hand     [dict get $result vc hand] [expr {2.15 + 1.04386e-4 / 5e-4}] 1e-4
+near   corner_vc_slow     [dict get $result vc slow] [expr {2.75 + 1.04386e-4 / 1.5e-4}] 1e-4
+equals corner_unreachable [dict get $result unreachable] {slow}
+near   r_target           [dict get $result r_target] 4789.92 0.01
+
+# ----------------------------------------------------------------------------
+# Tables that must not be read
+# ----------------------------------------------------------------------------
+
+refuses table_missing     {cannot read the triode table}            {size -table [file join $cases absent.tsv]}
+refuses table_garbled     {line 3 has a bad uncox "1.06l5e-04"}     {size -table [file join $cases garbled_value.tsv] -corner ss_hot}
+refuses table_short_row   {line 3 holds 5 fields, not 6}            {size -table [file join $cases short_row.tsv] -corner ss_hot}
+refuses table_no_header   {line 2 is not the header}                {size -table [file join $cases no_header.tsv] -corner ss_hot}
+refuses table_spaces      {line 2 is not the header}                {size -table [file join $cases spaces.tsv] -corner ss_hot}
+refuses table_repeated    {line 4 repeats corner ss_hot}            {size -table [file join $cases repeated.tsv] -corner ss_hot}
+refuses table_nan         {line 3 has a bad vt "NaN"}               {size -table [file join $cases nan.tsv] -corner ss_hot}
+refuses table_negative    {needs uncox above 0}                     {size -table [file join $cases negative.tsv] -corner ss_hot}
+refuses table_empty       {holds no corner}                         {size -table [file join $cases empty.tsv] -corner ss_hot}
+
+exit [expr {$::failures > 0}]
