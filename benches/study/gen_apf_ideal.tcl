@@ -1,0 +1,235 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# gen_apf_ideal.tcl  Writes the study filter cells on the ideal conveyor
+# ----------------------------------------------------------------------------
+# Usage: tclsh benches/study/gen_apf_ideal.tcl [-option value ...]
+# With no options it rewrites the committed apf_inv_ideal.spice and
+# apf_ninv_ideal.spice beside this script.
+
+set defaults {
+    -out      ""
+    -filters  {inv ninv}
+    -series   3
+    -parallel 2
+    -units    40
+    -upper    0
+    -lower    0
+    -rdc      1e9
+    -rxp      1
+    -rxn      1
+    -fa       0
+    -fbp      0
+    -fbn      0
+    -rzp      1e9
+    -style    schematic
+    -linear   ""
+    -outpoles ""
+}
+if {[llength $argv] % 2} {
+    puts stderr "gen_apf_ideal: options come in pairs"
+    exit 2
+}
+set options [dict merge $defaults $argv]
+foreach key [dict keys $options] {
+    if {![dict exists $defaults $key]} {
+        puts stderr "gen_apf_ideal: unknown option $key"
+        exit 2
+    }
+}
+dict with options {}
+if {${-out} eq ""} {
+    set -out [file dirname [file normalize [info script]]]
+}
+if {${-style} ni {schematic extracted}} {
+    puts stderr "gen_apf_ideal: -style is schematic or extracted"
+    exit 2
+}
+foreach key {-series -parallel -units -upper -lower} {
+    if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
+        puts stderr "gen_apf_ideal: $key takes a count"
+        exit 2
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device lists
+# ----------------------------------------------------------------------------
+
+set finger "w=3.6u l=0.72u"
+set unit   "w=9.08u l=9.08u"
+
+# Each element is {kind nodes model-and-parameters}; kind M is a finger of
+# R_M, C a cmim unit, D a dummy, O anything else.
+proc resistor_fingers {a b gate series parallel name} {
+    global finger
+    set devices {}
+    for {set string 1} {$string <= $parallel} {incr string} {
+        set left $a
+        for {set step 1} {$step <= $series} {incr step} {
+            set right [expr {$step == $series ? $b : [$name $string $step]}]
+            lappend devices [list M [list $left $gate $right VSS] "sg13_hv_nmos $finger"]
+            set left $right
+        }
+    }
+    return $devices
+}
+
+proc capacitor_units {top upper lower units} {
+    global unit
+    set devices {}
+    for {set index 0} {$index < $units} {incr index} {
+        lappend devices [list C [list $top VSS] "cap_cmim $unit"]
+    }
+    for {set index 0} {$index < $upper} {incr index} {
+        lappend devices [list C [list $top RG] "cap_cmim $unit"]
+    }
+    for {set index 0} {$index < $lower} {incr index} {
+        lappend devices [list C [list RG VSS] "cap_cmim $unit"]
+    }
+    return $devices
+}
+
+proc schematic_net {string step} { return "n${string}_$step" }
+proc extracted_net {string step} { return "x3_a[expr {($string - 1) * 100 + $step}]" }
+
+# Fixed shuffle, so that extracted device order differs from the schematic
+proc shuffle {items} {
+    set seed 12345
+    set count [llength $items]
+    for {set index [expr {$count - 1}]} {$index > 0} {incr index -1} {
+        set seed [expr {($seed * 1103515245 + 12345) % 2147483648}]
+        set other [expr {$seed % ($index + 1)}]
+        set held [lindex $items $index]
+        lset items $index [lindex $items $other]
+        lset items $other $held
+    }
+    return $items
+}
+
+# ----------------------------------------------------------------------------
+# Cell text
+# ----------------------------------------------------------------------------
+
+proc cell_text {filter options} {
+    dict with options {}
+    set cell apf_$filter
+    if {$filter eq "inv"} {
+        set inputs "VIN REF REF"
+    } else {
+        set inputs "REF VIN REF"
+    }
+    set conveyor "rxp=${-rxp} rxn=${-rxn} fa=${-fa} fbp=${-fbp} fbn=${-fbn} rzp=${-rzp}"
+    set divided [expr {${-upper} > 0 || ${-lower} > 0}]
+    set rule "* [string repeat - 76]"
+    set lines [list $rule "* apf_${filter}_ideal.spice  Study cell of filter [expr {$filter eq "inv" ? "I" : "II"}],\
+        written by gen_apf_ideal.tcl" $rule]
+    if {${-linear} ne ""} {
+        set summary "R_M a linear ${-linear} ohm"
+    } else {
+        set summary "R_M of ${-series} fingers in series and ${-parallel} in parallel"
+    }
+    append summary ", C of ${-units} units"
+    if {$divided} {
+        append summary ", divider of ${-upper} over ${-lower} units"
+    }
+    if {${-outpoles} ne ""} {
+        append summary ", output poles at ${-outpoles} Hz"
+    }
+    if {${-style} eq "extracted"} {
+        append summary ", renamed as extracted"
+    }
+    lappend lines "* $summary" ""
+
+    # extracted style merges XN into VOUT and, without a divider, RG into VC
+    set extracted [expr {${-style} eq "extracted"}]
+    set xn [expr {$extracted && ${-outpoles} eq "" ? "VOUT" : "XN"}]
+    set gate [expr {$extracted && !$divided ? "VC" : "RG"}]
+
+    lappend lines ".subckt $cell VDD VSS REF IBIAS VIN VC VOUT"
+    set others [list "Xcc $inputs ZP XP $xn ZP VDD VSS fdccii_ideal $conveyor"]
+    if {$xn eq "XN"} {
+        if {${-outpoles} eq ""} {
+            lappend others "Vxn XN VOUT 0"
+        } else {
+            # Two equal poles after the output, outside the filter loop
+            lappend others "Eo1 o1 VSS XN VSS 1" "Ro1 o1 p1 1k" \
+                "Co1 p1 VSS {1 / (6.283185307179586 * 1e3 * ${-outpoles})}" \
+                "Eo2 o2 VSS p1 VSS 1" "Ro2 o2 p2 1k" \
+                "Co2 p2 VSS {1 / (6.283185307179586 * 1e3 * ${-outpoles})}" \
+                "Eo3 VOUT VSS p2 VSS 1"
+        }
+    }
+    if {$gate eq "RG"} {
+        if {$divided} {
+            lappend others "Rdc VC RG ${-rdc}"
+        } else {
+            lappend others "Vrg VC RG 0"
+        }
+    }
+    lappend others "Rbias IBIAS VSS 100k"
+
+    if {${-linear} ne ""} {
+        set resistor [list [list O [list XP $xn] "${-linear}"]]
+    } else {
+        set name [expr {$extracted ? "extracted_net" : "schematic_net"}]
+        set resistor [resistor_fingers XP $xn $gate ${-series} ${-parallel} $name]
+    }
+    set capacitor [capacitor_units ZP ${-upper} ${-lower} ${-units}]
+
+    if {!$extracted} {
+        # schematic style: R_M and C as subcircuits, as drawn
+        lappend lines {*}$others "Xrm XP $xn $gate VSS ${cell}_rm" "Xcap ZP RG VSS ${cell}_cap" .ends
+        lappend lines ".subckt ${cell}_rm A B G VSS"
+        set index 0
+        foreach device $resistor {
+            lassign $device kind nodes rest
+            set nodes [string map {XP A XN B RG G VC G} $nodes]
+            set prefix [expr {$kind eq "M" ? "XM" : "R"}]
+            lappend lines "$prefix[incr index] [join $nodes] $rest"
+        }
+        lappend lines .ends ".subckt ${cell}_cap ZP RG VSS"
+        set index 0
+        foreach device $capacitor {
+            lassign $device kind nodes rest
+            lappend lines "XC[incr index] [join $nodes] $rest"
+        }
+        lappend lines .ends
+        return [join $lines \n]\n
+    }
+
+    # extracted style: one flat cell, devices renumbered
+    # Dummies sit wholly on VSS and the parasitic is 1 aF, so the circuit is
+    # the schematic's. A dummy on XP or RG would move f0 by about 0.1%,
+    # because ZP copies every current that leaves XP, junctions included.
+    set devices [concat $resistor $capacitor]
+    lappend devices [list D [list VSS VSS VSS VSS] "sg13_hv_nmos $::finger"]
+    lappend devices [list D [list VSS VSS VSS VSS] "sg13_hv_nmos $::finger"]
+    lappend devices [list D [list VSS VSS] "cap_cmim $::unit"]
+    lappend devices [list D [list VSS VSS] "cap_cmim $::unit"]
+    set index 0
+    foreach device [shuffle $devices] {
+        lassign $device kind nodes rest
+        if {$kind eq "O"} {
+            lappend lines "R$index [join $nodes] $rest"
+        } else {
+            lappend lines "X$index [join $nodes] $rest"
+        }
+        incr index
+    }
+    if {${-linear} eq "" && ${-series} > 1} {
+        lappend lines "C0 [extracted_net 1 1] VSS 1e-18"
+    }
+    lappend lines {*}$others .ends
+    return [join $lines \n]\n
+}
+
+foreach filter ${-filters} {
+    if {$filter ni {inv ninv}} {
+        puts stderr "gen_apf_ideal: filters are inv and ninv"
+        exit 2
+    }
+    set path [file join ${-out} apf_${filter}_ideal.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [cell_text $filter $options]
+    close $channel
+}

@@ -1,0 +1,320 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# test_filter_benches.sh  Filter benches on the ideal conveyor stand-in
+# ----------------------------------------------------------------------------
+set -u
+cd "$(dirname "$0")/.."
+work=build/tests/filter_benches
+study=benches/study
+cases=tests/cases/filter
+conveyor=$study/fdccii_ideal.spice
+status=0
+rm -rf "$work"
+mkdir -p "$work/cells"
+
+pass() { echo "ok $1"; }
+miss() { echo "not ok $1 $2"; status=1; }
+
+# bench NAME BENCH CORNER CELL FILE...: output in $work/NAME.out, exit in $work/NAME.exit
+bench() {
+    local name=$1 which=$2 corner=$3 cell=$4
+    shift 4
+    RUN_DIR=$PWD/$work/$name $study/run_bench.sh "$which" "$corner" "$cell" "$@" \
+        > "$work/$name.out" 2> "$work/$name.err"
+    echo $? > "$work/$name.exit"
+}
+
+# figure NAME FIGURE: the number printed, or empty
+figure() {
+    awk -v name="$2" '$1 == name && $2 == "=" { print $3 }' "$work/$1.out" | tail -1
+}
+
+# near A B TOLERANCE: |A - B| <= TOLERANCE, both numbers
+near() {
+    awk -v a="$1" -v b="$2" -v tolerance="$3" 'BEGIN {
+        if (a !~ /^[-+0-9.eE]+$/ || b !~ /^[-+0-9.eE]+$/) exit 1
+        d = a - b; if (d < 0) d = -d; exit !(d <= tolerance) }'
+}
+
+# relative A B FRACTION: |A / B - 1| <= FRACTION
+relative() {
+    near "$1" "$2" "$(awk -v b="$2" -v f="$3" 'BEGIN { if (b < 0) b = -b; print b * f }')"
+}
+
+# refused NAME: non-zero exit and no figure printed as a number
+refused() {
+    if [ "$(cat "$work/$1.exit")" -eq 0 ]; then
+        miss "$1" "exit 0: $(tr '\n' ' ' < "$work/$1.out")"
+    elif grep -qE '^[a-z_0-9]+ = [-+0-9.]' "$work/$1.out"; then
+        miss "$1" "printed a figure: $(tr '\n' ' ' < "$work/$1.out")"
+    else
+        pass "$1"
+    fi
+}
+
+# sweep NAME CORNER CELL FILE...: VC of the first sign change of Re(H) at
+# f0 in 10 mV steps from 0 V, interpolated, with no search and no rail rule
+sweep() {
+    local name=$1 corner=$2 cell=$3
+    shift 3
+    local dir=$work/$name
+    mkdir -p "$dir"
+    cat "$@" > "$dir/cells.spice"
+    cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
+    local process=${corner%_*} temp=27
+    case $corner in *_cold) temp=-25 ;; *_hot) temp=100 ;; esac
+    cat > "$dir/sweep.sp" <<DECK
+* fine VC sweep
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_$process
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.temp $temp
+.include cells.spice
+Xdut VDD VSS REF IBIAS VIN VC VOUT $cell
+Vvdd  VDD  0 3.3
+Vvss  VSS  0 0
+Vref  REF  0 1.65
+Ibias VDD  IBIAS 10u
+Vvc   VC   0 0
+Vin   VIN  0 dc 1.65 ac 1
+Cload VOUT 0 0.5p
+.control
+set num_threads=1
+let sweep_vc = 0
+let sweep_last = 0
+let sweep_now = 0
+let sweep_found = -1
+while sweep_vc le 5
+  alter vvc dc = sweep_vc
+  ac lin 1 6.366198e6 6.366198e6
+  let sweep_now = real(v(vout))
+  if (sweep_vc gt 0) and (sweep_now * sweep_last le 0)
+    let sweep_found = sweep_vc - 0.01 * sweep_now / (sweep_now - sweep_last)
+    break
+  end
+  let sweep_last = sweep_now
+  let sweep_vc = sweep_vc + 0.01
+end
+echo "sweep_vc $&sweep_found"
+.endc
+.end
+DECK
+    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b sweep.sp 2>&1) | awk '$1 == "sweep_vc" { print $2 }'
+}
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+generate() {
+    local folder=$work/cells/$1
+    shift
+    mkdir -p "$folder"
+    tclsh $study/gen_apf_ideal.tcl -out "$folder" "$@" || { miss generate "gen_apf_ideal.tcl $*"; exit 1; }
+}
+generate double    -filters inv -units 80
+generate unreached -filters inv -units 320
+generate wrap      -filters inv -outpoles 40e6
+generate drawn     -filters inv -units 36 -upper 4 -lower 3
+generate renamed   -filters inv -units 36 -upper 4 -lower 3 -style extracted
+generate linear    -linear 5k
+inv=$study/apf_inv_ideal.spice
+ninv=$study/apf_ninv_ideal.spice
+
+# ----------------------------------------------------------------------------
+# All-pass by hand: linear 5 kohm, 40 units of 125.1224 fF, f0 6.3600 MHz
+# ----------------------------------------------------------------------------
+
+hand=$work/hand
+mkdir -p "$hand"
+cat $conveyor $work/cells/linear/apf_inv_ideal.spice $work/cells/linear/apf_ninv_ideal.spice \
+    > "$hand/cells.spice"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$hand/"
+cat > "$hand/hand.sp" <<DECK
+* all-pass by hand
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include cells.spice
+Xi    VDD 0 REF IBIAS VIN VC VOI apf_inv
+Xn    VDD 0 REF IBIAS VIN VC VON apf_ninv
+Vvdd  VDD 0 3.3
+Vref  REF 0 1.65
+Ibias VDD IBIAS 10u
+Vvc   VC  0 3
+Vin   VIN 0 dc 1.65 ac 1
+.control
+set num_threads=1
+ac lin 3 1meg 21meg
+wrdata hand.dat vdb(voi) vp(voi) vdb(von) vp(von)
+.endc
+.end
+DECK
+(cd "$hand" && PDK=ihp-sg13g2 ngspice -b hand.sp > hand.log 2>&1)
+for filter in inv ninv; do
+    if [ ! -s "$hand/hand.dat" ]; then
+        miss allpass_hand_$filter "ngspice wrote no hand.dat"
+        continue
+    fi
+    worst=$(awk -v filter=$filter 'BEGIN { f0 = 1 / (2 * 3.141592653589793 * 5000 * 40 * 125.1224e-15) }
+        NF >= 8 && $1 + 0 > 0 {
+            f = $1; want = -2 * atan2(f / f0, 1)
+            if (filter == "inv") { gain = $2; phase = $4 } else { gain = $6; phase = $8; want += 3.141592653589793 }
+            error = phase - want; if (error < 0) error = -error
+            if (gain < 0) gain = -gain
+            if (error * 57.29578 > worst) worst = error * 57.29578
+            if (gain * 10 > worst) worst = gain * 10
+        } END { print worst + 0 }' "$hand/hand.dat")
+    if near "$worst" 0 0.05; then
+        pass allpass_hand_$filter
+    else
+        miss allpass_hand_$filter "phase or tenfold gain off by $worst"
+    fi
+done
+
+# ----------------------------------------------------------------------------
+# Tuning search against a fine sweep (review R1)
+# ----------------------------------------------------------------------------
+
+for point in "inv tt" "inv ss_hot" "inv ff_cold" "ninv tt"; do
+    set -- $point
+    name=tune_$1_$2
+    files=$inv
+    [ "$1" = ninv ] && files=$ninv
+    bench $name ac "$2" apf_$1 $conveyor $files
+    tuned=$(figure $name vc_f0)
+    swept=$(sweep ${name}_sweep "$2" apf_$1 $conveyor $files)
+    if relative "$tuned" "$swept" 0.01; then
+        pass $name
+    else
+        miss $name "tuned $tuned V, sweep $swept V"
+    fi
+done
+
+# Hand value: the linear fixture reaches f0 at VC = 2 V in both filters
+for filter in inv ninv; do
+    bench hand_vc_$filter dc tt apf_$filter $conveyor $cases/tunable_linear.spice
+    tuned=$(figure hand_vc_$filter vc_f0)
+    if relative "$tuned" 2.0 0.001; then
+        pass hand_vc_$filter
+    else
+        miss hand_vc_$filter "vc_f0 $tuned, wanted 2.0"
+    fi
+done
+
+# Zp 0.19 V and 0.21 V from REF at the f0 point: the second is too low, so
+# the search moves on to where Zp is 0.2 V off (VC = 2.1 V)
+printf '.param inject=38u\n' > "$work/rail_inside.param"
+printf '.param inject=42u\n' > "$work/rail_outside.param"
+for side in inside outside; do
+    bench rail_$side dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/rail_$side.param"
+done
+if relative "$(figure rail_inside vc_f0)" 2.0 0.001; then
+    pass rail_inside
+else
+    miss rail_inside "vc_f0 $(figure rail_inside vc_f0), wanted 2.0"
+fi
+if relative "$(figure rail_outside vc_f0)" 2.1 0.002; then
+    pass rail_outside
+else
+    miss rail_outside "vc_f0 $(figure rail_outside vc_f0), wanted 2.1"
+fi
+
+# Doubled C needs VC above the row; eightfold C has no bracket below 5 V
+bench double_c ac tt apf_inv $conveyor $work/cells/double/apf_inv_ideal.spice
+tuned=$(figure double_c vc_f0)
+if awk -v v="$tuned" 'BEGIN { exit !(v ~ /^[-+0-9.eE]+$/ && (v > 3.3 || v < 0)) }'; then
+    pass double_c
+else
+    miss double_c "vc_f0 $tuned is inside 0 V to 3.3 V"
+fi
+bench unreached ac tt apf_inv $conveyor $work/cells/unreached/apf_inv_ideal.spice
+if [ "$(figure unreached vc_f0)" = 9.9 ] && [ "$(figure unreached gain_max_db)" = failed ] \
+        && [ "$(cat $work/unreached.exit)" -eq 0 ]; then
+    pass unreached
+else
+    miss unreached "$(tr '\n' ' ' < $work/unreached.out)"
+fi
+
+# ----------------------------------------------------------------------------
+# Phase swing past -180 deg
+# ----------------------------------------------------------------------------
+# Two poles at 40 MHz after the output: the search sets the all-pass pole fp
+# so that 2 atan(f0/fp) + 2 atan(f0/40M) = 90 deg, and the swing to 60 MHz
+# is then about 275 deg.
+
+bench wrap ac tt apf_inv $conveyor $work/cells/wrap/apf_inv_ideal.spice
+wanted=$(awk 'BEGIN { pi = 3.141592653589793; f0 = 1 / (2 * pi * 5e3 * 5e-12); fq = 40e6
+    lag = 2 * atan2(f0, fq); fp = f0 / (sin(pi / 4 - lag / 2) / cos(pi / 4 - lag / 2))
+    high = 2 * atan2(60e6, fp) + 2 * atan2(60e6, fq); low = 2 * atan2(1e5, fp) + 2 * atan2(1e5, fq)
+    print (high - low) * 180 / pi }')
+swing=$(figure wrap phase_swing_deg)
+if near "$swing" "$wanted" 1.0; then
+    pass wrap_swing
+else
+    miss wrap_swing "phase_swing_deg $swing, wanted $wanted"
+fi
+
+# ----------------------------------------------------------------------------
+# R and C found by nets (reviews R2 and S2)
+# ----------------------------------------------------------------------------
+
+bench drawn ac tt apf_inv $conveyor $work/cells/drawn/apf_inv_ideal.spice
+bench renamed ac tt apf_inv $conveyor $work/cells/renamed/apf_inv_ideal.spice
+for name in rm_ohm c_pf vc_f0; do
+    if relative "$(figure renamed $name)" "$(figure drawn $name)" 0.0001; then
+        pass renamed_$name
+    else
+        miss renamed_$name "renamed $(figure renamed $name), drawn $(figure drawn $name)"
+    fi
+done
+
+# 36 grounded units and 4 over 3: 125.1224 fF x (36 + 4 x 3 / 7) = 4.71890 pF
+if relative "$(figure drawn c_pf)" 4.71890 0.001; then
+    pass divider_series
+else
+    miss divider_series "c_pf $(figure drawn c_pf), wanted 4.71890"
+fi
+
+# ----------------------------------------------------------------------------
+# THD of a set distortion
+# ----------------------------------------------------------------------------
+# 100 mV at XN, c2 = 0.2 and c3 = 4: 1 mV of second and third harmonic on a
+# 103 mV fundamental, -37.246 dB.
+
+printf '.param c2=0.2 c3=4\n' > "$work/thd_known.param"
+bench thd_known thd tt apf_inv $conveyor $cases/tunable_linear.spice "$work/thd_known.param"
+if near "$(figure thd_known thd_db)" -37.246 0.05; then
+    pass thd_known
+else
+    miss thd_known "thd_db $(figure thd_known thd_db), wanted -37.246"
+fi
+bench thd_clean thd tt apf_inv $conveyor $cases/tunable_linear.spice
+if awk -v v="$(figure thd_clean thd_db)" 'BEGIN { exit !(v ~ /^[-+0-9.eE]+$/ && v < -80) }'; then
+    pass thd_clean
+else
+    miss thd_clean "thd_db $(figure thd_clean thd_db) on a linear filter"
+fi
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+head -12 $inv > "$work/cells/garbled.spice"
+sed 's/^XM3 .*/XM3 n1_2 G/' $inv > "$work/cells/garbled_card.spice"
+for which in ac thd dc; do
+    mkdir -p "$work/missing_$which"
+    cp "$work/tune_inv_tt/header.spice" "$work/missing_$which/"
+    (
+        export SIGNOFF_DIR=$PWD/$work/missing_$which SIGNOFF_HEADER=$PWD/$work/missing_$which/header.spice
+        export SIGNOFF_NETLIST=$PWD/$work/missing_$which/nosuch.spice SIGNOFF_VDD=3.3 PDK=ihp-sg13g2
+        tclsh benches/apf_$which.tcl apf_inv > "$work/missing_$which.out" 2> "$work/missing_$which.err"
+        echo $? > "$work/missing_$which.exit"
+    )
+    refused missing_$which
+    bench garbled_$which $which tt apf_inv $conveyor "$work/cells/garbled.spice"
+    refused garbled_$which
+    bench garbled_card_$which $which tt apf_inv $conveyor "$work/cells/garbled_card.spice"
+    refused garbled_card_$which
+done
+bench no_fingers ac tt apf_inv $conveyor $work/cells/linear/apf_inv_ideal.spice
+refused no_fingers
+
+exit $status

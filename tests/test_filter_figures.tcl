@@ -1,0 +1,184 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# test_filter_figures.tcl  Figure arithmetic of the filter benches
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches apf_lib.tcl]
+
+# a refusal is an error here, not an exit
+proc apf::fail {message} {
+    error $message
+}
+
+set failures 0
+
+proc check {name got wanted tolerance} {
+    if {[string is double -strict $got] && abs($got - $wanted) <= $tolerance} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name got $got, wanted $wanted"
+        incr ::failures
+    }
+}
+
+proc refuses {name script pattern} {
+    if {[catch {uplevel 1 $script} message] && [string match $pattern $message]} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name gave \"$message\", wanted a refusal like $pattern"
+        incr ::failures
+    }
+}
+
+# 10 points a decade from 100 kHz to 100 MHz, with 20 MHz on a point
+set grid {}
+for {set i 0} {$i <= 30} {incr i} {
+    lappend grid [expr {1e5 * pow(10, $i / 10.0)}]
+}
+set grid [lsort -real [concat $grid 2e7]]
+
+proc column {script} {
+    set values {}
+    foreach f $::grid {
+        lappend values [apply [list f $script] $f]
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------------
+# Gain extremes over 100 kHz to 20 MHz
+# ----------------------------------------------------------------------------
+
+set rising [column {expr {-1 + log10($f / 1e5)}}]
+lassign [apf::extremes $::grid $rising 1e5 2e7] least greatest
+check extremes_rising_least $least -1 1e-9
+check extremes_rising_greatest $greatest [expr {-1 + log10(200)}] 1e-9
+
+set falling [column {expr {2 - log10($f / 1e5)}}]
+lassign [apf::extremes $::grid $falling 1e5 2e7] least greatest
+check extremes_falling_least $least [expr {2 - log10(200)}] 1e-9
+check extremes_falling_greatest $greatest 2 1e-9
+
+set peak_first [column {expr {abs($f - 1e6) < 1 ? 0.8 : abs($f - 1e7) < 1 ? -0.6 : 0}}]
+lassign [apf::extremes $::grid $peak_first 1e5 2e7] least greatest
+check peak_first_least $least -0.6 1e-9
+check peak_first_greatest $greatest 0.8 1e-9
+
+set dip_first [column {expr {abs($f - 1e6) < 1 ? -0.6 : abs($f - 1e7) < 1 ? 0.8 : 0}}]
+lassign [apf::extremes $::grid $dip_first 1e5 2e7] least greatest
+check dip_first_least $least -0.6 1e-9
+check dip_first_greatest $greatest 0.8 1e-9
+
+# spikes on the points beside the 20 MHz edge
+set past [column {expr {$f > 2.01e7 && $f < 2.6e7 ? 5 : 0}}]
+check spike_past_edge [lindex [apf::extremes $::grid $past 1e5 2e7] 1] 0 1e-9
+set inside [column {expr {$f > 1.99e7 && $f < 1.999e7 ? 5 : 0}}]
+check spike_inside_edge [lindex [apf::extremes $::grid $inside 1e5 2e7] 1] 5 1e-9
+
+refuses extremes_short_sweep {apf::extremes [lrange $::grid 0 10] [lrange $rising 0 10] 1e5 2e7} \
+    "the sweep does not reach*"
+
+# ----------------------------------------------------------------------------
+# Phase swing and f0
+# ----------------------------------------------------------------------------
+
+# continuous phase from -1 deg to -271 deg, linear in log f
+set lagging [column {expr {-1 - 90 * log10($f / 1e5)}}]
+set swing [expr {abs([apf::interpolate $::grid $lagging 6e7] - [apf::interpolate $::grid $lagging 1e5])}]
+check swing_past_180 $swing [expr {90 * log10(600)}] 1e-6
+
+set leading [column {expr {179 - 60 * log10($f / 1e5)}}]
+set swing [expr {abs([apf::interpolate $::grid $leading 6e7] - [apf::interpolate $::grid $leading 1e5])}]
+check swing_filter_ii $swing [expr {60 * log10(600)}] 1e-6
+
+set falling_real [column {expr {1 - log10($f / 1e5) / log10(63.66)}}]
+check crossing_down [apf::first_crossing $::grid $falling_real] 6.366e6 1
+set rising_real [column {expr {-1 + log10($f / 1e5) / log10(63.66)}}]
+check crossing_up [apf::first_crossing $::grid $rising_real] 6.366e6 1
+set twice [column {expr {cos(3.0 * log10($f / 1e5))}}]
+check crossing_first_of_two [apf::first_crossing $::grid $twice] \
+    [expr {1e5 * pow(10, acos(0) / 3.0)}] 2e3
+set none [column {expr {0.5 + log10($f / 1e5)}}]
+if {[apf::first_crossing $::grid $none] eq ""} {
+    puts "ok crossing_none"
+} else {
+    puts "not ok crossing_none found a crossing in a positive column"
+    incr failures
+}
+
+# ----------------------------------------------------------------------------
+# Harmonics and THD
+# ----------------------------------------------------------------------------
+
+proc wave {second third} {
+    set samples {}
+    for {set i 0} {$i < 2000} {incr i} {
+        set angle [expr {2 * 3.141592653589793 * $i / 500}]
+        lappend samples [expr {1.65 + 0.1 * sin($angle) + $second * sin(2 * $angle + 0.3) \
+            + $third * cos(3 * $angle)}]
+    }
+    return $samples
+}
+set amplitudes [apf::harmonics [wave 0.002 0.001] 500 10]
+check harmonic_fundamental [lindex $amplitudes 0] 0.1 1e-12
+check harmonic_second [lindex $amplitudes 1] 0.002 1e-12
+check harmonic_third [lindex $amplitudes 2] 0.001 1e-12
+check thd_second_larger [apf::thd_db $amplitudes] [expr {10 * log10((4e-6 + 1e-6) / 0.01)}] 1e-9
+check thd_third_larger [apf::thd_db [apf::harmonics [wave 0.001 0.002] 500 10]] \
+    [expr {10 * log10((1e-6 + 4e-6) / 0.01)}] 1e-9
+refuses harmonics_part_period {apf::harmonics [lrange [wave 0.002 0.001] 0 1998] 500 10} \
+    "*not whole periods*"
+refuses thd_no_fundamental {apf::thd_db {0.0 0.001}} "no fundamental*"
+refuses thd_garbled {apf::thd_db {abc 0.001}} "no fundamental*"
+
+# ----------------------------------------------------------------------------
+# Finger network and capacitance
+# ----------------------------------------------------------------------------
+
+proc finger {path drain gate source} {
+    return [dict create path $path kind x model sg13_hv_nmos nets [list $drain $gate $source vss] params {}]
+}
+proc unit {path plus minus} {
+    return [dict create path $path kind x model cap_cmim nets [list $plus $minus] \
+        params {w 9.08u l 9.08u}]
+}
+
+# two fingers in series, in both orders
+foreach {name first second} {series_low_first 1e-4 3e-4 series_high_first 3e-4 1e-4} {
+    set network [apf::resistor_network [list [finger x1 xp rg n1] [finger x2 n1 rg xn]]]
+    check $name [apf::network_conductance $network [list $first $second]] 7.5e-5 1e-15
+}
+
+# unbalanced bridge (mS): 1 and 2 from XP, 2 and 1 to XN, 1 across, 1.4 mS
+set bridge [list [finger x1 xp rg a] [finger x2 xp rg b] [finger x3 a rg xn] \
+    [finger x4 b rg xn] [finger x5 a rg b]]
+check bridge [apf::network_conductance [apf::resistor_network $bridge] {1e-3 2e-3 2e-3 1e-3 1e-3}] \
+    1.4e-3 1e-12
+
+# dummies left out, VOUT taken when XN is merged into it
+set network [apf::resistor_network [list [finger x1 xp rg vout] [finger x2 xp xp xp] \
+    [finger x3 vout vss n9] [unit x4 zp vss]]]
+check dummies_left_out [llength [dict get $network fingers]] 1 0
+check merged_output [expr {[dict get $network xn] eq "vout"}] 1 0
+
+refuses no_finger_path {apf::resistor_network [list [finger x1 xp rg n1] [unit x2 zp vss] \
+    [dict create path r1 kind r model 5k nets {n1 xn} params {}]]} "no sg13_hv_nmos fingers*"
+refuses inner_node_shared {apf::resistor_network [list [finger x1 xp rg n1] [finger x2 n1 rg xn] \
+    [finger x3 n1 vdd vss]]} "net n1 of R_M also reaches x3"
+refuses no_xp {apf::resistor_network [list [finger x1 xa rg xn]]} "no net XP*"
+
+check divider_four_over_three [apf::capacitance 36.0 4.0 3.0] [expr {36 + 12 / 7.0}] 1e-12
+check divider_three_over_four [apf::capacitance 36.0 3.0 4.0] [expr {36 + 12 / 7.0}] 1e-12
+check divider_without_lower [apf::capacitance 36.0 4.0 0.0] 36.0 1e-12
+
+set units [apf::capacitor_units [list [unit x1 zp vss] [unit x2 vss zp] [unit x3 zp rg] \
+    [unit x4 rg vss] [unit x5 vss vss]] rg]
+check units_grounded [llength [dict get $units grounded]] 2 0
+check units_upper [llength [dict get $units upper]] 1 0
+check units_lower [llength [dict get $units lower]] 1 0
+refuses unit_to_other_net {apf::capacitor_units [list [unit x1 zp vss] [unit x2 zp xn]] rg} \
+    "*joins ZP to xn"
+refuses no_units_on_zp {apf::capacitor_units [list [unit x1 vss vss]] rg} "no cap_cmim units on ZP"
+
+exit [expr {$failures > 0}]

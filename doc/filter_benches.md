@@ -1,0 +1,256 @@
+# All-pass filter benches
+
+## 1. Benches
+
+The filters `apf_inv` (filter I) and `apf_ninv` (filter II) are measured by
+three command benches, `benches/apf_ac.tcl`, `benches/apf_thd.tcl` and
+`benches/apf_dc.tcl`, with their shared code in `benches/apf_lib.tcl`. Each
+is a tclsh script that takes the cell name, reads `$SIGNOFF_NETLIST`, writes
+an ngspice deck into `$SIGNOFF_DIR` that includes `$SIGNOFF_HEADER` and the
+netlist, runs ngspice once and prints its figures as `name = value`. The
+same scripts run under `signoff` on the schematic or the extracted netlist,
+and from `benches/study/run_bench.sh` on study cells. The filter type is
+taken from the cell name (`ninv` before `inv`) or from a second argument,
+`inv` or `ninv`.
+
+Every bench connects the cell as listed below.
+
+| pin | bench connection |
+|---|---|
+| VDD | `$SIGNOFF_VDD` from an ideal source |
+| VSS | 0 V |
+| REF | VDD/2 |
+| IBIAS | 10 uA from the VDD node, so the VDD source carries both currents |
+| VIN | REF, with AC 1 (and the test sine in `thd`) |
+| VC | set by the tuning search of section 2 |
+| VOUT | 0.5 pF to ground |
+
+The figures are listed below. The judged figures are held to the rows of
+`signoff/apf_inv.limits.toml` and `signoff/apf_ninv.limits.toml`,
+and the others are printed for study.
+
+| bench | analysis after tuning | judged figures | further figures |
+|---|---|---|---|
+| `ac` | AC, 100 points a decade from 100 kHz to 100 MHz | vc_f0, gain_max_db, gain_min_db, phase_swing_deg, f0_rc_error_pct | f0_mhz, f0_rc_mhz, rm_ohm, c_pf, c_unit_ff |
+| `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, fundamental_mv |
+| `dc` | operating point with VIN = REF | idd_ua, offset_mv | vc_f0 |
+
+The gains are the largest and smallest |H| from 100 kHz to 20 MHz, with the
+band edges interpolated linearly in log f. The phase swing is the difference
+of the continuous phase (ngspice `cph`) at 60 MHz and at 100 kHz, so a phase
+that passes -180 deg is not folded back. The offset is v(VOUT) - REF. A
+bench exits 1 with a message when the netlist is missing or cannot be read,
+when ngspice reports an error or stops early, or when the `ac` bench cannot
+find R_M or C. It then prints no figure.
+
+## 2. Tuning search
+
+Every bench first sets VC so that f0 = 1/(2 pi 5 kohm 5 pF) = 6.3662 MHz.
+The search bisects on the sign of Re(H) at f0, which is zero exactly at
+-90 deg for filter I and +90 deg for filter II and never wraps. Each probe
+is an operating point followed by a single-frequency AC step. The constants
+are listed below.
+
+| quantity | value |
+|---|---|
+| search range | 0 V to 5 V |
+| steps after the two end probes | 24 (resolution 0.3 uV) |
+| Zp margin from REF | 0.2 V |
+| vc_f0 without a bracket | 9.9 |
+
+A probe counts as below the tuned VC when Re(H) has the sign of a weak
+resistor, or when v(xdut.zp) lies more than 0.2 V from REF, because R_M is
+then too weak to hold the Zp integrator at its bias. The signs are given
+below.
+
+| filter | Re(H) with VC too low | Re(H) with VC too high |
+|---|---|---|
+| I, `apf_inv` | negative | positive |
+| II, `apf_ninv` | positive | negative |
+
+The 0 V probe must count as low and the 5 V probe as high. Otherwise the
+bench prints `vc_f0 = 9.9`, prints its other judged figures as `failed`
+(which signoff reads as no value) and exits 0, so each row fails with a
+reason rather than passing at an arbitrary VC. A tuned VC above 3.3 V is
+printed as found and fails the f0_reach row.
+
+## 3. R and C from the netlist
+
+Devices are renumbered after extraction, so the `ac` bench finds R_M and C
+by their nets. It flattens the cell from `$SIGNOFF_NETLIST` (hierarchical
+schematic or flat extracted netlist alike) and applies the rules below.
+
+| item | rule |
+|---|---|
+| gate net | RG, or VC where the cell has no RG net |
+| output net | XN, or VOUT where the cell has no XN net |
+| finger | sg13_hv_nmos with its gate on the gate net and drain and source on different nets |
+| R_M | the fingers on channel paths from XP to the output net |
+| inner node | a node of R_M other than XP and the output net, which may touch nothing but finger channels and parasitic capacitors |
+| grounded C | cap_cmim units between ZP and VSS |
+| divider | cap_cmim units from ZP to RG (upper) and from RG to VSS (lower) |
+
+A missing XP or ZP, no finger path from XP to the output, an inner node
+that reaches another device, or a cap_cmim from ZP to any other net stops
+the bench. Dummy fingers (drain equal to source) and dummy units (both
+plates on VSS) are passed over.
+
+At the tuned VC the bench reads the operating-point gds of every finger
+(`@n.xdut.PATH.nsg13_hv_nmos[gds]`) and solves the finger network by nodal
+analysis, with XP at 1 V and the output at 0 V. R is the inverse of the
+current leaving XP. One replica unit of each drawn size sits beside the cell
+on its own source, and its capacitance at 1 MHz is the unit value of the
+corner. C is the grounded units plus the series value of the divider,
+Cu Cl/(Cu + Cl), because the upper capacitor loads ZP only through the
+lower one (review case S2). The figure f0_rc_error_pct is the measured f0,
+where Re(H) first changes sign in the sweep, against 1/(2 pi R C).
+
+Every current that leaves XP is copied to ZP, including what the junction
+and overlap capacitance on XP draws. Two dummy fingers on XP move
+f0_rc_error_pct by +0.08% on the stand-in, while the same dummies on XN move
+nothing.
+
+## 4. Distortion
+
+The `thd` bench drives VIN with REF + 100 mV sin(2 pi f0 t) and runs 8
+periods with a fixed step of a 500th of a period, then linearizes v(VOUT)
+onto that grid. The first 4 periods are dropped. The Zp node settles with
+the time constant RC, a sixth of a period, and the bias of a transistor
+conveyor may settle more slowly. The last 4 whole periods put every harmonic
+on a bin, so no window is needed. The bench takes the Fourier sums of
+harmonics 1 to 10 and prints thd_db = 10 log10(sum of the powers of
+harmonics 2 to 10 / power of the fundamental).
+
+## 5. Study stand-in
+
+The ideal conveyor `benches/study/fdccii_ideal.spice` follows the port
+relations of the reference without Zn, V(XP) = V(Y1) - V(Y2) + V(Y3),
+V(XN) = -V(Y1) + V(Y2) + V(Y4), and a current out of ZP equal to the current
+out of XP. It is built from B, E, G and H sources and is for study benches
+only. Its parameters are listed below.
+
+| parameter | meaning | default |
+|---|---|---|
+| rxp, rxn | series output resistance of XP and XN | 1 ohm |
+| fbp, fbn | first-order pole of the XP and XN voltage paths (0 for none) | 0 |
+| fa | first-order pole of the ZP current copy (0 for none) | 0 |
+| rzp | ZP output resistance, to mid-supply | 1 Gohm |
+
+The study cells `benches/study/apf_inv_ideal.spice` and
+`apf_ninv_ideal.spice` are written by `benches/study/gen_apf_ideal.tcl`.
+They hold the conveyor connected as in section 5.2 of the architecture, R_M
+of sg13_hv_nmos unit fingers (W 3.6 um, L 0.72 um, one instance each) in P
+parallel strings of S in series, and C of cap_cmim units (9.08 um square)
+from ZP to VSS. The options of the generator are listed below.
+
+| option | default | meaning |
+|---|---|---|
+| -series, -parallel | 3, 2 | fingers in series and in parallel |
+| -units | 40 | grounded units on ZP |
+| -upper, -lower | 0, 0 | divider units, ZP to RG and RG to VSS |
+| -rdc | 1e9 | ideal DC path from VC to RG when there is a divider |
+| -rxp -rxn -fa -fbp -fbn -rzp | as the conveyor | conveyor parameters |
+| -linear | none | a linear resistor in place of the fingers |
+| -outpoles | none | two equal poles after XN, outside the loop |
+| -style | schematic | `extracted` writes one flat cell, renumbered and renamed |
+| -filters, -out | inv ninv, beside the script | cells and folder |
+
+The committed cells use the defaults, which put the tuned VC at 3.23 V at
+ss_hot. A study run is started as below, with the corner named as in the
+limits files.
+
+    benches/study/run_bench.sh ac tt apf_inv benches/study/fdccii_ideal.spice benches/study/apf_inv_ideal.spice
+
+The script writes a header with the corner's `cornerMOShv` and `cornerCAP`
+sections (`cap_typ` unless CAP is set), the temperature and vdd, joins the
+files into the netlist, copies the kit's `.spiceinit` and runs the bench in
+`build/study/BENCH_CELL_CORNER`.
+
+## 6. Figures on the stand-in
+
+The figures of the committed cells (plain NMOS resistor, 3 in series and 2
+in parallel) are listed below, each made by the `run_bench.sh` command of
+section 5 with the bench and corner named in its row. Filter II gives the
+same figures as filter I to all printed digits.
+
+| corner | vc_f0 | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua |
+|---|---|---|---|---|---|---|---|
+| tt | 3.047 V | -0.0001 | -0.030 | 166.10 | +0.45 | -23.1 | 10.0 |
+| ff_cold | 2.918 V | -0.0001 | -0.030 | 166.10 | +0.46 | -20.7 | 10.0 |
+| fs_cold | 2.956 V | -0.0001 | -0.030 | 166.10 | +0.46 | -20.9 | 10.0 |
+| ss_hot | 3.235 V | -0.0001 | -0.029 | 166.10 | +0.45 | -26.4 | 10.0 |
+
+With a divider of 23 over 17 units and 30 grounded units
+(`gen_apf_ideal.tcl -units 30 -upper 23 -lower 17`, k = 1.15), thd_db is
+-55.2 at tt, -56.5 at ff_cold, -55.6 at fs_cold and -54.7 at ss_hot, and
+f0_rc_error_pct is -0.04% to -0.06%.
+
+The ngspice time of one run on the stand-in is about 0.3 s for `ac`, 0.7 s
+for `thd` and 0.2 s for `dc`.
+
+## 7. Hand checks
+
+The hand checks are listed below. Each is a case of
+`tests/test_filter_benches.sh`, which prints the figures in
+`build/tests/filter_benches`.
+
+| check | hand value | bench value |
+|---|---|---|
+| all-pass, linear 5 kohm, 40 units of 125.1224 fF, phase of filter I at 1, 11, 21 MHz | -17.875, -119.939, -146.308 deg | -17.871, -119.929, -146.302 deg |
+| same, filter II | 162.125, 60.061, 33.692 deg | 162.129, 60.071, 33.699 deg |
+| same, largest gain error | 0 dB | 0.003 dB |
+| tuned VC of the linear fixture, 0.1 mS/V and 5 pF | 2.0 V | 2.0004 V |
+| tuned VC with ZP pushed 0.21 V off at f0 (42 uA into ZP) | 2.1 V | 2.1009 V |
+| C with 36 grounded units and a divider of 4 over 3 | 125.1224 fF x (36 + 12/7) = 4.71890 pF | 4.7189 pF |
+| THD, 100 mV at XN, c2 = 0.2, c3 = 4 | -37.246 dB | -37.249 dB |
+| phase swing with two 40 MHz poles after the output | 274.384 deg | 274.383 deg |
+
+The unit value 125.1224 fF is 1.5 fF/um^2 times 82.45 um^2 plus 0.04 fF/um
+times 36.32 um of perimeter (cap_typ), and `make study-cmim_unit` prints
+125.122 fF. In the linear fixture `tests/cases/filter/tunable_linear.spice`
+the output stage adds c2 x^2 + c3 x^3 to x = v(XN) - REF, so a 100 mV
+fundamental gives 1 mV of second and 1 mV of third harmonic on a 103 mV
+fundamental. With the two output poles the search sets the all-pass pole
+fp so that 2 atan(f0/fp) + 2 atan(f0/40 MHz) = 90 deg, which gives
+fp = 8.776 MHz and a phase of -276 deg at 60 MHz.
+
+## 8. Tests
+
+`tests/test_filter_benches.sh` runs in about 11 s. Its cases are listed
+below.
+
+| case | content | passes when |
+|---|---|---|
+| allpass_hand_inv, allpass_hand_ninv | linear 5 kohm on the stand-in | phase within 0.05 deg and gain within 0.005 dB of the formula |
+| tune_inv_tt, tune_inv_ss_hot, tune_inv_ff_cold, tune_ninv_tt | committed cells | vc_f0 within 1% of the first sign change of a 10 mV sweep of VC |
+| hand_vc_inv, hand_vc_ninv | linear fixture | vc_f0 within 0.1% of 2.0 V |
+| rail_inside, rail_outside | 38 uA and 42 uA into ZP (0.19 V and 0.21 V off at f0) | vc_f0 at 2.0 V and 2.1 V |
+| double_c | 80 grounded units | vc_f0 above 3.3 V (3.43 V) or 9.9 |
+| unreached | 320 grounded units | vc_f0 = 9.9, other figures `failed`, exit 0 |
+| wrap_swing | two 40 MHz poles after the output | phase_swing_deg within 1 deg of the hand value |
+| renamed_rm_ohm, renamed_c_pf, renamed_vc_f0 | the same cell as a hierarchical schematic and as a flat, renumbered netlist with x3_a1 style nets, dummies and a parasitic capacitor | equal within 0.01% |
+| divider_series | 36 grounded units, divider of 4 over 3 | c_pf within 0.1% of 4.71890 pF |
+| thd_known, thd_clean | linear fixture with and without c2 and c3 | -37.246 dB within 0.05 dB, and below -80 dB |
+| missing_ac, missing_thd, missing_dc | no netlist file | non-zero exit, no figure |
+| garbled_ac, garbled_thd, garbled_dc | netlist cut inside a .subckt | non-zero exit, no figure |
+| garbled_card_ac, garbled_card_thd, garbled_card_dc | one finger card cut short | non-zero exit, no figure |
+| no_fingers | linear resistor in place of the fingers | `ac` exits non-zero, no figure |
+
+`tests/test_filter_figures.tcl` checks the arithmetic of the benches
+without a simulator, in well under a second. Its cases are listed below.
+
+| cases | content |
+|---|---|
+| extremes_rising, extremes_falling, peak_first, dip_first | least and greatest gain with the extremes in both orders and at both band edges |
+| spike_past_edge, spike_inside_edge | a 5 dB point just past and just inside 20 MHz |
+| swing_past_180, swing_filter_ii | phase swing of 250 deg (lagging) and 167 deg (leading) |
+| crossing_down, crossing_up, crossing_first_of_two, crossing_none | f0 from a falling and a rising Re(H), the first of two crossings, none |
+| harmonic_*, thd_second_larger, thd_third_larger | harmonics of a set waveform, the larger of the two either way |
+| harmonics_part_period, thd_no_fundamental, thd_garbled | refused input |
+| series_low_first, series_high_first, bridge | network conductance of unequal fingers in both orders and of an unbalanced bridge (1.4 mS) |
+| dummies_left_out, merged_output, no_finger_path, inner_node_shared, no_xp | finger search |
+| divider_*, units_*, unit_to_other_net, no_units_on_zp | C with the divider in both orders, unit sorting and refusals |
+
+The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
+because both change the circuit. The kit's pre_layout=0 of an extracted
+finger shortens the overlap length, which moved R by 0.01% on the stand-in.
