@@ -23,12 +23,12 @@ says "open" with the part that will cover it.
      - Filter I at tt: a phase bisection from 0 V to 5 V wraps past -180 deg and ends near 0 V, so the reach row passes falsely.
      - high
      - Bisect on the sign of Re(H) at 6.366 MHz with a bracket check, treat a railed Zp as too low, print 9.9 V without a bracket, take phase swing from cph().
-     - open: the tuning search of the filter benches (sizing and linearity issue)
+     - The tuning search of ``benches/apf_lib.tcl`` with the cases of ``tests/test_filter_benches.sh`` on the ideal-conveyor stand-in: ``tune_*`` (tuned VC within 1 % of a fine sweep at tt, ss_hot and ff_cold), ``double_c``, ``unreached``, ``rail_*`` and ``wrap_swing``.
    * - R2
      - Devices are renumbered after extraction, so an @-probe of the resistor or cap voids every ac run.
      - high
      - ``ac`` is a command bench that finds the resistor fingers and cap units by their nets in the extracted netlist.
-     - open: the ``ac`` command bench
+     - ``benches/apf_ac.tcl`` finds the fingers and units by their nets; the ``renamed_*`` cases of ``tests/test_filter_benches.sh`` give the same R and C with renamed instances and flattened nets. The ``signoff sim`` run on the first extracted filter layout is open.
    * - R3
      - ABAB and a 1:1:1 interdigitated mirror put two drains on one shared column, and dummies on VSS short the tail.
      - high
@@ -58,7 +58,7 @@ says "open" with the part that will cover it.
      - A plain NMOS resistor gives -18 dB THD at ff_cold, and an ideal bootstrap meets -40 dB only for k from 1.04 to 1.28.
      - medium
      - Corrected figures, R_M sized for VC near 3.2 V at ss_hot, a divider of cmim units large against the gate, the study first at three corners.
-     - open: the resistor linearity study
+     - ``kuma::size`` (``doc/sizing.md``) and the study in ``doc/linearity_study.md`` on the ideal-conveyor stand-in at ff_cold, fs_cold, ss_hot and tt.
    * - R9
      - A tripled bias output that feeds only the Y tails raises the supply to 870 uA, still under the row.
      - medium
@@ -103,4 +103,4 @@ the plan, because the ``ac`` bench is not written yet.
      - The ``ac`` bench takes C from every cap_cmim unit on Zp, but the upper divider capacitor C1 loads Zp only through its series value (0.425 C1 at a ratio of 0.575). With C1 = 1 pF and 4.575 pF grounded, the true C is 5.0 pF and the bench uses 5.575 pF, so a filter 15% low reads -5% and a perfect one reads +11.5%.
      - high
      - C is taken as the grounded units on Zp plus the series value of the divider from its drawn units, checked once against a hand calculation.
-     - open: the ``ac`` command bench; listed under the ``f0_rc`` rows of ``signoff/pending``
+     - ``benches/apf_ac.tcl`` finds the fingers and units by their nets; the ``renamed_*`` cases of ``tests/test_filter_benches.sh`` give the same R and C with renamed instances and flattened nets. The ``signoff sim`` run on the first extracted filter layout is open.; listed under the ``f0_rc`` rows of ``signoff/pending``
