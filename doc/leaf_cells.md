@@ -54,5 +54,6 @@ and the bootstrap divider are whole unit counts, as the table shows.
 | smaller divider near 0.575, upper and lower | 4 and 3 | 0.571 (k = 1.14) |
 
 The divider ratio is the share of the upper capacitor in the pair, before the
-gate load of the resistor is counted. Which divider is used is decided by the
-resistor linearity study.
+gate load of the resistor is counted. The 23 and 17 split has two odd counts,
+so `kuma::caparray` cannot place it in a common centroid. `kuma::size` counts
+the gate load and picks the divider (`doc/sizing.md`).
