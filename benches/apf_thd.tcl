@@ -19,8 +19,14 @@ set step [expr {1.0 / ($f0 * $points)}]
 set stop [expr {$periods / $f0}]
 
 set source "Vin   VIN   0     dc $ref ac 1 sin($ref $amplitude $f0)"
-set control [list "if kuma_ok" "alter vvc dc = kuma_vc" \
-    "tran $step $stop 0 $step" "linearize v(vout)" "wrdata thd.dat v(vout)" "end"]
+set control [list "if kuma_ok" "alter vvc dc = kuma_vc"]
+
+# Bootstrap ratio k = 2 v(RG) / v(ZP) at f0, where the gate has its own net
+set bootstrap [dict exists [apf::nets_of [dict get $run devices]] rg]
+if {$bootstrap} {
+    lappend control "op" "ac lin 1 $f0 $f0" "let kuma_k = 2 * mag(v(xdut.rg) / v(xdut.zp))" "print kuma_k"
+}
+lappend control "tran $step $stop 0 $step" "linearize v(vout)" "wrdata thd.dat v(vout)" "end"
 set deck [apf::write_deck $run $source {} $control]
 set values [apf::simulate $run $deck]
 if {![apf::tuned $values thd_db]} {
@@ -52,3 +58,6 @@ foreach row [lrange $rows $first [expr {$first + $count - 1}]] {
 set amplitudes [apf::harmonics $samples $points $harmonics]
 apf::figure thd_db [apf::thd_db $amplitudes]
 apf::figure fundamental_mv [expr {[lindex $amplitudes 0] * 1e3}]
+if {$bootstrap} {
+    apf::figure k_gate [apf::value $values kuma_k]
+}

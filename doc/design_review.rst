@@ -58,7 +58,7 @@ says "open" with the part that will cover it.
      - A plain NMOS resistor gives -18 dB THD at ff_cold, and an ideal bootstrap meets -40 dB only for k from 1.04 to 1.28.
      - medium
      - Corrected figures, R_M sized for VC near 3.2 V at ss_hot, a divider of cmim units large against the gate, the study first at three corners.
-     - ``kuma::size`` (``doc/sizing.md``) and the study in ``doc/linearity_study.md`` on the ideal-conveyor stand-in at ff_cold, fs_cold, ss_hot and tt.
+     - ``kuma::size`` (``doc/sizing.md``) and the study in ``doc/linearity_study.md`` on the ideal-conveyor stand-in at ff_cold, fs_cold, ss_hot and tt: plain -19.4 dB to -24.8 dB, k and k +/- 10 % with the ideal DC path, the unit-finger DC path, and the chosen ``rmres`` (divider 6 over 4, gate servo) at -55.3 dB to -61.1 dB over all 11 corners. The transistor-level conveyor and extraction are open.
    * - R9
      - A tripled bias output that feeds only the Y tails raises the supply to 870 uA, still under the row.
      - medium

@@ -294,6 +294,23 @@ else
 fi
 
 # ----------------------------------------------------------------------------
+# Bootstrap ratio at the gate
+# ----------------------------------------------------------------------------
+# 4 pF over 3 pF gives k = 2 x 4/7; the gate of the linear fixture is VC.
+
+bench k_divider thd tt apf_inv $conveyor $cases/divider_linear.spice
+if relative "$(figure k_divider k_gate)" 1.142857 0.001; then
+    pass k_divider
+else
+    miss k_divider "k_gate $(figure k_divider k_gate), wanted 1.142857"
+fi
+if [ "$(figure thd_clean k_gate)" = 0 ]; then
+    pass k_plain
+else
+    miss k_plain "k_gate $(figure thd_clean k_gate), wanted 0"
+fi
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 

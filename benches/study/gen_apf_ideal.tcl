@@ -15,6 +15,8 @@ set defaults {
     -upper    0
     -lower    0
     -rdc      1e9
+    -rmres    0
+    -ib       50n
     -rxp      1
     -rxn      1
     -fa       0
@@ -49,6 +51,14 @@ foreach key {-series -parallel -units -upper -lower} {
         puts stderr "gen_apf_ideal: $key takes a count"
         exit 2
     }
+}
+if {${-rmres} ni {0 pseudo servo}} {
+    puts stderr "gen_apf_ideal: -rmres is 0, pseudo or servo"
+    exit 2
+}
+if {${-rmres} ne "0" && (${-style} ne "schematic" || ${-linear} ne "" || ${-upper} || ${-lower})} {
+    puts stderr "gen_apf_ideal: -rmres takes R_M and the divider from rmres, schematic style only"
+    exit 2
 }
 
 # ----------------------------------------------------------------------------
@@ -125,6 +135,8 @@ proc cell_text {filter options} {
         written by gen_apf_ideal.tcl" $rule]
     if {${-linear} ne ""} {
         set summary "R_M a linear ${-linear} ohm"
+    } elseif {${-rmres} ne "0"} {
+        set summary "R_M, divider and DC path of rmres (${-rmres})"
     } else {
         set summary "R_M of ${-series} fingers in series and ${-parallel} in parallel"
     }
@@ -159,7 +171,7 @@ proc cell_text {filter options} {
                 "Eo3 VOUT VSS p2 VSS 1"
         }
     }
-    if {$gate eq "RG"} {
+    if {$gate eq "RG" && ${-rmres} eq "0"} {
         if {$divided} {
             lappend others "Rdc VC RG ${-rdc}"
         } else {
@@ -178,16 +190,26 @@ proc cell_text {filter options} {
 
     if {!$extracted} {
         # schematic style: R_M and C as subcircuits, as drawn
-        lappend lines {*}$others "Xrm XP $xn $gate VSS ${cell}_rm" "Xcap ZP RG VSS ${cell}_cap" .ends
-        lappend lines ".subckt ${cell}_rm A B G VSS"
-        set index 0
-        foreach device $resistor {
-            lassign $device kind nodes rest
-            set nodes [string map {XP A XN B RG G VC G} $nodes]
-            set prefix [expr {$kind eq "M" ? "XM" : "R"}]
-            lappend lines "$prefix[incr index] [join $nodes] $rest"
+        if {${-rmres} eq "servo"} {
+            # rmres takes A on XN, where its dummy fingers sit. The ideal IB
+            # stands in for a branch of the block's bias tree.
+            lappend lines {*}$others "Irm VDD IBRM ${-ib}" "Xrm XN XP ZP RG VC IBRM VDD VSS rmres" \
+                "Xcap ZP RG VSS ${cell}_cap" .ends
+        } elseif {${-rmres} eq "pseudo"} {
+            lappend lines {*}$others "Xrm XN XP ZP RG VC VSS rmres" "Xcap ZP RG VSS ${cell}_cap" .ends
+        } else {
+            lappend lines {*}$others "Xrm XP $xn $gate VSS ${cell}_rm" "Xcap ZP RG VSS ${cell}_cap" .ends
+            lappend lines ".subckt ${cell}_rm A B G VSS"
+            set index 0
+            foreach device $resistor {
+                lassign $device kind nodes rest
+                set nodes [string map {XP A XN B RG G VC G} $nodes]
+                set prefix [expr {$kind eq "M" ? "XM" : "R"}]
+                lappend lines "$prefix[incr index] [join $nodes] $rest"
+            }
+            lappend lines .ends
         }
-        lappend lines .ends ".subckt ${cell}_cap ZP RG VSS"
+        lappend lines ".subckt ${cell}_cap ZP RG VSS"
         set index 0
         foreach device $capacitor {
             lassign $device kind nodes rest

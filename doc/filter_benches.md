@@ -32,7 +32,7 @@ and the others are printed for study.
 | bench | analysis after tuning | judged figures | further figures |
 |---|---|---|---|
 | `ac` | AC, 100 points a decade from 100 kHz to 100 MHz | vc_f0, gain_max_db, gain_min_db, phase_swing_deg, f0_rc_error_pct | f0_mhz, f0_rc_mhz, rm_ohm, c_pf, c_unit_ff |
-| `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, fundamental_mv |
+| `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, fundamental_mv, k_gate |
 | `dc` | operating point with VIN = REF | idd_ua, offset_mv | vc_f0 |
 
 The gains are the largest and smallest |H| from 100 kHz to 20 MHz, with the
@@ -119,7 +119,9 @@ the time constant RC, a sixth of a period, and the bias of a transistor
 conveyor may settle more slowly. The last 4 whole periods put every harmonic
 on a bin, so no window is needed. The bench takes the Fourier sums of
 harmonics 1 to 10 and prints thd_db = 10 log10(sum of the powers of
-harmonics 2 to 10 / power of the fundamental).
+harmonics 2 to 10 / power of the fundamental). Where the cell has an RG
+net, the bench also prints k_gate = 2 |v(RG)/v(ZP)| from an AC step at f0
+at the tuned VC, the bootstrap ratio of the resistor's gate.
 
 ## 5. Study stand-in
 
@@ -149,6 +151,7 @@ from ZP to VSS. The options of the generator are listed below.
 | -units | 40 | grounded units on ZP |
 | -upper, -lower | 0, 0 | divider units, ZP to RG and RG to VSS |
 | -rdc | 1e9 | ideal DC path from VC to RG when there is a divider |
+| -rmres, -ib | 0, 50n | `pseudo` or `servo` takes R_M, the divider and the gate's DC path from a `rmres` subcircuit of `gen_rmres.tcl` (section 5 of `doc/linearity_study.md`), with -ib feeding the servo |
 | -rxp -rxn -fa -fbp -fbn -rzp | as the conveyor | conveyor parameters |
 | -linear | none | a linear resistor in place of the fingers |
 | -outpoles | none | two equal poles after XN, outside the loop |
@@ -216,7 +219,7 @@ fp = 8.776 MHz and a phase of -276 deg at 60 MHz.
 
 ## 8. Tests
 
-`tests/test_filter_benches.sh` runs in about 11 s. Its cases are listed
+`tests/test_filter_benches.sh` runs in about 12 s. Its cases are listed
 below.
 
 | case | content | passes when |
@@ -231,6 +234,7 @@ below.
 | renamed_rm_ohm, renamed_c_pf, renamed_vc_f0 | the same cell as a hierarchical schematic and as a flat, renumbered netlist with x3_a1 style nets, dummies and a parasitic capacitor | equal within 0.01% |
 | divider_series | 36 grounded units, divider of 4 over 3 | c_pf within 0.1% of 4.71890 pF |
 | thd_known, thd_clean | linear fixture with and without c2 and c3 | -37.246 dB within 0.05 dB, and below -80 dB |
+| k_divider, k_plain | linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1% of 8/7, and 0 |
 | missing_ac, missing_thd, missing_dc | no netlist file | non-zero exit, no figure |
 | garbled_ac, garbled_thd, garbled_dc | netlist cut inside a .subckt | non-zero exit, no figure |
 | garbled_card_ac, garbled_card_thd, garbled_card_dc | one finger card cut short | non-zero exit, no figure |

@@ -118,6 +118,11 @@ cgg varies with the corner, so k varies as listed below.
 | tt | 232.4 | 1.129 |
 | ff_cold | 243.4 | 1.118 |
 
+The linearity study measured k = 1.32 for this divider, because most of
+the gate capacitance couples to the channel, which carries the common mode,
+rather than to ground. It chose 6 over 4 units (k = 1.15) instead, as
+section 4.1 of `doc/linearity_study.md` describes.
+
 ## 5. Left to the linearity study
 
 The following points are open for the THD study of R_M.

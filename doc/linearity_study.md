@@ -1,0 +1,424 @@
+# Resistor linearity study
+
+## 1. Design
+
+R_M is linearised by a capacitive gate bootstrap. The triode row of
+`kuma::size` (5 fingers in series by 2 units, 20 fingers) runs from XN to
+XP, and a divider of 6 cmim units from ZP to the gate RG and 4 units from RG
+to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.15. The gate takes its DC from
+VC through a small servo, an NMOS pair in unity gain that compares RG with
+VC and is biased by 50 nA at IB. Every device is a kit unit finger or a cmim
+unit. The circuit is the subcircuit `rmres` in `netlist/rmres.spice`,
+written by `benches/study/gen_rmres.tcl`.
+
+On the ideal-conveyor stand-in this circuit gives a THD of -55.3 dB to
+-61.1 dB for 200 mVpp at f0 at all 11 corners. The plain resistor gives
+-19.4 dB to -24.8 dB at the four study corners.
+
+The ports of `rmres` are listed below.
+
+| port | connection |
+|---|---|
+| A | XN, the side of the row with its two dummy fingers |
+| B | XP |
+| ZP | ZP, the upper divider plate |
+| RG | gate of R_M, the divider tap and the servo output |
+| VC | control voltage, servo reference |
+| IB | 50 nA into the servo's tail mirror, from the block's bias |
+| VDD, VSS | supplies |
+
+RG is a port so that the `ac` and `thd` benches find the gate net by name
+(`doc/filter_benches.md`, section 3) and the divider units by their plates.
+
+## 2. Method
+
+Every figure comes from the filter benches of `doc/filter_benches.md` as
+they are, run on the ideal conveyor `benches/study/fdccii_ideal.spice` with
+the kit's sg13_hv_nmos and cap_cmim models. The study driver
+`benches/study/linearity.sh` writes one cell variant with
+`gen_apf_ideal.tcl` (and `gen_rmres.tcl` where `rmres` is used) to
+`build/study/linearity/NAME` and runs one bench at the listed corners, at
+most three at a time, with `run_bench.sh`. Its form is shown below.
+
+    benches/study/linearity.sh BENCH FILTER NAME "GEN OPTIONS" "RMRES OPTIONS" CORNER...
+
+The row R_M of `kuma::size` is `-series 5 -parallel 4` in the generator,
+because each of its 2 units holds two strings of 5 fingers. The filter
+capacitor is 40 grounded units in every variant, and the tuning search of
+each bench sets VC for f0 = 6.3662 MHz first.
+
+The `thd` bench prints k_gate = 2 |v(RG)/v(ZP)| at f0 at the tuned VC when
+the cell has an RG net. The common mode of XP and XN is v(ZP)/2 in both
+filters, so the gate follows VC + k v_cm. A gate held at VC prints 0.
+
+The gate's DC path is measured apart from the filter by
+`benches/study/rmres_gate.tcl`, which holds RG at VC + v with a source and
+prints r_dc_ohm (the inverse of the real part of the RG admittance at 1 Hz),
+z_gate_ohm (the reactance of the capacitance at RG at f0), and the current
+into RG at v = +80 mV and -80 mV, the gate swing at f0. Its form is shown
+below.
+
+    tclsh benches/study/rmres_gate.tcl CORNER VC FILE [IB] [SWING]
+
+The tools are checked by `tests/test_linearity_study.sh` (about 2 s) and the
+k_gate figure by two cases of `tests/test_filter_benches.sh`. The checks are
+listed below.
+
+| case | content | passes when |
+|---|---|---|
+| rmres_committed | `gen_rmres.tcl` with no options | equals `netlist/rmres.spice` byte for byte |
+| rmres_ports, rmres_fingers, rmres_divider, rmres_servo | the generated `rmres` | ports as in section 1, 20 channel fingers and 2 dummies on A, 6 and 4 units with the dummy count of `kuma::cap_shape`, 8 pair fingers and the servo's nets |
+| rmres_refused_* | a bad -dc, -upper 0, a bad -dummies, an unknown option | non-zero exit |
+| gate_hand_* | `rmres_gate.tcl` on 1 Mohm and 1 pF (`tests/cases/filter/rmres_gate_linear.spice`) | 1 Mohm, 25 kohm, +80 nA and -80 nA within 0.1 % |
+| gate_missing | no file | non-zero exit, no figure |
+| driver_same | `linearity.sh` on the committed cell at tt | the same thd_db as `run_bench.sh` |
+| k_divider, k_plain | `thd` on a linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1 % of 8/7, and 0 |
+
+## 3. Attempt 1, plain resistor
+
+The gate of the 20-finger row sits at VC. The figures below were printed by
+the command that follows.
+
+    benches/study/linearity.sh thd inv plain "-series 5 -parallel 4" - ff_cold fs_cold ss_hot tt
+
+| corner | vc_f0 (V) | thd_db |
+|---|---|---|
+| ff_cold | 2.868 | -19.4 |
+| fs_cold | 2.905 | -19.6 |
+| ss_hot | 3.137 | -24.8 |
+| tt | 2.981 | -21.7 |
+
+The row misses -40 dB by 15 dB to 21 dB, as section 5.3 of the architecture
+predicts.
+
+## 4. Attempt 2, capacitive bootstrap
+
+### 4.1 Divider of kuma::size
+
+The divider of `kuma::size` (5 units over 2) was run with the stand-in's
+ideal 1 Gohm from VC to RG by the command below.
+
+    benches/study/linearity.sh thd inv ideal_5_2 "-series 5 -parallel 4 -upper 5 -lower 2" - ff_cold fs_cold ss_hot tt
+
+| corner | k_gate | thd_db |
+|---|---|---|
+| ff_cold | 1.323 | -36.0 |
+| fs_cold | 1.324 | -36.3 |
+| ss_hot | 1.328 | -43.0 |
+| tt | 1.326 | -38.9 |
+
+The measured k is 1.32, not the 1.12 to 1.14 that `kuma::size` predicts, and
+three corners miss the row. The sizing counts the gate capacitance of R_M as
+a load to ground, but most of it couples the gate to the channel, which
+carries v_cm itself. With Cg the gate capacitance of the row and Cw the
+wiring to ground, k is close to (2 Cu + Cg)/(Cu + Cl + Cg + Cw). This gives
+1.346 for 5 over 2 and 1.171 for 6 over 4 at ff_cold (Cg 210 fF, Cw 0),
+against 1.323 and 1.160 measured. The divider search of `kuma::size` should
+use this form.
+
+### 4.2 k window
+
+The figures below were printed at ff_cold by the command that follows, with
+U and L the unit counts of each row. They give the THD against the measured
+k with the ideal DC path.
+
+    benches/study/linearity.sh thd inv sweep_U_L "-series 5 -parallel 4 -upper U -lower L" - ff_cold
+
+| U over L | k_gate | thd_db |
+|---|---|---|
+| 3 over 3 | 0.993 | -37.0 |
+| 9 over 8 | 1.049 | -41.5 |
+| 8 over 7 | 1.055 | -42.0 |
+| 6 over 5 | 1.072 | -43.5 |
+| 5 over 4 | 1.085 | -45.0 |
+| 4 over 3 | 1.104 | -47.8 |
+| 3 over 2 | 1.133 | -54.1 |
+| 7 over 5 | 1.138 | -59.1 |
+| 6 over 4 | 1.160 | -56.4 |
+| 5 over 3 | 1.192 | -47.6 |
+| 4 over 2 | 1.239 | -41.5 |
+| 11 over 6 | 1.259 | -40.3 |
+| 10 over 5 | 1.289 | -38.1 |
+| 5 over 2 | 1.323 | -36.0 |
+| 9 over 4 | 1.327 | -36.0 |
+
+The row is met from k = 1.03 to 1.26 at ff_cold, interpolating between the
+rows, with the best figure near 1.14. Of the dividers near the best k, 7
+over 5 has two odd counts and 3 over 2 has no centre cell, so
+`kuma::caparray -centroid` refuses both. 6 over 4 (a 3 by 4 array with two
+spare cells) is the smallest divider that it places and that lands near the
+best k.
+
+### 4.3 Chosen divider and k +/- 10 %
+
+The divider of 6 over 4 and its neighbours at about -10 % (9 over 8) and
++10 % (10 over 5) were run with the ideal DC path by the commands below.
+
+    benches/study/linearity.sh thd inv ideal_6_4 "-series 5 -parallel 4 -upper 6 -lower 4" - ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv ideal_9_8 "-series 5 -parallel 4 -upper 9 -lower 8" - ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv ideal_10_5 "-series 5 -parallel 4 -upper 10 -lower 5" - ff_cold fs_cold ss_hot tt
+
+| corner | k, 6 over 4 | thd_db | k, 9 over 8 | thd_db | k, 10 over 5 | thd_db |
+|---|---|---|---|---|---|---|
+| ff_cold | 1.160 | -56.4 | 1.049 | -41.5 | 1.289 | -38.1 |
+| fs_cold | 1.161 | -58.0 | 1.050 | -41.5 | 1.289 | -38.6 |
+| ss_hot | 1.162 | -62.6 | 1.050 | -45.1 | 1.291 | -45.8 |
+| tt | 1.161 | -63.5 | 1.050 | -43.0 | 1.290 | -41.3 |
+
+k moves by less than 0.2 % across the corners, because it is a ratio of cmim
+units and of the same gate capacitance. At -10 % every corner still meets
+the row by 1.5 dB or more. At +11 % the cold corners miss by up to 1.9 dB,
+so the divider must not be moved up. Wiring to ground at RG lowers k. By the
+form of section 4.1, the 33.4 fF measured on the gate of the extracted
+capdiv (`doc/caparray.md`) would lower it by about 2 %, to 1.13.
+
+### 4.4 Resistance of the DC path
+
+The DC path loads RG and turns the gate signal ahead in phase. The figures
+below come from the ideal resistor R from VC to RG, made by the command that
+follows.
+
+    benches/study/linearity.sh thd inv rdc_R "-series 5 -parallel 4 -upper 6 -lower 4 -rdc R" - ff_cold ss_hot
+
+| R | thd_db, ff_cold | thd_db, ss_hot |
+|---|---|---|
+| 1 Gohm (section 4.3) | -56.4 | -62.6 |
+| 10 Mohm | -56.4 | -62.6 |
+| 1 Mohm | -53.2 | -58.9 |
+| 500 kohm | -49.0 | -54.5 |
+| 300 kohm | -45.0 | -50.5 |
+| 200 kohm | -41.5 | -47.1 |
+| 100 kohm | -35.6 | -41.2 |
+
+The reactance at RG at f0 is about 16.5 kohm (section 4.5). The path must
+stay above about 300 kohm, eighteen times that reactance, to keep 5 dB of
+margin at ff_cold.
+
+### 4.5 DC path from unit fingers
+
+The unit-finger path is two hv_pmos rows of one unit each (two fingers in
+parallel), one from MID to VC and one from MID to RG, with every gate on
+MID. Each row is diode-connected towards MID, so the pair conducts the same
+way in both directions. The wells sit either on MID or on VC. The filter
+figures below were printed by the commands that follow.
+
+    benches/study/linearity.sh thd inv pseudo_mid "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well mid" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well vc" ff_cold fs_cold ss_hot tt
+
+| corner | wells on MID | wells on VC |
+|---|---|---|
+| ff_cold | no VC brackets f0 | no VC brackets f0 |
+| fs_cold | no VC brackets f0 | no VC brackets f0 |
+| ss_hot | -61.9 dB, k 1.161 | -61.3 dB, k 1.159 |
+| tt | no VC brackets f0 | no VC brackets f0 |
+
+The tuning search fails at three corners because the operating point does
+not put RG at VC. At tt even the probe at VC = 5 V reads as too low in the
+bench log (`build/study/linearity/pseudo_mid/run_thd_tt/thd.log`), so R_M is
+far weaker than its gate at VC would make it. The path carries too little
+current for the simulator's default tolerances. The figures below were
+printed by the command that follows, with VC from section 6 and the
+`rmres.spice` of each of the two cells.
+
+    tclsh benches/study/rmres_gate.tcl CORNER VC build/study/linearity/pseudo_mid/rmres.spice
+
+| corner | r_dc, MID wells (ohm) | r_dc, VC wells (ohm) | z_gate (ohm) | current at +/-80 mV, MID wells | current at +/-80 mV, VC wells |
+|---|---|---|---|---|---|
+| ff_cold | 4.8e12 | 4.1e12 | 16.5e3 | +0.41 pA, +0.33 pA | +0.44 pA, +0.33 pA |
+| fs_cold | 7.9e12 | 6.3e12 | 16.5e3 | +0.41 pA, +0.39 pA | +0.45 pA, +0.39 pA |
+| ss_hot | 6.3e9 | 5.9e9 | 16.6e3 | +9.0 pA, -8.2 pA | +22.4 pA, -6.6 pA |
+| tt | 3.7e11 | 3.6e11 | 16.6e3 | +0.52 pA, +0.22 pA | +0.69 pA, +0.25 pA |
+
+The path is 4e5 to 5e8 times the reactance at RG, so it does not touch k or
+the in-band gain. Where tuning succeeds (ss_hot) the THD is that of the
+ideal path, and the `ac` bench prints gain_max_db = -0.0001 and gain_min_db
+= -0.082 with the wells on VC, as for the ideal path. That run was made by
+the command below. The path does not, however, hold the gate at VC.
+
+    benches/study/linearity.sh ac inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well vc" ss_hot
+
+At the cold corners and tt the current into RG has the same sign and size at
+both polarities, so whatever flows there besides the path (junction leakage
+or the deck's 1 fA resolution) decides RG. With the wells on VC the path
+conducts 3.4 times more one way than the other at ss_hot, which would pump
+the gate's DC away from VC under a large signal (not measured, section 7).
+The settling time r_dc C at RG runs from about 10 ms at ss_hot to several
+seconds at ff_cold, so RG would follow a change of VC far more slowly than
+the tuning.
+
+The passive bootstrap holds k at 1.16 at every corner only with an ideal DC
+path. With the unit-finger path the gate's DC, and with it k and f0, is
+undefined at three of the four study corners, so attempt 3 was made.
+
+## 5. Attempt 3, gate servo
+
+The capacitive divider of 6 over 4 stays and sets k. The DC path is replaced
+by an NMOS pair in unity gain, a 5-transistor transconductor whose inputs
+are VC and RG and whose output is RG. The pair has 4 fingers a device (as
+`ypair4`), its load is a 1:1 hv_pmos mirror of two fingers a side, and its
+tail is a 1:1 hv_nmos mirror of two fingers a side fed with IB at the diode.
+Seen from RG the servo is a resistance of about 2/gm to VC that saturates at
+the tail current. Its output current is close to an odd function of v(RG) -
+v(VC), so it pumps the gate's DC far less than the unit-finger path.
+
+The tail current sets the trade between the load on RG and the margin over
+leakage. The figures below were printed by the command that follows.
+
+    benches/study/linearity.sh thd inv servo_ibI "-series 5 -parallel 4 -rmres servo -ib I" "-upper 6 -lower 4" ff_cold ss_hot
+
+| IB | thd_db, ff_cold | thd_db, ss_hot |
+|---|---|---|
+| 20 nA | -59.4 | -57.5 |
+| 50 nA | -55.5 | -57.1 |
+| 100 nA | -50.0 | -55.8 |
+| 200 nA | -43.6 | -51.9 |
+
+IB = 50 nA is chosen, 15 dB inside the row at ff_cold and more than four
+orders of magnitude above picoampere leakage. The chosen circuit and its k
++/- 10 % neighbours were run by the commands below.
+
+    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv servo_9_8 "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 9 -lower 8" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv servo_10_5 "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 10 -lower 5" ff_cold fs_cold ss_hot tt
+
+| corner | k, 6 over 4 | thd_db | k, 9 over 8 | thd_db | k, 10 over 5 | thd_db |
+|---|---|---|---|---|---|---|
+| ff_cold | 1.153 | -55.5 | 1.045 | -40.9 | 1.283 | -38.7 |
+| fs_cold | 1.153 | -55.8 | 1.045 | -40.9 | 1.284 | -39.2 |
+| ss_hot | 1.150 | -57.1 | 1.043 | -44.6 | 1.282 | -46.7 |
+| tt | 1.152 | -57.9 | 1.044 | -42.4 | 1.283 | -42.0 |
+
+The servo's pair adds gate capacitance at RG, so k is 0.6 % below that of
+the ideal path. The -9 % neighbour still meets the row everywhere, by 0.9 dB
+at the cold corners. The +11 % neighbour misses at the cold corners, as with
+the ideal path.
+
+The DC path of the chosen `rmres` was measured by the command below, at the
+tuned VC of section 6.
+
+    tclsh benches/study/rmres_gate.tcl CORNER VC netlist/rmres.spice 50n
+
+| corner | r_dc (ohm) | z_gate (ohm) | C at RG (fF) | current at +80 mV | current at -80 mV |
+|---|---|---|---|---|---|
+| ff_cold | 595e3 | 16.4e3 | 1526 | +79.2 nA | -76.3 nA |
+| fs_cold | 605e3 | 16.4e3 | 1523 | +79.0 nA | -74.7 nA |
+| ss_hot | 1016e3 | 16.5e3 | 1517 | +62.7 nA | -55.2 nA |
+| tt | 777e3 | 16.4e3 | 1521 | +69.9 nA | -66.0 nA |
+
+The servo is 36 to 62 times the reactance at RG. The currents at +80 mV and
+-80 mV differ by 4 % at ff_cold and 14 % at ss_hot. A quarter of their sum
+times r_dc is a quasi-static estimate (arithmetic, not a run) of how far a
+full signal at f0 pulls RG below VC, 0.4 mV at ff_cold and 1.9 mV at ss_hot,
+which moves R_M by about 0.2 % and 0.4 %. The tail mirror copies more than
+IB (about 80 nA at the cold corners), most likely because its output runs at
+a far higher drain voltage than the diode. The gate settles to VC with r_dc
+C of 0.9 us to 1.5 us. Its systematic offset puts RG a few millivolts below
+VC, which raises the tuned VC by 1.7 mV (ff_cold), 3.6 mV (fs_cold), 6.2 mV
+(ss_hot) and 3.4 mV (tt) over the ideal path of section 4.3. The tuning
+takes this up, as it takes up the pair's random offset.
+
+The in-band gain was printed by the commands below.
+
+    benches/study/linearity.sh ac inv plain "-series 5 -parallel 4" - ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh ac inv ideal_6_4 "-series 5 -parallel 4 -upper 6 -lower 4" - ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" ff_cold fs_cold ss_hot tt
+
+| circuit | gain_max_db | gain_min_db |
+|---|---|---|
+| plain | -0.0001 | -0.086 to -0.088 |
+| ideal DC path | -0.0001 | -0.082 to -0.084 |
+| servo | -0.0081 to -0.0095 | -0.083 to -0.085 |
+
+The servo's loss at RG, whose corner 1/(2 pi r_dc C) lies between 100 kHz
+and 175 kHz, costs under 0.01 dB of gain from 100 kHz upwards.
+
+## 6. All corners, filter II and f0
+
+The chosen circuit was run at all 11 corners by the commands below.
+
+    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
+    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
+
+| corner | vc_f0 (V) | k_gate | thd_db | gain_max_db | f0_rc_error_pct |
+|---|---|---|---|---|---|
+| tt | 3.009 | 1.152 | -57.9 | -0.0090 | -0.22 |
+| ff_cold | 2.889 | 1.153 | -55.5 | -0.0081 | -0.24 |
+| fs_cold | 2.928 | 1.153 | -55.8 | -0.0081 | -0.23 |
+| ss_hot | 3.179 | 1.150 | -57.1 | -0.0095 | -0.20 |
+| tt_cold | 2.965 | 1.154 | -55.9 | -0.0082 | -0.21 |
+| tt_hot | 3.094 | 1.150 | -59.0 | -0.0095 | -0.23 |
+| ss_cold | 3.040 | 1.154 | -55.3 | -0.0083 | -0.19 |
+| ff_hot | 3.007 | 1.149 | -61.1 | -0.0094 | -0.25 |
+| sf_cold | 3.001 | 1.154 | -55.7 | -0.0083 | -0.20 |
+| sf_hot | 3.135 | 1.150 | -58.0 | -0.0095 | -0.21 |
+| fs_hot | 3.051 | 1.150 | -60.0 | -0.0094 | -0.24 |
+
+VC at ss_hot is 3.179 V, which leaves 0.12 V of tuning range below 3.3 V.
+
+Filter II was run once at tt by the commands below. It gives thd_db = -58.5
+and k_gate = 1.152, and its `ac` figures equal those of filter I.
+
+    benches/study/linearity.sh thd ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt
+    benches/study/linearity.sh ac ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt
+
+The divider adds its series value of 2.4 units (300 fF) to the 40 grounded
+units, so C at ZP rises from 5.005 pF to 5.305 pF at tt. The tuned R falls
+from 5073 ohm to 4704 ohm and VC rises from 2.981 V to 3.006 V (ideal path)
+or 3.009 V (servo). The `ac` bench counts the divider by its series value
+(review case S2) and prints f0_rc_error_pct of -0.19 % to -0.25 % at every
+corner. The upper plate's true load is Cu (1 - k/2), 318 fF at k = 1.152
+against 300 fF by the series rule, so the bench's C is about 0.3 % low,
+which accounts for the sign. The plain row prints +1.55 % to +1.59 %, most
+likely because its grounded gate draws channel current from XP that ZP
+copies.
+
+## 7. Limits of the study
+
+The points below were not run, and each can change the figures above.
+- The transistor-level conveyor, whose Y pairs add distortion of their own
+  (review case S1).
+- Extraction. Wiring to ground at RG lowers k by about 2 % per 33 fF.
+- Mismatch. The pair's random offset moves the tuned VC and is taken up by
+  the tuning, but no Monte Carlo run was made.
+- The capacitor corners cap_bcs and cap_wcs.
+- A run long enough for the gate's DC to settle under signal, which would
+  show how far the pumping of sections 4.5 and 5 moves RG.
+- The 50 nA branch that feeds IB, which the block's bias tree must provide.
+- The `thd` bench keeps periods 5 to 8. The servo's time constant of about
+  1 us is close to that window, so the gate may still carry a small
+  settling tail while the harmonics are taken.
+
+## 8. Conclusion
+
+The chosen resistor circuit is `rmres` of `netlist/rmres.spice`. It meets
+-40 dB at the four study corners on the stand-in with 15 dB or more to
+spare, and at all 11 corners with 15.3 dB or more. The passive bootstrap
+with a unit-finger DC path (attempt 2) leaves the gate's DC undefined, and
+attempt 3 holds it with a servo while the divider keeps k.
+
+The unit counts are listed below.
+
+| part | content |
+|---|---|
+| R_M | 5 fingers in series by 2 units (20 hv_nmos fingers), one dummy at each end, both on A (XN) |
+| divider | 6 cmim units from ZP to RG, 4 from RG to VSS, k = 1.15 |
+| DC path | servo: hv_nmos pair of 4 fingers a device (gates VC and RG, drains D and RG), hv_pmos mirror {1 1} (diode on D, output on RG), hv_nmos tail mirror {1 1} (diode on IB, output on the tail T) |
+| bias | IB = 50 nA |
+
+The structures to draw for `rmres` are listed below, with the nets of each
+instance in the order of its ports.
+
+| instance | structure | command | nets |
+|---|---|---|---|
+| Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 5 -units 2 -dummies 1` | A B RG VSS |
+| Xdiv | rmres_div | `kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}}` | ZP RG VSS |
+| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1` | D RG VC RG T VSS |
+| Xsm | rmres_sm | `kuma::mirror rmres_sm -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1` | D RG VDD VSS |
+| Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {1 1} -interdigitate -dummies 1` | IB T VSS |
+
+Each row sits in its own ptap ring (`kuma::guard`). The divider array is 3
+by 4 units with two spare cells inside a ring of dummy units, 20 dummies in
+all. `netlist/rmres.spice` is regenerated by the command below, and
+`tests/test_linearity_study.sh` checks that it matches.
+
+    tclsh benches/study/gen_rmres.tcl
