@@ -31,10 +31,12 @@ layout:
 
 netlists:
 	tclsh netlist/structures.tcl build/reference
+	mkdir -p build/reference_study
+	tclsh benches/study/gen_rmres.tcl -out build/reference_study/rmres.spice
 	tclsh netlist/caparrays.tcl build/reference
 
 # xschem wants a folder of its own under HOME and the kit name in PDK
-SCHEMATICS := tblock
+SCHEMATICS := tblock rmres
 schematics:
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem

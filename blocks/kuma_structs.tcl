@@ -46,9 +46,28 @@ if {[catch {
         {cap5p  {TOP OUTA}}
     }
 
+    # Bootstrapped R_M of the filters (doc/linearity_study.md): the triode
+    # row, the gate divider and the gate servo with its two mirrors
+    kuma::resistor rmres_r   -dev hv_nmos -series 5 -units 2 -dummies 1
+    kuma::guard    rmres_r   -type ptap
+    kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}}
+    kuma::pair     rmres_sp  -dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1
+    kuma::guard    rmres_sp  -type ptap
+    kuma::mirror   rmres_sm  -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1
+    kuma::guard    rmres_sm  -type ptap
+    kuma::mirror   rmres_st  -dev hv_nmos -ratio {1 1} -interdigitate -dummies 1
+    kuma::guard    rmres_st  -type ptap
+    kuma::stack rmres {
+        {rmres_st  {G IB D1 T}}
+        {rmres_sp  {DA D DB RG GA VC GB RG S T}}
+        {rmres_sm  {G D D1 RG}}
+        {rmres_r   {G RG}}
+        rmres_div
+    } -pins {A B ZP RG VC IB VDD VSS}
+
     # Outputs
     kuma::write build
-    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir rtest tblock cap5p capdiv} {
+    foreach cell {hvn_unit hvp_unit tap_unit cmim_unit ypair ypair4 npair_abab ppair zmir nmir12 smir4 cmir rtest tblock cap5p capdiv rmres_r rmres_div rmres_sp rmres_sm rmres_st rmres} {
         kuma::lef $cell build/lef
     }
 } message]} {

@@ -117,13 +117,16 @@ proc kuma::size_centroid {counts} {
 # Upper and lower unit counts from Zp to the gate and from the gate to VSS.
 # The smallest total whose k lies within the tolerance is taken, nearest k
 # first inside it, to keep the divider's load on Zp small. Returns {} when
-# no total up to the limit has one.
-proc kuma::size_divider {k tolerance unit cgate most} {
+# no total up to the limit has one. R_M's own gate capacitance couples to
+# its channel, which carries v(Zp)/2, not to ground, so
+# k = (2 Cu + Cchannel) / (Cu + Cl + Cchannel + Cwire); the study measured
+# this within 2 % where a grounded gate load read 15 % low.
+proc kuma::size_divider {k tolerance unit channel wire most} {
     for {set total 2} {$total <= $most} {incr total} {
         set best {}
         for {set upper 1} {$upper < $total} {incr upper} {
             set lower [expr {$total - $upper}]
-            set got [expr {2.0 * $upper * $unit / ($total * $unit + $cgate)}]
+            set got [expr {(2.0 * $upper * $unit + $channel) / ($total * $unit + $channel + $wire)}]
             set miss [expr {abs($got - $k) / $k}]
             if {$miss > $tolerance || ![size_centroid [list $upper $lower]]} continue
             if {$best eq "" || $miss < [lindex $best 2]} {
@@ -202,7 +205,7 @@ proc kuma::size {args} {
         for {set parallel 1} {2 * $series * $parallel <= $fingers} {incr parallel} {
             set count [expr {2 * $series * $parallel}]
             set load [expr {$cgate + $count * $cgg}]
-            set split [size_divider $k $ktol $cunit $load $divider]
+            set split [size_divider $k $ktol $cunit [expr {$count * $cgg}] $cgate $divider]
             if {$split eq ""} {
                 if {$closest eq ""} {
                     set closest [list $series $parallel $load]

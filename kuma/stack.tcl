@@ -70,9 +70,14 @@ proc kuma::stack {name parts args} {
     variable via_size
 
     set command "kuma::stack $name"
-    options $command {} $args
+    set options [options $command {pins ""} $args]
     check_name $command $name
     set parts [stack_parts $command $parts]
+    foreach pin [dict get $options pins] {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $pin]} {
+            error "$command: bad pin name \"$pin\""
+        }
+    }
 
     open_cell $command $name
     if {[catch {
@@ -110,8 +115,18 @@ proc kuma::stack {name parts args} {
             }
         }
 
-        # Spine tracks, one a net, left of the parts
+        # Spine tracks, one a net, left of the parts; every net is a pin
+        # unless -pins names them
         set nets [lsort [dict keys $straps]]
+        set pins [dict get $options pins]
+        if {![llength $pins]} {
+            set pins $nets
+        }
+        foreach pin $pins {
+            if {$pin ni $nets} {
+                error "$command: pin \"$pin\" is on no strap of the parts"
+            }
+        }
         set track_x [dict create]
         set index 0
         foreach net $nets {
@@ -132,7 +147,9 @@ proc kuma::stack {name parts args} {
                 paint_box metal2 [expr {$x - $half}] $sy0 $sx0 $sy1
                 paint_box via2 [expr {$x - $via}] [expr {$middle - $via}] [expr {$x + $via}] [expr {$middle + $via}]
             }
-            pin $net metal3 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] $top
+            if {$net in $pins} {
+                pin $net metal3 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] $top
+            }
         }
 
         # Supply rails on Metal4 over the supply straps of every transistor part
@@ -176,7 +193,7 @@ proc kuma::stack {name parts args} {
             lappend devices [concat [list $model] $terminals [lrange $device [expr {$count + 1}] end]]
         }
     }
-    record $name stack $name $box $nets $devices
+    record $name stack $name $box $pins $devices
     dict set structures $name parts $placed
     return $name
 }

@@ -95,6 +95,7 @@ refuses stack_bad_block  {bad block net name "1OUT"}       {kuma::stack b {{p1 {
 refuses stack_nested     {"s1" is a stack}                 {kuma::stack b {p1 s1}}
 refuses stack_option     {unknown option "-gap"}           {kuma::stack b {p1} -gap 2}
 refuses stack_taken      {structure "p1" exists already}   {kuma::stack p1 {m1}}
+refuses stack_pin_name   {bad pin name "9A"}               {kuma::stack b {p1} -pins {DA 9A}}
 refuses stack_shape      {a part is NAME or}               {kuma::stack b {{p1 {DA OUT} extra}}}
 equals  stack_map        [kuma::stack_parts test {{p1 {DA OUT}} m1}] {{p1 {DA OUT}} {m1 {}}}
 equals  stack_block_net  [list [kuma::block_net {DA OUT} DA] [kuma::block_net {DA OUT} DB]] {OUT DB}

@@ -3,23 +3,28 @@
 # make_symbols.tcl  Types out box symbols of the structures
 # ----------------------------------------------------------------------------
 # Usage: tclsh xschem/make_symbols.tcl NAME ...
-# Pins follow the .subckt line of netlist/structures/NAME.spice, top down on
-# the left edge, 20 units apart, so a symbol's netlist order is its ports'.
+# Pins follow the .subckt line of NAME in netlist/structures/*.spice or
+# netlist/*.spice, top down on the left edge, 20 units apart, so a symbol's
+# netlist order is its ports'.
 
 set here [file dirname [file normalize [info script]]]
-set structures [file join [file dirname $here] netlist structures]
+set netlists [file join [file dirname $here] netlist]
+set files [concat [glob -nocomplain [file join $netlists structures *.spice]] \
+                  [glob -nocomplain [file join $netlists *.spice]]]
 
 foreach name $argv {
-    set channel [open [file join $structures $name.spice]]
     set ports {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
-            set ports [regexp -all -inline {\S+} $rest]
+    foreach file $files {
+        set channel [open $file]
+        foreach line [split [read $channel] \n] {
+            if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest] && $cell eq $name} {
+                set ports [regexp -all -inline {\S+} $rest]
+            }
         }
+        close $channel
     }
-    close $channel
     if {![llength $ports]} {
-        puts stderr "make_symbols: $name.spice has no .subckt line"
+        puts stderr "make_symbols: no .subckt $name in the netlists"
         exit 1
     }
 

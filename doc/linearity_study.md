@@ -113,8 +113,8 @@ a load to ground, but most of it couples the gate to the channel, which
 carries v_cm itself. With Cg the gate capacitance of the row and Cw the
 wiring to ground, k is close to (2 Cu + Cg)/(Cu + Cl + Cg + Cw). This gives
 1.346 for 5 over 2 and 1.171 for 6 over 4 at ff_cold (Cg 210 fF, Cw 0),
-against 1.323 and 1.160 measured. The divider search of `kuma::size` should
-use this form.
+against 1.323 and 1.160 measured. The divider search of `kuma::size` now
+uses this form and picks 6 over 4 units (`doc/sizing.md`, section 4).
 
 ### 4.2 k window
 

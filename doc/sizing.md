@@ -57,8 +57,8 @@ The table is listed below.
 ## 3. Resistor
 
 R_M is sized at 5 fingers in series and 2 units in parallel (20 fingers).
-With the divider of section 4 the capacitance at Zp is 5.2738 pF, so the R
-target is 4740.4 ohm and one finger must give 263.7 uS.
+With the divider of section 4 the capacitance at Zp is 5.3729 pF, so the R
+target is 4653.0 ohm and one finger must give 268.6 uS.
 
 The candidates below show the choice. `-fingers` limits R_M to 24 fingers
 by default, so that its gate stays below two MIM units and the divider
@@ -67,70 +67,63 @@ stays small. The first and last rows were printed with `-fingers 6` and
 
 | S x P | fingers | divider | R target (ohm) | VC at ss_hot (V) |
 |---|---|---|---|---|
-| 3 x 1 | 6 | 4 + 2 | 4801 | 3.262 |
-| 5 x 2 | 20 | 5 + 2 | 4740 | 3.171 |
-| 8 x 3 | 48 | 6 + 1 | 4680 | 3.210 |
+| 3 x 1 | 6 | 4 + 3 | 4766 | 3.267 |
+| 5 x 2 | 20 | 6 + 4 | 4653 | 3.180 |
+| 8 x 3 | 48 | 4 + 2 | 4715 | 3.207 |
 
 The predicted R was compared with a simulated 5 x 2 row of kit instances at
-tt (`tests/test_size_op.sh`). At VC = 3.002 V the row gives 4758.8 ohm
-against 4740.4 ohm predicted, 0.4 % apart.
+tt (`tests/test_size_op.sh`). At VC = 3.009 V the row gives 4670.2 ohm
+against 4653.0 ohm predicted, 0.4 % apart.
 
-VC at f0 for every corner is listed below, with the overdrive VC - REF - vt.
-Every corner reaches f0 inside 0 V to 3.3 V.
+VC at f0 for every corner is listed below, with the overdrive VC - REF - vt
+and the divider's k of section 4. Every corner reaches f0 inside 0 V to
+3.3 V.
 
-| corner | VC (V) | overdrive (V) |
-|---|---|---|
-| tt | 3.002 | 0.335 |
-| tt_cold | 2.958 | 0.259 |
-| tt_hot | 3.087 | 0.468 |
-| ss_cold | 3.030 | 0.277 |
-| ss_hot | 3.171 | 0.497 |
-| ff_cold | 2.886 | 0.241 |
-| ff_hot | 3.003 | 0.438 |
-| sf_cold | 2.994 | 0.268 |
-| sf_hot | 3.129 | 0.482 |
-| fs_cold | 2.922 | 0.250 |
-| fs_hot | 3.045 | 0.453 |
+| corner | VC (V) | overdrive (V) | k |
+|---|---|---|---|
+| tt | 3.009 | 0.341 | 1.146 |
+| tt_cold | 2.963 | 0.264 | 1.146 |
+| tt_hot | 3.096 | 0.476 | 1.146 |
+| ss_cold | 3.035 | 0.282 | 1.147 |
+| ss_hot | 3.180 | 0.506 | 1.147 |
+| ff_cold | 2.890 | 0.246 | 1.145 |
+| ff_hot | 3.011 | 0.446 | 1.146 |
+| sf_cold | 2.999 | 0.273 | 1.146 |
+| sf_hot | 3.138 | 0.491 | 1.147 |
+| fs_cold | 2.926 | 0.254 | 1.146 |
+| fs_hot | 3.053 | 0.461 | 1.146 |
 
-The headroom at ss_hot is 0.129 V, so R_M still reaches f0 there with up to
-26 % more capacitance at Zp than drawn. The extracted cap5p is 2.75 % above
-its drawn value.
+The headroom at ss_hot is 0.120 V, so R_M still reaches f0 there with about
+a quarter more capacitance at Zp than drawn. The extracted cap5p is 2.75 %
+above its drawn value.
 
 ## 4. Bootstrap divider
 
-The divider has 5 units from Zp to the gate and 2 units from the gate to
-VSS. The gate load is 221.6 fF at ss_hot (20 fingers of 9.41 fF and the
-wiring), so the gate takes 0.570 of v(Zp) and k = 1.140 against the
-target of 1.15. The series capacitance of the divider at Zp is 269.0 fF.
+The divider has 6 units from Zp to the gate and 4 units from the gate to
+VSS. The gate of R_M (20 fingers of cgg) couples to its channel, which
+carries the common mode v(Zp)/2, and only the wiring (33.4 fF) loads the
+gate to ground, so
+
+    k = (2 Cu + Cchannel) / (Cu + Cl + Cchannel + Cwire)
+
+with Cu and Cl the upper and lower units. The linearity study measured this
+form within 2 % on the stand-in, where a gate load counted to ground read
+k = 1.14 for a 5 + 2 divider that measured 1.32 (`doc/linearity_study.md`).
+The k of each corner is in the table of section 3. The series capacitance
+of the divider at Zp is 368.1 fF.
 
 The smallest divider is taken whose k lies within 5 % of the target
 (`-ktol`), because a larger one adds more capacitance at Zp and needs a
-lower R. Half of the k range that meets the THD row (1.04 to 1.28) is left
-for extraction and bias. The counts must also have a common centroid in
-`kuma::caparray`, so an odd count needs an odd total whose array has a
-centre cell. Seven units (5 + 2) form a 3 x 3 array with two spare cells.
-
-cgg varies with the corner, so k varies as listed below.
-
-| corner | gate load (fF) | k |
-|---|---|---|
-| ss_hot | 221.6 | 1.140 |
-| tt | 232.4 | 1.129 |
-| ff_cold | 243.4 | 1.118 |
-
-The linearity study measured k = 1.32 for this divider, because most of
-the gate capacitance couples to the channel, which carries the common mode,
-rather than to ground. It chose 6 over 4 units (k = 1.15) instead, as
-section 4.1 of `doc/linearity_study.md` describes.
+lower R. The counts must also have a common centroid in `kuma::caparray`,
+so an odd count needs an odd total whose array has a centre cell.
 
 ## 5. Left to the linearity study
 
-The following points are open for the THD study of R_M.
+The following points were left to the THD study of R_M, which took them up
+in `doc/linearity_study.md`.
 - k after extraction. The gate's wiring beside the divider, the DC feed
   from VC and the overlap of the gate with Xp and Xn are not counted here.
 - THD at the tuned VC of ff_cold, fs_cold and ss_hot, plain and with k and
   k +/- 10 %, with the ideal conveyor.
 - The drift of the tuned VC with cap_bcs and cap_wcs, which the table does
   not cover.
-- The choice between 5 x 2 and 8 x 3, which comes nearer 3.2 V at ss_hot
-  but carries more than twice the gate and a larger divider.
