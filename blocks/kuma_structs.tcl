@@ -47,10 +47,13 @@ if {[catch {
     }
 
     # Bootstrapped R_M of the filters (doc/linearity_study.md): the triode
-    # row, the gate divider and the gate servo with its two mirrors
-    kuma::resistor rmres_r   -dev hv_nmos -series 5 -units 2 -dummies 1
+    # row, the gate divider and the gate servo with its two mirrors. The
+    # counts come from the sizing; 33.4 fF is the gate wiring of a divider.
+    set size [kuma::size -cgate 33.4e-15 -quiet]
+    kuma::resistor rmres_r   -dev hv_nmos -series [dict get $size series] \
+        -units [dict get $size parallel] -dummies 1
     kuma::guard    rmres_r   -type ptap
-    kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}}
+    kuma::caparray rmres_div -units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}}
     kuma::pair     rmres_sp  -dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1
     kuma::guard    rmres_sp  -type ptap
     kuma::mirror   rmres_sm  -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1

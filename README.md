@@ -36,8 +36,9 @@ second runs the tests.
     make signoff
     make test
 
-`make signoff CELL=NAME` signs off another configuration in `signoff/`, and
-`make ringcheck` runs the guard-ring check alone on the last build.
+`make signoff CELL=NAME` signs off another configuration in `signoff/`,
+`make ringcheck` runs the guard-ring check alone on the last build, and
+`make sizing` rewrites the unit-finger table that `kuma::size` reads.
 
 ## 4. Structures
 
@@ -52,6 +53,7 @@ The package commands are listed below.
 | `kuma::guard` | a closed ptap ring around one pair, mirror or resistor, tied to VSS |
 | `kuma::stack` | a block of parts in a column, joined by a Metal3 spine, with Metal4 supply rails |
 | `kuma::lef` | a LEF abstract of a built cell |
+| `kuma::size` | R_M series and parallel counts and the bootstrap divider from the all-pass target (`doc/sizing.md`) |
 
 The structures built by `blocks/kuma_structs.tcl` are listed below. Every
 pair and mirror sits in its own ptap ring.
@@ -70,6 +72,7 @@ pair and mirror sits in its own ptap ring.
 | cap5p | caparray | 40 units, 5 pF |
 | capdiv | caparray | divider of 4 and 3 units |
 | tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
+| rmres | stack | the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch` |
 
 ## 5. Open items
 
