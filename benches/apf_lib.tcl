@@ -640,12 +640,14 @@ proc apf::write_deck {run source elements control} {
     return $path
 }
 
-# Runs ngspice on the deck and returns {name value} of the printed vectors
-proc apf::simulate {run deck} {
-    variable bench
-    set log [file join [dict get $run dir] $bench.log]
+# Runs ngspice on the deck in its own folder and returns {name value} of the
+# lines PREFIX_name = value. An error line, a line matching EXTRA, or no
+# PREFIX_done line fails the run.
+proc apf::run_deck {deck prefix {extra ""}} {
+    set deck [file normalize $deck]
+    set log [file rootname $deck].log
     set here [pwd]
-    cd [dict get $run dir]
+    cd [file dirname $deck]
     set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
     cd $here
     if {[catch {open $log r} channel]} {
@@ -655,21 +657,26 @@ proc apf::simulate {run deck} {
     close $channel
     set pattern {(?i)^\s*(error|fatal)\M|error:|simulation\(s\) aborted|timestep too small|no such vector|no such command|not a valid|undefined parameter|unable to open|too (few|many) parameters|could not find|unknown subckt}
     foreach line [split $text \n] {
-        if {[regexp $pattern $line]} {
+        if {[regexp $pattern $line] || ($extra ne "" && [regexp $extra $line])} {
             fail "ngspice: [string trim $line] (see $log)"
         }
     }
-    if {$status && ![string match *kuma_done* $text]} {
+    if {$status && ![string match *${prefix}_done* $text]} {
         fail "ngspice stopped: $message (see $log)"
     }
-    if {![regexp -line {^kuma_done} $text]} {
+    if {![regexp -line "^${prefix}_done" $text]} {
         fail "ngspice did not finish the deck (see $log)"
     }
     set values {}
-    foreach {- name value} [regexp -all -line -inline {^(kuma_\w+)\s*=\s*(\S+)} $text] {
+    foreach {- name value} [regexp -all -line -inline "^(${prefix}_\\w+)\\s*=\\s*(\\S+)" $text] {
         dict set values $name $value
     }
     return $values
+}
+
+# Runs the bench's deck, which it wrote as RUNDIR/BENCH.sp
+proc apf::simulate {run deck} {
+    return [run_deck $deck kuma]
 }
 
 # Tuned VC, or the unreached mark; figures that need a tuned filter print

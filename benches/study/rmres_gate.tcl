@@ -7,15 +7,14 @@
 # 80 mV by default, the gate swing at f0 for 200 mVpp. RUN_DIR sets the
 # run folder.
 
-set pi    3.141592653589793
-set f0    [expr {1.0 / (2 * $pi * 5e3 * 5e-12)}]
+source [file join [file dirname [file dirname [file normalize [info script]]]] apf_lib.tcl]
+set apf::bench rmres_gate
+interp alias {} fail {} apf::fail
+
+set pi    $apf::pi
+set f0    $apf::f0
 set vdd   3.3
 set ref   [expr {$vdd / 2}]
-
-proc fail {message} {
-    puts stderr "rmres_gate: $message"
-    exit 1
-}
 
 if {[llength $argv] < 3 || [llength $argv] > 5} {
     fail "usage: rmres_gate.tcl CORNER VC FILE \[IB\] \[SWING\]"
@@ -109,23 +108,7 @@ puts $channel [join $lines \n]
 close $channel
 
 set env(PDK) ihp-sg13g2
-set here [pwd]
-cd $dir
-catch {exec ngspice -b gate.sp >& gate.log}
-cd $here
-set channel [open [file join $dir gate.log]]
-set log [read $channel]
-close $channel
-if {[regexp -nocase -line {^(error.*|.*source stepping failed.*)$} $log -> line]} {
-    fail "ngspice: [string trim $line] (see $dir/gate.log)"
-}
-if {![regexp -line {^gate_done} $log]} {
-    fail "ngspice did not finish (see $dir/gate.log)"
-}
-set values {}
-foreach {- name value} [regexp -all -line -inline {^(gate_\w+)\s*=\s*(\S+)} $log] {
-    dict set values $name $value
-}
+set values [apf::run_deck [file join $dir gate.sp] gate {(?i)source stepping failed}]
 foreach name {gate_g gate_b gate_low gate_high} {
     if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
         fail "ngspice printed no $name (see $dir/gate.log)"

@@ -10,25 +10,6 @@ addpath [file join $root leaf]
 source [file join $root tests lib cases.tcl]
 
 # ----------------------------------------------------------------------------
-# Case helpers
-# ----------------------------------------------------------------------------
-
-# A refused call must match the pattern and leave no cell and no record.
-proc refuses_clean {name cell pattern arguments} {
-    if {![catch {kuma::caparray $cell {*}$arguments} message]} {
-        report $name "accepted"
-    } elseif {![regexp -- $pattern $message]} {
-        report $name "message \"$message\" does not match \"$pattern\""
-    } elseif {[has_cell $cell]} {
-        report $name "cell $cell left behind"
-    } elseif {[dict exists $kuma::structures $cell]} {
-        report $name "structure $cell recorded"
-    } else {
-        report $name ""
-    }
-}
-
-# ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
 
@@ -37,19 +18,19 @@ proc run_cases {} {
     package require kuma
 
     # Bad options
-    refuses_clean nocell_option  bad_option  {unknown option "-count"}   {-units 4 -count 4}
-    refuses_clean nocell_zero    bad_zero    {-units must be a whole}    {-units 0}
-    refuses_clean nocell_nets    bad_nets    {-nets holds 1 pairs}       {-units {4 3} -nets {{ZP G}}}
-    refuses_clean nocell_netname bad_netname {bad net name "Z-P"}        {-units 4 -nets {{Z-P G}}}
-    refuses_clean nocell_odd     bad_odd     {no common centroid}        {-units {3 3} -centroid}
-    refuses_clean nocell_centre  bad_centre  {has no centre cell}        {-units 3 -centroid}
+    refuses_clean nocell_option kuma::caparray  bad_option  {unknown option "-count"}   {-units 4 -count 4}
+    refuses_clean nocell_zero kuma::caparray    bad_zero    {-units must be a whole}    {-units 0}
+    refuses_clean nocell_nets kuma::caparray    bad_nets    {-nets holds 1 pairs}       {-units {4 3} -nets {{ZP G}}}
+    refuses_clean nocell_netname kuma::caparray bad_netname {bad net name "Z-P"}        {-units 4 -nets {{Z-P G}}}
+    refuses_clean nocell_odd kuma::caparray     bad_odd     {no common centroid}        {-units {3 3} -centroid}
+    refuses_clean nocell_centre kuma::caparray  bad_centre  {has no centre cell}        {-units 3 -centroid}
 
     # A failure while drawing removes the half-built cell
     rename kuma::paint_box kuma::paint_box_kept
     proc kuma::paint_box {args} {
         error "planted paint failure"
     }
-    refuses_clean drawing_failure half_built {planted paint failure} {-units 4}
+    refuses_clean drawing_failure kuma::caparray half_built {planted paint failure} {-units 4}
     rename kuma::paint_box {}
     rename kuma::paint_box_kept kuma::paint_box
 

@@ -17,21 +17,6 @@ proc near {a b} {
     return [expr {abs($a - $b) < 0.0051}]
 }
 
-# A bad option must stop with a matching message and leave no cell behind.
-proc refuses_clean {name cell pattern arguments} {
-    if {![catch {kuma::pair $cell {*}$arguments} message]} {
-        report $name "accepted, returned \"$message\""
-    } elseif {![regexp -- $pattern $message]} {
-        report $name "message \"$message\" does not match \"$pattern\""
-    } elseif {[has_cell $cell]} {
-        report $name "cell $cell left behind"
-    } elseif {[dict exists $kuma::structures $cell]} {
-        report $name "structure $cell recorded"
-    } else {
-        report $name ""
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -43,11 +28,11 @@ proc run_cases {} {
     set good {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1}
 
     # Bad options
-    refuses_clean nocell_device  bad_device  {unknown device}      {-dev hv_nmosx -nf 4}
-    refuses_clean nocell_size    bad_size    {does not match}      [concat $good -w 3.61]
-    refuses_clean nocell_pattern bad_pattern {unknown pattern}     [concat $good -pattern AABB]
-    refuses_clean nocell_nf      bad_nf      {ABBA needs an even}  [concat $good -nf 6]
-    refuses_clean nocell_option  bad_option  {unknown option}      [concat $good -fingers 4]
+    refuses_clean nocell_device kuma::pair  bad_device  {unknown device}      {-dev hv_nmosx -nf 4}
+    refuses_clean nocell_size kuma::pair    bad_size    {does not match}      [concat $good -w 3.61]
+    refuses_clean nocell_pattern kuma::pair bad_pattern {unknown pattern}     [concat $good -pattern AABB]
+    refuses_clean nocell_nf kuma::pair      bad_nf      {ABBA needs an even}  [concat $good -nf 6]
+    refuses_clean nocell_option kuma::pair  bad_option  {unknown option}      [concat $good -fingers 4]
 
     # Good pair
     if {[catch {kuma::pair kpair {*}$good} message]} {

@@ -46,6 +46,22 @@ proc equals {name got wanted} {
     report $name [expr {$got eq $wanted ? "" : "got {$got}, wanted {$wanted}"}]
 }
 
+# A refused COMMAND NAME ARGUMENTS must match the pattern and leave no cell
+# and no record of that name.
+proc refuses_clean {name command cell pattern arguments} {
+    if {![catch {$command $cell {*}$arguments} message]} {
+        report $name "accepted, returned \"$message\""
+    } elseif {![regexp -- $pattern $message]} {
+        report $name "message \"$message\" does not match \"$pattern\""
+    } elseif {[has_cell $cell]} {
+        report $name "cell $cell left behind"
+    } elseif {[dict exists $kuma::structures $cell]} {
+        report $name "structure $cell recorded"
+    } else {
+        report $name ""
+    }
+}
+
 # Magic only: cells in memory and the port names of a cell in Magic's own
 # order. Magic commands are called by their plain names, because Magic
 # dispatches on the name it was called with.
