@@ -36,7 +36,7 @@ second runs the tests.
     make signoff
     make test
 
-`make signoff CELL=NAME` signs off another configuration in `signoff/`,
+`make signoff CELL=NAME` runs sign-off on another configuration in `signoff/`,
 `make ringcheck` runs the guard-ring check alone on the last build, and
 `make sizing` rewrites the unit-finger table that `kuma::size` reads.
 

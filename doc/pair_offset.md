@@ -123,7 +123,9 @@ reads -4.68 mV on the layout against the 6 mV limit.
 
 The hand calculation and the kit model cover random mismatch only. Linear
 process gradients, which the ABBA order cancels, are not modelled, and the
-row is signed off at tt alone.
+row is judged at tt alone. The `signoff run signoff/kuma.toml` that holds it
+ends SIGNOFF OPEN, because the lvs of the tap strip stays open, so the row is
+met there but not signed off.
 
 ## 5. Comparison test
 
