@@ -35,7 +35,9 @@ netlists:
 	tclsh benches/study/gen_rmres.tcl -out build/reference_study/rmres.spice
 	tclsh netlist/caparrays.tcl build/reference
 
-# xschem wants a folder of its own under HOME and the kit name in PDK
+# xschem wants a folder of its own under HOME and the kit name in PDK. It
+# exits 0 on a missing symbol and writes the part as a comment, so a non-zero
+# exit, an error line, no .subckt line or a missing part each fail.
 SCHEMATICS := tblock rmres
 schematics:
 	rm -rf build/xschem
@@ -43,7 +45,12 @@ schematics:
 	cd build/xschem && for cell in $(SCHEMATICS); do \
 	    PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
 	        ../../xschem/$$cell.sch > $$cell.out 2>&1; \
-	    grep -q "^\.subckt $$cell " $$cell.spice || { cat $$cell.out; echo "no netlist of $$cell"; exit 1; }; \
+	    status=$$?; \
+	    if [ $$status -ne 0 ] || grep -qiE '^(error|fatal)|error:' $$cell.out \
+	        || ! grep -q "^\.subckt $$cell " $$cell.spice || grep -q 'IS MISSING' $$cell.spice; then \
+	        cat $$cell.out; rm -f $$cell.spice; \
+	        echo "xschem failed on $$cell (exit $$status)"; exit 1; \
+	    fi; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -68,10 +75,19 @@ include rules/ringcheck.mk
 # Study benches, run by hand
 # ----------------------------------------------------------------------------
 
+# ngspice exits 0 on some errors in a control block, so an error line fails too
+NGSPICE_ERRORS := ^[[:space:]]*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter|could not find|unknown subckt
+
 study-%: benches/study/%.sp
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
-	cd build/study && PDK=ihp-sg13g2 ngspice -b ../../$< | grep ' = '
+	cd build/study && { PDK=ihp-sg13g2 ngspice -b ../../$< > $*.log 2>&1 \
+	    || { status=$$?; cat $*.log; echo "ngspice failed on $* (exit $$status)"; exit 1; }; }
+	if grep -iE '$(NGSPICE_ERRORS)' build/study/$*.log; then \
+	    echo "ngspice reported an error on $* (build/study/$*.log)"; exit 1; \
+	fi
+	grep -E '^\w+ = ' build/study/$*.log || { echo "ngspice printed no figure for $*"; exit 1; }
+	if grep -E '^\w+ = *$$' build/study/$*.log; then echo "a figure of $* has no value"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Tests

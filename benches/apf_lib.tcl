@@ -641,8 +641,8 @@ proc apf::write_deck {run source elements control} {
 }
 
 # Runs ngspice on the deck in its own folder and returns {name value} of the
-# lines PREFIX_name = value. An error line, a line matching EXTRA, or no
-# PREFIX_done line fails the run.
+# lines PREFIX_name = value. A non-zero exit, an error line, a line matching
+# EXTRA, or no PREFIX_done line fails the run.
 proc apf::run_deck {deck prefix {extra ""}} {
     set deck [file normalize $deck]
     set log [file rootname $deck].log
@@ -661,7 +661,7 @@ proc apf::run_deck {deck prefix {extra ""}} {
             fail "ngspice: [string trim $line] (see $log)"
         }
     }
-    if {$status && ![string match *${prefix}_done* $text]} {
+    if {$status} {
         fail "ngspice stopped: $message (see $log)"
     }
     if {![regexp -line "^${prefix}_done" $text]} {

@@ -66,12 +66,14 @@ echo "value_ff = \$&value_ff"
 .end
 EOF
 
-# Simulation; any error line voids the value
+# Simulation; a non-zero exit or any error line voids the value
 log=$folder/ngspice.log
 (cd "$folder" && PDK=ihp-sg13g2 ngspice -b cap_value.sp) > "$log" 2>&1
+status=$?
 if grep -qiE '^\s*error|error on line|unknown subckt|could not find' "$log"; then
     fail "ngspice reported an error (see $log)"
 fi
+[ "$status" -eq 0 ] || fail "ngspice exited $status (see $log)"
 measured=$(awk '$1 == "value_ff" && $2 == "=" { print $3 }' "$log" | tail -1)
 [[ $measured =~ ^[0-9.eE+-]+$ ]] || fail "ngspice gave no value (see $log)"
 

@@ -18,7 +18,7 @@ fi
 
 # Tools of the machine image; none can be installed from a registry here
 status=0
-for tool in magic klayout ngspice netgen signoff tclsh; do
+for tool in magic klayout ngspice netgen xschem signoff tclsh; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH"
         status=1

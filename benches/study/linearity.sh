@@ -5,7 +5,8 @@
 # Usage: benches/study/linearity.sh BENCH FILTER NAME "GEN" "RMRES" CORNER...
 # GEN holds options of gen_apf_ideal.tcl and RMRES options of gen_rmres.tcl
 # ("-" for none). GEN names -rmres when RMRES is given. The cell is written to
-# build/study/linearity/NAME and at most 3 corners run at once.
+# build/study/linearity/NAME and at most 3 corners run at once. A corner whose
+# run fails or prints no figure fails the study.
 set -euo pipefail
 
 if [ $# -lt 6 ]; then
@@ -30,19 +31,35 @@ fi
 tclsh "$study/gen_apf_ideal.tcl" -out "$folder" -filters "$filter" $gen
 files+=("$folder/apf_${filter}_ideal.spice")
 
-# Corners, three at a time
+# Corners, three at a time, each leaving its exit status
 for corner in "$@"; do
+    rm -f "$folder/${bench}_$corner".{out,err,status}
     echo "$corner"
 done | xargs -P 3 -I CORNER sh -c \
-    'RUN_DIR="$1/run_$2_CORNER" "$3/run_bench.sh" "$2" CORNER "apf_$4" $5 > "$1/$2_CORNER.out" 2> "$1/$2_CORNER.err" || true' \
+    'RUN_DIR="$1/run_$2_CORNER" "$3/run_bench.sh" "$2" CORNER "apf_$4" $5 > "$1/$2_CORNER.out" 2> "$1/$2_CORNER.err"; echo $? > "$1/$2_CORNER.status"' \
     sh "$folder" "$bench" "$study" "$filter" "${files[*]}"
 
-# One line a corner
+# One line a corner; a failed or silent run fails the study
+failed=0
 for corner in "$@"; do
     printf '%s %s %s' "$name" "$filter" "$corner"
-    if [ -s "$folder/${bench}_$corner.err" ]; then
-        printf ' error="%s"' "$(head -1 "$folder/${bench}_$corner.err")"
+    run=$folder/${bench}_$corner
+    status=none
+    [ -f "$run.status" ] && status=$(cat "$run.status")
+    if [ "$status" != 0 ]; then
+        printf ' exit=%s' "$status"
+        failed=1
     fi
-    awk '$2 == "=" { printf " %s=%s", $1, $3 }' "$folder/${bench}_$corner.out"
+    if [ -s "$run.err" ]; then
+        printf ' error="%s"' "$(head -1 "$run.err")"
+    fi
+    if ! grep -qE '^\w+ = ' "$run.out"; then
+        printf ' no_figure'
+        failed=1
+    fi
+    if [ -f "$run.out" ]; then
+        awk '$2 == "=" { printf " %s=%s", $1, $3 }' "$run.out"
+    fi
     echo
 done
+exit $failed

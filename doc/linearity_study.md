@@ -42,6 +42,10 @@ most three at a time, with `run_bench.sh`. Its form is shown below.
 
     benches/study/linearity.sh BENCH FILTER NAME "GEN OPTIONS" "RMRES OPTIONS" CORNER...
 
+A corner whose bench fails or prints no figure is marked on its line
+(`exit=N`, `no_figure`), and the driver then exits 1 after printing every
+corner.
+
 The row R_M of `kuma::size` is `-series 5 -parallel 4` in the generator,
 because each of its 2 units holds two strings of 5 fingers. The filter
 capacitor is 40 grounded units in every variant, and the tuning search of
