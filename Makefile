@@ -9,9 +9,9 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists schematics sizing signoff ringcheck test clean
+.PHONY: all setup layout netlists schematics generated sizing signoff ringcheck test clean
 
-all: layout netlists schematics sizing
+all: layout netlists schematics generated sizing
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -52,6 +52,18 @@ schematics:
 	        echo "xschem failed on $$cell (exit $$status)"; exit 1; \
 	    fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Generated sources, committed beside their generators
+# ----------------------------------------------------------------------------
+
+SYMBOLS := cap5p nmir12 ypair4 rmres rmres_r rmres_div rmres_sp rmres_sm rmres_st
+generated:
+	rm -rf build/generated
+	tclsh xschem/make_symbols.tcl -out build/generated/xschem $(SYMBOLS)
+	tclsh xschem/make_rmres.tcl build/generated/xschem
+	mkdir -p build/generated/study
+	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
 
 # ----------------------------------------------------------------------------
 # Sizing table, committed as kuma/data/unit_triode.tsv

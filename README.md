@@ -12,6 +12,13 @@ netlist and a structure list for each structure.
 The leaf cells in `leaf/` are the only drawn layout. Everything under `build/`
 is generated from source and is never committed.
 
+Some generated sources are committed because other tools read them in place:
+the structure netlists, `netlist/rmres.spice`, the xschem symbols,
+`xschem/rmres.sch`, the study cells `benches/study/apf_*_ideal.spice` and the
+sizing table. Each names its generator in its first lines. `make all`
+rebuilds them under `build/`, and sign-off compares every one with its
+committed copy.
+
 ## 2. Tools
 
 The flow uses Magic, KLayout (with its Python module in `$PYTHON_EXE`), netgen,
