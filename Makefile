@@ -9,9 +9,9 @@ CELL       ?= kuma
 
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all setup layout netlists schematics sizing signoff ringcheck test clean
+.PHONY: all setup layout netlists schematics generated sizing signoff ringcheck test clean
 
-all: layout netlists schematics sizing
+all: layout netlists schematics generated sizing
 
 # ----------------------------------------------------------------------------
 # Tools
@@ -35,7 +35,9 @@ netlists:
 	tclsh benches/study/gen_rmres.tcl -out build/reference_study/rmres.spice
 	tclsh netlist/caparrays.tcl build/reference
 
-# xschem wants a folder of its own under HOME and the kit name in PDK
+# xschem wants a folder of its own under HOME and the kit name in PDK. It
+# exits 0 on a missing symbol and writes the part as a comment, so a non-zero
+# exit, an error line, no .subckt line or a missing part each fail.
 SCHEMATICS := tblock rmres
 schematics:
 	rm -rf build/xschem
@@ -43,8 +45,25 @@ schematics:
 	cd build/xschem && for cell in $(SCHEMATICS); do \
 	    PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
 	        ../../xschem/$$cell.sch > $$cell.out 2>&1; \
-	    grep -q "^\.subckt $$cell " $$cell.spice || { cat $$cell.out; echo "no netlist of $$cell"; exit 1; }; \
+	    status=$$?; \
+	    if [ $$status -ne 0 ] || grep -qiE '^(error|fatal)|error:' $$cell.out \
+	        || ! grep -q "^\.subckt $$cell " $$cell.spice || grep -q 'IS MISSING' $$cell.spice; then \
+	        cat $$cell.out; rm -f $$cell.spice; \
+	        echo "xschem failed on $$cell (exit $$status)"; exit 1; \
+	    fi; \
 	done
+
+# ----------------------------------------------------------------------------
+# Generated sources, committed beside their generators
+# ----------------------------------------------------------------------------
+
+SYMBOLS := cap5p nmir12 ypair4 rmres rmres_r rmres_div rmres_sp rmres_sm rmres_st
+generated:
+	rm -rf build/generated
+	tclsh xschem/make_symbols.tcl -out build/generated/xschem $(SYMBOLS)
+	tclsh xschem/make_rmres.tcl build/generated/xschem
+	mkdir -p build/generated/study
+	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
 
 # ----------------------------------------------------------------------------
 # Sizing table, committed as kuma/data/unit_triode.tsv
@@ -68,10 +87,19 @@ include rules/ringcheck.mk
 # Study benches, run by hand
 # ----------------------------------------------------------------------------
 
+# ngspice exits 0 on some errors in a control block, so an error line fails too
+NGSPICE_ERRORS := ^[[:space:]]*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|no such vector|undefined parameter|could not find|unknown subckt
+
 study-%: benches/study/%.sp
 	mkdir -p build/study
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/
-	cd build/study && PDK=ihp-sg13g2 ngspice -b ../../$< | grep ' = '
+	cd build/study && { PDK=ihp-sg13g2 ngspice -b ../../$< > $*.log 2>&1 \
+	    || { status=$$?; cat $*.log; echo "ngspice failed on $* (exit $$status)"; exit 1; }; }
+	if grep -iE '$(NGSPICE_ERRORS)' build/study/$*.log; then \
+	    echo "ngspice reported an error on $* (build/study/$*.log)"; exit 1; \
+	fi
+	grep -E '^\w+ = ' build/study/$*.log || { echo "ngspice printed no figure for $*"; exit 1; }
+	if grep -E '^\w+ = *$$' build/study/$*.log; then echo "a figure of $* has no value"; exit 1; fi
 
 # ----------------------------------------------------------------------------
 # Tests
