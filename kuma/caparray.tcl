@@ -342,6 +342,7 @@ proc kuma::caparray {name args} {
     set layout [caparray_layout $plan]
     set command "kuma::caparray $name"
 
+    need_leaf $command cmim_unit
     open_cell $command $name
     if {[catch {
         foreach unit [dict get $layout units] {

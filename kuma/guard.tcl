@@ -21,6 +21,25 @@ proc kuma::ring_plan {box gap} {
         inner [list $inner_x0 $inner_y0 $inner_x1 $inner_y1]]
 }
 
+# Deletes everything in the band between the outer and inner ring edges.
+# The band holds the ring alone, because ring_plan keeps its inner edge at
+# least the gap outside the structure box.
+proc kuma::clear_ring {ring} {
+    lassign [dict get $ring outer] outer_x0 outer_y0 outer_x1 outer_y1
+    lassign [dict get $ring inner] inner_x0 inner_y0 inner_x1 inner_y1
+    select clear
+    foreach side [list \
+        [list $outer_x0 $outer_y0 $outer_x1 $inner_y0] \
+        [list $outer_x0 $inner_y1 $outer_x1 $outer_y1] \
+        [list $outer_x0 $inner_y0 $inner_x0 $inner_y1] \
+        [list $inner_x1 $inner_y0 $outer_x1 $inner_y1]] {
+        box {*}[lmap value $side {um $value}]
+        select more area
+    }
+    delete
+    select clear
+}
+
 proc kuma::guard {name args} {
     variable tap_length
     variable tap_width
@@ -43,43 +62,55 @@ proc kuma::guard {name args} {
     lassign [dict get $ring inner] inner_x0 inner_y0 inner_x1 inner_y1
     lassign [dict get $ring outer] outer_x0 outer_y0 outer_x1 outer_y1
 
+    # Nothing is drawn unless the structure cell and the tap leaf are there
+    need_cell $command [dict get $record cell]
+    need_leaf $command tap_unit
+
+    begin $command
     load [dict get $record cell] -silent
     snap internal
+    if {[catch {
+        # Bottom and top rows of segments
+        for {set index 0} {$index < [dict get $ring across]} {incr index} {
+            set x [expr {$outer_x0 + $index * $tap_length}]
+            place tap_unit RB$index "" 0 0 $x $outer_y0
+            place tap_unit RT$index "" 0 0 $x $inner_y1
+        }
 
-    # Bottom and top rows of segments
-    for {set index 0} {$index < [dict get $ring across]} {incr index} {
-        set x [expr {$outer_x0 + $index * $tap_length}]
-        place tap_unit RB$index "" 0 0 $x $outer_y0
-        place tap_unit RT$index "" 0 0 $x $inner_y1
+        # Side columns, turned so that the strip runs upward
+        for {set index 0} {$index < [dict get $ring up]} {incr index} {
+            set y [expr {$inner_y0 + ($index + 1) * $tap_length}]
+            place tap_unit RL$index 90 0 0 $outer_x0 $y
+            place tap_unit RR$index 90 0 0 $inner_x1 $y
+        }
+
+        # Metal1 loop over the strips joins the corners; VSS pin on the bottom
+        set near [expr {$tap_width / 4}]
+        set far [expr {3 * $tap_width / 4}]
+        paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y0 + $near}] [expr {$outer_x1 - $near}] [expr {$outer_y0 + $far}]
+        paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y1 - $far}] [expr {$outer_x1 - $near}] [expr {$outer_y1 - $near}]
+        paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y0 + $near}] [expr {$outer_x0 + $far}] [expr {$outer_y1 - $near}]
+        paint_box metal1 [expr {$outer_x1 - $far}] [expr {$outer_y0 + $near}] [expr {$outer_x1 - $near}] [expr {$outer_y1 - $near}]
+        pin VSS metal1 [expr {$outer_x0 + $tap_width}] [expr {$outer_y0 + $near}] \
+            [expr {$outer_x0 + $tap_width + 0.60}] [expr {$outer_y0 + $far}]
+
+        # VSS strap on Metal2 over the bottom row, so a stack can reach the ring
+        set strap [list $outer_x0 [expr {$outer_y0 + $near}] $outer_x1 [expr {$outer_y0 + $far}]]
+        paint_box metal2 {*}$strap
+        set via [expr {$kuma::via_size / 2}]
+        set middle [expr {$outer_y0 + $tap_width / 2}]
+        for {set x [expr {$outer_x0 + 0.60}]} {$x < $outer_x1 - 0.60} {set x [expr {$x + 1.0}]} {
+            paint_box via1 [expr {$x - $via}] [expr {$middle - $via}] [expr {$x + $via}] [expr {$middle + $via}]
+        }
+    } message]} {
+        if {[catch {clear_ring $ring} problem]} {
+            error "$message (the partial ring could not be removed: $problem)"
+        }
+        forget_unread
+        error $message
     }
 
-    # Side columns, turned so that the strip runs upward
-    for {set index 0} {$index < [dict get $ring up]} {incr index} {
-        set y [expr {$inner_y0 + ($index + 1) * $tap_length}]
-        place tap_unit RL$index 90 0 0 $outer_x0 $y
-        place tap_unit RR$index 90 0 0 $inner_x1 $y
-    }
-
-    # Metal1 loop over the strips joins the corners; VSS pin on the bottom
-    set near [expr {$tap_width / 4}]
-    set far [expr {3 * $tap_width / 4}]
-    paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y0 + $near}] [expr {$outer_x1 - $near}] [expr {$outer_y0 + $far}]
-    paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y1 - $far}] [expr {$outer_x1 - $near}] [expr {$outer_y1 - $near}]
-    paint_box metal1 [expr {$outer_x0 + $near}] [expr {$outer_y0 + $near}] [expr {$outer_x0 + $far}] [expr {$outer_y1 - $near}]
-    paint_box metal1 [expr {$outer_x1 - $far}] [expr {$outer_y0 + $near}] [expr {$outer_x1 - $near}] [expr {$outer_y1 - $near}]
-    pin VSS metal1 [expr {$outer_x0 + $tap_width}] [expr {$outer_y0 + $near}] \
-        [expr {$outer_x0 + $tap_width + 0.60}] [expr {$outer_y0 + $far}]
-
-    # VSS strap on Metal2 over the bottom row, so a stack can reach the ring
-    set strap [list $outer_x0 [expr {$outer_y0 + $near}] $outer_x1 [expr {$outer_y0 + $far}]]
-    paint_box metal2 {*}$strap
-    set via [expr {$kuma::via_size / 2}]
-    set middle [expr {$outer_y0 + $tap_width / 2}]
-    for {set x [expr {$outer_x0 + 0.60}]} {$x < $outer_x1 - 0.60} {set x [expr {$x + 1.0}]} {
-        paint_box via1 [expr {$x - $via}] [expr {$middle - $via}] [expr {$x + $via}] [expr {$middle + $via}]
-    }
     dict set structures $name ring_strap $strap
-
     dict set structures $name ring [dict get $ring outer]
     return $name
 }

@@ -31,6 +31,10 @@ namespace eval kuma {
 
     # Structures built in this session: name -> dict
     variable structures [dict create]
+
+    # Command now drawing, and cells it failed to read
+    variable drawing ""
+    variable unread  {}
 }
 
 # ----------------------------------------------------------------------------
@@ -209,20 +213,41 @@ proc kuma::pin {net layer x0 y0 x1 y1} {
 }
 
 proc kuma::place {leaf instance orientation childx childy x y} {
+    variable drawing
+    variable unread
     box 0 0 0 0
     if {$orientation eq ""} {
-        getcell $leaf child [um $childx] [um $childy] parent [um $x] [um $y]
+        set use [getcell $leaf child [um $childx] [um $childy] parent [um $x] [um $y]]
     } else {
-        getcell $leaf $orientation child [um $childx] [um $childy] parent [um $x] [um $y]
+        set use [getcell $leaf $orientation child [um $childx] [um $childy] parent [um $x] [um $y]]
+    }
+
+    # Failed read: no instance; empty read: an instance of no size. Magic
+    # also refuses an instance on an exact copy of itself, which the leaf
+    # probe tells apart.
+    set fault [placed_fault $use]
+    if {$fault eq "unread" && [probe_leaf $leaf] eq ""} {
+        error "$drawing: no instance $instance of $leaf was made at ($x, $y)"
+    }
+    if {$fault ne ""} {
+        lappend unread $leaf
+        set kind [expr {$leaf in $kuma::leaves ? "leaf cell" : "cell"}]
+        error "$drawing: $kind $leaf cannot be read ([leaf_reason $leaf $fault])"
     }
     identify $instance
 }
 
+proc kuma::begin {command} {
+    variable drawing $command
+    variable unread {}
+}
+
 # Opens a fresh cell for editing; an existing cell of that name is an error.
 proc kuma::open_cell {command name} {
-    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+    if {[in_session $name]} {
         error "$command: cell \"$name\" exists already"
     }
+    begin $command
     load $name -silent
     snap internal
 }
@@ -232,6 +257,7 @@ proc kuma::drop_cell {name} {
     catch {load kuma_scratch -silent}
     catch {cellname delete $name -noprompt}
     catch {cellname delete kuma_scratch -noprompt}
+    forget_unread
 }
 
 # Bounding box in um of everything in the edit cell.
@@ -250,6 +276,9 @@ proc kuma::draw_row {leaf fingers columns track_of} {
     variable tracks
     variable strap_width
     variable via_size
+    variable drawing
+
+    need_leaf $drawing $leaf
 
     # Fingers
     foreach finger $fingers {
@@ -325,6 +354,111 @@ proc kuma::record_row {name kind device fingers track_of x0 x1 box ports} {
 }
 
 # ----------------------------------------------------------------------------
+# Leaf cells (Magic)
+# ----------------------------------------------------------------------------
+
+proc kuma::in_session {name} {
+    return [expr {[lsearch -exact [cellname list allcells] $name] >= 0}]
+}
+
+# Magic gives a cell without layout a box of one internal unit (5 nm), and
+# the smallest shape in a leaf file is 10 nm. The bound lies between them,
+# because the box values carry rounding.
+proc kuma::placed_fault {use} {
+    if {$use eq ""} {
+        return unread
+    }
+    lassign [box values] x0 y0 x1 y1
+    if {$x1 - $x0 < 0.0075 || $y1 - $y0 < 0.0075} {
+        return empty
+    }
+    return ""
+}
+
+# Why a leaf failed, from the first file of that name on the search path.
+# Entries holding a variable are left out, as Tcl cannot expand them.
+proc kuma::leaf_reason {leaf fault} {
+    set file ""
+    foreach folder [path search] {
+        if {[string first \$ $folder] < 0 && [file isfile [file join $folder $leaf.mag]]} {
+            set file [file normalize [file join $folder $leaf.mag]]
+            break
+        }
+    }
+    if {$file eq ""} {
+        return "not found on the search path"
+    }
+    set first ""
+    if {[catch {
+        set channel [open $file]
+        gets $channel first
+        close $channel
+    }]} {
+        return "$file cannot be opened"
+    }
+    if {[string trim $first] ne "magic"} {
+        return "$file is not a Magic layout"
+    }
+    if {$fault eq "empty"} {
+        return "$file holds no layout"
+    }
+    return "$file holds a format error"
+}
+
+# Deletes a cell that failed to read, unless some cell still uses it.
+proc kuma::forget_leaf {leaf} {
+    if {[in_session $leaf] && ![llength [cellname list parents $leaf]]} {
+        cellname delete $leaf -noprompt
+    }
+}
+
+proc kuma::forget_unread {} {
+    variable unread
+    foreach leaf [lsort -unique $unread] {
+        catch {forget_leaf $leaf}
+    }
+    set unread {}
+}
+
+# Places a leaf once in a scratch cell, returns to the edit cell and gives
+# the fault. Magic keeps an empty cell of that name after a failed read and
+# never reads the file again while it exists, so such a cell goes first.
+proc kuma::probe_leaf {leaf} {
+    if {[in_session $leaf] && "not-found" in [cellname flags $leaf]} {
+        forget_leaf $leaf
+    }
+    set edit [cellname list self]
+    load kuma_scratch -silent
+    box 0 0 0 0
+    if {[catch {getcell $leaf child 0 0 parent 0 0} use]} {
+        set fault unread
+    } else {
+        set fault [placed_fault $use]
+    }
+    if {$edit ni {"" "(UNNAMED)" kuma_scratch}} {
+        load $edit -silent
+    }
+    cellname delete kuma_scratch -noprompt
+    return $fault
+}
+
+# A leaf that fails to read is deleted again, so that nothing stays behind.
+proc kuma::need_leaf {command leaf} {
+    set fault [probe_leaf $leaf]
+    if {$fault ne ""} {
+        forget_leaf $leaf
+        error "$command: leaf cell $leaf cannot be read ([leaf_reason $leaf $fault])"
+    }
+}
+
+# A structure is drawn from its cell in this session, never re-read.
+proc kuma::need_cell {command name} {
+    if {![in_session $name] || "not-found" in [cellname flags $name]} {
+        error "$command: structure $name has no cell in the session"
+    }
+}
+
+# ----------------------------------------------------------------------------
 # Records and outputs
 # ----------------------------------------------------------------------------
 
@@ -392,6 +526,9 @@ proc kuma::write_netlist {name file} {
 proc kuma::write {folder} {
     variable structures
     set folder [file normalize $folder]
+    dict for {name record} $structures {
+        need_cell kuma::write [dict get $record cell]
+    }
     foreach sub {mag gds netlist layout lef} {
         file mkdir [file join $folder $sub]
     }

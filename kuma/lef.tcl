@@ -5,7 +5,11 @@
 # Magic writes the abstract: port labels become pins on their own metal, and
 # all other metal is covered as obstruction.
 proc kuma::lef {name {folder build/lef}} {
-    if {![dict exists $kuma::structures $name] && $name ni $kuma::leaves} {
+    if {[dict exists $kuma::structures $name]} {
+        need_cell kuma::lef $name
+    } elseif {$name in $kuma::leaves} {
+        need_leaf kuma::lef $name
+    } else {
         error "kuma::lef: no structure or leaf cell \"$name\""
     }
     file mkdir $folder

@@ -79,6 +79,10 @@ proc kuma::stack {name parts args} {
         }
     }
 
+    foreach part $parts {
+        need_cell $command [lindex $part 0]
+    }
+
     open_cell $command $name
     if {[catch {
 

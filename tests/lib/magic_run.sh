@@ -2,13 +2,16 @@
 # ----------------------------------------------------------------------------
 # magic_run.sh  Runs one Tcl case file in batch Magic
 # ----------------------------------------------------------------------------
-# Usage: tests/lib/magic_run.sh NAME  (runs tests/cases/NAME.tcl, which must
-# print "NAME: done" as its last step and write under build/tests/NAME)
+# Usage: tests/lib/magic_run.sh NAME [RUN]  (runs tests/cases/NAME.tcl, which
+# must print "NAME: done" as its last step and write under build/tests/NAME,
+# or build/tests/NAME/RUN for a RUN that it reads from KUMA_CASE_RUN)
 set -u
 cd "$(dirname "$0")/../.."
 name=$1
-out=build/tests/$name
+run=${2:-}
+out=build/tests/$name${run:+/$run}
 log=$out/magic.log
+export KUMA_CASE_RUN=$run
 
 # Setup
 if [ -z "${PDK_ROOT:-}" ]; then
@@ -34,10 +37,10 @@ status=$?
 
 grep -E '^(ok|not ok) ' "$log"
 if ! grep -q "^$name: done" "$log"; then
-    echo "not ok magic_run script stopped early with status $status (see $log)"
+    echo "not ok magic_run${run:+_$run} script stopped early with status $status (see $log)"
     exit 1
 fi
 if [ "$status" -ne 0 ] && ! grep -q '^not ok ' "$log"; then
-    echo "not ok magic_run magic exited $status (see $log)"
+    echo "not ok magic_run${run:+_$run} magic exited $status (see $log)"
 fi
 exit "$status"

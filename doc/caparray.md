@@ -64,7 +64,8 @@ a column holds at most 8 nets. The taps of a dummy unit share one track, with th
 joined to its own bottom plate. Metal3 and Metal4 stay inside the cell box.
 
 The option limits are listed below. A refused call draws nothing, and a
-failure while drawing deletes the half-built cell.
+failure while drawing deletes the half-built cell. A `cmim_unit` that cannot
+be read refuses the call before anything is drawn.
 
 | option | limit |
 |---|---|

@@ -57,3 +57,22 @@ The divider ratio is the share of the upper capacitor in the pair, before the
 gate load of the resistor is counted. The 23 and 17 split has two odd counts,
 so `kuma::caparray` cannot place it in a common centroid. `kuma::size` counts
 the gate load and picks the divider (`doc/sizing.md`).
+
+## 5. Reading the leaves
+
+The leaves are read from Magic's cell search path, so a build script runs
+`addpath leaf` before the first command. Each command that places a leaf
+reads it once into a scratch cell before it draws. A leaf that is not on the
+path, is not a Magic file, holds a format error or holds no layout stops the
+command with an error that names the leaf and the reason:
+
+    kuma::pair ypair: leaf cell hvn_unit cannot be read (not found on the search path)
+
+A refused command leaves no cell and no structure record. Magic keeps an
+empty cell of the leaf's name after a failed read and does not read the file
+again while that cell exists, so the empty cell is deleted as well, and the
+command can be run again once the path is fixed. `kuma::guard` reads
+`tap_unit` before it touches the structure, and a failure while the ring is
+drawn deletes the partial ring, so the structure is left as it was.
+`kuma::stack`, `kuma::lef` and `kuma::write` refuse a structure whose cell is
+no longer in the session. The cases are in `tests/test_missing_leaf.sh`.
