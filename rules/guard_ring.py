@@ -16,6 +16,7 @@ except ImportError:
 # Layers and limits
 # ----------------------------------------------------------------------------
 ACTIV   = (1, 0)
+GATPOLY = (5, 0)
 PSD     = (14, 0)
 NWELL   = (31, 0)
 CONT    = (6, 0)
@@ -28,6 +29,7 @@ LABEL_DATATYPES = (25, 2)
 CHECKED_KINDS   = ("pair", "mirror", "resistor")
 KNOWN_KINDS     = CHECKED_KINDS + ("caparray", "ring", "stack")
 TOLERANCE_UM    = 0.005
+SIDE_WIDTH_UM   = 0.60
 GROUND_LABEL    = "VSS"
 GDS_HEADER      = b"\x00\x06\x00\x02"
 
@@ -125,6 +127,8 @@ class CellLayers:
         self.metals = [self.region(layer).merged() for layer in METALS]
         self.vias = [self.region(layer) for layer in VIAS]
         self.ground_texts = [self.ground_labels(layer) for layer in METALS]
+        self.grounded = None
+        self.parts = {}
 
     def region(self, layer):
         index = self.layout.find_layer(*layer)
@@ -146,6 +150,94 @@ class CellLayers:
 
     def to_box(self, box):
         return box.to_itype(self.dbu)
+
+    def to_um(self, region):
+        extent = region.bbox().to_dtype(self.dbu)
+        return (f"({extent.left:.3f} {extent.bottom:.3f} "
+                f"{extent.right:.3f} {extent.top:.3f})")
+
+    # Metal reached from the VSS labels
+    def ground_metal(self):
+        if self.grounded is not None:
+            return self.grounded
+        reached = [metal.interacting(texts)
+                   for metal, texts in zip(self.metals, self.ground_texts)]
+        changed = True
+        while changed:
+            changed = False
+            for level, vias in enumerate(self.vias):
+                up = self.metals[level + 1].interacting(
+                    vias.interacting(reached[level]))
+                down = self.metals[level].interacting(
+                    vias.interacting(reached[level + 1]))
+                if not (up - reached[level + 1]).is_empty():
+                    reached[level + 1] = (reached[level + 1] + up).merged()
+                    changed = True
+                if not (down - reached[level]).is_empty():
+                    reached[level] = (reached[level] + down).merged()
+                    changed = True
+        self.grounded = reached
+        return reached
+
+    # All Activ and device Activ of a placed structure cell, or None
+    def part(self, name):
+        if name in self.parts:
+            return self.parts[name]
+        cell = self.layout.cell(name)
+        placements = []
+        if cell is not None and cell.cell_index() == self.top.cell_index():
+            placements.append(db.ICplxTrans())
+        elif cell is not None:
+            instances = self.top.begin_instances_rec()
+            instances.targets = [cell.cell_index()]
+            while not instances.at_end():
+                placements.append(instances.trans() * instances.inst_trans())
+                instances.next()
+        if not placements:
+            self.parts[name] = None
+            return None
+
+        activ, devices = self.cell_activ(cell)
+        placed_activ = db.Region()
+        placed_devices = db.Region()
+        for transform in placements:
+            placed_activ += activ.transformed(transform)
+            placed_devices += devices.transformed(transform)
+        self.parts[name] = (placed_activ.merged(), placed_devices.merged())
+        return self.parts[name]
+
+    # A device leaf draws GatPoly and places no cell. All of its Activ is
+    # device Activ, body tie included, and GatPoly drawn elsewhere adds the
+    # Activ it crosses.
+    def cell_activ(self, cell):
+        activ = db.Region()
+        devices = db.Region()
+        activ_index = self.layout.find_layer(*ACTIV)
+        gate_index = self.layout.find_layer(*GATPOLY)
+        if activ_index is None:
+            return activ, devices
+
+        leaves = set()
+        gates = db.Region()
+        if gate_index is not None:
+            for index in cell.called_cells() + [cell.cell_index()]:
+                candidate = self.layout.cell(index)
+                if (not candidate.shapes(gate_index).is_empty()
+                        and candidate.child_instances() == 0):
+                    leaves.add(index)
+            gates = db.Region(cell.begin_shapes_rec(gate_index))
+
+        shapes = cell.begin_shapes_rec(activ_index)
+        while not shapes.at_end():
+            polygon = shapes.shape().polygon
+            if polygon is not None:
+                polygon = polygon.transformed(shapes.trans())
+                activ.insert(polygon)
+                if shapes.cell_index() in leaves:
+                    devices.insert(polygon)
+            shapes.next()
+        devices += activ.interacting(gates)
+        return activ, devices
 
 
 # ----------------------------------------------------------------------------
@@ -170,57 +262,87 @@ def innermost_ring(layers, box):
     return best[0], best[2]
 
 
-def hole_intruders(layers, structure, neighbours, hole_region):
+def hole_intruders(layers, structure, neighbours, hole_region, own):
     box = layers.to_box(structure.box)
     names = []
     claimed = db.Region()
     for other in neighbours:
         other_box = db.Region(layers.to_box(other.box))
-        if not (other_box & hole_region).is_empty():
+        other_part = layers.part(other.name)
+        other_activ = other_part[0] if other_part else db.Region()
+        if (not (other_box & hole_region).is_empty()
+                or not (other_activ & hole_region).is_empty()):
             names.append(other.name)
-            claimed += other_box
+            claimed += other_box + other_activ
 
     # Activ of a named neighbour is already reported through its name
     tolerance = int(round(TOLERANCE_UM / layers.dbu))
-    allowed = db.Region(box.enlarged(tolerance, tolerance)) + claimed
-    stray = (layers.activ & hole_region) - allowed
+    inside_box = db.Region(box.enlarged(tolerance, tolerance))
+    in_hole = (layers.activ & hole_region) - claimed
+    stray = in_hole - inside_box
     if not stray.is_empty():
-        extent = stray.bbox().to_dtype(layers.dbu)
-        names.append(f"Activ outside its box within "
-                     f"({extent.left:.3f} {extent.bottom:.3f} "
-                     f"{extent.right:.3f} {extent.top:.3f})")
+        names.append(f"Activ outside its box within {layers.to_um(stray)}")
+    foreign = (in_hole & inside_box) - own
+    if not foreign.is_empty():
+        names.append(f"Activ of no listed structure within "
+                     f"{layers.to_um(foreign)}")
     return names
 
 
-def tied_to_ground(layers, ring_polygon):
+# Sides lie between the hole's extent and the ring's outer extent, so the
+# corner squares belong to no side.
+def ring_sides(ring_polygon, hole_region):
+    hole = hole_region.bbox()
+    outer = ring_polygon.bbox()
+    sides = {
+        "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+        "top":    db.Box(hole.left, hole.top, hole.right, outer.top),
+        "left":   db.Box(outer.left, hole.bottom, hole.left, hole.top),
+        "right":  db.Box(hole.right, hole.bottom, outer.right, hole.top),
+    }
+    ring = db.Region(ring_polygon)
+    return {name: ring & db.Region(box) for name, box in sides.items()}
+
+
+def side_faults(layers, ring_polygon, hole_region):
+    faults = []
+    width = int(round(SIDE_WIDTH_UM / layers.dbu))
+    narrow = db.Region(ring_polygon).width_check(width)
+    if not narrow.is_empty():
+        faults.append(f"ring ptap narrower than {SIDE_WIDTH_UM:.2f} um within "
+                      f"{layers.to_um(narrow.polygons())}")
+    for name, side in ring_sides(ring_polygon, hole_region).items():
+        if side.is_empty():
+            faults.append(f"ring has no {name} side")
+        elif layers.cont.interacting(side).is_empty():
+            faults.append(f"ring {name} side has no contact")
+    return faults
+
+
+# A Metal1 piece on the ring's contacts that reaches VSS only through the
+# ptap counts as cut off
+def ground_faults(layers, ring_polygon):
     contacts = layers.cont.interacting(db.Region(ring_polygon))
-    reached = [layers.metals[0].interacting(contacts)]
-    reached += [db.Region() for _ in layers.vias]
-
-    # Walk up and down the via stack until no new metal piece joins
-    changed = True
-    while changed:
-        changed = False
-        for level, vias in enumerate(layers.vias):
-            up = layers.metals[level + 1].interacting(
-                vias.interacting(reached[level]))
-            down = layers.metals[level].interacting(
-                vias.interacting(reached[level + 1]))
-            if not (up - reached[level + 1]).is_empty():
-                reached[level + 1] = (reached[level + 1] + up).merged()
-                changed = True
-            if not (down - reached[level]).is_empty():
-                reached[level] = (reached[level] + down).merged()
-                changed = True
-
-    return any(not metal.interacting(texts).is_empty()
-               for metal, texts in zip(reached, layers.ground_texts))
+    pieces = layers.metals[0].interacting(contacts)
+    grounded = layers.ground_metal()[0]
+    loose = pieces.not_interacting(grounded)
+    if pieces.is_empty() or loose.count() == pieces.count():
+        return [f"ring not tied to {GROUND_LABEL} through metal"]
+    if not loose.is_empty():
+        return [f"ring Metal1 cut off from {GROUND_LABEL} within "
+                f"{layers.to_um(loose)}"]
+    return []
 
 
 def check_structure(layers, structure, neighbours):
     box = layers.to_box(structure.box)
     tag = structure.title
 
+    part = layers.part(structure.name)
+    if part is None or part[1].is_empty():
+        return [f"FAIL {tag}: no cell {structure.name} with devices in the "
+                f"GDS, structure absent"]
+    own, devices = part
     if (layers.activ & db.Region(box)).is_empty():
         return [f"FAIL {tag}: box holds no Activ, structure absent"]
 
@@ -230,12 +352,17 @@ def check_structure(layers, structure, neighbours):
     ring_polygon, hole_region = ring
 
     failures = []
-    intruders = hole_intruders(layers, structure, neighbours, hole_region)
+    outside = devices - hole_region
+    if not outside.is_empty():
+        failures.append(f"FAIL {tag}: device outside its ring within "
+                        f"{layers.to_um(outside)}")
+    intruders = hole_intruders(layers, structure, neighbours, hole_region, own)
     if intruders:
         failures.append(f"FAIL {tag}: ring hole holds {', '.join(intruders)}")
-    if not tied_to_ground(layers, ring_polygon):
-        failures.append(f"FAIL {tag}: ring not tied to {GROUND_LABEL} "
-                        f"through metal")
+    for fault in side_faults(layers, ring_polygon, hole_region):
+        failures.append(f"FAIL {tag}: {fault}")
+    for fault in ground_faults(layers, ring_polygon):
+        failures.append(f"FAIL {tag}: {fault}")
     return failures
 
 
@@ -287,8 +414,9 @@ def main():
             failed += 1
             print("\n".join(failures))
         else:
-            print(f"PASS {structure.title}: closed ptap ring, hole holds "
-                  f"{structure.name} alone, tied to {GROUND_LABEL}")
+            print(f"PASS {structure.title}: devices inside a closed ptap "
+                  f"ring of its own, sides {SIDE_WIDTH_UM:.2f} um or wider "
+                  f"with contacts, ring Metal1 tied to {GROUND_LABEL}")
 
     if not checked:
         print("ERROR the list holds no pair, mirror or resistor, so nothing was checked")

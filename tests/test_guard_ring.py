@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# test_guard_ring.py  Ring check against its synthetic cases
+# test_guard_ring.py  Ring check against synthetic and built cases
 # ----------------------------------------------------------------------------
 import os
 import re
@@ -9,7 +9,7 @@ import sys
 
 # The system python often lacks klayout, so rerun once under $PYTHON_EXE
 try:
-    import klayout.db  # noqa: F401
+    import klayout.db as db
 except ImportError:
     python = os.environ.get("PYTHON_EXE")
     if python and not os.environ.get("KUMA_RING_REEXEC"):
@@ -21,16 +21,21 @@ except ImportError:
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CHECK = os.path.join("rules", "guard_ring.py")
 MAKE_CASES = os.path.join("tests", "cases", "ring", "make_cases.py")
+MUTATE_BUILT = os.path.join("tests", "cases", "ring", "mutate_built.py")
 FOLDER = os.path.join("build", "tests", "ring")
+BUILT_FOLDER = os.path.join("build", "tests", "ring_built")
 TIMEOUT_S = 300
 
 
+# A failure is given as one phrase or a tuple of phrases, all required
 class Expect:
-    def __init__(self, status, fails=None, passes=(), error=None):
+    def __init__(self, status, fails=None, passes=(), error=None, absent=()):
         self.status = status
-        self.fails = fails or {}
+        self.fails = {name: (phrase,) if isinstance(phrase, str) else phrase
+                      for name, phrase in (fails or {}).items()}
         self.passes = set(passes)
         self.error = error
+        self.absent = absent
 
 
 # ----------------------------------------------------------------------------
@@ -39,6 +44,9 @@ class Expect:
 NO_RING   = "no closed ptap ring around it"
 UNTIED    = "ring not tied to VSS through metal"
 STRAY     = "ring hole holds Activ outside its box"
+OUTSIDE   = "device outside its ring"
+NARROW    = "ring ptap narrower than 0.60 um"
+CUT_OFF   = "ring Metal1 cut off from VSS"
 
 CASES = {
     "intact":               Expect(0, passes=["pair_a"]),
@@ -77,7 +85,42 @@ CASES = {
     "gds_garbled":          Expect(2, error="is not a GDS stream"),
     "gds_truncated":        Expect(2, error="cannot be read"),
     "top_cell_missing":     Expect(2, error="holds no cell top_cell_missing"),
+    "device_outside_ring":  Expect(1, {"pair_a": OUTSIDE}),
+    "device_in_neighbour":  Expect(1, {"pair_a": OUTSIDE,
+                                       "pair_b": "ring hole holds pair_a"}),
+    "cell_missing":         Expect(1, {"pair_a": "structure absent"}),
+    "side_width_at_limit":  Expect(0, passes=["pair_a"]),
+    "side_width_past_limit": Expect(1, {"pair_a": NARROW}),
+    "side_narrow_no_contact": Expect(1, {"pair_a": (
+        NARROW, "ring left side has no contact")}),
+    "side_one_contact":     Expect(0, passes=["pair_a"]),
+    "side_no_contact":      Expect(1, {"pair_a": "ring left side has no contact"}),
+    # One cut leaves the loop in one piece, tied the long way round
+    "metal_cut_once":       Expect(0, passes=["pair_a"]),
+    "top_cut_off":          Expect(1, {"pair_a": CUT_OFF}),
+    "top_cut_off_metal2":   Expect(0, passes=["pair_a"]),
+    "nested_inner_first":   Expect(0, passes=["pair_a"]),
+    "nested_outer_first":   Expect(0, passes=["pair_a"]),
+    "nested_untied_inner_first": Expect(1, {"pair_a": UNTIED}, absent=[STRAY]),
+    "nested_untied_outer_first": Expect(1, {"pair_a": UNTIED}, absent=[STRAY]),
 }
+
+# Built structures mutated in the GDS alone, the list unchanged. The zmir
+# cut passes: its ptap is whole and the Metal1 loop, cut once, still takes
+# every contact to VSS the long way round.
+BUILT_CASES = {
+    "cmir_unit_moved":         ("cmir", Expect(1, {"cmir": OUTSIDE})),
+    "smir4_top_cut_both_ends": ("smir4", Expect(1, {"smir4": CUT_OFF})),
+    "ypair_left_narrow":       ("ypair", Expect(1, {"ypair": (
+        NARROW, "ring left side has no contact")})),
+    "ypair_left_narrow_outer": ("ypair", Expect(1, {"ypair": (
+        NARROW, "ring left side has no contact")})),
+    "zmir_single_cut":         ("zmir", Expect(0, passes=["zmir"])),
+}
+for _cell in ("cmir", "smir4", "ypair", "zmir"):
+    for _variant in ("intact", "ring_widened", "extra_via1", "ring_shifted"):
+        BUILT_CASES[f"{_cell}_{_variant}"] = (_cell,
+                                              Expect(0, passes=[_cell]))
 
 RESULT_LINE = re.compile(r"^(PASS|FAIL) (\S+)/(\S+): (.*)$")
 SUMMARY_LINE = re.compile(r"^ring check: (\d+) structures, (\d+) failed$")
@@ -86,8 +129,7 @@ SUMMARY_LINE = re.compile(r"^ring check: (\d+) structures, (\d+) failed$")
 # ----------------------------------------------------------------------------
 # One case
 # ----------------------------------------------------------------------------
-def judge(name, expect):
-    folder = os.path.join(FOLDER, name)
+def judge(folder, cell, expect):
     command = [sys.executable, CHECK,
                "--list", os.path.join(folder, "structures.txt"),
                "--gds-dir", os.path.join(folder, "gds")]
@@ -117,9 +159,9 @@ def judge(name, expect):
         match = RESULT_LINE.match(line)
         if not match:
             continue
-        verdict, cell, structure, text = match.groups()
-        if cell != name:
-            return f"line names cell {cell}: {line}"
+        verdict, _, structure, text = match.groups()
+        if match.group(2) != cell:
+            return f"line names cell {match.group(2)}: {line}"
         if verdict == "FAIL":
             failed.setdefault(structure, []).append(text)
         else:
@@ -129,9 +171,13 @@ def judge(name, expect):
                 f"{sorted(expect.fails)}")
     if passed != expect.passes:
         return f"passed {sorted(passed)}, expected passed {sorted(expect.passes)}"
-    for structure, phrase in expect.fails.items():
-        if not any(phrase in text for text in failed[structure]):
-            return f"{structure} failed without '{phrase}'"
+    for structure, phrases in expect.fails.items():
+        for phrase in phrases:
+            if not any(phrase in text for text in failed[structure]):
+                return f"{structure} failed without '{phrase}'"
+        for phrase in expect.absent:
+            if any(phrase in text for text in failed[structure]):
+                return f"{structure} failed with '{phrase}'"
     summaries = [SUMMARY_LINE.match(line) for line in lines]
     summaries = [match.groups() for match in summaries if match]
     count = (str(len(expect.fails) + len(expect.passes)), str(len(expect.fails)))
@@ -143,6 +189,52 @@ def judge(name, expect):
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
+# ----------------------------------------------------------------------------
+# Innermost ring with its candidates in either order
+# ----------------------------------------------------------------------------
+class RingStub:
+    def __init__(self, polygons):
+        self.ptap = db.Region()
+        for polygon in polygons:
+            self.ptap.insert(polygon)
+
+
+def ring_polygon(box, gap, width):
+    hole = box.enlarged(gap, gap)
+    outer = hole.enlarged(width, width)
+    polygon = db.Polygon(outer)
+    polygon.insert_hole(hole)
+    return polygon
+
+
+def judge_order(first, second):
+    sys.path.insert(0, "rules")
+    import guard_ring
+    box = db.Box(0, 0, 8000, 5000)
+    polygons = {"inner": ring_polygon(box, 1000, 600),
+                "outer": ring_polygon(box, 3000, 600)}
+    stub = RingStub([polygons[first], polygons[second]])
+    if next(iter(stub.ptap.each())) != polygons[first]:
+        return "region did not keep the written order"
+    found = guard_ring.innermost_ring(stub, box)
+    if found is None:
+        return "no ring found"
+    if found[0] != polygons["inner"]:
+        return f"picked the ring of bbox {found[0].bbox()}"
+    return None
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def report(name, reason):
+    if reason:
+        print(f"not ok ring_{name} {reason}")
+        return 1
+    print(f"ok ring_{name}")
+    return 0
+
+
 def main():
     os.chdir(ROOT)
     build = subprocess.run([sys.executable, MAKE_CASES, FOLDER],
@@ -154,12 +246,31 @@ def main():
 
     failures = 0
     for name, expect in CASES.items():
-        reason = judge(name, expect)
-        if reason:
-            failures += 1
-            print(f"not ok ring_{name} {reason}")
+        failures += report(name, judge(os.path.join(FOLDER, name), name,
+                                       expect))
+
+    for first, second in (("inner", "outer"), ("outer", "inner")):
+        failures += report(f"innermost_{first}_first",
+                           judge_order(first, second))
+
+    # A built case whose source is missing fails, it is never skipped
+    mutate = subprocess.run([sys.executable, MUTATE_BUILT, "build",
+                             BUILT_FOLDER], capture_output=True, text=True)
+    output = mutate.stdout.splitlines() + mutate.stderr.splitlines()
+    errors = {}
+    for line in output:
+        if line.startswith("ERROR "):
+            name, _, reason = line[len("ERROR "):].partition(": ")
+            errors[name] = reason
+    for name, (cell, expect) in BUILT_CASES.items():
+        folder = os.path.join(BUILT_FOLDER, name)
+        if name in errors:
+            reason = errors[name]
+        elif not os.path.isfile(os.path.join(folder, "structures.txt")):
+            reason = f"not written ({(output or ['no output'])[-1]})"
         else:
-            print(f"ok ring_{name}")
+            reason = judge(folder, cell, expect)
+        failures += report(f"built_{name}", reason)
     return 1 if failures else 0
 
 

@@ -46,6 +46,7 @@ class Case:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.lines = []
+        self.parts = {}
         self.tap = self.make_tap("tap_unit", SEGMENT, RING_WIDTH)
         self.corner = self.make_tap("tap_corner", RING_WIDTH, RING_WIDTH)
         self.nmos = self.make_finger("hvn_unit", NSD)
@@ -59,9 +60,23 @@ class Case:
         index = self.layout.layer(*layer)
         self.top.shapes(index).insert(db.DText(string, x, y))
 
-    def place(self, cell, x, y, rotation=db.DTrans.R0):
+    def place(self, cell, x, y, rotation=db.DTrans.R0, parent=None):
         transform = db.DTrans(db.DVector(x, y)) * rotation
-        self.top.insert(db.DCellInstArray(cell.cell_index(), transform))
+        (parent or self.top).insert(db.DCellInstArray(cell.cell_index(),
+                                                      transform))
+
+    # Every row is a cell of its own, placed once, as kuma builds them
+    def part(self, name):
+        cell = self.layout.create_cell(name)
+        self.place(cell, 0, 0)
+        self.parts[name] = cell
+        return cell
+
+    def cut(self, layer, box):
+        shapes = self.top.shapes(self.layout.layer(*layer))
+        region = db.Region(shapes) - db.Region(box.to_itype(self.layout.dbu))
+        shapes.clear()
+        shapes.insert(region)
 
     def list_line(self, name, kind, box):
         self.lines.append(f"{self.name} {name} {kind} {box.left:.3f} "
@@ -95,39 +110,42 @@ class Case:
 
     # Device rows
     def nmos_row(self, name, x, y, fingers=4, kind="pair", listed=True):
+        cell = self.part(name)
         for index in range(fingers):
-            self.place(self.nmos, x + index * FINGER_STEP, y)
+            self.place(self.nmos, x + index * FINGER_STEP, y, parent=cell)
         right = x + (fingers - 1) * FINGER_STEP + FINGER_W
-        self.tie_strip(x, y - 1.0, right, y - 0.6, PSD)
-        self.shape(METAL2, x, 4.30 + y, right, 4.60 + y)
+        self.tie_strip(x, y - 1.0, right, y - 0.6, PSD, cell)
+        self.shape(METAL2, x, 4.30 + y, right, 4.60 + y, cell)
         box = db.DBox(x - 0.3, y - 1.2, right + 0.3, y + 4.8)
         if listed:
             self.list_line(name, kind, box)
         return box
 
     def pmos_row(self, name, x, y, fingers=4, kind="mirror"):
+        cell = self.part(name)
         for index in range(fingers):
-            self.place(self.pmos, x + index * FINGER_STEP, y)
+            self.place(self.pmos, x + index * FINGER_STEP, y, parent=cell)
         right = x + (fingers - 1) * FINGER_STEP + FINGER_W
-        self.tie_strip(x, y - 1.0, right, y - 0.6, NSD)
-        self.shape(METAL2, x, 4.30 + y, right, 4.60 + y)
-        self.shape(NWELL, x - 0.62, y - 1.62, right + 0.62, y + 4.3)
+        self.tie_strip(x, y - 1.0, right, y - 0.6, NSD, cell)
+        self.shape(METAL2, x, 4.30 + y, right, 4.60 + y, cell)
+        self.shape(NWELL, x - 0.62, y - 1.62, right + 0.62, y + 4.3, cell)
         box = db.DBox(x - 0.7, y - 1.7, right + 0.7, y + 4.8)
         self.list_line(name, kind, box)
         return box
 
-    def tie_strip(self, x0, y0, x1, y1, implant):
-        self.shape(ACTIV, x0, y0, x1, y1)
-        self.shape(implant, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-        self.shape(METAL1, x0, y0 + 0.05, x1, y1 - 0.05)
+    def tie_strip(self, x0, y0, x1, y1, implant, cell=None):
+        self.shape(ACTIV, x0, y0, x1, y1, cell)
+        self.shape(implant, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03, cell)
+        self.shape(METAL1, x0, y0 + 0.05, x1, y1 - 0.05, cell)
         x = x0 + 0.12
         while x + 0.16 < x1:
-            self.shape(CONT, x, y0 + 0.12, x + 0.16, y0 + 0.28)
+            self.shape(CONT, x, y0 + 0.12, x + 0.16, y0 + 0.28, cell)
             x += 0.36
         return db.DBox(x0, y0, x1, y1)
 
-    # Ring of tap segments, returns the centre line of its Metal1
-    def ring(self, box, gap=RING_GAP, skip=None, label=METAL1_TEXT):
+    # Ring of tap segments, returns the centre line of its Metal1. A left
+    # side given as (width, contacts) is drawn as one strip against the hole.
+    def ring(self, box, gap=RING_GAP, skip=None, label=METAL1_TEXT, left=None):
         columns = math.ceil(round((box.width() + 2 * gap) / SEGMENT, 6))
         rows = math.ceil(round((box.height() + 2 * gap) / SEGMENT, 6))
         x0, y0 = box.left - gap, box.bottom - gap
@@ -150,8 +168,11 @@ class Case:
         for index, (x, y) in enumerate(corners):
             pieces.append((("corner", index), self.corner, x, y, db.DTrans.R0))
         for key, cell, x, y, rotation in pieces:
-            if key != skip:
-                self.place(cell, x, y, rotation)
+            if key == skip or (left and key[0] == "left"):
+                continue
+            self.place(cell, x, y, rotation)
+        if left:
+            self.left_strip(x0, y0, y1, *left)
 
         # Metal1 along the strip centre
         middle = db.DBox(x0 - RING_WIDTH / 2, y0 - RING_WIDTH / 2,
@@ -168,6 +189,15 @@ class Case:
         if label:
             self.text(label, "VSS", middle.center().x, middle.bottom)
         return middle
+
+    def left_strip(self, x1, y0, y1, width, contacts):
+        self.shape(ACTIV, x1 - width, y0, x1, y1)
+        self.shape(PSD, x1 - width - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        x = x1 - RING_WIDTH / 2
+        step = (y1 - y0) / (contacts + 1)
+        for index in range(1, contacts + 1):
+            y = y0 + index * step
+            self.shape(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
     def write(self, folder, gds=True):
         case_folder = os.path.join(folder, self.name)
@@ -336,6 +366,69 @@ def duplicate_line(case):
     case.lines.append(case.lines[0])
 
 
+def device_outside_ring(case):
+    case.ring(case.nmos_row("pair_a", 0, 0))
+    case.place(case.nmos, 0, -9.0, parent=case.parts["pair_a"])
+
+
+def device_in_neighbour_ring(case):
+    pair_a = case.nmos_row("pair_a", 0, 0)
+    pair_b = case.nmos_row("pair_b", 14, 0)
+    case.ring(pair_a)
+    case.ring(around(pair_b, pair_b.moved(db.DVector(4.0, 0))))
+    case.place(case.nmos, pair_b.right + 1.0, 0, parent=case.parts["pair_a"])
+
+
+def cell_missing(case):
+    case.ring(case.nmos_row("pair_x", 0, 0, listed=False))
+    case.list_line("pair_a", "pair", db.DBox(-0.3, -1.2, 7.7, 4.8))
+
+
+def left_side(width, contacts):
+    def build(case):
+        case.ring(case.nmos_row("pair_a", 0, 0), left=(width, contacts))
+    return build
+
+
+# A single cut leaves the Metal1 loop in one piece, so every contact still
+# reaches VSS through metal the long way round
+def metal_cut_once(case):
+    middle = case.ring(case.nmos_row("pair_a", 0, 0))
+    y = middle.center().y
+    case.cut(METAL1, db.DBox(middle.left - 0.3, y - 0.15, middle.left + 0.3,
+                             y + 0.15))
+
+
+def top_cut_off(tied_over_metal2):
+    def build(case):
+        middle = case.ring(case.nmos_row("pair_a", 0, 0))
+        for x in (middle.left + 0.6, middle.right - 0.9):
+            case.cut(METAL1, db.DBox(x, middle.top - 0.3, x + 0.3,
+                                     middle.top + 0.3))
+        if tied_over_metal2:
+            x = middle.center().x
+            case.shape(VIA1, x - 0.08, middle.top - 0.08, x + 0.08,
+                       middle.top + 0.08)
+            case.shape(VIA1, x - 0.08, middle.bottom - 0.08, x + 0.08,
+                       middle.bottom + 0.08)
+            case.shape(METAL2, x - 0.15, middle.bottom - 0.15, x + 0.15,
+                       middle.top + 0.15)
+    return build
+
+
+# The outer ring is tied and the inner one is not, so only the inner one
+# picked gives the untied failure
+def nested_rings(order, inner_tied):
+    def build(case):
+        box = case.nmos_row("pair_a", 0, 0)
+        rings = {"inner": (RING_GAP, METAL1_TEXT if inner_tied else None),
+                 "outer": (RING_GAP + 2.0, METAL1_TEXT)}
+        for name in order:
+            gap, label = rings[name]
+            case.ring(box, gap=gap, label=label)
+    return build
+
+
 LAYOUT_CASES = {
     "intact":                intact,
     "outer_ring_deleted":    outer_ring_deleted,
@@ -362,6 +455,21 @@ LAYOUT_CASES = {
     "absent_structure":      absent_structure,
     "top_cell_missing":      top_cell_missing,
     "duplicate_line":        duplicate_line,
+    "device_outside_ring":   device_outside_ring,
+    "device_in_neighbour":   device_in_neighbour_ring,
+    "cell_missing":          cell_missing,
+    "side_width_at_limit":   left_side(0.600, 4),
+    "side_width_past_limit": left_side(0.599, 4),
+    "side_narrow_no_contact": left_side(0.14, 0),
+    "side_one_contact":      left_side(RING_WIDTH, 1),
+    "side_no_contact":       left_side(RING_WIDTH, 0),
+    "metal_cut_once":        metal_cut_once,
+    "top_cut_off":           top_cut_off(False),
+    "top_cut_off_metal2":    top_cut_off(True),
+    "nested_inner_first":    nested_rings(("inner", "outer"), True),
+    "nested_outer_first":    nested_rings(("outer", "inner"), True),
+    "nested_untied_inner_first": nested_rings(("inner", "outer"), False),
+    "nested_untied_outer_first": nested_rings(("outer", "inner"), False),
 }
 
 
