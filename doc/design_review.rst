@@ -23,7 +23,7 @@ says "open" with the part that will cover it.
      - Filter I at tt: a phase bisection from 0 V to 5 V wraps past -180 deg and ends near 0 V, so the reach row passes falsely.
      - high
      - Bisect on the sign of Re(H) at 6.366 MHz with a bracket check, treat a railed Zp as too low, print 9.9 V without a bracket, take phase swing from cph().
-     - The tuning search of ``benches/apf_lib.tcl`` with the cases of ``tests/test_filter_benches.sh`` on the ideal-conveyor stand-in: ``tune_*`` (tuned VC within 1 % of a fine sweep at tt, ss_hot and ff_cold), ``double_c``, ``unreached``, ``rail_*`` and ``wrap_swing``.
+     - The tuning search of ``benches/apf_ngspice.tcl`` with the cases of ``tests/test_filter_benches.sh`` on the ideal-conveyor stand-in: ``tune_*`` (tuned VC within 1 % of a fine sweep at tt, ss_hot and ff_cold), ``double_c``, ``unreached``, ``rail_*`` and ``wrap_swing``.
    * - R2
      - Devices are renumbered after extraction, so an @-probe of the resistor or cap voids every ac run.
      - high

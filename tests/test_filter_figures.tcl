@@ -181,4 +181,22 @@ refuses unit_to_other_net {apf::capacitor_units [list [unit x1 zp vss] [unit x2 
     "*joins ZP to xn"
 refuses no_units_on_zp {apf::capacitor_units [list [unit x1 vss vss]] rg} "no cap_cmim units on ZP"
 
+# m= counts units, is refused on a finger and on an own subcircuit
+proc times {device m} {
+    dict set device params m $m
+    return $device
+}
+check units_m [llength [dict get [apf::capacitor_units [list [times [unit x1 zp vss] 2]] rg] grounded]] 2 0
+refuses units_m_zero {apf::capacitor_units [list [times [unit x1 zp vss] 0]] rg} "*m=0, not a whole*"
+refuses units_m_text {apf::capacitor_units [list [times [unit x1 zp vss] 2.5]] rg} "*m=2.5, not a whole*"
+refuses finger_m {apf::resistor_network [list [times [finger x1 xp rg xn] 2]]} \
+    "R_M finger x1 has m=2*"
+set path [file join $root build tests filter_figures own_m.spice]
+file mkdir [file dirname $path]
+set channel [open $path w]
+puts $channel ".subckt top ZP VSS\nXa ZP VSS half m=2\n.ends\n.subckt half A B\nXC1 A B cap_cmim w=9u l=9u\n.ends"
+close $channel
+refuses own_subckt_m {apf::flatten [apf::read_netlist $path] top} "*m= on xa of own subcircuit half*"
+check own_subckt_plain [llength [apf::flatten [spice::read_netlist $path lower] half]] 1 0
+
 exit [expr {$failures > 0}]

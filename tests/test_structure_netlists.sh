@@ -28,6 +28,18 @@ expect compare_ports     1 $cases/pair_a.spice $cases/pair_a_ports.spice
 expect compare_garbled   2 $cases/pair_a.spice $cases/pair_a_garbled.spice
 expect compare_missing   2 $cases/pair_a.spice $cases/nokit.spice
 
+# Reading: continuations, comments and includes agree; case and m= differ
+expect read_continued       0 $cases/pair_a.spice $cases/pair_a_continued.spice
+expect read_included        0 $cases/pair_a.spice $cases/pair_a_included.spice
+expect read_case            1 $cases/pair_a.spice $cases/pair_a_case.spice
+expect read_m               1 $cases/pair_a.spice $cases/pair_a_m.spice
+expect read_include_missing 2 $cases/pair_a.spice $cases/pair_a_include_missing.spice
+expect read_resistor        2 $cases/pair_a.spice $cases/pair_a_resistor.spice
+expect read_two_subckts     2 $cases/pair_a.spice $cases/pair_a_two.spice
+expect read_leading         2 $cases/pair_a.spice $cases/pair_a_leading.spice
+expect read_unended         2 $cases/pair_a.spice $cases/pair_a_unended.spice
+expect read_late_node       2 $cases/pair_a.spice $cases/pair_a_late_node.spice
+
 # Every built structure
 for typed in netlist/structures/*.spice; do
     cell=$(basename "$typed" .spice)

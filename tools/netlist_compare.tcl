@@ -6,58 +6,60 @@
 # Exit 0 when ports and the multiset of devices agree, 1 when they differ,
 # 2 when a file is missing or a line can't be read.
 
+source [file join [file dirname [file normalize [info script]]] spice_netlist.tcl]
+
 proc fail {code message} {
     puts $message
     exit $code
 }
 
-# Returns {name ports devices}; a device is "model nets sizes" with the
-# instance name dropped.
-proc read_netlist {file} {
+# Returns {name ports devices}; a device is "nodes model sizes" with the
+# instance name dropped. Case is kept, so a net spelt in another case
+# differs, and m= stays a size, so one m=2 card is not two cards.
+proc read_structure {file} {
     if {![file readable $file]} {
         fail 2 "ERROR: no netlist $file"
     }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
-    set name ""
-    set ports {}
+    if {[catch {spice::read_netlist $file} netlist]} {
+        fail 2 "ERROR: $netlist"
+    }
+    foreach card [dict get $netlist loose] {
+        lassign $card where words
+        fail 2 "ERROR: $where: can't read \"[join $words]\""
+    }
+    if {[dict get $netlist globals] ne {0 gnd}} {
+        fail 2 "ERROR: $file: can't read .global"
+    }
+    set subckts [dict get $netlist subckts]
+    if {[dict size $subckts] != 1} {
+        fail 2 "ERROR: $file holds [dict size $subckts] complete .subckt, not one"
+    }
+
+    set name [lindex [dict keys $subckts] 0]
+    set subckt [dict get $subckts $name]
+    if {[dict size [dict get $subckt params]]} {
+        fail 2 "ERROR: $file: .subckt $name takes parameters"
+    }
     set devices {}
-    set ended 0
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
+    foreach card [dict get $subckt cards] {
+        set sizes {}
+        dict for {key value} [dict get $card params] {
+            lappend sizes $key=$value
         }
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt { set name [lindex $words 1]; set ports [lrange $words 2 end] }
-            .ends   { set ended 1 }
-            x* {
-                # nodes, then the model, then key=value sizes
-                set device [lrange $words 1 end]
-                set sizes [lsearch -all -inline -regexp $device {=}]
-                set rest [lrange $device 0 end-[llength $sizes]]
-                if {[llength $rest] < 3 || [lsearch -regexp $rest {=}] >= 0
-                        || [lsearch -not -regexp $sizes {^[a-z]+=[0-9.]+[a-z]*$}] >= 0} {
-                    fail 2 "ERROR: $file: can't read \"$line\""
-                }
-                lappend devices $device
-            }
-            default { fail 2 "ERROR: $file: can't read \"$line\"" }
+        if {[dict get $card kind] ne "x" || [llength [dict get $card nodes]] < 2
+                || [lsearch -not -regexp $sizes {^[a-z]+=[0-9.]+[a-z]*$}] >= 0} {
+            fail 2 "ERROR: [dict get $card where]: can't read \"[dict get $card text]\""
         }
+        lappend devices [concat [dict get $card nodes] [list [dict get $card model]] $sizes]
     }
-    if {$name eq "" || !$ended} {
-        fail 2 "ERROR: $file holds no complete .subckt"
-    }
-    return [list $name $ports [lsort $devices]]
+    return [list $name [dict get $subckt ports] [lsort $devices]]
 }
 
 if {$argc != 2} {
     fail 2 "usage: netlist_compare.tcl FIRST SECOND"
 }
-lassign [read_netlist [lindex $argv 0]] first_name first_ports first_devices
-lassign [read_netlist [lindex $argv 1]] second_name second_ports second_devices
+lassign [read_structure [lindex $argv 0]] first_name first_ports first_devices
+lassign [read_structure [lindex $argv 1]] second_name second_ports second_devices
 
 if {$first_name ne $second_name} {
     fail 1 "DIFFER: cells $first_name and $second_name"

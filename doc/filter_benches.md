@@ -4,7 +4,11 @@
 
 The filters `apf_inv` (filter I) and `apf_ninv` (filter II) are measured by
 three command benches, `benches/apf_ac.tcl`, `benches/apf_thd.tcl` and
-`benches/apf_dc.tcl`, with their shared code in `benches/apf_lib.tcl`. Each
+`benches/apf_dc.tcl`. Their shared code is loaded by `benches/apf_lib.tcl`
+and lies in `apf_netlist.tcl` (cell netlist), `apf_rc.tcl` (R_M and C),
+`apf_measure.tcl` (figures of a sweep or waveform) and `apf_ngspice.tcl`
+(deck and ngspice runner). The netlist is read by `tools/spice_netlist.tcl`,
+the reader that `tools/netlist_compare.tcl` uses as well. Each bench
 is a tclsh script that takes the cell name, reads `$SIGNOFF_NETLIST`, writes
 an ngspice deck into `$SIGNOFF_DIR` that includes `$SIGNOFF_HEADER` and the
 netlist, runs ngspice once and prints its figures as `name = value`. The
