@@ -258,20 +258,79 @@ fi
 
 bench drawn ac tt apf_inv $conveyor $work/cells/drawn/apf_inv_ideal.spice
 bench renamed ac tt apf_inv $conveyor $work/cells/renamed/apf_inv_ideal.spice
-for name in rm_ohm c_pf vc_f0; do
-    if relative "$(figure renamed $name)" "$(figure drawn $name)" 0.0001; then
-        pass renamed_$name
-    else
-        miss renamed_$name "renamed $(figure renamed $name), drawn $(figure drawn $name)"
-    fi
-done
 
 # 36 grounded units and 4 over 3: 125.1224 fF x (36 + 4 x 3 / 7) = 4.71890 pF
-if relative "$(figure drawn c_pf)" 4.71890 0.001; then
-    pass divider_series
+# Tuned to f0 = 1 / (2 pi 5 kohm 5 pF): R = 5 kohm x 5 pF / 4.71890 pF = 5297.8 ohm
+for cell in drawn renamed; do
+    if relative "$(figure $cell c_pf)" 4.71890 0.001; then
+        pass ${cell}_c_pf
+    else
+        miss ${cell}_c_pf "c_pf $(figure $cell c_pf), wanted 4.71890"
+    fi
+    if relative "$(figure $cell rm_ohm)" 5297.8 0.002; then
+        pass ${cell}_rm_ohm
+    else
+        miss ${cell}_rm_ohm "rm_ohm $(figure $cell rm_ohm), wanted 5297.8"
+    fi
+done
+if relative "$(figure renamed vc_f0)" "$(figure drawn vc_f0)" 0.0001; then
+    pass renamed_vc_f0
 else
-    miss divider_series "c_pf $(figure drawn c_pf), wanted 4.71890"
+    miss renamed_vc_f0 "renamed $(figure renamed vc_f0), drawn $(figure drawn vc_f0)"
 fi
+
+# ----------------------------------------------------------------------------
+# Supply current, offset, gain and f0 error against hand values
+# ----------------------------------------------------------------------------
+
+# hand_value CASE BENCH FIGURE WANTED TOLERANCE
+hand_value() {
+    if near "$(figure $2 $3)" "$4" "$5"; then
+        pass $1
+    else
+        miss $1 "$3 $(figure $2 $3), wanted $4 +/- $5"
+    fi
+}
+
+# 3.3 V / 33 kohm + 10 uA of IBIAS = 110 uA, and 3.3 V / 66 kohm + 10 uA = 60 uA
+printf '.param rdd=66k\n' > "$work/rdd_66k.param"
+bench idd_33k dc tt apf_inv $conveyor $cases/supply_linear.spice
+bench idd_66k dc tt apf_inv $conveyor $cases/supply_linear.spice "$work/rdd_66k.param"
+hand_value idd_33k          idd_33k          idd_ua 110 0.01
+hand_value idd_66k          idd_66k          idd_ua 60 0.01
+
+# VOUT 5 mV above REF reads +5 mV, 5 mV below reads -5 mV
+printf '.param shift=5m\n' > "$work/shift_plus.param"
+printf '.param shift=-5m\n' > "$work/shift_minus.param"
+bench offset_plus dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/shift_plus.param"
+bench offset_minus dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/shift_minus.param"
+bench offset_ninv_plus dc tt apf_ninv $conveyor $cases/tunable_linear.spice "$work/shift_plus.param"
+hand_value offset_plus      offset_plus      offset_mv 5 0.001
+hand_value offset_minus     offset_minus     offset_mv -5 0.001
+hand_value offset_ninv_plus offset_ninv_plus offset_mv 5 0.001
+
+# The all-pass of these cells sits 0.016 dB low at 20 MHz by itself, so
+# the gain cases allow 0.03 dB.
+# Pole at 20 MHz: -10 log10(1 + (0.1/20)^2) = -0.0001 dB at 100 kHz, -3.0103 dB at 20 MHz
+bench gain_pole ac tt apf_inv_pole $conveyor $cases/known_cells.spice
+hand_value gain_pole_max    gain_pole        gain_max_db -0.0001 0.03
+hand_value gain_pole_min    gain_pole        gain_min_db -3.0103 0.03
+# Lead: 10 log10(0.25 (1 + (f/2M)^2) / (1 + (f/4M)^2)) = -6.0125 dB at 100 kHz, -0.1271 dB at 20 MHz
+bench gain_lead ac tt apf_inv_lead $conveyor $cases/known_cells.spice
+hand_value gain_lead_max    gain_lead        gain_max_db -0.1271 0.03
+hand_value gain_lead_min    gain_lead        gain_min_db -6.0125 0.03
+
+# f0 = (1 + copy) G / (2 pi C): +10 % for copy 0.1, -10 % for -0.1, 0 for 0.
+# R_M's channel charges its AC-grounded gate, which puts f0 about 0.12 %
+# above G / (2 pi C) without a copy, so the cases allow 0.25 points.
+printf '.param copy=-0.1\n' > "$work/copy_minus.param"
+printf '.param copy=0\n' > "$work/copy_zero.param"
+bench f0_copy_plus ac tt apf_inv_copy $conveyor $cases/known_cells.spice
+bench f0_copy_minus ac tt apf_inv_copy $conveyor $cases/known_cells.spice "$work/copy_minus.param"
+bench f0_copy_zero ac tt apf_inv_copy $conveyor $cases/known_cells.spice "$work/copy_zero.param"
+hand_value f0_copy_plus     f0_copy_plus     f0_rc_error_pct 10 0.25
+hand_value f0_copy_minus    f0_copy_minus    f0_rc_error_pct -10 0.25
+hand_value f0_copy_zero     f0_copy_zero     f0_rc_error_pct 0 0.25
 
 # ----------------------------------------------------------------------------
 # THD of a set distortion

@@ -126,6 +126,26 @@ near   corner_vc_slow     [dict get $result vc slow] [expr {2.75 + 1.04386e-4 / 
 equals corner_unreachable [dict get $result unreachable] {slow}
 near   r_target           [dict get $result r_target] 4789.92 0.01
 
+# Reach flag at the edges of 0 to 3.3 V (VC of each row in reach.tsv)
+set result [size -table [file join $cases reach.tsv] -corner near_low -fingers 4]
+near   reach_over_vc      [dict get $result vc over] 3.30102 1e-5
+near   reach_under_vc     [dict get $result vc under] -0.00098 1e-5
+foreach {corner flagged} {over 1 inside_high 0 under 1 inside_low 0} {
+    equals reach_$corner [expr {$corner in [dict get $result unreachable]}] $flagged
+}
+
+# ----------------------------------------------------------------------------
+# Nearest k among candidates of one total
+# ----------------------------------------------------------------------------
+# Units of 1 and no gate load, so k = 2 upper / total. Totals 4 and 6 give
+# k of 1, 2/3 and 4/3, all outside these tolerances, and 7 is the first
+# total with two candidates inside.
+
+# k 0.4, 45 %: 1 + 6 (k 0.2857, 0.114 off) before 2 + 5 (k 0.5714, 0.171 off)
+equals nearest_first      [lrange [kuma::size_divider 0.4 0.45 1.0 0 0 40] 0 1] {1 6}
+# k 1.7, 20 %: 5 + 2 (k 1.4286, 0.271 off) before 6 + 1 (k 1.7143, 0.014 off)
+equals nearest_second     [lrange [kuma::size_divider 1.7 0.2 1.0 0 0 40] 0 1] {6 1}
+
 # ----------------------------------------------------------------------------
 # Tables that must not be read
 # ----------------------------------------------------------------------------

@@ -96,4 +96,42 @@ puts $channel [join [lmap point $good {format "%s %s 0" {*}$point}] \n]
 close $channel
 refuses read_columns   {garbled line}              {triode::read_points [file join $work three.out]}
 
+# ----------------------------------------------------------------------------
+# Committed cgg against the kit's oxide and overlap
+# ----------------------------------------------------------------------------
+# Read from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib,
+# card sg13g2_hv_nmos_psp: toxo 7.4256e-9 m (times sg13g2_hv_nmos_toxo, 1.0
+# at mos_tt in cornerMOShv.lib), toxovo 7.4256e-9 m, lov 6.3866e-8 m,
+# epsroxo 3.9 (eps_ox 3.45e-11 F/m). The PSP card has no cgso or cgdo; its
+# overlap is eps_ox lov / toxovo a side.
+# Cox W L = 3.45e-11 / 7.4256e-9 x 3.6 um x 0.72 um = 12.04 fF
+# overlap = 2 x 3.45e-11 x 6.3866e-8 / 7.4256e-9 x 3.6 um = 2.14 fF
+# The 14.18 fF sum bounds cgg from above, because the inversion layer and
+# the charge length of the model only lower it. In strong triode cgg keeps
+# more than half of it, so a lost or doubled factor of 2 falls outside.
+set cgg_hand 14.18e-15
+proc cgg_within {cgg} {
+    return [expr {$cgg > 0.5 * $::cgg_hand && $cgg <= $::cgg_hand}]
+}
+
+set parm [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_parm.lib]
+set card ""
+if {![catch {open $parm} channel]} {
+    regexp {\.model sg13g2_hv_nmos_psp .*?\n\.model} [read $channel] card
+    close $channel
+}
+set missing {}
+foreach pattern {{toxo\s*=\s*'7\.4256e-09\*} {toxovo\s*=\s*'7\.4256e-09\*} {lov\s*=\s*'6\.3866e-08 } {epsroxo\s*=\s*3\.9\s}} {
+    if {![regexp $pattern $card]} {
+        lappend missing $pattern
+    }
+}
+report cgg_kit_card [expr {[llength $missing] ? "$parm does not hold [join $missing {, }]" : ""}]
+
+source [file join $root kuma kuma.tcl]
+set cgg [dict get [kuma::read_triode test [file join $root kuma data unit_triode.tsv]] tt cgg]
+report cgg_hand   [expr {[cgg_within $cgg] ? "" : "tt cgg [expr {$cgg * 1e15}] fF, hand 14.18 fF"}]
+report cgg_double [expr {[cgg_within [expr {2 * $cgg}]] ? "twice the tt cgg passes" : ""}]
+report cgg_half   [expr {[cgg_within [expr {$cgg / 2}]] ? "half the tt cgg passes" : ""}]
+
 exit [expr {$::failures > 0}]
