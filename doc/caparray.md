@@ -91,5 +91,8 @@ wiring, mainly 96.9 fF from the edges of the top plates to the bottom plate
 borders and 40.9 fF from TOP to the substrate. The test accepts 5 %.
 
 In the extracted capdiv, G carries 24.2 fF to VSS and 9.2 fF to the
-substrate besides its units, so the divider ratio is 0.557 against 0.571
-drawn.
+substrate besides its units, so the divider ratio v(G)/v(ZP) at 1 MHz
+(cap_typ) is 0.557 against 0.571 drawn. These figures are printed by
+`tclsh tools/cap_divider.tcl build/extracted/capdiv.spice capdiv ZP G` on
+the netlist written by `signoff extract signoff/kuma.toml capdiv`, and
+`tests/test_cap_divider.sh` holds them.
