@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * known_cells.spice  Filter I cells with a known f0 error and gain
 * ----------------------------------------------------------------------------
-* Every cell has R_M of two sg13_hv_nmos fingers in parallel, gate on VC,
+* Every cell has R_M of two sg13_hv_nmos fingers in parallel, gate held at VC,
 * and C of 40 grounded cap_cmim units, so that the ac bench can read R and
 * C from the devices.
 *

@@ -93,6 +93,7 @@ schematic or flat extracted netlist alike) and applies the rules below.
 | inner node | a node of R_M other than XP and the output net, which may touch nothing but finger channels and parasitic capacitors |
 | grounded C | cap_cmim units between ZP and VSS |
 | divider | cap_cmim units from ZP to RG (upper) and from RG to VSS (lower) |
+| m= | counts units of a cap_cmim; refused on an R_M finger and on an instance of a subcircuit of the netlist |
 
 A missing XP or ZP, no finger path from XP to the output, an inner node
 that reaches another device, or a cap_cmim from ZP to any other net stops
@@ -106,8 +107,10 @@ current leaving XP. One replica unit of each drawn size sits beside the cell
 on its own source, and its capacitance at 1 MHz is the unit value of the
 corner. C is the grounded units plus the series value of the divider,
 Cu Cl/(Cu + Cl), because the upper capacitor loads ZP only through the
-lower one (review case S2). The figure f0_rc_error_pct is the measured f0,
-where Re(H) first changes sign in the sweep, against 1/(2 pi R C).
+lower one (review case S2). The figure f0_rc_error_pct is
+100 (f0/f0_rc - 1), where f0 is the frequency at which Re(H) first changes
+sign in the sweep and f0_rc = 1/(2 pi R C). It is positive when the
+measured f0 lies above f0_rc.
 
 Every current that leaves XP is copied to ZP, including what the junction
 and overlap capacitance on XP draws. Two dummy fingers on XP move
@@ -211,6 +214,12 @@ The hand checks are listed below. Each is a case of
 | C with 36 grounded units and a divider of 4 over 3 | 125.1224 fF x (36 + 12/7) = 4.71890 pF | 4.7189 pF |
 | THD, 100 mV at XN, c2 = 0.2, c3 = 4 | -37.246 dB | -37.249 dB |
 | phase swing with two 40 MHz poles after the output | 274.384 deg | 274.383 deg |
+| R_M of the drawn and renamed cells, tuned with 4.71890 pF | 5 kohm x 5 pF / 4.71890 pF = 5297.8 ohm | 5295.95 ohm |
+| supply current, 33 kohm and 66 kohm from VDD | 3.3 V / R + 10 uA = 110 uA, 60 uA | 110.001 uA, 60.0008 uA |
+| offset, VOUT 5 mV above and below REF | +5 mV, -5 mV | +5 mV, -5 mV |
+| gain with a 20 MHz pole after the output | -0.0001 dB at 100 kHz, -3.0103 dB at 20 MHz | -0.0002 dB, -3.0263 dB |
+| gain with a zero at 2 MHz and a pole at 4 MHz, gain 1/2 | -6.0125 dB at 100 kHz, -0.1271 dB at 20 MHz | -6.0126 dB, -0.1424 dB |
+| f0 error with 0.1, -0.1 and 0 times the XP current added into ZP | +10 %, -10 %, 0 % | +10.15 %, -9.90 %, +0.12 % |
 
 The unit value 125.1224 fF is 1.5 fF/um^2 times 82.45 um^2 plus 0.04 fF/um
 times 36.32 um of perimeter (cap_typ), and `make study-cmim_unit` prints
@@ -220,6 +229,12 @@ fundamental gives 1 mV of second and 1 mV of third harmonic on a 103 mV
 fundamental. With the two output poles the search sets the all-pass pole
 fp so that 2 atan(f0/fp) + 2 atan(f0/40 MHz) = 90 deg, which gives
 fp = 8.776 MHz and a phase of -276 deg at 60 MHz.
+
+The cells of `tests/cases/filter/known_cells.spice` hold R_M as two
+sg13_hv_nmos fingers in parallel with the gate held at VC. Their channel charges
+the AC-grounded gate, which sits the measured f0 0.12 % above f0_rc without
+any copied current and takes about 0.016 dB from the all-pass at 20 MHz.
+The gain cases allow 0.03 dB and the f0 cases 0.25 points for that.
 
 ## 8. Tests
 
@@ -235,8 +250,13 @@ below.
 | double_c | 80 grounded units | vc_f0 above 3.3 V (3.43 V) or 9.9 |
 | unreached | 320 grounded units | vc_f0 = 9.9, other figures `failed`, exit 0 |
 | wrap_swing | two 40 MHz poles after the output | phase_swing_deg within 1 deg of the hand value |
-| renamed_rm_ohm, renamed_c_pf, renamed_vc_f0 | the same cell as a hierarchical schematic and as a flat, renumbered netlist with x3_a1 style nets, dummies and a parasitic capacitor | equal within 0.01% |
-| divider_series | 36 grounded units, divider of 4 over 3 | c_pf within 0.1% of 4.71890 pF |
+| drawn_c_pf, renamed_c_pf | 36 grounded units and a divider of 4 over 3, as a hierarchical schematic and as a flat, renumbered netlist with x3_a1 style nets, dummies and a parasitic capacitor | c_pf within 0.1% of 4.71890 pF |
+| drawn_rm_ohm, renamed_rm_ohm | the same cells | rm_ohm within 0.2% of 5297.8 ohm |
+| renamed_vc_f0 | the same cells | equal within 0.01% |
+| idd_33k, idd_66k | `supply_linear.spice` with 33 kohm and 66 kohm from VDD | idd_ua within 0.01 uA of 110 and 60 |
+| offset_plus, offset_minus, offset_ninv_plus | linear fixture with VOUT shifted by +5 mV and -5 mV | offset_mv within 0.001 mV of +5 and -5 |
+| gain_pole_max, gain_pole_min, gain_lead_max, gain_lead_min | `known_cells.spice` with a falling and a rising output network | within 0.03 dB of the hand values of section 7 |
+| f0_copy_plus, f0_copy_minus, f0_copy_zero | `known_cells.spice` with 0.1, -0.1 and 0 times the XP current added into ZP | f0_rc_error_pct within 0.25 points of +10, -10 and 0 |
 | thd_known, thd_clean | linear fixture with and without c2 and c3 | -37.246 dB within 0.05 dB, and below -80 dB |
 | k_divider, k_plain | linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1% of 8/7, and 0 |
 | missing_ac, missing_thd, missing_dc | no netlist file | non-zero exit, no figure |
@@ -258,6 +278,7 @@ without a simulator, in well under a second. Its cases are listed below.
 | series_low_first, series_high_first, bridge | network conductance of unequal fingers in both orders and of an unbalanced bridge (1.4 mS) |
 | dummies_left_out, merged_output, no_finger_path, inner_node_shared, no_xp | finger search |
 | divider_*, units_*, unit_to_other_net, no_units_on_zp | C with the divider in both orders, unit sorting and refusals |
+| units_m, units_m_zero, units_m_text, finger_m, own_subckt_m, own_subckt_plain | m= on units, fingers and own subcircuits |
 
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted
