@@ -98,7 +98,10 @@ echo "sweep_vc $&sweep_found"
 .endc
 .end
 DECK
-    (cd "$dir" && PDK=ihp-sg13g2 ngspice -b sweep.sp 2>&1) | awk '$1 == "sweep_vc" { print $2 }'
+    local log
+    log=$(cd "$dir" && PDK=ihp-sg13g2 ngspice -b sweep.sp 2>&1) || return 1
+    grep -qiE '^\s*(error|fatal)\b|error:|no such vector|could not find' <<<"$log" && return 1
+    awk '$1 == "sweep_vc" { print $2 }' <<<"$log"
 }
 
 # ----------------------------------------------------------------------------

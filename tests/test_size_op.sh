@@ -66,10 +66,12 @@ puts [format "%.2f %.6f %d %d" [dict get $result r_target] $vc $series [dict get
 EOF
 }
 
-# simulate FILE: prints R of the row
+# simulate FILE: prints R of the row, nothing when ngspice fails
 simulate() {
-    (cd "$(dirname "$1")" && PDK=ihp-sg13g2 ngspice -b "$(basename "$1")" 2>&1) \
-        | awk '$1 == "r_sim" && $2 == "=" { print $3 }'
+    local log
+    log=$(cd "$(dirname "$1")" && PDK=ihp-sg13g2 ngspice -b "$(basename "$1")" 2>&1) || return 1
+    grep -qiE '^\s*(error|fatal)\b|error:|no such vector|could not find' <<<"$log" && return 1
+    awk '$1 == "r_sim" && $2 == "=" { print $3 }' <<<"$log"
 }
 
 # ----------------------------------------------------------------------------

@@ -208,6 +208,23 @@ cap_value cap_value_real 0
 cap_value cap_value_exit_1 2 ngspice_exit_1
 
 # ----------------------------------------------------------------------------
+# make sizing
+# ----------------------------------------------------------------------------
+
+copy=$(tree sizing)
+
+# sizing NAME WANT [FAKE]
+sizing() {
+    local name=$1 want=$2 path=$PATH
+    [ -n "${3:-}" ] && path=$work/$3:$PATH
+    expect "$name" "$want" "$work/sizing/$name.log" env PATH="$path" make --no-print-directory -C "$copy" sizing
+}
+
+sizing sizing_real 0 && pass sizing_real
+sizing sizing_exit_1 1 ngspice_exit_1 && pass sizing_exit_1
+sizing sizing_error_line 1 ngspice_error_line && pass sizing_error_line
+
+# ----------------------------------------------------------------------------
 # tools/setup.sh
 # ----------------------------------------------------------------------------
 # PATH holds links to exactly the commands that setup.sh runs or asks for.

@@ -71,7 +71,8 @@ proc triode::simulate {deck folder process temp} {
     cd $folder
     set failed [catch {exec ngspice -b unit_triode.sp 2>@1} log]
     cd $start
-    if {$failed || ![regexp -line {^cgg = (\S+)$} $log -> cgg]} {
+    set error_line [regexp -line -nocase {^\s*(error|fatal)\M|error:|no such vector|could not find} $log]
+    if {$failed || $error_line || ![regexp -line {^cgg = (\S+)$} $log -> cgg]} {
         error "ngspice failed at $process $temp C:\n$log"
     }
     return [list [read_points [file join $folder unit_triode.out]] $cgg]
