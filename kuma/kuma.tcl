@@ -105,18 +105,21 @@ proc kuma::check_count {command key value minimum} {
 # Turns a unit sequence and a dummy count into the finger list of a row. A
 # unit is a dict of device, gate, source, drain and optionally series (S):
 # 2S fingers from source up to the drain and back, so neighbouring units
-# share source columns. Where two neighbours have different sources a
-# diffusion break of one empty slot separates them. Finger slot k spans
-# columns k and k+1. Dummies carry the tail net, or with an empty tail the
-# net of the source column they share. Series nodes are named DRAIN__uNaK
-# and DRAIN__uNbK (N counts the units of that drain), and reach no strap.
+# share source columns. A unit with half a holds only its rising half
+# (source to drain), with half b only its falling half (drain to source),
+# so one unit can be split around others. Where two neighbours meet on
+# different nets a diffusion break of one empty slot separates them. Finger
+# slot k spans columns k and k+1. Dummies carry the tail net, or with an
+# empty tail the net of the end column they share. Series nodes are named
+# DRAIN__uNaK and DRAIN__uNbK (N counts the units of that drain, or is the
+# unit's own number key), and reach no strap.
 proc kuma::row_plan {units dummies tail} {
     set fingers {}
     if {![llength $units]} {
         return $fingers
     }
-    set left_tail [expr {$tail eq "" ? [dict get [lindex $units 0] source] : $tail}]
-    set right_tail [expr {$tail eq "" ? [dict get [lindex $units end] source] : $tail}]
+    set left_tail [expr {$tail eq "" ? [unit_end [lindex $units 0] left] : $tail}]
+    set right_tail [expr {$tail eq "" ? [unit_end [lindex $units end] right] : $tail}]
     set index [expr {-$dummies}]
     set slot [expr {-$dummies}]
 
@@ -135,11 +138,18 @@ proc kuma::row_plan {units dummies tail} {
         set source [dict get $unit source]
         set drain [dict get $unit drain]
         set series [expr {[dict exists $unit series] ? [dict get $unit series] : 1}]
-        if {$previous ne "" && $previous ne $source} {
+        set half [expr {[dict exists $unit half] ? [dict get $unit half] : ""}]
+        if {$previous ne "" && $previous ne [unit_end $unit left]} {
             incr slot
         }
-        dict incr seen $drain
-        set number [expr {[dict get $seen $drain] - 1}]
+        if {[dict exists $unit number]} {
+            set number [dict get $unit number]
+        } else {
+            dict incr seen $drain
+            set number [expr {[dict get $seen $drain] - 1}]
+        }
+
+        # Column nets from source up to the drain and back
         set chain [list $source]
         for {set step 1} {$step < $series} {incr step} {
             lappend chain "${drain}__u${number}a$step"
@@ -149,7 +159,13 @@ proc kuma::row_plan {units dummies tail} {
             lappend chain "${drain}__u${number}b$step"
         }
         lappend chain $source
-        for {set step 0} {$step < 2 * $series} {incr step} {
+        switch -- $half {
+            a { set first 0;       set last $series }
+            b { set first $series; set last [expr {2 * $series}] }
+            default { set first 0; set last [expr {2 * $series}] }
+        }
+
+        for {set step $first} {$step < $last} {incr step} {
             set left [lindex $chain $step]
             set right [lindex $chain [expr {$step + 1}]]
             set rising [expr {$step < $series}]
@@ -160,7 +176,7 @@ proc kuma::row_plan {units dummies tail} {
             incr index
             incr slot
         }
-        set previous $source
+        set previous [unit_end $unit right]
     }
 
     # Right dummies
@@ -171,6 +187,15 @@ proc kuma::row_plan {units dummies tail} {
         incr slot
     }
     return $fingers
+}
+
+# Net on the left or right end column of a unit.
+proc kuma::unit_end {unit side} {
+    set half [expr {[dict exists $unit half] ? [dict get $unit half] : ""}]
+    if {($half eq "b" && $side eq "left") || ($half eq "a" && $side eq "right")} {
+        return [dict get $unit drain]
+    }
+    return [dict get $unit source]
 }
 
 # Net of every diffusion column; a column touched by two nets is an error.
@@ -276,10 +301,15 @@ proc kuma::draw_row {leaf fingers columns track_of} {
     # Vias from columns and gates to their straps
     set half [expr {$via_size / 2}]
     dict for {column net} $columns {
+        set x [expr {$column_offset + $finger_pitch * $column}]
+
+        # Series nodes reach no strap. A plain label on a patch of the
+        # column's own metal keeps their name in the extracted netlist.
         if {[string match *__* $net]} {
+            paint_box metal1 [expr {$x - 0.10}] 1.70 [expr {$x + 0.10}] 1.90
+            label $net c metal1
             continue
         }
-        set x [expr {$column_offset + $finger_pitch * $column}]
         set y [lindex $tracks [dict get $track_of $net]]
         paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
     }

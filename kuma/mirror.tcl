@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------------
 
 # Unit order of the branches. Interdigitated units are spread by their
-# fractional position (k + 0.5) / count, so {1 2} gives B A B.
+# fractional position (k + 0.5) / count, so {1 2} gives B A B. Units at the
+# same position sit in mirror image about the row centre, with the diode
+# (branch 0) nearest the centre, so {1 1 1} gives D1 G D2 and {2 2} gives
+# B A A B.
 proc kuma::mirror_order {counts interdigitate} {
     set order {}
     if {!$interdigitate} {
@@ -16,16 +19,82 @@ proc kuma::mirror_order {counts interdigitate} {
         }
         return $order
     }
+
+    # Positions as exact fractions {numerator denominator branch}
     set keyed {}
     set branch 0
     foreach count $counts {
         for {set unit 0} {$unit < $count} {incr unit} {
-            lappend keyed [list [expr {($unit + 0.5) / $count}] $branch]
+            lappend keyed [list [expr {2 * $unit + 1}] [expr {2 * $count}] $branch]
         }
         incr branch
     }
-    foreach entry [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
-        lappend order [lindex $entry 1]
+    set keyed [lsort -command kuma::position_compare [lsort -integer -index 2 $keyed]]
+
+    # Groups of one position
+    while {[llength $keyed]} {
+        lassign [lindex $keyed 0] numerator denominator
+        set outputs {}
+        set diode {}
+        while {[llength $keyed] && [position_compare [lindex $keyed 0] [list $numerator $denominator]] == 0} {
+            set branch [lindex $keyed 0 2]
+            set keyed [lrange $keyed 1 end]
+            if {$branch == 0} {
+                lappend diode $branch
+            } else {
+                lappend outputs $branch
+            }
+        }
+        set side [position_compare [list $numerator $denominator] {1 2}]
+        if {$side < 0} {
+            lappend order {*}$outputs {*}$diode
+        } elseif {$side > 0} {
+            lappend order {*}$diode {*}[lreverse $outputs]
+        } else {
+            set middle [expr {[llength $outputs] / 2}]
+            lappend order {*}[lrange $outputs 0 $middle-1] {*}$diode {*}[lrange $outputs $middle end]
+        }
+    }
+    return $order
+}
+
+proc kuma::position_compare {first second} {
+    lassign $first a b
+    lassign $second c d
+    set left [expr {$a * $d}]
+    set right [expr {$c * $b}]
+    return [expr {$left < $right ? -1 : ($left > $right ? 1 : 0)}]
+}
+
+# Units of a row. A {1 1} row of series-stacked units splits the first unit
+# into its two halves at the row ends, so both branches share the centre
+# and neighbouring halves still meet on a common net (G..VDD VDD..D1
+# D1..VDD VDD..G).
+proc kuma::mirror_units {order drains sources series split} {
+    set units [lmap branch $order {
+        dict create device $branch gate G drain [lindex $drains $branch] \
+            source [lindex $sources $branch] series $series
+    }]
+    if {!$split} {
+        return $units
+    }
+    set outer [dict merge [lindex $units 0] {number 0}]
+    return [list [dict merge $outer {half b}] {*}[lrange $units 1 end] [dict merge $outer {half a}]]
+}
+
+# Strap order of a plain mirror: the outputs split around G, so each sits
+# next to the diode strap, then the rail.
+proc kuma::mirror_straps {nets drains cascode} {
+    if {$cascode} {
+        return $nets
+    }
+    set outputs [lrange $drains 1 end]
+    set middle [expr {[llength $outputs] / 2}]
+    set order [concat [lrange $outputs 0 $middle-1] G [lrange $outputs $middle end]]
+    foreach net $nets {
+        if {$net ni $order} {
+            lappend order $net
+        }
     }
     return $order
 }
@@ -76,12 +145,11 @@ proc kuma::mirror_plan {name arguments} {
         error "$command: [llength $nets] nets do not fit the [llength $tracks] strap tracks of the leaf"
     }
 
+    set series [dict get $options series]
     set order [mirror_order $counts [dict get $options interdigitate]]
-    set units [lmap branch $order {
-        dict create device $branch gate G drain [lindex $drains $branch] \
-            source [lindex $sources $branch] series [dict get $options series]
-    }]
-    set tail [expr {$cascode ? "" : $rail}]
+    set split [expr {$series > 1 && [dict get $options interdigitate] && !$cascode && [llength $order] == 2}]
+    set units [mirror_units $order $drains $sources $series $split]
+    set tail [expr {$cascode || $split ? "" : $rail}]
     set fingers [row_plan $units [dict get $options dummies] $tail]
     set columns [row_columns $command $fingers]
 
@@ -102,8 +170,13 @@ proc kuma::mirror_plan {name arguments} {
             lappend strapped $net
         }
     }
-    return [dict create options $options device $device order $order fingers $fingers \
-        columns $columns ports $ports nets $strapped rail $rail cascode $cascode]
+    set strapped [mirror_straps $strapped $drains $cascode]
+    set straps [dict create]
+    foreach net $strapped {
+        dict set straps $net [dict size $straps]
+    }
+    return [dict create options $options device $device order $order units $units fingers $fingers \
+        columns $columns ports $ports nets $strapped straps $straps rail $rail cascode $cascode]
 }
 
 proc kuma::mirror {name args} {
@@ -115,26 +188,28 @@ proc kuma::mirror {name args} {
     set plan [mirror_plan $name $args]
     set device [dict get $plan device]
     set body [dict get $device body]
-    set track_of [dict create]
-    set track 0
-    foreach net [dict get $plan nets] {
-        dict set track_of $net $track
-        incr track
-    }
+    set track_of [dict get $plan straps]
 
     open_cell "kuma::mirror $name" $name
     if {[catch {
         lassign [draw_row [dict get $device leaf] [dict get $plan fingers] [dict get $plan columns] \
             $track_of] x0 x1
 
-        # Sources on the body net reach the tie strip at both row ends
-        set columns [dict get $plan columns]
-        set half [expr {$tie_height / 2}]
-        foreach column [list [tcl::mathfunc::min {*}[dict keys $columns]] [tcl::mathfunc::max {*}[dict keys $columns]]] {
-            if {[dict get $columns $column] eq $body} {
-                set x [expr {$column_offset + $finger_pitch * $column}]
-                paint_box metal1 [expr {$x - 0.13}] [expr {$tie_y - $half}] [expr {$x + 0.13}] 0.10
+        # The outermost columns on the body net reach the tie strip
+        set body_columns {}
+        dict for {column net} [dict get $plan columns] {
+            if {$net eq $body} {
+                lappend body_columns $column
             }
+        }
+        set half [expr {$tie_height / 2}]
+        if {[llength $body_columns]} {
+            set body_columns [lsort -unique [list [tcl::mathfunc::min {*}$body_columns] \
+                [tcl::mathfunc::max {*}$body_columns]]]
+        }
+        foreach column $body_columns {
+            set x [expr {$column_offset + $finger_pitch * $column}]
+            paint_box metal1 [expr {$x - 0.13}] [expr {$tie_y - $half}] [expr {$x + 0.13}] 0.10
         }
         label_row $track_of $x0 $body
         set box [cell_box]

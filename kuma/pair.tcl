@@ -48,7 +48,12 @@ proc kuma::pair_plan {name arguments} {
     }]
     set plan [row_plan $units [dict get $options dummies] S]
     set columns [row_columns $command $plan]
-    return [dict create options $options device $device order $order fingers $plan columns $columns]
+
+    # Straps mirrored about the shared source, so each gate and drain sees
+    # its twin's neighbours at the same distance
+    set straps {DB 0 GA 1 S 2 GB 3 DA 4}
+    return [dict create options $options device $device order $order fingers $plan columns $columns \
+        straps $straps]
 }
 
 proc kuma::pair {name args} {
@@ -60,7 +65,7 @@ proc kuma::pair {name args} {
         lappend ports $body
     }
     lappend ports VSS
-    set track_of {S 0 GA 1 GB 2 DA 3 DB 4}
+    set track_of [dict get $plan straps]
 
     open_cell "kuma::pair $name" $name
     if {[catch {

@@ -118,7 +118,7 @@ set structures {
 set mirrors {
     zmir    sg13_hv_pmos {1 1 1} 1 {VDD VDD} 0
     nmir12  sg13_hv_nmos {1 2}   1 {VSS VSS} 0
-    smir4   sg13_hv_pmos {1 1}   4 {VDD VDD} 0
+    smir4   sg13_hv_pmos {1 1}   4 {G G}     0
     cmir    sg13_hv_nmos {1 1}   1 {S0 S1}   1
 }
 

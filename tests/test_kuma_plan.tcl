@@ -112,6 +112,66 @@ foreach {pattern fingers expected} $orders {
 }
 
 # ----------------------------------------------------------------------------
+# Strap order and finger centroids
+# ----------------------------------------------------------------------------
+
+# Each gate and each drain as far from S as its twin, on the other side
+proc straps_fault {straps} {
+    foreach net {DA DB GA GB S} {
+        if {![dict exists $straps $net]} {
+            return "no strap for $net"
+        }
+        set $net [expr {[dict get $straps $net] - [dict get $straps S]}]
+    }
+    if {$GA != -$GB || $DA != -$DB} {
+        return "offsets from S: GA $GA GB $GB DA $DA DB $DB"
+    }
+    if {[llength [lsort -unique [dict values $straps]]] != 5} {
+        return "two nets on one track: $straps"
+    }
+    return ""
+}
+
+foreach {pattern fingers} {ABBA 4 ABBA 16 ABAB 4} {
+    set kuma::structures [dict create]
+    set plan [plan p {*}$good -pattern $pattern -nf $fingers]
+    report straps_[string tolower $pattern]_nf$fingers [straps_fault [dict get $plan straps]]
+}
+
+# The rule itself, on crafted orders
+report straps_rule_mirror [straps_fault {DB 0 GA 1 S 2 GB 3 DA 4}]
+foreach {name straps} {
+    straps_rule_gate_far  {DB 0 GA 1 S 2 GB 4 DA 5}
+    straps_rule_drain_far {DB 0 GA 1 S 2 GB 3 DA 5}
+    straps_rule_old       {S 0 GA 1 GB 2 DA 3 DB 4}
+    straps_rule_missing   {DB 0 GA 1 S 2 GB 3}
+} {
+    report $name [expr {[straps_fault $straps] ne "" ? "" : "{$straps} taken for a mirror image"}]
+}
+
+# Centroids of A and B fingers; ABAB keeps one slot between them
+proc finger_centroids {plan} {
+    set sums {A 0.0 B 0.0}
+    foreach finger [dict get $plan fingers] {
+        set role [dict get $finger role]
+        if {$role in {A B}} {
+            dict set sums $role [expr {[dict get $sums $role] + [dict get $finger slot] + 0.5}]
+        }
+    }
+    set fingers [llength [dict get $plan order]]
+    return [list [expr {[dict get $sums A] / $fingers}] [expr {[dict get $sums B] / $fingers}]]
+}
+foreach {name pattern fingers offset} {
+    centroid_abba_nf4  ABBA 4  0
+    centroid_abba_nf16 ABBA 16 0
+    centroid_abab_nf4  ABAB 4  2
+} {
+    set kuma::structures [dict create]
+    lassign [finger_centroids [plan p {*}$good -pattern $pattern -nf $fingers]] centre_a centre_b
+    report $name [expr {[near [expr {$centre_b - $centre_a}] $offset] ? "" : "A at $centre_a, B at $centre_b"}]
+}
+
+# ----------------------------------------------------------------------------
 # Column nets of a small pair
 # ----------------------------------------------------------------------------
 

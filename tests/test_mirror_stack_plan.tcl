@@ -41,13 +41,73 @@ refuses mirror_plain_seven {7 nets do not fit}               {kuma::mirror_plan 
 equals order_12_spread   [kuma::mirror_order {1 2} 1] {1 0 1}
 equals order_21_spread   [kuma::mirror_order {2 1} 1] {0 1 0}
 equals order_12_blocks   [kuma::mirror_order {1 2} 0] {0 1 1}
-equals order_22_spread   [kuma::mirror_order {2 2} 1] {0 1 0 1}
-equals order_111_spread  [kuma::mirror_order {1 1 1} 1] {0 1 2}
+equals order_22_spread   [kuma::mirror_order {2 2} 1] {1 0 0 1}
+equals order_111_spread  [kuma::mirror_order {1 1 1} 1] {1 0 2}
+equals order_1111_spread [kuma::mirror_order {1 1 1 1} 1] {1 0 2 3}
+equals order_222_spread  [kuma::mirror_order {2 2 2} 1] {1 2 0 0 2 1}
+equals order_122_spread  [kuma::mirror_order {1 2 2} 1] {1 2 0 2 1}
+equals order_11_spread   [kuma::mirror_order {1 1} 1] {0 1}
+equals order_13_spread   [kuma::mirror_order {1 3} 1] {1 0 1 1}
+equals order_31_spread   [kuma::mirror_order {3 1} 1] {0 0 1 0}
+
+# Diode at the centre: the first two outputs equally far from the nearest
+# diode unit
+proc distance {order branch} {
+    set position [lsearch $order $branch]
+    return [tcl::mathfunc::min {*}[lmap diode [lsearch -all $order 0] {expr {abs($position - $diode)}}]]
+}
+foreach {name counts first second} {
+    diode_centre_111  {1 1 1}   1 2
+    diode_centre_1111 {1 1 1 1} 1 2
+    diode_centre_2111 {2 1 1}   1 2
+} {
+    set order [kuma::mirror_order $counts 1]
+    equals $name [distance $order $first] [distance $order $second]
+}
+
+# Branch centroids in finger slots, from the plan's own fingers
+proc centroids {plan} {
+    set sums [dict create]
+    set counts [dict create]
+    foreach finger [dict get $plan fingers] {
+        set role [dict get $finger role]
+        if {$role eq "dummy"} continue
+        dict incr counts $role
+        dict set sums $role [expr {([dict exists $sums $role] ? [dict get $sums $role] : 0) \
+            + [dict get $finger slot] + 0.5}]
+    }
+    return [lmap role [lsort [dict keys $sums]] {expr {[dict get $sums $role] / [dict get $counts $role]}}]
+}
+
+proc same_centroids {name plan} {
+    set values [centroids $plan]
+    set reason ""
+    foreach value $values {
+        if {abs($value - [lindex $values 0]) > 1e-9} {
+            set reason "centroids {$values}"
+        }
+    }
+    report $name $reason
+}
 
 set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1 1} -interdigitate}]
 equals zmir_ports [dict get $plan ports] {G D1 D2 VDD VSS}
-equals zmir_nets  [dict get $plan nets] {G D1 D2 VDD}
-equals zmir_columns [dict values [dict get $plan columns]] {VDD VDD G VDD D1 VDD D2 VDD VDD}
+equals zmir_nets  [dict get $plan nets] {D1 G D2 VDD}
+equals zmir_columns [dict values [dict get $plan columns]] {VDD VDD D1 VDD G VDD D2 VDD VDD}
+set straps [dict get $plan straps]
+equals zmir_straps [expr {abs([dict get $straps D1] - [dict get $straps G])}] \
+    [expr {abs([dict get $straps D2] - [dict get $straps G])}]
+
+# Strap order: outputs split around G, one output keeps G first
+equals straps_one_output [kuma::mirror_straps {G D1 VDD} {G D1} 0] {G D1 VDD}
+equals straps_two_outputs [kuma::mirror_straps {G D1 D2 VDD} {G D1 D2} 0] {D1 G D2 VDD}
+equals straps_three_outputs [kuma::mirror_straps {G D1 D2 D3 VDD} {G D1 D2 D3} 0] {D1 G D2 D3 VDD}
+equals straps_cascode [kuma::mirror_straps {G D0 D1 S0 S1} {D0 D1} 1] {G D0 D1 S0 S1}
+
+set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 2} -interdigitate}]
+same_centroids nmir12_centroids $plan
+set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {2 1} -interdigitate}]
+same_centroids nmir21_centroids $plan
 
 set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 1} -cascode}]
 equals cmir_ports   [dict get $plan ports] {G D0 D1 S0 S1 VSS}
@@ -58,6 +118,43 @@ equals cmir_break   [lmap finger [dict get $plan fingers] {dict get $finger slot
 set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 2 -dummies 0}]
 equals series_columns [dict values [dict get $plan columns]] \
     {VDD G__u0a1 G G__u0b1 VDD D1__u0a1 D1 D1__u0b1 VDD}
+
+# Interdigitated {1 1} series rows split the diode unit around the output,
+# and the end dummies take the diode net of the column they share
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 2 -interdigitate -dummies 1}]
+equals split_columns [dict values [dict get $plan columns]] \
+    {G G G__u0b1 VDD D1__u0a1 D1 D1__u0b1 VDD G__u0a1 G G}
+equals split_dummies [lmap finger [dict get $plan fingers] {
+    if {[dict get $finger role] ne "dummy"} continue
+    dict get $finger gate
+}] {G G}
+same_centroids split_centroids $plan
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 4 -interdigitate -dummies 1}]
+same_centroids smir4_centroids $plan
+equals smir4_fingers [llength [dict get $plan fingers]] 18
+equals smir4_halves [lmap unit [dict get $plan units] {
+    expr {[dict exists $unit half] ? "[dict get $unit drain]/[dict get $unit half]" : [dict get $unit drain]}
+}] {G/b D1 G/a}
+
+# No split without -interdigitate, for three branches or for cascodes
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 4 -dummies 1}]
+equals series_blocks [lindex [dict values [dict get $plan columns]] 0] VDD
+set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1 1} -series 2 -interdigitate -dummies 1}]
+equals series_three [lmap unit [dict get $plan units] {dict exists $unit half}] {0 0 0}
+set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 1} -series 2 -interdigitate -cascode}]
+equals series_cascode [lmap unit [dict get $plan units] {dict exists $unit half}] {0 0}
+
+# Half units on their own
+proc half {side} {
+    return [dict create device 0 gate G drain D source VSS series 2 half $side number 0]
+}
+equals half_b_columns [dict values [kuma::row_columns test [kuma::row_plan [list [half b]] 0 ""]]] {D D__u0b1 VSS}
+equals half_a_columns [dict values [kuma::row_columns test [kuma::row_plan [list [half a]] 0 ""]]] {VSS D__u0a1 D}
+equals half_end_right [kuma::unit_end [half a] right] D
+equals half_end_left  [kuma::unit_end [half a] left] VSS
+refuses half_rail_tail {joins nets VSS and D} {
+    kuma::row_columns test [kuma::row_plan [list [half b] [half a]] 1 VSS]
+}
 
 # ----------------------------------------------------------------------------
 # Resistor options and rows

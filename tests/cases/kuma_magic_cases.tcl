@@ -70,6 +70,32 @@ proc run_cases {} {
     }
     report pair_labels [expr {$missing eq "" ? "" : "layout ports not recorded: $missing"}]
 
+    # Straps mirrored about S in the drawn record
+    foreach net {DA DB GA GB S} {
+        lassign [dict get $record straps $net] sx0 sy0 sx1 sy1
+        set $net [expr {($sy0 + $sy1) / 2}]
+    }
+    if {![near [expr {($DA + $DB) / 2}] $S] || ![near [expr {($GA + $GB) / 2}] $S]} {
+        report pair_straps "strap centres DA $DA GA $GA S $S GB $GB DB $DB"
+    } else {
+        report pair_straps ""
+    }
+
+    # Split series mirror: series nodes labelled, never ports
+    if {[catch {kuma::mirror ksplit -dev hv_pmos -ratio {1 1} -series 2 -interdigitate -dummies 1} message]} {
+        report split_build "refused: $message"
+    } else {
+        set split_ports [dict get [kuma::structure ksplit] ports]
+        set extra {}
+        foreach port [layout_ports ksplit] {
+            if {$port ni $split_ports} {
+                lappend extra $port
+            }
+        }
+        report split_build ""
+        report split_ports [expr {$extra eq "" ? "" : "layout ports not recorded: $extra"}]
+    }
+
     # Names already taken
     set before [dict get $kuma::structures kpair]
     if {![catch {kuma::pair kpair {*}$good} message]} {
