@@ -36,7 +36,7 @@ netlists:
 	tclsh netlist/caparrays.tcl build/reference
 
 # xschem wants a folder of its own under HOME and the kit name in PDK
-SCHEMATICS := tblock rmres
+SCHEMATICS := $(shell tclsh blocks/structures.tcl xschem)
 schematics:
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem

@@ -108,7 +108,7 @@ proc resistor {name model series units dummies} {
 # Test structures
 # ----------------------------------------------------------------------------
 
-set structures {
+set pairs {
     ypair       sg13_hv_nmos 16 1 VSS
     ypair4      sg13_hv_nmos  4 1 VSS
     npair_abab  sg13_hv_nmos  4 2 VSS
@@ -122,16 +122,45 @@ set mirrors {
     cmir    sg13_hv_nmos {1 1}   1 {S0 S1}   1
 }
 
+set resistors {
+    rtest   sg13_hv_nmos 2 2 1
+}
+
 proc write {folder name text} {
     set file [open [file join $folder $name.spice] w]
     puts -nonewline $file $text
     close $file
 }
 
-foreach {name model fingers dummies body} $structures {
+# Names from the structure list: each typed structure has exactly one
+# description here, and each description a typed structure
+source [file join [file dirname [file dirname [file normalize [info script]]]] blocks structures.tcl]
+set described {}
+foreach {table width} [list $pairs 5 $mirrors 6 $resistors 5] {
+    for {set index 0} {$index < [llength $table]} {incr index $width} {
+        lappend described [lindex $table $index]
+    }
+}
+set typed [structure_names typed]
+foreach name $typed {
+    if {[llength [lsearch -all -exact $described $name]] != 1} {
+        puts stderr "structures.tcl: no single description of the typed structure $name"
+        exit 1
+    }
+}
+foreach name $described {
+    if {$name ni $typed} {
+        puts stderr "structures.tcl: $name is not a typed structure of blocks/structures.tcl"
+        exit 1
+    }
+}
+
+foreach {name model fingers dummies body} $pairs {
     write $folder $name [pair $name $model $fingers $dummies $body]
 }
-write $folder rtest [resistor rtest sg13_hv_nmos 2 2 1]
+foreach {name model series units dummies} $resistors {
+    write $folder $name [resistor $name $model $series $units $dummies]
+}
 foreach {name model counts series dummynets cascode} $mirrors {
     write $folder $name [mirror $name $model $counts $series $dummynets $cascode]
 }

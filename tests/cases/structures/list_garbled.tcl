@@ -1,0 +1,1 @@
+structure pair_a pair typed ptap {-dev hv_nmos

@@ -1,0 +1,7 @@
+# Case sign-off configuration for test_structure_list.sh
+
+[library]
+cells     = ["hvn_unit", "hvp_unit", "tap_unit", "cmim_unit",
+             "pair_a", "mirror_b",
+             "cap_c", "extra_d"]
+layout    = "build/gds/{cell}.gds"

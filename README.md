@@ -55,8 +55,12 @@ The package commands are listed below.
 | `kuma::lef` | a LEF abstract of a built cell |
 | `kuma::size` | R_M series and parallel counts and the bootstrap divider from the all-pass target (`doc/sizing.md`) |
 
-The structures built by `blocks/kuma_structs.tcl` are listed below. Every
-pair and mirror sits in its own ptap ring.
+The structures are listed once, in `blocks/structures.tcl`, from which
+`blocks/kuma_structs.tcl` builds them and `netlist/structures.tcl` and the
+Makefile take their names. The table below and the cells of
+`signoff/kuma.toml` are compared with that list by
+`tests/test_structure_list.sh`. Every pair, mirror and resistor row sits in
+its own ptap ring.
 
 | cell | command | content |
 |---|---|---|
@@ -64,14 +68,19 @@ pair and mirror sits in its own ptap ring.
 | ypair4 | pair | hv_nmos, 4 fingers a device, ABBA, one dummy a side |
 | npair_abab | pair | hv_nmos, 4 fingers a device, ABAB, two dummies a side |
 | ppair | pair | hv_pmos, 4 fingers a device, ABBA, one dummy a side |
-| zmir | mirror | hv_pmos, {1 1 1}, interdigitated |
+| zmir | mirror | hv_pmos, {1 1 1}, interdigitated, diode unit between the outputs |
 | nmir12 | mirror | hv_nmos, {1 2}, interdigitated |
-| smir4 | mirror | hv_pmos, {1 1}, four fingers in series |
+| smir4 | mirror | hv_pmos, {1 1}, four fingers in series, diode unit split around the output |
 | cmir | mirror | hv_nmos, {1 1}, cascode row |
 | rtest | resistor | hv_nmos, two units of two fingers in series |
 | cap5p | caparray | 40 units, 5 pF |
 | capdiv | caparray | divider of 4 and 3 units |
 | tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
+| rmres_r | resistor | hv_nmos, the triode row of R_M, counts from `kuma::size` |
+| rmres_div | caparray | the gate divider of R_M, counts from `kuma::size` |
+| rmres_sp | pair | hv_nmos, 4 fingers a device, ABBA, the gate servo pair of R_M |
+| rmres_sm | mirror | hv_pmos, {1 1}, interdigitated, the load of the gate servo |
+| rmres_st | mirror | hv_nmos, {1 1}, interdigitated, the tail of the gate servo |
 | rmres | stack | the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch` |
 
 ## 5. Open items
