@@ -58,6 +58,7 @@ proc kuma::mirror_order {counts interdigitate} {
     return $order
 }
 
+# Order of two fractions {numerator denominator}
 proc kuma::position_compare {first second} {
     lassign $first a b
     lassign $second c d

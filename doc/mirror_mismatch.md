@@ -4,11 +4,14 @@
 
 Both mirrors are built from sg13_hv_pmos fingers of W = 3.6 um and
 L = 0.72 um with sources and body on VDD. In `zmir` each of the three
-branches is one two-finger unit, interdigitated with one dummy at each end.
-Branch 0 is the diode. In `smir4` each of the two branches is one unit made
-of two halves in parallel, and each half is a stack of four fingers in
-series (effective L = 2.88 um). The Zp copy of the conveyor runs near 30 uA,
-so both are measured at that current.
+branches is one two-finger unit, with one dummy at each end. Branch 0 is
+the diode, and the units are placed D1, G, D2, so the diode sits between
+the outputs. In `smir4` each of the two branches is one unit made of two
+halves in parallel, and each half is a stack of four fingers in series
+(effective L = 2.88 um). The halves of the diode unit are placed at both
+ends of the row with the output unit between them, and the end dummies
+sit on G (section 8). The Zp copy of the conveyor runs near 30 uA, so both
+are measured at that current.
 
 The benches `benches/mirrormc_zmir.sp` and `benches/mirrormc_smir4.sp`
 connect the ports as listed below.
@@ -178,16 +181,20 @@ standard deviation, taken from the two values that signoff writes to
 |---|---|---|---|---|---|---|
 | zmir err1 | schematic | 40 | 0.023 % | 1.037 % | 0.754 | 3.13 % |
 | zmir err2 | schematic | 40 | 0.003 % | 1.294 % | 0.941 | 3.88 % |
-| zmir err1 | layout | 40 | 0.034 % | 1.531 % | 1.114 | 4.63 % |
-| zmir err2 | layout | 40 | 0.115 % | 1.563 % | 1.137 | 4.80 % |
+| zmir err1 | layout | 40 | -0.020 % | 1.534 % | 1.115 | -4.62 % |
+| zmir err2 | layout | 40 | 0.085 % | 1.276 % | 0.928 | 3.91 % |
 | zmir err1 | schematic | 1000 | 0.019 % | 1.388 % | 1.009 | 4.18 % |
 | zmir err2 | schematic | 1000 | -0.006 % | 1.365 % | 0.993 | -4.10 % |
-| zmir err1 | layout | 1000 | -0.005 % | 1.446 % | 1.052 | -4.34 % |
-| zmir err2 | layout | 1000 | -0.059 % | 1.383 % | 1.006 | -4.21 % |
+| zmir err1 | layout | 1000 | 0.017 % | 1.446 % | 1.052 | 4.35 % |
+| zmir err2 | layout | 1000 | -0.048 % | 1.352 % | 0.983 | -4.10 % |
 | smir4 err1 | schematic | 40 | -0.042 % | 0.387 % | 0.864 | -1.20 % |
-| smir4 err1 | layout | 40 | -0.078 % | 0.455 % | 1.016 | -1.44 % |
+| smir4 err1 | layout | 40 | -0.085 % | 0.411 % | 0.917 | -1.32 % |
 | smir4 err1 | schematic | 1000 | -0.005 % | 0.441 % | 0.984 | -1.33 % |
-| smir4 err1 | layout | 1000 | 0.002 % | 0.444 % | 0.991 | 1.33 % |
+| smir4 err1 | layout | 1000 | -0.013 % | 0.460 % | 1.027 | -1.39 % |
+
+The layout rows belong to the placement of section 8. The previous
+placement (G, D1, D2 in `zmir`, diode and output side by side in `smir4`)
+read 4.63 %, 4.80 % and -1.44 % in the 40-sample rows.
 
 The 1000-sample runs lie within 5.2 % of the hand figures, less than 2.5
 standard errors (2.2 % at 1000 samples). A run of 40 samples takes about 2 s on eight
@@ -236,5 +243,45 @@ are listed below.
 | `unknown_unit`, `unit_without_value`, `unit_without_hand` | `--unit uA`, `--unit` alone, no hand figure | 2 |
 
 The hand calculation and the kit model cover random mismatch only, and the
-rows are run at tt alone. Each branch is a single unit, so the row order
-does not cancel a linear gradient, and no gradient is modelled.
+rows are run at tt alone. In `zmir` each branch is a single unit, so the
+row order does not cancel a linear gradient. In `smir4` the split diode
+unit shares its centroid with the output unit, so a linear gradient along
+the row cancels to first order. No gradient is modelled.
+
+## 8. Placement and coupling
+
+A plain mirror places the units of its branches by their fractional
+position along the row, and units at the same position are placed as a
+mirror image about the centre of the row, with the diode unit nearest the
+centre. `zmir` is placed D1, G, D2, and its straps run D1, G, D2, VDD from
+the fingers upwards, so each output is next to the diode in the row and in
+the straps. Ratios such as {1 2} keep their interdigitated order (D1, G, D1).
+
+A {1 1} mirror of series-stacked units, such as `smir4`, splits the diode
+unit into its two halves. The halves are turned so that neighbouring ends
+share a net (G..VDD, VDD..D1, D1..VDD, VDD..G), so the row needs no
+diffusion break, and both branches share the centre of the row. The end
+columns carry G, and each end dummy carries the net of the column it
+shares. The outermost VDD columns reach the tie strip. A series node keeps
+its name (for example G__u0a1) in the extracted netlist through a plain
+label on its column.
+
+The couplings of the two mirrors before and after the change are listed
+below. They were printed by `tests/test_coupling.sh`
+(`tools/coupling_check.tcl` on the netlist of `signoff extract
+signoff/kuma.toml CELL`). The `smir4` figure before was summed from the Cw
+lines of the previous netlist, whose series nodes carried position names.
+
+| cell | coupling pair | before | after |
+|---|---|---|---|
+| zmir | C(D1,G) / C(D2,G) | 2.635 / 1.259 fF (109 %) | 2.749 / 2.624 fF (4.8 %) |
+| zmir | C(D1,D2) | 1.407 fF | 0.042 fF |
+| smir4 | series nodes of G / of D1 to VDD | 0.578 / 0.578 fF | 0.579 / 0.579 fF (0.0 %) |
+| smir4 | C(G,VSS) | 2.200 fF | 3.146 fF |
+
+In `smir4` the series nodes of each branch see the source rail alike in
+both placements, because the side-by-side rows were mirror images of each
+other in their wiring. The split moves the branches to one centroid, which
+the plan test checks (`tests/test_mirror_stack_plan.tcl`), rather than
+changing a coupling. The end dummies on G add 0.95 fF from G to the ring.
+

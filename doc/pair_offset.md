@@ -151,3 +151,61 @@ cases in `tests/cases/pelgrom/` are listed below.
 
 A missing file, a missing row and a garbled or negative hand figure must
 exit 2 as well.
+
+## 6. Strap order and coupling
+
+The five Metal2 straps of a pair run along the row above the fingers, and
+every drain column and gate stub crosses all of them. Adjacent straps
+carry most of the coupling between two nets, so the strap order decides
+which couplings are large. The straps are ordered DB, GA, S, GB, DA from
+the fingers upwards, a mirror image about S in which each gate lies between
+S and the opposite drain. The order DA, GA, S, GB, DB is mirrored as well,
+but the straps nearest the fingers and nearest the top of the row do not
+see the same metal around them, and its cross couplings differ by 61 %.
+
+The couplings of `ypair` in four strap orders are listed below, from the
+fingers upwards. Each was read from the Cw lines of the netlist that
+`signoff extract signoff/kuma.toml ypair` wrote for a build with that order.
+
+| order | DA-GB | DB-GA | GA-S | GB-S | DA-DB | GA-GB |
+|---|---|---|---|---|---|---|
+| S, GA, GB, DA, DB (before) | 6.10 fF | 0.43 fF | 15.61 fF | 9.85 fF | 5.99 fF | 6.40 fF |
+| DA, GA, S, GB, DB | 0.69 fF | 0.43 fF | 15.30 fF | 15.26 fF | 0.36 fF | 0.68 fF |
+| GA, DA, S, DB, GB | 0.41 fF | 0.47 fF | 9.82 fF | 9.60 fF | not read | not read |
+| DB, GA, S, GB, DA (built) | 6.15 fF | 6.41 fF | 15.30 fF | 15.26 fF | 0.36 fF | 0.68 fF |
+
+In the built order each drain carries about 6 fF to the opposite gate,
+which the two earlier mirrored orders avoid, and the drain-to-drain and
+gate-to-gate couplings drop below 0.7 fF. The total wiring capacitance of
+DA and DB is 20.95 fF and 20.81 fF, against 25.34 fF and 20.94 fF before.
+
+`tests/test_coupling.sh` extracts every pair and fails where C(DA,GB) and
+C(DB,GA), or C(GA,S) and C(GB,S), differ by more than 10 %, taken as the
+larger over the smaller. The figures below were printed by that test
+(`tools/coupling_check.tcl`), before on the netlists of the previous build.
+
+| cell | C(DA,GB) / C(DB,GA) before | after | C(GA,S) / C(GB,S) before | after |
+|---|---|---|---|---|
+| ypair | 6.102 / 0.429 fF | 6.145 / 6.409 fF (4.3 %) | 15.61 / 9.849 fF | 15.30 / 15.26 fF (0.3 %) |
+| ypair4, ppair, rmres_sp | 1.806 / 0.107 fF | 1.816 / 1.882 fF (3.6 %) | 4.270 / 2.519 fF | 4.193 / 4.152 fF (1.0 %) |
+| npair_abab | 2.140 / 0.107 fF | 2.150 / 2.216 fF (3.1 %) | 4.648 / 2.604 fF | 4.571 / 4.570 fF (0.0 %) |
+
+The offset of section 4 is a DC figure and does not see these
+capacitances. The layout rows of section 4 read the same with the built
+strap order (-4.68 mV at 40 samples and 4.85 mV at 1000, same commands).
+
+A missing coupling between two named nets stops the check with exit 2 and
+is not read as 0 fF, because a renamed or mistyped net would otherwise pass
+as zero against zero. The reader's cases in `tests/cases/coupling/` are
+listed below.
+
+| case | content | exit |
+|---|---|---|
+| `inside_first_larger`, `inside_second_larger` | 1.099 against 1.000 fF, in both orders | 0 |
+| `past_first_larger`, `past_second_larger` | 1.101 against 1.000 fF, in both orders | 1 |
+| `one_of_two_past` | two checks, the second past the limit | 1 |
+| `glob_sum_any_case` | couplings of all matching nets summed, names in either case | 0 |
+| `zero_value` | a 0 F coupling against 2 fF | 1 |
+| `missing_coupling`, `missing_net` | no Cw line between the two nets | 2 |
+| `garbled_value`, `garbled_word`, `short_line` | a value with a unit, an unknown element, a line short of its value | 2 |
+| `missing_file`, `check_three_names`, `limit_text`, `no_check` | no netlist, a check of three names, a limit of "ten", no check | 2 |
