@@ -38,8 +38,9 @@ netlists:
 # xschem wants a folder of its own under HOME and the kit name in PDK. It
 # exits 0 on a missing symbol and writes the part as a comment, so a non-zero
 # exit, an error line, no .subckt line or a missing part each fail.
-SCHEMATICS := tblock rmres
+SCHEMATICS := $(shell tclsh blocks/structures.tcl xschem)
 schematics:
+	@[ -n "$(SCHEMATICS)" ] || { echo "blocks/structures.tcl names no schematic"; exit 1; }
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem
 	cd build/xschem && for cell in $(SCHEMATICS); do \

@@ -33,7 +33,7 @@ fake() {
 tree() {
     local copy=$work/$1/tree
     mkdir -p "$copy"
-    cp -r Makefile rules xschem benches kuma tools "$copy/"
+    cp -r Makefile rules xschem benches kuma tools blocks "$copy/"
     echo "$copy"
 }
 
