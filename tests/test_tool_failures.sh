@@ -103,6 +103,12 @@ rm "$copy/xschem/rmres_sm.sym"
 expect schematics_missing_symbol 1 "$work/schematics_missing_symbol/make.log" make --no-print-directory -C "$copy" schematics \
     && pass schematics_missing_symbol
 
+# A structure list that cannot be read names no schematic
+copy=$(tree schematics_no_list)
+rm "$copy/blocks/structures.tcl"
+expect schematics_no_list 1 "$work/schematics_no_list/make.log" make --no-print-directory -C "$copy" schematics \
+    && pass schematics_no_list
+
 # ----------------------------------------------------------------------------
 # make study-NAME
 # ----------------------------------------------------------------------------
