@@ -13,37 +13,46 @@ proc fail {message} {
     exit 2
 }
 
-# Capacitors of the file as {first second farads}
+source [file join [file dirname [file normalize [info script]]] spice_netlist.tcl]
+
+# Capacitors of the file as {first second farads}. Devices and resistors
+# are passed over; any other element is a reading error.
 proc read_capacitors {file} {
     if {![file readable $file]} {
         fail "no extracted netlist $file"
     }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    if {[catch {spice::read_netlist $file lower} netlist]} {
+        fail $netlist
+    }
+    set cards {}
+    dict for {name subckt} [dict get $netlist subckts] {
+        lappend cards {*}[dict get $subckt cards]
+    }
+    foreach card [dict get $netlist loose] {
+        if {[string index [lindex $card 1 0] 0] ne "."} {
+            if {[catch {spice::element $card} element]} {
+                fail $element
+            }
+            lappend cards $element
+        }
+    }
 
     set capacitors {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] in {* $}} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        switch -glob -- [string tolower [lindex $words 0]] {
-            .subckt - .ends - x* - r* - + {
+    foreach element $cards {
+        switch -- [dict get $element kind] {
+            x - r {
                 continue
             }
-            c* {
-                lassign $words name first second value
-                if {[llength $words] != 4 || ![string is double -strict $value] || $value < 0} {
-                    fail "$file:$number: can't read \"$line\""
+            c {
+                lassign [dict get $element nodes] first second
+                set value [dict get $element model]
+                if {[llength [dict get $element params]] || ![string is double -strict $value] || $value < 0} {
+                    fail "[dict get $element where]: can't read \"[dict get $element text]\""
                 }
-                lappend capacitors [list [string tolower $first] [string tolower $second] $value]
+                lappend capacitors [list $first $second $value]
             }
             default {
-                fail "$file:$number: can't read \"$line\""
+                fail "[dict get $element where]: can't read \"[dict get $element text]\""
             }
         }
     }
