@@ -214,6 +214,30 @@ cap_value cap_value_real 0
 cap_value cap_value_exit_1 2 ngspice_exit_1
 
 # ----------------------------------------------------------------------------
+# tools/cap_divider.tcl
+# ----------------------------------------------------------------------------
+
+# cap_divider NAME WANT [FAKE]: the committed divider case, ZP over G
+cap_divider() {
+    local name=$1 want=$2 path=$PATH got
+    [ -n "${3:-}" ] && path=$work/$3:$PATH
+    PATH=$path tclsh tools/cap_divider.tcl tests/cases/cap_value/divider.spice capdiv ZP G "$work/$name" \
+        > "$work/$name.log" 2>&1
+    got=$?
+    if [ "$got" -eq "$want" ]; then
+        pass "$name"
+    else
+        miss "$name" "exit $got, wanted $want: $(tail -1 "$work/$name.log")"
+    fi
+}
+
+# A ratio printed by a tool that then crashed is no figure
+fake ngspice_ratio_crash ngspice 'echo "ratio = 0.5"; exit 139'
+cap_divider cap_divider_real 0
+cap_divider cap_divider_exit_1 2 ngspice_exit_1
+cap_divider cap_divider_crash 2 ngspice_ratio_crash
+
+# ----------------------------------------------------------------------------
 # make sizing
 # ----------------------------------------------------------------------------
 

@@ -117,11 +117,14 @@ close $channel
 set here [pwd]
 cd $folder
 set env(PDK) ihp-sg13g2
-catch {exec ngspice -b cap_divider.sp 2>@1} log
+set status [catch {exec ngspice -b cap_divider.sp 2>@1} log]
 cd $here
 set channel [open [file join $folder ngspice.log] w]
 puts $channel $log
 close $channel
+if {$status} {
+    fail "ngspice stopped: [lindex [split [string trim $log] \n] end] (see $folder/ngspice.log)"
+}
 if {[regexp -line -nocase {^.*(^\s*error|error on line|unknown subckt|could not find).*$} $log line]} {
     fail "ngspice: [string trim $line] (see $folder/ngspice.log)"
 }
