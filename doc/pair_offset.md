@@ -181,6 +181,12 @@ which the two earlier mirrored orders avoid, and the drain-to-drain and
 gate-to-gate couplings drop below 0.7 fF. The total wiring capacitance of
 DA and DB is 20.95 fF and 20.81 fF, against 25.34 fF and 20.94 fF before.
 
+The couplings of the two drains to VSS are not matched. DA, the top strap,
+sees more of the ring than DB, and `ypair` reads 2.246 fF against
+1.395 fF (ypair4 0.644 fF against 0.392 fF), from the same extracted
+netlists. The test of this section does not compare them. The total wiring
+capacitance of each drain still agrees within 0.7 %.
+
 `tests/test_coupling.sh` extracts every pair and fails where C(DA,GB) and
 C(DB,GA), or C(GA,S) and C(GB,S), differ by more than 10 %, taken as the
 larger over the smaller. The figures below were printed by that test
