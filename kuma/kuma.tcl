@@ -405,34 +405,90 @@ proc kuma::placed_fault {use} {
     return ""
 }
 
-# Why a leaf failed, from the first file of that name on the search path.
-# Entries holding a variable are left out, as Tcl cannot expand them.
-proc kuma::leaf_reason {leaf fault} {
-    set file ""
-    foreach folder [path search] {
-        if {[string first \$ $folder] < 0 && [file isfile [file join $folder $leaf.mag]]} {
-            set file [file normalize [file join $folder $leaf.mag]]
-            break
+# The file a leaf is read from is the one its session cell came from, or
+# else the first of that name on the search path. Magic opens a directory
+# of that name as well and then fails on it, so a directory counts here.
+# Path entries holding a variable are left out, as Tcl cannot expand them.
+proc kuma::leaf_file {leaf} {
+    if {[in_session $leaf] && "not-found" ni [cellname flags $leaf]} {
+        set file [cellname list filepath $leaf]
+        if {[file extension $file] ne ".mag"} {
+            append file .mag
+        }
+        if {[file exists $file]} {
+            return [file normalize $file]
         }
     }
+    foreach folder [path search] {
+        if {[string first \$ $folder] < 0 && [file exists [file join $folder $leaf.mag]]} {
+            return [file normalize [file join $folder $leaf.mag]]
+        }
+    }
+    return ""
+}
+
+# Magic reads a file of another technology with a warning only, and skips a
+# section whose layer it does not know, so a leaf is checked for both.
+# Sections other than paint are taken by name, as Magic takes them.
+proc kuma::leaf_text_fault {file lines} {
+    set technology [tech name]
+    set header [lindex $lines 1]
+    if {![regexp {^tech\s+(\S+)} $header -> named]} {
+        return "$file names no technology"
+    }
+    if {$named ne $technology} {
+        return "$file names technology $named, not $technology"
+    }
+    foreach line $lines {
+        if {![regexp {^<<\s*(\S+)} $line -> section]} {
+            continue
+        }
+        if {$section in {labels elements properties end checkpaint error_p error_s error_ps}} {
+            continue
+        }
+
+        # Magic takes aliases and unique abbreviations. A list or a pattern
+        # would paint several layers, so only a plain name counts.
+        if {![string is wordchar -strict $section]
+                || [catch {tech layers $section} known] || [llength $known] != 1} {
+            return "$file: layer $section is not a layer of $technology"
+        }
+    }
+    return ""
+}
+
+# Why a leaf cannot be used, or "" when it can. FAULT is what the placement
+# gave. The file is checked even after a clean read.
+proc kuma::leaf_reason {leaf fault} {
+    set file [leaf_file $leaf]
     if {$file eq ""} {
         return "not found on the search path"
     }
-    set first ""
+    if {[file isdirectory $file]} {
+        return "$file is a directory"
+    }
     if {[catch {
         set channel [open $file]
-        gets $channel first
+        set text [read $channel]
         close $channel
     }]} {
         return "$file cannot be opened"
     }
-    if {[string trim $first] ne "magic"} {
+
+    # Magic skips comment lines anywhere in the file
+    set lines [lsearch -all -inline -not [split $text \n] #*]
+    if {[string trim [lindex $lines 0]] ne "magic"} {
         return "$file is not a Magic layout"
     }
-    if {$fault eq "empty"} {
-        return "$file holds no layout"
+    set reason [leaf_text_fault $file $lines]
+    if {$reason ne ""} {
+        return $reason
     }
-    return "$file holds a format error"
+    switch -- $fault {
+        ""      { return "" }
+        empty   { return "$file holds no layout" }
+        default { return "$file holds a format error" }
+    }
 }
 
 # Deletes a cell that failed to read, unless some cell still uses it.
@@ -472,12 +528,13 @@ proc kuma::probe_leaf {leaf} {
     return $fault
 }
 
-# A leaf that fails to read is deleted again, so that nothing stays behind.
+# A leaf that fails to read or fails the file check is deleted again, so
+# that nothing stays behind.
 proc kuma::need_leaf {command leaf} {
-    set fault [probe_leaf $leaf]
-    if {$fault ne ""} {
+    set reason [leaf_reason $leaf [probe_leaf $leaf]]
+    if {$reason ne ""} {
         forget_leaf $leaf
-        error "$command: leaf cell $leaf cannot be read ([leaf_reason $leaf $fault])"
+        error "$command: leaf cell $leaf cannot be read ($reason)"
     }
 }
 

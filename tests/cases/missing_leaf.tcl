@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# missing_leaf.tcl  KUMA commands with a leaf missing, garbled or empty
+# missing_leaf.tcl  KUMA commands with a leaf that cannot be read
 # ----------------------------------------------------------------------------
 # Run from the project root by tests/test_missing_leaf.sh, one setup a Magic
 # process. A leaf once read stays in Magic's memory, so a setup never shares
@@ -18,16 +18,32 @@ source [file join $root tests lib cases.tcl]
 
 # State of each leaf that is not a plain copy of leaf/
 set setups {
-    all         {}
-    no_hvn      {hvn_unit absent}
-    no_hvp      {hvp_unit absent}
-    no_tap      {tap_unit absent}
-    no_cmim     {cmim_unit absent}
-    garbled     {hvn_unit garbled tap_unit garbled cmim_unit garbled}
-    garbled_hvp {hvp_unit garbled}
-    empty       {hvn_unit empty tap_unit empty cmim_unit empty}
-    empty_hvp   {hvp_unit empty}
-    tiny_hvn    {hvn_unit tiny}
+    all             {}
+    no_hvn          {hvn_unit absent}
+    no_hvp          {hvp_unit absent}
+    no_tap          {tap_unit absent}
+    no_cmim         {cmim_unit absent}
+    garbled         {hvn_unit garbled tap_unit garbled cmim_unit garbled}
+    garbled_hvp     {hvp_unit garbled}
+    empty           {hvn_unit empty tap_unit empty cmim_unit empty}
+    empty_hvp       {hvp_unit empty}
+    tiny_hvn        {hvn_unit tiny}
+    bad_layer       {hvn_unit bad_layer tap_unit bad_layer cmim_unit bad_layer}
+    bad_layer_hvp   {hvp_unit bad_layer}
+    other_tech      {hvn_unit other_tech tap_unit other_tech cmim_unit other_tech}
+    other_tech_hvp  {hvp_unit other_tech}
+    no_tech         {hvn_unit no_tech}
+    directory       {hvn_unit directory tap_unit directory cmim_unit directory}
+    directory_hvp   {hvp_unit directory}
+    alternate_hvn   {hvn_unit alternate}
+}
+
+# Layer section of each leaf and the misspelt name that replaces it
+set misspelt {
+    hvn_unit  {hvnmos        hv_nmos}
+    hvp_unit  {hvpmos        hv_pmos}
+    tap_unit  {hvpsubdiff    hv_psubdiff}
+    cmim_unit {mimcapcontact mimcap_contact}
 }
 
 # Structures, each with the leaf it places
@@ -50,15 +66,54 @@ proc leaf_state {leaf} {
     return [expr {[dict exists $states $leaf] ? [dict get $states $leaf] : "copy"}]
 }
 
+proc write_text {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A leaf drawn anew could lack the text that a state changes, and the case
+# would then test a plain copy, so a missing text stops the setup.
+proc replace_text {text from to} {
+    if {[string first $from $text] < 0} {
+        error "leaf text holds no \"$from\""
+    }
+    return [string map [list $from $to] $text]
+}
+
 # Leaf folder of the setup, filled from leaf/ at run time
 proc make_leaves {} {
-    global root leaf_folder
+    global root leaf_folder misspelt
     file mkdir $leaf_folder
     foreach leaf $kuma::leaves {
         set file [file join $leaf_folder $leaf.mag]
+        set channel [open [file join $root leaf $leaf.mag]]
+        set text [read $channel]
+        close $channel
         switch -- [leaf_state $leaf] {
             copy {
                 file copy [file join $root leaf $leaf.mag] $file
+            }
+            bad_layer {
+                lassign [dict get $misspelt $leaf] layer wrong
+                write_text $file [replace_text $text "<< $layer >>" "<< $wrong >>"]
+            }
+            other_tech {
+                write_text $file [replace_text $text "tech ihp-sg13g2" "tech nokit"]
+            }
+            no_tech {
+                write_text $file [replace_text $text "tech ihp-sg13g2\n" ""]
+            }
+            directory {
+                file mkdir $file
+            }
+            alternate {
+                # Forms that Magic reads in full: a comment, the long name of
+                # the device layer and the sections that a save of the cell adds
+                set text [replace_text $text "magic\n" "magic\n# copy for a test\n"]
+                set text [replace_text $text "<< hvnmos >>" "<< hvntransistor >>"]
+                set extra "<< checkpaint >>\nrect -20 -20 160 880\n<< properties >>\nstring kuma_case alternate\n"
+                write_text $file [replace_text $text "<< end >>" "$extra<< end >>"]
             }
             garbled {
                 set channel [open $file w]
@@ -83,12 +138,16 @@ proc make_leaves {} {
 
 # Start of the message that a refusal must give
 proc leaf_message {command leaf} {
-    global leaf_folder
+    global leaf_folder misspelt
     set file [file join $leaf_folder $leaf.mag]
     switch -- [leaf_state $leaf] {
-        absent  { set reason "not found on the search path" }
-        garbled { set reason "$file is not a Magic layout" }
-        empty   { set reason "$file holds no layout" }
+        absent     { set reason "not found on the search path" }
+        garbled    { set reason "$file is not a Magic layout" }
+        empty      { set reason "$file holds no layout" }
+        bad_layer  { set reason "$file: layer [lindex [dict get $misspelt $leaf] 1] is not a layer of ihp-sg13g2" }
+        other_tech { set reason "$file names technology nokit, not ihp-sg13g2" }
+        no_tech    { set reason "$file names no technology" }
+        directory  { set reason "$file is a directory" }
     }
     return "$command: leaf cell $leaf cannot be read ($reason)"
 }
@@ -187,7 +246,7 @@ proc run_cases {} {
     make_leaves
     addpath $leaf_folder
     set bad [lmap leaf $kuma::leaves {
-        if {[leaf_state $leaf] in {copy tiny}} continue
+        if {[leaf_state $leaf] in {copy tiny alternate}} continue
         set leaf
     }]
 

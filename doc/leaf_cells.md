@@ -62,15 +62,38 @@ the gate load and picks the divider (`doc/sizing.md`).
 
 The leaves are read from Magic's cell search path, so a build script runs
 `addpath leaf` before the first command. Each command that places a leaf
-reads it once into a scratch cell before it draws. A leaf that is not on the
-path, is not a Magic file, holds a format error or holds no layout stops the
-command with an error that names the leaf and the reason:
+reads it once into a scratch cell before it draws, and then checks the file
+it was read from. Magic reads a file of another technology with a warning
+only and skips a layer section whose name it does not know, so a leaf that
+reads without error can still lack its device layer. The file must name the
+technology that Magic has loaded (`tech name`), and every layer section must
+name exactly one layer of it, alias or long name (`tech layers`). The
+sections `labels`, `elements`, `properties`, `end`, `checkpaint` and
+`error_*` carry no paint layer and pass as they are. Comment lines are
+passed over, as Magic passes over them.
+
+A leaf that fails stops the command with an error that names the leaf and
+the reason:
 
     kuma::pair ypair: leaf cell hvn_unit cannot be read (not found on the search path)
 
-A refused command leaves no cell and no structure record. Magic keeps an
-empty cell of the leaf's name after a failed read and does not read the file
-again while that cell exists, so the empty cell is deleted as well, and the
+The reasons are listed below, first match first (FILE is the full path).
+
+| reason | cause |
+|---|---|
+| not found on the search path | no file or directory of the leaf's name on the path |
+| FILE is a directory | the first entry of that name on the path is a directory |
+| FILE cannot be opened | the file is not readable |
+| FILE is not a Magic layout | the first line is not `magic` |
+| FILE names no technology | no `tech` line follows the first line |
+| FILE names technology nokit, not ihp-sg13g2 | the `tech` line names another technology |
+| FILE: layer hv_nmos is not a layer of ihp-sg13g2 | a layer section whose name is not exactly one layer |
+| FILE holds no layout | the cell read has no extent |
+| FILE holds a format error | Magic stopped reading the file |
+
+A refused command leaves no cell and no structure record. Magic keeps a
+cell of the leaf's name after a failed or partial read and does not read the
+file again while that cell exists, so that cell is deleted as well, and the
 command can be run again once the path is fixed. `kuma::guard` reads
 `tap_unit` before it touches the structure, and a failure while the ring is
 drawn deletes the partial ring, so the structure is left as it was.
