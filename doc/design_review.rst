@@ -148,7 +148,7 @@ the part of the work that will.
      - Extracted ``ypair`` has DA to GB 6.10 fF against DB to GA 0.43 fF; ``zmir`` has one output beside its diode.
      - medium
      - Strap order mirrored about the shared net, diode units at the centre of a mirror row, the halves of a series-stacked branch interleaved.
-     - ``tests/test_coupling.sh`` extracts every pair and ``zmir`` and fails where C(DA,GB) and C(DB,GA), C(GA,S) and C(GB,S), or C(D1,G) and C(D2,G) differ by more than 10 % (``ypair`` now 6.145 fF against 6.409 fF). The plan cases of ``tests/test_kuma_plan.tcl`` and ``tests/test_mirror_stack_plan.tcl`` hold the mirrored strap order, the diode at the centre and equal branch centroids of the split series-stacked mirror ``smir4``.
+     - ``tests/test_coupling.sh`` extracts every pair and ``zmir`` and fails where C(DA,GB) and C(DB,GA), C(GA,S) and C(GB,S), or C(D1,G) and C(D2,G) differ by more than 10 % (``ypair`` now 6.145 fF against 6.409 fF). The plan cases of ``tests/test_kuma_plan.tcl`` and ``tests/test_mirror_stack_plan.tcl`` hold the mirrored strap order, the diode at the centre and equal branch centroids of the split series-stacked mirror ``smir4``. The cascode row ``cmir`` has its straps mirrored about G (S0, D0, G, D1, S1), and every twin coupling but C(S0,VSS) against C(S1,VSS) (1.329 fF against 1.498 fF, the listed miss ``extracted_cmir_ring``) lies within 10 %.
    * - Q1
      - The f0 check counts the bootstrap divider in full.
      - high

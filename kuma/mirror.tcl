@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 
 # Unit order of the branches. Interdigitated units are spread by their
-# fractional position (k + 0.5) / count, so {1 2} gives B A B. Units at the
-# same position sit in mirror image about the row centre, with the diode
-# (branch 0) nearest the centre, so {1 1 1} gives D1 G D2 and {2 2} gives
-# B A A B.
+# fractional position (k + 0.5) / count, so {1 2} gives B A B. A group of
+# one position left of the centre ends with the diode unit (branch 0) and
+# one right of it begins with it, so {2 2} gives B A A B. At the centre the
+# outputs are split around the diode unit, the smaller half first, so
+# {1 1 1} gives D1 G D2 but {1 1 1 1} gives D1 G D2 D3, no mirror image.
 proc kuma::mirror_order {counts interdigitate} {
     set order {}
     if {!$interdigitate} {
@@ -84,16 +85,20 @@ proc kuma::mirror_units {order drains sources series split} {
 }
 
 # Strap order of a plain mirror: the outputs split around G, so each sits
-# next to the diode strap, then the rail.
-proc kuma::mirror_straps {nets drains cascode} {
+# next to the diode strap, then the rail. A cascode row of two branches is
+# mirrored about G (S0 D0 G D1 S1), so both drains sit next to G and each
+# source lies outside its own drain.
+proc kuma::mirror_straps {nets drains sources cascode} {
     if {$cascode} {
-        return $nets
+        set first [list [lindex $sources 0] [lindex $drains 0] G [lindex $drains 1] [lindex $sources 1]]
+    } else {
+        set outputs [lrange $drains 1 end]
+        set middle [expr {[llength $outputs] / 2}]
+        set first [concat [lrange $outputs 0 $middle-1] G [lrange $outputs $middle end]]
     }
-    set outputs [lrange $drains 1 end]
-    set middle [expr {[llength $outputs] / 2}]
-    set order [concat [lrange $outputs 0 $middle-1] G [lrange $outputs $middle end]]
-    foreach net $nets {
-        if {$net ni $order} {
+    set order {}
+    foreach net [concat $first $nets] {
+        if {$net in $nets && $net ni $order} {
             lappend order $net
         }
     }
@@ -171,7 +176,7 @@ proc kuma::mirror_plan {name arguments} {
             lappend strapped $net
         }
     }
-    set strapped [mirror_straps $strapped $drains $cascode]
+    set strapped [mirror_straps $strapped $drains $sources $cascode]
     set straps [dict create]
     foreach net $strapped {
         dict set straps $net [dict size $straps]

@@ -41,29 +41,39 @@ limit=ten expect limit_text  2 $cases/couplings.spice "DA GB DB GA"
 expect no_check              2 $cases/couplings.spice
 
 # Extracted structures: the cross couplings and the gate-to-source couplings
-# of every pair, both outputs of zmir to the diode, and for smir4 the series
-# nodes of each branch to the source rail, which the split keeps alike
+# of every pair, both outputs of zmir to the diode, for smir4 the series
+# nodes of each branch to the source rail, which the split keeps alike, and
+# for cmir every twin coupling of its branches. The sources of cmir to the
+# ring are a case of their own, so that their known miss hides no other.
 checks() {
     case $1 in
-        zmir)  echo "D1 G D2 G" ;;
-        smir4) echo "VDD g__u0* VDD d1__u0*" ;;
-        *)     echo "DA GB DB GA|GA S GB S" ;;
+        zmir)      echo "D1 G D2 G" ;;
+        smir4)     echo "VDD g__u0* VDD d1__u0*" ;;
+        cmir)      echo "D0 G D1 G|D0 S1 D1 S0|D0 S0 D1 S1|S0 G S1 G|D0 VSS D1 VSS" ;;
+        cmir_ring) echo "S0 VSS S1 VSS" ;;
+        *)         echo "DA GB DB GA|GA S GB S" ;;
     esac
 }
-for cell in ypair ypair4 npair_abab ppair rmres_sp zmir smir4; do
-    if ! signoff extract signoff/kuma.toml "$cell" > build/coupling_$cell.out 2>&1; then
-        echo "not ok extracted_$cell signoff extract failed: $(tail -1 build/coupling_$cell.out)"
+declare -A extracted
+for check in ypair ypair4 npair_abab ppair rmres_sp zmir smir4 cmir cmir_ring; do
+    cell=${check%_ring}
+    if [ -z "${extracted[$cell]:-}" ]; then
+        extracted[$cell]=ok
+        signoff extract signoff/kuma.toml "$cell" > build/coupling_$cell.out 2>&1 || extracted[$cell]=failed
+    fi
+    if [ "${extracted[$cell]}" != ok ]; then
+        echo "not ok extracted_$check signoff extract failed: $(tail -1 build/coupling_$cell.out)"
         status=1
         continue
     fi
-    IFS='|' read -r -a list <<< "$(checks "$cell")"
+    IFS='|' read -r -a list <<< "$(checks "$check")"
     said=$(tclsh tools/coupling_check.tcl "build/extracted/$cell.spice" 10 "${list[@]}" 2>&1)
     got=$?
-    echo "$said" | sed "s/^/# $cell /"
+    echo "$said" | sed "s/^/# $check /"
     if [ "$got" -eq 0 ]; then
-        echo "ok extracted_$cell"
+        echo "ok extracted_$check"
     else
-        echo "not ok extracted_$cell exit $got"
+        echo "not ok extracted_$check exit $got"
         status=1
     fi
 done

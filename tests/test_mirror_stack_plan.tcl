@@ -99,10 +99,38 @@ equals zmir_straps [expr {abs([dict get $straps D1] - [dict get $straps G])}] \
     [expr {abs([dict get $straps D2] - [dict get $straps G])}]
 
 # Strap order: outputs split around G, one output keeps G first
-equals straps_one_output [kuma::mirror_straps {G D1 VDD} {G D1} 0] {G D1 VDD}
-equals straps_two_outputs [kuma::mirror_straps {G D1 D2 VDD} {G D1 D2} 0] {D1 G D2 VDD}
-equals straps_three_outputs [kuma::mirror_straps {G D1 D2 D3 VDD} {G D1 D2 D3} 0] {D1 G D2 D3 VDD}
-equals straps_cascode [kuma::mirror_straps {G D0 D1 S0 S1} {D0 D1} 1] {G D0 D1 S0 S1}
+equals straps_one_output [kuma::mirror_straps {G D1 VDD} {G D1} {VDD VDD} 0] {G D1 VDD}
+equals straps_two_outputs [kuma::mirror_straps {G D1 D2 VDD} {G D1 D2} {VDD VDD VDD} 0] {D1 G D2 VDD}
+equals straps_three_outputs [kuma::mirror_straps {G D1 D2 D3 VDD} {G D1 D2 D3} {VDD VDD VDD VDD} 0] {D1 G D2 D3 VDD}
+equals straps_cascode [kuma::mirror_straps {G D0 D1 S0 S1} {D0 D1} {S0 S1} 1] {S0 D0 G D1 S1}
+
+# Cascode straps mirrored about G: each net of branch 0 as far below G as
+# its twin of branch 1 lies above it
+proc straps_mirrored {straps} {
+    foreach {low high} {D0 D1 S0 S1} {
+        foreach net [list G $low $high] {
+            if {![dict exists $straps $net]} {
+                return "no strap $net"
+            }
+        }
+        set below [expr {[dict get $straps G] - [dict get $straps $low]}]
+        set above [expr {[dict get $straps $high] - [dict get $straps G]}]
+        if {$below != $above} {
+            return "$low $below below G, $high $above above"
+        }
+    }
+    return ""
+}
+report mirrored_caught_port_order [expr {[straps_mirrored {G 0 D0 1 D1 2 S0 3 S1 4}] ne "" ? "" : "port order read as mirrored"}]
+report mirrored_caught_same_side  [expr {[straps_mirrored {D0 0 S0 1 G 2 S1 3 D1 4}] eq "" ? "" : "sources as twins read wrongly"}]
+report mirrored_caught_missing    [expr {[straps_mirrored {S0 0 D0 1 G 2 D1 3}] ne "" ? "" : "missing S1 read as mirrored"}]
+foreach {name arguments} {
+    cmir_straps_mirrored   {-dev hv_nmos -ratio {1 1} -dummies 1 -cascode}
+    pmos_series_mirrored   {-dev hv_pmos -ratio {1 1} -dummies 1 -cascode -series 2}
+    cascode_spread_mirrored {-dev hv_nmos -ratio {1 1} -dummies 2 -cascode -interdigitate}
+} {
+    report $name [straps_mirrored [dict get [kuma::mirror_plan m $arguments] straps]]
+}
 
 set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 2} -interdigitate}]
 same_centroids nmir12_centroids $plan
@@ -113,6 +141,38 @@ set plan [kuma::mirror_plan m {-dev hv_nmos -ratio {1 1} -cascode}]
 equals cmir_ports   [dict get $plan ports] {G D0 D1 S0 S1 VSS}
 equals cmir_columns [dict values [dict get $plan columns]] {S0 S0 D0 S0 S1 D1 S1 S1}
 equals cmir_break   [lmap finger [dict get $plan fingers] {dict get $finger slot}] {-1 0 1 3 4 5}
+equals cmir_nets    [dict get $plan nets] {S0 D0 G D1 S1}
+
+# Cascode rows as a mirror image about the row centre: reversed, with the
+# branches swapped and every leaf turned, the fingers are the same
+proc row_mirrored {plan} {
+    set fingers [dict get $plan fingers]
+    set slots [lmap finger $fingers {dict get $finger slot}]
+    set span [expr {[lindex $slots 0] + [lindex $slots end]}]
+    set swap {S0 S1 S1 S0 D0 D1 D1 D0}
+    foreach finger $fingers twin [lreverse $fingers] {
+        if {[dict get $twin slot] != $span - [dict get $finger slot]} {
+            return "slot [dict get $finger slot] faces slot [dict get $twin slot]"
+        }
+        if {[dict get $twin mirrored] == [dict get $finger mirrored]} {
+            return "slot [dict get $finger slot] and its twin are turned alike"
+        }
+        if {[string map {0 1 1 0} [dict get $finger role]] ne [dict get $twin role]} {
+            return "slot [dict get $finger slot] role [dict get $finger role] faces [dict get $twin role]"
+        }
+        foreach key {left right gate} other {right left gate} {
+            set net [dict get $finger $key]
+            set mapped [string map $swap [regsub {__u0[ab]} $net __]]
+            if {$mapped ne [regsub {__u0[ab]} [dict get $twin $other] __]} {
+                return "slot [dict get $finger slot] $key $net faces [dict get $twin $other]"
+            }
+        }
+    }
+    return ""
+}
+report cmir_row_mirrored [row_mirrored $plan]
+report pmos_series_row_mirrored [row_mirrored [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -dummies 1 -cascode -series 2}]]
+report row_mirrored_caught [expr {[row_mirrored [kuma::mirror_plan m {-dev hv_nmos -ratio {1 2} -dummies 1 -cascode}]] ne "" ? "" : "a {1 2} row read as mirrored"}]
 
 # Series: two halves of S fingers, inner nodes reach no strap
 set plan [kuma::mirror_plan m {-dev hv_pmos -ratio {1 1} -series 2 -dummies 0}]

@@ -251,11 +251,25 @@ the row cancels to first order. No gradient is modelled.
 ## 8. Placement and coupling
 
 A plain mirror places the units of its branches by their fractional
-position along the row, and units at the same position are placed as a
-mirror image about the centre of the row, with the diode unit nearest the
-centre. `zmir` is placed D1, G, D2, and its straps run D1, G, D2, VDD from
-the fingers upwards, so each output is next to the diode in the row and in
-the straps. Ratios such as {1 2} keep their interdigitated order (D1, G, D1).
+position along the row. A group of units at one position left of the
+centre ends with the diode unit, and a group right of the centre begins
+with it, so {2 2} is placed D1, G, G, D1. At the centre position the
+outputs are split around the diode unit, the smaller half on the left in
+branch order, and the straps split the outputs around G in the same way,
+with the rail on top. `zmir` is placed D1, G, D2, and its straps run D1, G,
+D2, VDD from the fingers upwards, so each output is next to the diode in
+the row and in the straps. Ratios such as {1 2} keep their interdigitated
+order (D1, G, D1).
+
+The mirror image about the diode holds for one output on each side of it
+at most. With three outputs ({1 1 1 1}) the row is placed D1, G, D2, D3 and
+the straps run D1, G, D2, D3, VDD, so D3 is neither next to the diode nor
+matched by an output on the other side. With four outputs ({1 1 1 1 1})
+the row is placed D1, D2, G, D3, D4 and the straps run D1, D2, G, D3, D4,
+VDD. D1 and D4 then lie equally far from the diode in the row, but D4 runs
+next to the VDD strap and D1 next to the fingers, so only D2 and D3 see the
+diode alike. These orders are those of the plan that `kuma::mirror_plan`
+returns for `-dev hv_pmos -interdigitate` and each ratio.
 
 A {1 1} mirror of series-stacked units, such as `smir4`, splits the diode
 unit into its two halves. The halves are turned so that neighbouring ends
@@ -285,3 +299,74 @@ other in their wiring. The split moves the branches to one centroid, which
 the plan test checks (`tests/test_mirror_stack_plan.tcl`), rather than
 changing a coupling. The end dummies on G add 0.95 fF from G to the ring.
 
+## 9. Cascode row
+
+`cmir` is the common-gate row of a cascode (`kuma::mirror cmir -dev
+hv_nmos -ratio {1 1} -dummies 1 -cascode`). Each branch keeps its own
+source and drain, no branch is diode-connected, and all gates share G.
+Branch 0 is placed on the left and branch 1 on the right, each unit between
+an end dummy on its own source and a diffusion break at the centre, so the
+row is a mirror image about its centre with the branches swapped. A
+series-stacked cascode row keeps this placement. The plan test
+(`tests/test_mirror_stack_plan.tcl`) checks both rows finger by finger
+(`cmir_row_mirrored`, `pmos_series_row_mirrored`).
+
+The straps ran in port order (G, D0, D1, S0, S1 from the fingers upwards),
+so D0 lay next to G and D1 next to S0. They now run S0, D0, G, D1, S1, a
+mirror image about G in which both drains lie next to G and each source
+lies outside its own drain. The plan test checks that every net of branch
+0 lies as far below G as its twin lies above (`cmir_straps_mirrored`,
+`pmos_series_mirrored`).
+
+The couplings of `cmir` in five strap orders are listed below, from the
+fingers upwards. Each was printed by `tools/coupling_check.tcl` on the
+netlist that `signoff extract signoff/kuma.toml cmir` wrote for a build with
+that order, for example `tclsh tools/coupling_check.tcl
+build/extracted/cmir.spice 10 "D0 G D1 G" "D0 S1 D1 S0" "S0 VSS S1 VSS"`.
+Every figure is in fF, branch 0 first.
+
+| order | D-G | D0-S1, D1-S0 | D0-S0, D1-S1 | S-G | S-VSS | D-VSS |
+|---|---|---|---|---|---|---|
+| G, D0, D1, S0, S1 (before) | 2.419 / 1.211 | 0.083 / 1.289 | 0.367 / 0.370 | 1.318 / 1.329 | 1.251 / 1.498 | 0.172 / 0.173 |
+| D0, S0, G, S1, D1 | 1.276 / 1.210 | 0.130 / 0.091 | 1.624 / 1.586 | 2.478 / 2.478 | 1.250 / 1.249 | 0.261 / 0.422 |
+| S0, D0, G, D1, S1 (built) | 2.409 / 2.408 | 0.083 / 0.091 | 1.586 / 1.578 | 1.346 / 1.280 | 1.329 / 1.498 | 0.172 / 0.173 |
+| D1, S0, G, S1, D0 | 1.210 / 1.276 | 1.300 / 1.338 | 0.378 / 0.416 | 2.478 / 2.478 | 1.250 / 1.249 | 0.422 / 0.261 |
+| S1, D0, G, D1, S0 | 2.409 / 2.408 | 1.299 / 1.291 | 0.370 / 0.378 | 1.280 / 1.346 | 1.499 / 1.327 | 0.172 / 0.173 |
+
+No order with G at the centre makes every twin alike, because the two
+outer tracks do not see the same metal. The top strap lies 2.08 um below
+the Metal1 of the ring's top side, and the bottom strap lies 0.20 um above
+the gate poly of the fingers, so the net on the top track gains about
+0.17 fF to VSS. With the drains outside, this is a 62 % difference in C(D,VSS), and
+C(D0,S1) and C(D1,S0) differ by 42 %. With the sources outside, it is a
+12.7 % difference in C(S,VSS), and every other twin lies within 9.2 %. The
+built order keeps the sources outside, so that the drains, the
+high-impedance outputs of the cascode, carry matched loads, and each
+branch keeps its own nets on its own side of G. Moving all five straps up
+by one track, with the track nearest the fingers left empty, widened the
+difference (13.6 % in C(S,VSS) for the built order).
+
+A scratch build of the same row as `-dev hv_pmos -ratio {1 1} -dummies 1
+-cascode -series 2`, with the reference netlist of `cmir` typed to match,
+gave the couplings below by the same commands.
+
+| order | D-G | D0-S1, D1-S0 | D0-S0, D1-S1 | S-G | S-VSS | D-VSS |
+|---|---|---|---|---|---|---|
+| G, D0, D1, S0, S1 (before) | 3.152 / 1.276 | 0.083 / 1.957 | 0.081 / 0.083 | 1.383 / 1.405 | 0.721 / 1.107 | 0.170 / 0.171 |
+| D0, S0, G, S1, D1 | 1.418 / 1.286 | 0.130 / 0.091 | 2.006 / 1.967 | 3.212 / 3.210 | 0.719 / 0.718 | 0.241 / 0.561 |
+| S0, D0, G, D1, S1 (built) | 3.142 / 3.140 | 0.083 / 0.091 | 1.967 / 1.959 | 1.488 / 1.356 | 0.781 / 1.107 | 0.170 / 0.172 |
+| D1, S0, G, S1, D0 | 1.286 / 1.418 | 1.967 / 2.006 | 0.091 / 0.130 | 3.212 / 3.210 | 0.719 / 0.718 | 0.561 / 0.241 |
+| S1, D0, G, D1, S0 | 3.142 / 3.140 | 1.967 / 1.959 | 0.083 / 0.091 | 1.356 / 1.488 | 1.110 / 0.778 | 0.170 / 0.172 |
+
+In this row the top track gains 0.33 fF to VSS, a 41.8 % difference in
+C(S,VSS) for the built order. The other twins of the built order lie
+within 9.7 %.
+
+`tests/test_coupling.sh` checks C(D0,G) against C(D1,G), C(D0,S1) against
+C(D1,S0), C(D0,S0) against C(D1,S1), C(S0,G) against C(S1,G) and C(D0,VSS)
+against C(D1,VSS) of `cmir` as the case `extracted_cmir`, which passes.
+C(S0,VSS) against C(S1,VSS) is the case `extracted_cmir_ring`, which fails
+at 12.7 % and is listed in `tests/misses`. Only straps that put both
+sources on one track, each over its own half of the row, would make the
+ring coupling alike, and the row generator draws every strap across the
+full row.
