@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# guard_ring.py  Ptap ring check for listed pairs and mirrors
+# guard_ring.py  Ptap ring check for pairs, mirrors and resistors
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -20,6 +20,9 @@ GATPOLY = (5, 0)
 PSD     = (14, 0)
 NWELL   = (31, 0)
 CONT    = (6, 0)
+RES     = (24, 0)
+MIM     = (36, 0)
+POLYRES = (128, 0)
 METALS  = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 VIAS    = [(19, 0), (29, 0), (49, 0), (66, 0)]
 
@@ -124,6 +127,9 @@ class CellLayers:
         self.ptap = ptap.merged(True, 0)
 
         self.cont = self.region(CONT)
+        self.gatpoly = self.region(GATPOLY)
+        self.mim = self.region(MIM)
+        self.resistor_markers = self.region(RES) + self.region(POLYRES)
         self.metals = [self.region(layer).merged() for layer in METALS]
         self.vias = [self.region(layer) for layer in VIAS]
         self.ground_texts = [self.ground_labels(layer) for layer in METALS]
@@ -179,7 +185,7 @@ class CellLayers:
         self.grounded = reached
         return reached
 
-    # All Activ and device Activ of a placed structure cell, or None
+    # All Activ, device Activ and GatPoly of a placed structure cell, or None
     def part(self, name):
         if name in self.parts:
             return self.parts[name]
@@ -197,13 +203,16 @@ class CellLayers:
             self.parts[name] = None
             return None
 
-        activ, devices = self.cell_activ(cell)
+        activ, devices, gates = self.cell_activ(cell)
         placed_activ = db.Region()
         placed_devices = db.Region()
+        placed_gates = db.Region()
         for transform in placements:
             placed_activ += activ.transformed(transform)
             placed_devices += devices.transformed(transform)
-        self.parts[name] = (placed_activ.merged(), placed_devices.merged())
+            placed_gates += gates.transformed(transform)
+        self.parts[name] = (placed_activ.merged(), placed_devices.merged(),
+                            placed_gates.merged())
         return self.parts[name]
 
     # A device leaf draws GatPoly and places no cell. All of its Activ is
@@ -214,11 +223,11 @@ class CellLayers:
         devices = db.Region()
         activ_index = self.layout.find_layer(*ACTIV)
         gate_index = self.layout.find_layer(*GATPOLY)
+        gates = db.Region()
         if activ_index is None:
-            return activ, devices
+            return activ, devices, gates
 
         leaves = set()
-        gates = db.Region()
         if gate_index is not None:
             for index in cell.called_cells() + [cell.cell_index()]:
                 candidate = self.layout.cell(index)
@@ -237,7 +246,7 @@ class CellLayers:
                     devices.insert(polygon)
             shapes.next()
         devices += activ.interacting(gates)
-        return activ, devices
+        return activ, devices, gates
 
 
 # ----------------------------------------------------------------------------
@@ -262,7 +271,7 @@ def innermost_ring(layers, box):
     return best[0], best[2]
 
 
-def hole_intruders(layers, structure, neighbours, hole_region, own):
+def hole_intruders(layers, structure, neighbours, hole_region, part):
     box = layers.to_box(structure.box)
     names = []
     claimed = db.Region()
@@ -276,6 +285,7 @@ def hole_intruders(layers, structure, neighbours, hole_region, own):
             claimed += other_box + other_activ
 
     # Activ of a named neighbour is already reported through its name
+    own, _, own_gates = part
     tolerance = int(round(TOLERANCE_UM / layers.dbu))
     inside_box = db.Region(box.enlarged(tolerance, tolerance))
     in_hole = (layers.activ & hole_region) - claimed
@@ -286,6 +296,27 @@ def hole_intruders(layers, structure, neighbours, hole_region, own):
     if not foreign.is_empty():
         names.append(f"Activ of no listed structure within "
                      f"{layers.to_um(foreign)}")
+    return names + device_intruders(layers, hole_region, claimed, own_gates)
+
+
+# Pairs, mirrors and resistors are rows of MOS fingers, so a MIM or a poly
+# resistor body in the hole is never their own and fails even when the
+# structure is the top cell. Any other GatPoly fails unless the structure's
+# own cell draws it. Metal and vias of other nets may cross the hole.
+def device_intruders(layers, hole_region, claimed, own_gates):
+    names = []
+    mim = (layers.mim & hole_region) - claimed
+    if not mim.is_empty():
+        names.append(f"MIM within {layers.to_um(mim)}")
+
+    poly = ((layers.gatpoly & hole_region) - claimed).merged()
+    bodies = (poly - layers.activ) & layers.resistor_markers
+    if not bodies.is_empty():
+        names.append(f"poly resistor body within {layers.to_um(bodies)}")
+    stray_poly = (poly - own_gates).not_interacting(bodies)
+    if not stray_poly.is_empty():
+        names.append(f"GatPoly not of its own cell within "
+                     f"{layers.to_um(stray_poly)}")
     return names
 
 
@@ -304,14 +335,14 @@ def ring_sides(ring_polygon, hole_region):
     return {name: ring & db.Region(box) for name, box in sides.items()}
 
 
-def side_faults(layers, ring_polygon, hole_region):
+def side_faults(layers, ring_polygon, sides):
     faults = []
     width = int(round(SIDE_WIDTH_UM / layers.dbu))
     narrow = db.Region(ring_polygon).width_check(width)
     if not narrow.is_empty():
         faults.append(f"ring ptap narrower than {SIDE_WIDTH_UM:.2f} um within "
                       f"{layers.to_um(narrow.polygons())}")
-    for name, side in ring_sides(ring_polygon, hole_region).items():
+    for name, side in sides.items():
         if side.is_empty():
             faults.append(f"ring has no {name} side")
         elif layers.cont.interacting(side).is_empty():
@@ -320,18 +351,30 @@ def side_faults(layers, ring_polygon, hole_region):
 
 
 # A Metal1 piece on the ring's contacts that reaches VSS only through the
-# ptap counts as cut off
-def ground_faults(layers, ring_polygon):
+# ptap counts as cut off. Every side also needs at least one contact under
+# Metal1 that reaches VSS through metal. One tied contact a side is enough,
+# because a contact left bare by a short Metal1 cut still ties the ptap
+# through its neighbours.
+def ground_faults(layers, ring_polygon, sides):
     contacts = layers.cont.interacting(db.Region(ring_polygon))
     pieces = layers.metals[0].interacting(contacts)
     grounded = layers.ground_metal()[0]
     loose = pieces.not_interacting(grounded)
     if pieces.is_empty() or loose.count() == pieces.count():
         return [f"ring not tied to {GROUND_LABEL} through metal"]
+
+    faults = []
     if not loose.is_empty():
-        return [f"ring Metal1 cut off from {GROUND_LABEL} within "
-                f"{layers.to_um(loose)}"]
-    return []
+        faults.append(f"ring Metal1 cut off from {GROUND_LABEL} within "
+                      f"{layers.to_um(loose)}")
+    for name, side in sides.items():
+        side_contacts = layers.cont.interacting(side)
+        if side_contacts.is_empty():
+            continue
+        if side_contacts.overlapping(grounded).is_empty():
+            faults.append(f"ring {name} side has no contact under Metal1 "
+                          f"tied to {GROUND_LABEL}")
+    return faults
 
 
 def check_structure(layers, structure, neighbours):
@@ -342,7 +385,7 @@ def check_structure(layers, structure, neighbours):
     if part is None or part[1].is_empty():
         return [f"FAIL {tag}: no cell {structure.name} with devices in the "
                 f"GDS, structure absent"]
-    own, devices = part
+    devices = part[1]
     if (layers.activ & db.Region(box)).is_empty():
         return [f"FAIL {tag}: box holds no Activ, structure absent"]
 
@@ -356,12 +399,14 @@ def check_structure(layers, structure, neighbours):
     if not outside.is_empty():
         failures.append(f"FAIL {tag}: device outside its ring within "
                         f"{layers.to_um(outside)}")
-    intruders = hole_intruders(layers, structure, neighbours, hole_region, own)
+    intruders = hole_intruders(layers, structure, neighbours, hole_region,
+                               part)
     if intruders:
         failures.append(f"FAIL {tag}: ring hole holds {', '.join(intruders)}")
-    for fault in side_faults(layers, ring_polygon, hole_region):
+    sides = ring_sides(ring_polygon, hole_region)
+    for fault in side_faults(layers, ring_polygon, sides):
         failures.append(f"FAIL {tag}: {fault}")
-    for fault in ground_faults(layers, ring_polygon):
+    for fault in ground_faults(layers, ring_polygon, sides):
         failures.append(f"FAIL {tag}: {fault}")
     return failures
 
@@ -416,7 +461,8 @@ def main():
         else:
             print(f"PASS {structure.title}: devices inside a closed ptap "
                   f"ring of its own, sides {SIDE_WIDTH_UM:.2f} um or wider "
-                  f"with contacts, ring Metal1 tied to {GROUND_LABEL}")
+                  f"with contacts, Metal1 of every side tied to "
+                  f"{GROUND_LABEL}")
 
     if not checked:
         print("ERROR the list holds no pair, mirror or resistor, so nothing was checked")

@@ -47,6 +47,14 @@ STRAY     = "ring hole holds Activ outside its box"
 OUTSIDE   = "device outside its ring"
 NARROW    = "ring ptap narrower than 0.60 um"
 CUT_OFF   = "ring Metal1 cut off from VSS"
+MIM       = "ring hole holds MIM within"
+RESISTOR  = "ring hole holds poly resistor body within"
+POLY      = "ring hole holds GatPoly not of its own cell within"
+
+
+def side_untied(side):
+    return f"ring {side} side has no contact under Metal1 tied to VSS"
+
 
 CASES = {
     "intact":               Expect(0, passes=["pair_a"]),
@@ -103,6 +111,25 @@ CASES = {
     "nested_outer_first":   Expect(0, passes=["pair_a"]),
     "nested_untied_inner_first": Expect(1, {"pair_a": UNTIED}, absent=[STRAY]),
     "nested_untied_outer_first": Expect(1, {"pair_a": UNTIED}, absent=[STRAY]),
+    "left_metal_removed":   Expect(1, {"pair_a": side_untied("left")},
+                                   absent=[CUT_OFF]),
+    # One tied contact a side is enough: a contact left bare by a short
+    # cut still ties the ptap through its neighbours
+    "left_metal_first_contact": Expect(0, passes=["pair_a"]),
+    "left_metal_last_contact":  Expect(0, passes=["pair_a"]),
+    "left_metal_to_contact_edge": Expect(1, {"pair_a": side_untied("left")}),
+    "left_metal_into_contact": Expect(0, passes=["pair_a"]),
+    "left_metal_to_last_contact_edge": Expect(1, {
+        "pair_a": side_untied("left")}),
+    "left_metal_into_last_contact": Expect(0, passes=["pair_a"]),
+    "mim_in_hole":          Expect(1, {"pair_a": MIM}),
+    "mim_at_hole_edge":     Expect(0, passes=["pair_a"]),
+    "mim_into_hole":        Expect(1, {"pair_a": MIM}),
+    "poly_resistor_in_hole": Expect(1, {"pair_a": RESISTOR}, absent=[POLY]),
+    "poly_resistor_own_cell": Expect(1, {"pair_a": RESISTOR}),
+    "gatpoly_at_hole_edge": Expect(0, passes=["pair_a"]),
+    "gatpoly_into_hole":    Expect(1, {"pair_a": POLY}),
+    "routing_over_hole":    Expect(0, passes=["pair_a"]),
 }
 
 # Built structures mutated in the GDS alone, the list unchanged. The zmir
@@ -116,11 +143,40 @@ BUILT_CASES = {
     "ypair_left_narrow_outer": ("ypair", Expect(1, {"ypair": (
         NARROW, "ring left side has no contact")})),
     "zmir_single_cut":         ("zmir", Expect(0, passes=["zmir"])),
+    "ypair4_intact":           ("ypair4", Expect(0, passes=["ypair4"])),
+    "ypair4_right_metal1_removed": ("ypair4", Expect(1, {
+        "ypair4": side_untied("right")})),
+    "ypair4_left_metal1_removed":  ("ypair4", Expect(1, {
+        "ypair4": side_untied("left")})),
+    "ypair4_top_metal1_removed":   ("ypair4", Expect(1, {
+        "ypair4": side_untied("top")})),
+    # Metal1 over one contact of the side is enough, in either end
+    "ypair4_right_first_contact":  ("ypair4", Expect(0, passes=["ypair4"])),
+    "ypair4_right_last_contact":   ("ypair4", Expect(0, passes=["ypair4"])),
+    "ypair4_right_to_contact_edge": ("ypair4", Expect(1, {
+        "ypair4": side_untied("right")})),
+    "ypair4_right_into_contact":   ("ypair4", Expect(0, passes=["ypair4"])),
 }
 for _cell in ("cmir", "smir4", "ypair", "zmir"):
     for _variant in ("intact", "ring_widened", "extra_via1", "ring_shifted"):
         BUILT_CASES[f"{_cell}_{_variant}"] = (_cell,
                                               Expect(0, passes=[_cell]))
+
+# Metal3 and Metal4 of the stack run over the ypair4 ring in every case
+STACK_CASES = {
+    "intact":              None,
+    "mim_unit_in_hole":    MIM,
+    "mim_drawn_in_hole":   MIM,
+    "mim_at_hole_edge":    None,
+    "mim_into_hole":       MIM,
+    "poly_resistor_in_hole": RESISTOR,
+    "gatpoly_in_hole":     POLY,
+    "routing_over_hole":   None,
+}
+for _variant, _phrase in STACK_CASES.items():
+    BUILT_CASES[f"tblock_{_variant}"] = ("tblock", Expect(
+        1 if _phrase else 0, {"ypair4": _phrase} if _phrase else {},
+        ["nmir12"] if _phrase else ["nmir12", "ypair4"]))
 
 RESULT_LINE = re.compile(r"^(PASS|FAIL) (\S+)/(\S+): (.*)$")
 SUMMARY_LINE = re.compile(r"^ring check: (\d+) structures, (\d+) failed$")

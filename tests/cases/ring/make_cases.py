@@ -25,15 +25,21 @@ METAL3      = (30, 0)
 METAL3_PIN  = (30, 2)
 NWELL       = (31, 0)
 THICK_OX    = (44, 0)
+RES         = (24, 0)
 MIM         = (36, 0)
+VIA3        = (49, 0)
+METAL4      = (50, 0)
 METAL5      = (67, 0)
+TOP_METAL1  = (126, 0)
+POLYRES     = (128, 0)
 
-SEGMENT     = 0.34
-RING_WIDTH  = 0.60
-RING_GAP    = 1.00
-FINGER_W    = 1.40
-FINGER_H    = 3.60
-FINGER_STEP = 2.00
+SEGMENT      = 0.34
+RING_WIDTH   = 0.60
+RING_GAP     = 1.00
+CONTACT_SIZE = 0.16
+FINGER_W     = 1.40
+FINGER_H     = 3.60
+FINGER_STEP  = 2.00
 
 
 # ----------------------------------------------------------------------------
@@ -429,6 +435,94 @@ def nested_rings(order, inner_tied):
     return build
 
 
+# The left strip of the Metal1 loop is cut from the hole's bottom edge to
+# its top edge, except for a stub left at one end. The stub reaches the
+# given distance past the near edge of the end contact.
+def left_metal(stub_end=None, reach=0.0):
+    def build(case):
+        middle = case.ring(case.nmos_row("pair_a", 0, 0))
+        hole_bottom = middle.bottom + RING_WIDTH / 2
+        hole_top = middle.top - RING_WIDTH / 2
+        first_contact = hole_bottom + (SEGMENT - CONTACT_SIZE) / 2
+        rows = round((hole_top - hole_bottom) / SEGMENT)
+        last_contact = first_contact + (rows - 1) * SEGMENT + CONTACT_SIZE
+        bottom, top = hole_bottom, hole_top
+        if stub_end == "bottom":
+            bottom = first_contact + reach
+        elif stub_end == "top":
+            top = last_contact - reach
+        case.cut(METAL1, db.DBox(middle.left - 0.3, bottom, middle.left + 0.3,
+                                 top))
+    return build
+
+
+def mim_plate(case, box):
+    case.shape(MIM, box.left, box.bottom, box.right, box.top)
+    case.shape(TOP_METAL1, box.left - 0.2, box.bottom - 0.2, box.right + 0.2,
+               box.top + 0.2)
+
+
+# A MIM of no listed structure placed right of the row, its left edge at
+# the given distance into the hole from the right side of the ring
+def mim_near_right_side(depth):
+    def build(case):
+        pair_a = case.nmos_row("pair_a", 0, 0)
+        middle = case.ring(pair_a)
+        hole_right = middle.right - RING_WIDTH / 2
+        mim_plate(case, db.DBox(hole_right - depth, 0, hole_right + 0.5, 2))
+    return build
+
+
+def mim_in_hole(case):
+    pair_a = case.nmos_row("pair_a", 0, 0)
+    case.ring(pair_a)
+    mim_plate(case, db.DBox(pair_a.left + 1, pair_a.top + 0.3,
+                            pair_a.left + 3, pair_a.top + 0.7))
+
+
+# An rsil body drawn as kuma would never draw it, in a cell of its own or
+# in the pair's own cell
+def poly_resistor(owner):
+    def build(case):
+        pair_a = case.nmos_row("pair_a", 0, 0)
+        case.ring(pair_a)
+        cell = case.parts["pair_a"] if owner == "own" else case.part("rsil")
+        body = db.DBox(pair_a.left + 1, pair_a.top + 0.3, pair_a.left + 4,
+                       pair_a.top + 0.8)
+        case.shape(GATPOLY, body.left - 0.4, body.bottom, body.right + 0.4,
+                   body.top, cell)
+        case.shape(RES, body.left, body.bottom - 0.1, body.right,
+                   body.top + 0.1, cell)
+        case.shape(POLYRES, body.left, body.bottom - 0.1, body.right,
+                   body.top + 0.1, cell)
+    return build
+
+
+# A GatPoly strip of no listed structure right of the row, its left edge
+# at the given distance into the hole
+def gatpoly_near_right_side(depth):
+    def build(case):
+        pair_a = case.nmos_row("pair_a", 0, 0)
+        middle = case.ring(pair_a)
+        hole_right = middle.right - RING_WIDTH / 2
+        case.shape(GATPOLY, hole_right - depth, 0, hole_right + 0.3, 0.5)
+    return build
+
+
+# Metal2 to Metal4 of another net cross the hole and the ring
+def routing_over_hole(case):
+    pair_a = case.nmos_row("pair_a", 0, 0)
+    middle = case.ring(pair_a)
+    y = pair_a.center().y
+    x0, x1 = middle.left - 2, middle.right + 2
+    case.shape(METAL3, x0, y - 0.2, x1, y + 0.2)
+    case.shape(METAL4, x0, y - 0.2, x1, y + 0.2)
+    for x in (x0 + 0.3, x1 - 0.5):
+        case.shape(VIA3, x, y - 0.1, x + 0.2, y + 0.1)
+    case.shape(METAL2, pair_a.left, y + 1.0, pair_a.left + 0.3, middle.top + 1)
+    case.text(METAL2_TEXT, "VDD", pair_a.left + 0.15, middle.top + 0.8)
+
+
 LAYOUT_CASES = {
     "intact":                intact,
     "outer_ring_deleted":    outer_ring_deleted,
@@ -470,6 +564,21 @@ LAYOUT_CASES = {
     "nested_outer_first":    nested_rings(("outer", "inner"), True),
     "nested_untied_inner_first": nested_rings(("inner", "outer"), False),
     "nested_untied_outer_first": nested_rings(("outer", "inner"), False),
+    "left_metal_removed":    left_metal(),
+    "left_metal_first_contact": left_metal("bottom", CONTACT_SIZE),
+    "left_metal_last_contact": left_metal("top", CONTACT_SIZE),
+    "left_metal_to_contact_edge": left_metal("bottom", 0.0),
+    "left_metal_into_contact": left_metal("bottom", 0.001),
+    "left_metal_to_last_contact_edge": left_metal("top", 0.0),
+    "left_metal_into_last_contact": left_metal("top", 0.001),
+    "mim_in_hole":           mim_in_hole,
+    "mim_at_hole_edge":      mim_near_right_side(0.0),
+    "mim_into_hole":         mim_near_right_side(0.001),
+    "poly_resistor_in_hole": poly_resistor("other"),
+    "poly_resistor_own_cell": poly_resistor("own"),
+    "gatpoly_at_hole_edge":  gatpoly_near_right_side(0.0),
+    "gatpoly_into_hole":     gatpoly_near_right_side(0.001),
+    "routing_over_hole":     routing_over_hole,
 }
 
 

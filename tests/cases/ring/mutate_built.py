@@ -9,14 +9,24 @@ import sys
 import klayout.db as db
 
 ACTIV      = (1, 0)
+GATPOLY    = (5, 0)
+CONT       = (6, 0)
 PSD        = (14, 0)
+RES        = (24, 0)
 METAL1     = (8, 0)
 METAL1_PIN = (8, 2)
 VIA1       = (19, 0)
 METAL2     = (10, 0)
+METAL3     = (30, 0)
+MIM        = (36, 0)
+VIA3       = (49, 0)
+METAL4     = (50, 0)
+TOP_METAL1 = (126, 0)
+POLYRES    = (128, 0)
 
 TAP_WIDTH    = 0.60
 VIA_SIZE     = 0.19
+CONTACT_SIZE = 0.16
 NAME_PROPERTY = 61
 RING_PREFIXES = ("RB", "RT", "RL", "RR")
 
@@ -28,18 +38,20 @@ class MutationError(Exception):
 # ----------------------------------------------------------------------------
 # Built structure opened for editing
 # ----------------------------------------------------------------------------
+# In a stack the ring is drawn in the placed structure cell named by
+# ring_cell, and its hole and outer edge are given in stack coordinates
 class Built:
-    def __init__(self, path, cell_name):
+    def __init__(self, path, cell_name, ring_cell=None):
         self.layout = db.Layout()
         self.layout.read(path)
         self.top = self.layout.cell(cell_name)
         if self.top is None:
             raise MutationError(f"{path} holds no cell {cell_name}")
-        self.hole, self.outer = self.ring_boxes()
+        self.hole, self.outer = self.ring_boxes(ring_cell)
 
-    def instances(self, prefix):
+    def instances(self, prefix, cell=None):
         found = []
-        for instance in self.top.each_inst():
+        for instance in (cell or self.top).each_inst():
             name = instance.property(NAME_PROPERTY)
             if name is not None and str(name).startswith(prefix):
                 found.append((str(name), instance))
@@ -51,21 +63,49 @@ class Built:
                 return instance
         raise MutationError(f"{self.top.name} has no instance {name}")
 
+    def placed(self, cell_name):
+        for instance in self.top.each_inst():
+            if instance.cell.name == cell_name:
+                return instance
+        raise MutationError(f"{self.top.name} places no {cell_name}")
+
     # Hole and outer edge from the tap rows and columns kuma::guard places
-    def ring_boxes(self):
+    def ring_boxes(self, ring_cell=None):
+        holder, placement = self.top, db.DCplxTrans()
+        if ring_cell is not None:
+            instance = self.placed(ring_cell)
+            holder, placement = instance.cell, instance.dcplx_trans
         extents = {}
         for prefix in RING_PREFIXES:
             box = db.DBox()
-            for _, instance in self.instances(prefix):
+            for _, instance in self.instances(prefix, holder):
                 box += instance.dbbox_per_layer(self.index(ACTIV))
             if box.empty():
-                raise MutationError(f"{self.top.name} has no tap row {prefix}")
+                raise MutationError(f"{holder.name} has no tap row {prefix}")
             extents[prefix] = box
         hole = db.DBox(extents["RL"].right, extents["RB"].top,
                        extents["RR"].left, extents["RT"].bottom)
         outer = db.DBox(extents["RL"].left, extents["RB"].bottom,
                         extents["RR"].right, extents["RT"].top)
-        return hole, outer
+        return hole.transformed(placement), outer.transformed(placement)
+
+    def side_box(self, side):
+        hole, outer = self.hole, self.outer
+        return {
+            "bottom": db.DBox(hole.left, outer.bottom, hole.right, hole.bottom),
+            "top":    db.DBox(hole.left, hole.top, hole.right, outer.top),
+            "left":   db.DBox(outer.left, hole.bottom, hole.left, hole.top),
+            "right":  db.DBox(hole.right, hole.bottom, outer.right, hole.top),
+        }[side]
+
+    def contacts(self, box):
+        region = db.Region(self.top.begin_shapes_rec(self.index(CONT)))
+        inside = region.inside(db.Region(box.to_itype(self.layout.dbu)))
+        found = [polygon.bbox().to_dtype(self.layout.dbu)
+                 for polygon in inside.each()]
+        if not found:
+            raise MutationError(f"{self.top.name} has no contact in {box}")
+        return found
 
     def index(self, layer):
         return self.layout.layer(*layer)
@@ -138,6 +178,88 @@ def single_cut(built):
     built.cut_metal1(db.DBox(hole.right, y - 0.15, outer.right, y + 0.15))
 
 
+# Metal1 of one whole ring side is removed, its contacts kept
+def side_metal1_removed(side):
+    def mutate(built):
+        built.cut_metal1(built.side_box(side))
+    return mutate
+
+
+# Metal1 of the right side is removed except for a stub from one corner,
+# which reaches the given distance past the near edge of the end contact
+def right_metal1_stub(end, reach):
+    def mutate(built):
+        side = built.side_box("right")
+        contacts = built.contacts(side)
+        if end == "bottom":
+            start = min(contact.bottom for contact in contacts) + reach
+            built.cut_metal1(db.DBox(side.left, start, side.right, side.top))
+        else:
+            stop = max(contact.top for contact in contacts) - reach
+            built.cut_metal1(db.DBox(side.left, side.bottom, side.right, stop))
+    return mutate
+
+
+def mim_plate(built, box):
+    built.draw(MIM, box)
+    built.draw(TOP_METAL1, box.enlarged(0.2, 0.2))
+
+
+def mim_unit_in_hole(built):
+    unit = built.layout.cell("cmim_unit")
+    if unit is None:
+        raise MutationError(f"{built.top.name} has no cmim_unit")
+    corner = built.hole.p1 + db.DVector(0.7, 0.7)
+    built.top.insert(db.DCellInstArray(unit.cell_index(),
+                                       db.DTrans(db.DVector(corner))))
+
+
+def mim_drawn_in_hole(built):
+    centre = built.hole.center()
+    mim_plate(built, db.DBox(centre.x - 1, centre.y - 1, centre.x + 1,
+                             centre.y + 1))
+
+
+# A MIM on the right ring side, its left edge the given distance into the
+# hole
+def mim_near_right_side(depth):
+    def mutate(built):
+        hole = built.hole
+        y = hole.center().y
+        mim_plate(built, db.DBox(hole.right - depth, y - 1, hole.right + 0.5,
+                                 y + 1))
+    return mutate
+
+
+# Above the ypair4 rows, between their Metal1 and the top of the hole
+def free_strip(built):
+    hole = built.hole
+    return db.DBox(hole.left + 2.4, hole.top - 0.86, hole.left + 5.4,
+                   hole.top - 0.46)
+
+
+def poly_resistor_in_hole(built):
+    body = free_strip(built)
+    built.draw(GATPOLY, body.enlarged(0.3, 0))
+    built.draw(RES, body.enlarged(0, 0.1))
+    built.draw(POLYRES, body.enlarged(0, 0.1))
+
+
+def gatpoly_in_hole(built):
+    built.draw(GATPOLY, free_strip(built))
+
+
+# Metal3 and Metal4 of another net cross the hole and both ring sides
+def routing_over_hole(built):
+    outer = built.outer
+    y = outer.center().y
+    strip = db.DBox(outer.left - 1, y - 0.2, outer.right + 1, y + 0.2)
+    built.draw(METAL3, strip)
+    built.draw(METAL4, strip)
+    for x in (strip.left + 0.2, strip.right - 0.4):
+        built.draw(VIA3, db.DBox(x, y - 0.1, x + 0.2, y + 0.1))
+
+
 def intact(built):
     pass
 
@@ -177,6 +299,7 @@ def ring_shifted(built):
 
 
 STRUCTURES = ("cmir", "smir4", "ypair", "zmir")
+RING_CELLS = {"tblock": "ypair4"}
 
 CASES = {
     "cmir_unit_moved":         ("cmir", unit_moved),
@@ -184,7 +307,30 @@ CASES = {
     "ypair_left_narrow":       ("ypair", left_side_narrow("inner")),
     "ypair_left_narrow_outer": ("ypair", left_side_narrow("outer")),
     "zmir_single_cut":         ("zmir", single_cut),
+    "ypair4_intact":           ("ypair4", intact),
+    "tblock_intact":           ("tblock", intact),
+    "tblock_mim_unit_in_hole": ("tblock", mim_unit_in_hole),
+    "tblock_mim_drawn_in_hole": ("tblock", mim_drawn_in_hole),
+    "tblock_mim_at_hole_edge": ("tblock", mim_near_right_side(0.0)),
+    "tblock_mim_into_hole":    ("tblock", mim_near_right_side(0.001)),
+    "tblock_poly_resistor_in_hole": ("tblock", poly_resistor_in_hole),
+    "tblock_gatpoly_in_hole":  ("tblock", gatpoly_in_hole),
+    "tblock_routing_over_hole": ("tblock", routing_over_hole),
 }
+for _side in ("right", "left", "top"):
+    CASES[f"ypair4_{_side}_metal1_removed"] = ("ypair4",
+                                              side_metal1_removed(_side))
+
+# Stub end and reach past the end contact's near edge
+STUBS = {
+    "first_contact":   ("bottom", CONTACT_SIZE),
+    "last_contact":    ("top",    CONTACT_SIZE),
+    "to_contact_edge": ("bottom", 0.0),
+    "into_contact":    ("bottom", 0.001),
+}
+for _name, (_end, _reach) in STUBS.items():
+    CASES[f"ypair4_right_{_name}"] = ("ypair4", right_metal1_stub(_end, _reach))
+
 for _cell in STRUCTURES:
     CASES[f"{_cell}_intact"] = (_cell, intact)
     CASES[f"{_cell}_ring_widened"] = (_cell, ring_widened)
@@ -223,7 +369,7 @@ def main():
             if not os.path.isfile(structure_list):
                 raise MutationError(f"built list {structure_list} is missing")
             lines = list_lines(structure_list, cell)
-            built = Built(source, cell)
+            built = Built(source, cell, RING_CELLS.get(cell))
             mutate(built)
         except Exception as error:
             print(f"ERROR {name}: {type(error).__name__}: {error}")
