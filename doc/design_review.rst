@@ -68,7 +68,7 @@ says "open" with the part that will cover it.
      - A pair ring deleted inside a ring around the whole block still leaves the pair inside a closed ring.
      - medium
      - Rings are bound to the structure list, the hole holds its structure alone, the ring reaches VSS, and a missing or empty list fails.
-     - ``rules/guard_ring.py`` with the cases of ``tests/cases/ring``, run by ``tests/test_guard_ring.py``. The synthetic cases of ``make_cases.py`` cover a deleted pair ring inside an outer ring, a device outside its ring (``device_outside_ring``), a narrow side (``side_width_past_limit``), a side without contacts (``side_no_contact``), a side cut off from VSS (``top_cut_off``) and nested rings in both orders (``nested_*``, ``innermost_*``). The mutations of built GDS in ``mutate_built.py`` cover ``cmir_unit_moved``, ``smir4_top_cut_both_ends``, ``ypair_left_narrow`` and the legal ``zmir_single_cut``, widened, extra-Via1 and shifted rings. The fault ``guard_ring_deleted`` of ``signoff/kuma.toml`` is caught in every ``signoff run``.
+     - ``rules/guard_ring.py`` with the cases of ``tests/cases/ring``, run by ``tests/test_guard_ring.py``. The synthetic cases of ``make_cases.py`` cover a deleted pair ring inside an outer ring, a device outside its ring (``device_outside_ring``), a narrow side (``side_width_past_limit``), a side without contacts (``side_no_contact``), a side cut off from VSS (``top_cut_off``) and nested rings in both orders (``nested_*``, ``innermost_*``). The mutations of built GDS in ``mutate_built.py`` cover ``cmir_unit_moved``, ``smir4_top_cut_both_ends``, ``ypair_left_narrow`` and the legal ``zmir_single_cut``, widened, extra-Via1 and shifted rings. Every ring side must have a contact under Metal1 tied to VSS (``left_metal_*``, ``ypair4_*_metal1_removed``), and a MIM, a poly resistor body or GatPoly of another cell in a ring hole fails (``mim_*``, ``poly_resistor_*``, ``gatpoly_*``, ``tblock_*``) while metal routing of other nets over the hole passes. The fault ``guard_ring_deleted`` of ``signoff/kuma.toml`` is caught in every ``signoff run``.
    * - R11
      - About 2,700 simulations a landing; 880 comparator offset ramps alone take 13 to 59 core-minutes.
      - medium
