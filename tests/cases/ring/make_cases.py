@@ -10,28 +10,10 @@ import sys
 
 import klayout.db as db
 
-ACTIV       = (1, 0)
-GATPOLY     = (5, 0)
-NSD         = (7, 0)
-PSD         = (14, 0)
-CONT        = (6, 0)
-METAL1      = (8, 0)
-METAL1_TEXT = (8, 25)
-VIA1        = (19, 0)
-METAL2      = (10, 0)
-METAL2_TEXT = (10, 25)
-VIA2        = (29, 0)
-METAL3      = (30, 0)
-METAL3_PIN  = (30, 2)
-NWELL       = (31, 0)
-THICK_OX    = (44, 0)
-RES         = (24, 0)
-MIM         = (36, 0)
-VIA3        = (49, 0)
-METAL4      = (50, 0)
-METAL5      = (67, 0)
-TOP_METAL1  = (126, 0)
-POLYRES     = (128, 0)
+from layers import (ACTIV, GATPOLY, NSD, PSD, CONT, METAL1, METAL1_TEXT,
+                    VIA1, METAL2, METAL2_TEXT, VIA2, METAL3, METAL3_PIN,
+                    NWELL, THICK_OX, RES, MIM, VIA3, METAL4, METAL5,
+                    TOP_METAL1, POLYRES)
 
 SEGMENT      = 0.34
 RING_WIDTH   = 0.60

@@ -8,21 +8,8 @@ import sys
 
 import klayout.db as db
 
-ACTIV      = (1, 0)
-GATPOLY    = (5, 0)
-CONT       = (6, 0)
-PSD        = (14, 0)
-RES        = (24, 0)
-METAL1     = (8, 0)
-METAL1_PIN = (8, 2)
-VIA1       = (19, 0)
-METAL2     = (10, 0)
-METAL3     = (30, 0)
-MIM        = (36, 0)
-VIA3       = (49, 0)
-METAL4     = (50, 0)
-TOP_METAL1 = (126, 0)
-POLYRES    = (128, 0)
+from layers import (ACTIV, GATPOLY, CONT, PSD, RES, METAL1, METAL1_PIN, VIA1,
+                    METAL2, METAL3, MIM, VIA3, METAL4, TOP_METAL1, POLYRES)
 
 TAP_WIDTH    = 0.60
 VIA_SIZE     = 0.19
