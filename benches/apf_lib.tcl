@@ -26,6 +26,7 @@ proc apf::figure {name value {format %.6g}} {
 
 apply {{here} {
     source [file join $here .. tools spice_netlist.tcl]
+    source [file join $here .. tools ngspice_run.tcl]
     foreach part {apf_netlist apf_rc apf_measure apf_ngspice} {
         source [file join $here $part.tcl]
     }

@@ -146,28 +146,12 @@ proc apf::write_deck {run source elements control} {
 # Returns {name value} of the lines PREFIX_name = value. A non-zero exit, an
 # error line, a line matching EXTRA, or no PREFIX_done line fails the run.
 proc apf::run_deck {deck prefix {extra ""}} {
-    set deck [file normalize $deck]
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd [file dirname $deck]
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    cd $here
-    if {[catch {open $log r} channel]} {
-        fail "ngspice left no log: $message"
-    }
-    set text [read $channel]
-    close $channel
-    set pattern {(?i)^\s*(error|fatal)\M|error:|simulation\(s\) aborted|timestep too small|no such vector|no such command|not a valid|undefined parameter|unable to open|too (few|many) parameters|could not find|unknown subckt}
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line] || ($extra ne "" && [regexp $extra $line])} {
-            fail "ngspice: [string trim $line] (see $log)"
-        }
-    }
-    if {$status} {
-        fail "ngspice stopped: $message (see $log)"
+    lassign [ngspice::run $deck $extra] text fault
+    if {$fault ne ""} {
+        fail $fault
     }
     if {![regexp -line "^${prefix}_done" $text]} {
-        fail "ngspice did not finish the deck (see $log)"
+        fail "ngspice did not finish the deck (see [file rootname [file normalize $deck]].log)"
     }
     set values {}
     foreach {- name value} [regexp -all -line -inline "^(${prefix}_\\w+)\\s*=\\s*(\\S+)" $text] {

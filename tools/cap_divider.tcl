@@ -8,6 +8,7 @@
 # is missing or ngspice gives no ratio.
 
 source [file join [file dirname [file normalize [info script]]] spice_netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] ngspice_run.tcl]
 
 proc fail {message} {
     puts "ERROR $message"
@@ -114,22 +115,13 @@ set channel [open [file join $folder cap_divider.sp] w]
 puts $channel [join $lines \n]
 close $channel
 
-set here [pwd]
-cd $folder
 set env(PDK) ihp-sg13g2
-set status [catch {exec ngspice -b cap_divider.sp 2>@1} log]
-cd $here
-set channel [open [file join $folder ngspice.log] w]
-puts $channel $log
-close $channel
-if {$status} {
-    fail "ngspice stopped: [lindex [split [string trim $log] \n] end] (see $folder/ngspice.log)"
-}
-if {[regexp -line -nocase {^.*(^\s*error|error on line|unknown subckt|could not find).*$} $log line]} {
-    fail "ngspice: [string trim $line] (see $folder/ngspice.log)"
+lassign [ngspice::run [file join $folder cap_divider.sp]] log fault
+if {$fault ne ""} {
+    fail $fault
 }
 if {![regexp -line {^ratio = (\S+)$} $log -> ratio] || ![string is double -strict $ratio]} {
-    fail "ngspice gave no ratio (see $folder/ngspice.log)"
+    fail "ngspice gave no ratio (see $folder/cap_divider.log)"
 }
 
 # ----------------------------------------------------------------------------

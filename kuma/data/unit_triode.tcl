@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 # Usage: tclsh kuma/data/unit_triode.tcl OUTPUT (run from the project root)
 
+source [file join [file dirname [file normalize [info script]]] .. .. tools ngspice_run.tcl]
+
 namespace eval triode {
     variable here [file dirname [file normalize [info script]]]
 
@@ -67,13 +69,9 @@ proc triode::simulate {deck folder process temp} {
     close $channel
 
     file delete [file join $folder unit_triode.out]
-    set start [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b unit_triode.sp 2>@1} log]
-    cd $start
-    set error_line [regexp -line -nocase {^\s*(error|fatal)\M|error:|no such vector|could not find} $log]
-    if {$failed || $error_line || ![regexp -line {^cgg = (\S+)$} $log -> cgg]} {
-        error "ngspice failed at $process $temp C:\n$log"
+    lassign [ngspice::run [file join $folder unit_triode.sp]] log fault
+    if {$fault ne "" || ![regexp -line {^cgg = (\S+)$} $log -> cgg]} {
+        error "ngspice failed at $process $temp C: [expr {$fault ne "" ? $fault : "no cgg line"}]"
     }
     return [list [read_points [file join $folder unit_triode.out]] $cgg]
 }
