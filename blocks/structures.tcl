@@ -29,6 +29,8 @@ structure npair_abab pair     typed    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -
     {hv_nmos, 4 fingers a device, ABAB, two dummies a side}
 structure ppair      pair     typed    ptap {-dev hv_pmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1} \
     {hv_pmos, 4 fingers a device, ABBA, one dummy a side}
+structure ypairs4    pair     typed    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 16 -series 4 -pattern ABBA -dummies 1} \
+    {hv_nmos, 16 fingers a device in strings of four in series, ABBA, one dummy a side}
 
 # ----------------------------------------------------------------------------
 # Mirrors

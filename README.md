@@ -53,7 +53,7 @@ The package commands are listed below.
 
 | command | builds |
 |---|---|
-| `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies |
+| `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies, optionally built of strings of fingers in series (`-series`) |
 | `kuma::mirror` | a mirror whose branches hold unit counts in a ratio, optionally interdigitated, series-stacked (`-series`) or as the common-gate row of a cascode (`-cascode`) |
 | `kuma::resistor` | a triode MOS resistor row, units of fingers in series (`-series`) and in parallel (`-units`) |
 | `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units |
@@ -75,6 +75,7 @@ its own ptap ring.
 | ypair4 | pair | hv_nmos, 4 fingers a device, ABBA, one dummy a side |
 | npair_abab | pair | hv_nmos, 4 fingers a device, ABAB, two dummies a side |
 | ppair | pair | hv_pmos, 4 fingers a device, ABBA, one dummy a side |
+| ypairs4 | pair | hv_nmos, 16 fingers a device in strings of four in series, ABBA, one dummy a side |
 | zmir | mirror | hv_pmos, {1 1 1}, interdigitated, diode unit between the outputs |
 | nmir12 | mirror | hv_nmos, {1 2}, interdigitated |
 | smir4 | mirror | hv_pmos, {1 1}, four fingers in series, diode unit split around the output |
