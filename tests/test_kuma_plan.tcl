@@ -69,6 +69,51 @@ refuses name_digit      {bad cell name "9pair"}      {kuma::pair 9pair {*}$good}
 refuses name_empty      {bad cell name ""}           {kuma::pair {} {*}$good}
 accepts name_plain                                   {plan pair_a9 {*}$good}
 
+refuses series_zero     {-series must be a whole number of at least 1, not "0"}    {kuma::pair p {*}$good -series 0}
+refuses series_negative {-series must be a whole number of at least 1, not "-1"}   {kuma::pair p {*}$good -series -1}
+refuses series_fraction {-series must be a whole number of at least 1, not "2.5"}  {kuma::pair p {*}$good -series 2.5}
+refuses series_text     {-series must be a whole number of at least 1, not "four"} {kuma::pair p {*}$good -series four}
+refuses series_novalue  {option "-series" needs a value}                          {kuma::pair p {*}$good -series}
+accepts series_one                                   {plan p {*}$good -series 1}
+
+refuses series4_abba_nf12 {kuma::pair p: -nf 12 is not a multiple of 8; with -series 4} \
+    {kuma::pair p {*}$good -series 4 -pattern ABBA -nf 12}
+accepts series4_abba_nf16                            {plan p {*}$good -series 4 -pattern ABBA -nf 16}
+refuses series4_abba_nf8  {ABBA needs an even unit count, so -nf must be a multiple of 16 with -series 4 \(got -nf 8, 1 unit\)} \
+    {kuma::pair p {*}$good -series 4 -pattern ABBA -nf 8}
+refuses series4_abba_nf24 {ABBA needs an even unit count, so -nf must be a multiple of 16 with -series 4 \(got -nf 24, 3 units\)} \
+    {kuma::pair p {*}$good -series 4 -pattern ABBA -nf 24}
+accepts series4_abba_nf32                            {plan p {*}$good -series 4 -pattern ABBA -nf 32}
+accepts series4_abab_nf8                             {plan p {*}$good -series 4 -pattern ABAB -nf 8}
+refuses series4_abab_nf4  {-nf 4 is not a multiple of 8; with -series 4} \
+    {kuma::pair p {*}$good -series 4 -pattern ABAB -nf 4}
+refuses series4_abab_nf10 {-nf 10 is not a multiple of 8; with -series 4} \
+    {kuma::pair p {*}$good -series 4 -pattern ABAB -nf 10}
+refuses series2_abab_nf6  {-nf 6 is not a multiple of 4; with -series 2} \
+    {kuma::pair p {*}$good -series 2 -pattern ABAB -nf 6}
+accepts series2_abab_nf4                             {plan p {*}$good -series 2 -pattern ABAB -nf 4}
+refuses series2_abba_nf4  {multiple of 8 with -series 2 \(got -nf 4, 1 unit\)} \
+    {kuma::pair p {*}$good -series 2 -pattern ABBA -nf 4}
+accepts series2_abba_nf8                             {plan p {*}$good -series 2 -pattern ABBA -nf 8}
+refuses series3_abab_nf3  {-nf 3 is not a multiple of 6; with -series 3} \
+    {kuma::pair p {*}$good -series 3 -pattern ABAB -nf 3}
+accepts series3_abab_nf6                             {plan p {*}$good -series 3 -pattern ABAB -nf 6}
+
+# An explicit -series 1 is the plan of today's pair
+foreach {pattern fingers} {ABBA 4 ABBA 16 ABAB 2 ABAB 6} {
+    set kuma::structures [dict create]
+    set plain [plan p {*}$good -pattern $pattern -nf $fingers]
+    set kuma::structures [dict create]
+    set one [plan p {*}$good -pattern $pattern -nf $fingers -series 1]
+    set reason ""
+    foreach key {order fingers columns straps} {
+        if {[dict get $plain $key] ne [dict get $one $key]} {
+            set reason "$key differs"
+        }
+    }
+    report series_default_[string tolower $pattern]_nf$fingers $reason
+}
+
 # A structure recorded by hand stands in for one built earlier in Magic.
 refuses name_twice      {structure "ypair" exists already} {
     kuma::record ypair pair ypair {0 0 10 8} {DA DB GA GB S VSS} {}
@@ -229,6 +274,165 @@ proc check_columns {name pattern fingers dummies expected} {
 check_columns columns_abba_nf4 ABBA 4 1 {S S DA S DB S DB S DA S S}
 check_columns columns_abab_nf4 ABAB 4 2 {S S S DA S DB S DA S DB S S S}
 check_columns columns_abab_nf2 ABAB 2 0 {S DA S DB S}
+
+# ----------------------------------------------------------------------------
+# Strings of a series pair
+# ----------------------------------------------------------------------------
+
+# Each string is walked from its S end: SERIES fingers of one device and
+# gate, through inner nodes that touch exactly two fingers of that string,
+# up to the drain of that device.
+proc strings_fault {plan series} {
+    set fingers [dict get $plan fingers]
+    set touching [dict create]
+    foreach finger $fingers {
+        foreach key {left right} {
+            dict lappend touching [dict get $finger $key] [dict get $finger slot]
+        }
+    }
+
+    # Columns from the fingers, one net each and as planned
+    set nets [dict create]
+    foreach finger $fingers {
+        set slot [dict get $finger slot]
+        dict lappend nets $slot [dict get $finger left]
+        dict lappend nets [expr {$slot + 1}] [dict get $finger right]
+    }
+    dict for {column list} $nets {
+        set unique [lsort -unique $list]
+        if {[llength $unique] != 1} {
+            return "column $column touches {$unique}"
+        }
+        if {[dict get $plan columns $column] ne $unique} {
+            return "plan gives column $column [dict get $plan columns $column], fingers give $unique"
+        }
+    }
+
+    set by_slot [dict create]
+    foreach finger $fingers {
+        dict set by_slot [dict get $finger slot] $finger
+    }
+    set visited {}
+    set strings {A 0 B 0}
+    foreach finger $fingers {
+        set role [dict get $finger role]
+        if {$role eq "dummy"} {
+            foreach key {gate left right} {
+                if {[dict get $finger $key] ne "S"} {
+                    return "dummy [dict get $finger slot] has $key on [dict get $finger $key]"
+                }
+            }
+            continue
+        }
+        if {[dict get $finger gate] ne "G$role"} {
+            return "finger [dict get $finger slot] of $role has gate [dict get $finger gate]"
+        }
+        if {[dict get $finger source] ne "S"} {
+            continue
+        }
+
+        # Walk up one string
+        set current $finger
+        for {set step 1} {1} {incr step} {
+            set slot [dict get $current slot]
+            if {$slot in $visited} {
+                return "finger $slot lies on two strings"
+            }
+            lappend visited $slot
+            if {[dict get $current role] ne $role || [dict get $current gate] ne "G$role"} {
+                return "string of $role from finger [dict get $finger slot] reaches finger $slot of [dict get $current role]"
+            }
+            set drain [dict get $current drain]
+            if {$drain eq "D$role"} {
+                break
+            }
+            if {![string match D${role}__* $drain]} {
+                return "finger $slot of $role has its drain on $drain"
+            }
+            set others [lsearch -all -inline -not [dict get $touching $drain] $slot]
+            if {[llength [dict get $touching $drain]] != 2 || [llength $others] != 1} {
+                return "inner node $drain touches fingers {[dict get $touching $drain]}"
+            }
+            set current [dict get $by_slot [lindex $others 0]]
+            if {[dict get $current source] ne $drain} {
+                return "inner node $drain is not the source of finger [dict get $current slot]"
+            }
+        }
+        if {$step != $series} {
+            return "string of $role from finger [dict get $finger slot] holds $step fingers, not $series"
+        }
+        dict incr strings $role
+    }
+
+    # Every active finger on one string; each drain between two strings
+    set active [llength [lsearch -all -not [lmap finger $fingers {dict get $finger role}] dummy]]
+    if {[llength $visited] != $active} {
+        return "[llength $visited] of $active fingers lie on a string"
+    }
+    # UNITS counts both devices, and a unit has two fingers on its drain
+    set units [llength [dict get $plan order]]
+    foreach role {A B} {
+        set count [llength [lsearch -all [lmap finger $fingers {dict get $finger role}] $role]]
+        if {[dict get $strings $role] * $series != $count || $count != $units * $series} {
+            return "$role has $count fingers in [dict get $strings $role] strings"
+        }
+    }
+    dict for {net slots} $touching {
+        if {$net in {DA DB} && [llength $slots] != $units} {
+            return "$net touches [llength $slots] fingers, not $units"
+        }
+    }
+    return ""
+}
+
+foreach {name pattern fingers series dummies} {
+    strings_abba_nf16_s4 ABBA 16 4 1
+    strings_abba_nf32_s4 ABBA 32 4 2
+    strings_abab_nf8_s4  ABAB 8  4 1
+    strings_abba_nf8_s2  ABBA 8  2 0
+    strings_abab_nf6_s3  ABAB 6  3 1
+    strings_abba_nf4_s1  ABBA 4  1 1
+} {
+    set kuma::structures [dict create]
+    set plan [plan p -dev hv_nmos -nf $fingers -series $series -pattern $pattern -dummies $dummies]
+    report $name [strings_fault $plan $series]
+}
+
+# The walk itself, on crafted rows: an inner node shared by A and B, a
+# string one finger short and an inner node on two columns
+proc crafted {slot role left right source drain} {
+    return [dict create slot $slot role $role gate G$role left $left right $right source $source drain $drain]
+}
+set crafted_plan [dict create order {A B} fingers [list \
+    [crafted 0 A S DA__u0a1 S DA__u0a1] [crafted 1 A DA__u0a1 DA DA__u0a1 DA] \
+    [crafted 2 A DA DA__u0b1 DA DA__u0b1] [crafted 3 B DA__u0b1 S S DA__u0b1] \
+    [crafted 4 B S DB S DB] [crafted 5 B DB S S DB]]]
+dict set crafted_plan columns [dict create 0 S 1 DA__u0a1 2 DA 3 DA__u0b1 4 S 5 DB 6 S]
+report strings_rule_shared [expr {[strings_fault $crafted_plan 2] ne "" ? "" : "A and B sharing node Y taken for strings"}]
+set crafted_plan [dict create order {A} fingers [list \
+    [crafted 0 A S DA__u0a1 S DA__u0a1] [crafted 1 A DA__u0a1 DA DA__u0a1 DA] [crafted 2 A DA S S DA]]]
+dict set crafted_plan columns [dict create 0 S 1 DA__u0a1 2 DA 3 S]
+report strings_rule_short [expr {[strings_fault $crafted_plan 2] ne "" ? "" : "a string of one finger taken for two"}]
+set crafted_plan [dict create order {A} fingers [list \
+    [crafted 0 A S DA__u0a1 S DA__u0a1] [crafted 1 A DA__u0a1 DA DA__u0a1 DA] \
+    [crafted 2 A DA DA__u0a1 DA__u0a1 DA] [crafted 3 A DA__u0a1 S S DA__u0a1]]]
+dict set crafted_plan columns [dict create 0 S 1 DA__u0a1 2 DA 3 DA__u0a1 4 S]
+report strings_rule_three [expr {[strings_fault $crafted_plan 2] ne "" ? "" : "an inner node on four fingers taken for a string"}]
+
+# Column nets of a small series pair
+set kuma::structures [dict create]
+set plan [plan p -dev hv_nmos -nf 8 -series 2 -pattern ABBA -dummies 1]
+equals columns_abba_nf8_s2 [dict values [dict get $plan columns]] \
+    {S S DA__u0a1 DA DA__u0b1 S DB__u0a1 DB DB__u0b1 S DB__u1a1 DB DB__u1b1 S DA__u1a1 DA DA__u1b1 S S}
+set kuma::structures [dict create]
+set plan [plan p -dev hv_nmos -nf 4 -series 2 -pattern ABAB -dummies 0]
+equals columns_abab_nf4_s2 [dict values [dict get $plan columns]] \
+    {S DA__u0a1 DA DA__u0b1 S DB__u0a1 DB DB__u0b1 S}
+set kuma::structures [dict create]
+lassign [finger_centroids [plan p {*}$good -pattern ABBA -nf 16 -series 4]] centre_a centre_b
+report centroid_abba_nf16_s4 [expr {[near $centre_a $centre_b] ? "" : "A at $centre_a, B at $centre_b"}]
+set kuma::structures [dict create]
+report straps_abba_nf16_s4 [straps_fault [dict get [plan p {*}$good -pattern ABBA -nf 16 -series 4] straps]]
 
 # ----------------------------------------------------------------------------
 # Generator check on joined columns

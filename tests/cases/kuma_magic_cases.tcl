@@ -33,6 +33,12 @@ proc run_cases {} {
     refuses_clean nocell_pattern kuma::pair bad_pattern {unknown pattern}     [concat $good -pattern AABB]
     refuses_clean nocell_nf kuma::pair      bad_nf      {ABBA needs an even}  [concat $good -nf 6]
     refuses_clean nocell_option kuma::pair  bad_option  {unknown option}      [concat $good -fingers 4]
+    refuses_clean nocell_series_nf kuma::pair bad_series_nf {-nf 12 is not a multiple of 8; with -series 4} \
+        [concat $good -nf 12 -series 4]
+    refuses_clean nocell_series_abba kuma::pair bad_series_abba {ABBA needs an even unit count, so -nf must be a multiple of 16} \
+        [concat $good -nf 8 -series 4]
+    refuses_clean nocell_series_zero kuma::pair bad_series_zero {-series must be a whole number} \
+        [concat $good -nf 8 -series 0]
 
     # Good pair
     if {[catch {kuma::pair kpair {*}$good} message]} {
@@ -94,6 +100,55 @@ proc run_cases {} {
         }
         report split_build ""
         report split_ports [expr {$extra eq "" ? "" : "layout ports not recorded: $extra"}]
+    }
+
+    # Series pair: two strings of two a unit, series nodes labelled, never ports
+    set series_options {-dev hv_nmos -w 3.6 -l 0.72 -nf 8 -series 2 -pattern ABBA -dummies 1}
+    if {[catch {kuma::pair kpairs {*}$series_options} message]} {
+        report series_build "refused: $message"
+    } else {
+        report series_build [expr {[has_cell kpairs] ? "" : "no cell kpairs"}]
+        set series_record [kuma::structure kpairs]
+        set series_ports [dict get $series_record ports]
+        report series_ports [expr {$series_ports eq {DA DB GA GB S VSS} ? "" : "ports {$series_ports}"}]
+
+        set extra {}
+        foreach port [layout_ports kpairs] {
+            if {$port ni $series_ports} {
+                lappend extra $port
+            }
+        }
+        report series_labels [expr {$extra eq "" ? "" : "layout ports not recorded: $extra"}]
+
+        # Per device: 4 fingers from S, 4 onto the drain, 8 with inner nodes
+        set reason ""
+        set series_devices [dict get $series_record devices]
+        if {[llength $series_devices] != 2 * 8 + 2 * 1} {
+            set reason "[llength $series_devices] devices, expected 18"
+        }
+        foreach side {A B} {
+            set own [lsearch -all -inline -index 2 $series_devices G$side]
+            set from_source [lsearch -all -inline -index 3 $own S]
+            set onto_drain [lsearch -all -inline -index 1 $own D$side]
+            if {[llength $own] != 8 || [llength $from_source] != 4 || [llength $onto_drain] != 4} {
+                append reason "$side: [llength $own] fingers, [llength $from_source] from S,\
+                    [llength $onto_drain] onto D$side; "
+            }
+            foreach device $own {
+                lassign $device model drain gate source
+                if {($drain ne "D$side" && ![string match D${side}__* $drain])
+                        || ($source ne "S" && ![string match D${side}__* $source])} {
+                    append reason "device {$device}; "
+                }
+            }
+        }
+        report series_devices $reason
+
+        if {[catch {kuma::guard kpairs -type ptap} message]} {
+            report series_guard "refused: $message"
+        } else {
+            report series_guard [expr {[dict get [kuma::structure kpairs] ring] ne "" ? "" : "no ring recorded"}]
+        }
     }
 
     # Names already taken

@@ -50,6 +50,7 @@ set misspelt {
 set commands {
     pair_nmos     {kuma::pair     hvn_unit  {-dev hv_nmos -nf 4}}
     pair_pmos     {kuma::pair     hvp_unit  {-dev hv_pmos -nf 4}}
+    pair_series   {kuma::pair     hvn_unit  {-dev hv_nmos -nf 8 -series 2}}
     mirror_nmos   {kuma::mirror   hvn_unit  {-dev hv_nmos -ratio {1 2} -interdigitate}}
     mirror_pmos   {kuma::mirror   hvp_unit  {-dev hv_pmos -ratio {1 2} -interdigitate}}
     resistor_nmos {kuma::resistor hvn_unit  {-dev hv_nmos -series 2 -units 2}}
