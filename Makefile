@@ -102,6 +102,11 @@ study-%: benches/study/%.sp
 	grep -E '^\w+ = ' build/study/$*.log || { echo "ngspice printed no figure for $*"; exit 1; }
 	if grep -E '^\w+ = *$$' build/study/$*.log; then echo "a figure of $* has no value"; exit 1; fi
 
+# The same decks at every corner of signoff/apf_inv.limits.toml
+STUDY_CORNERS := tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot
+corners-%: benches/study/%.sp
+	tclsh benches/study/study_corners.tcl $< $(STUDY_CORNERS)
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------

@@ -41,12 +41,14 @@ limit=ten expect limit_text  2 $cases/couplings.spice "DA GB DB GA"
 expect no_check              2 $cases/couplings.spice
 
 # Extracted structures: the cross couplings and the gate-to-source couplings
-# of every pair, both outputs of zmir to the diode, for smir4 the series
+# of every pair, for ypairs4 also the series nodes of each device to its
+# gate and to VSS, both outputs of zmir to the diode, for smir4 the series
 # nodes of each branch to the source rail, which the split keeps alike, and
 # for cmir every twin coupling of its branches. The sources of cmir to the
 # ring are a case of their own, so that their known miss hides no other.
 checks() {
     case $1 in
+        ypairs4)   echo "DA GB DB GA|GA S GB S|GA da__u* GB db__u*|VSS da__u* VSS db__u*" ;;
         zmir)      echo "D1 G D2 G" ;;
         smir4)     echo "VDD g__u0* VDD d1__u0*" ;;
         cmir)      echo "D0 G D1 G|D0 S1 D1 S0|D0 S0 D1 S1|S0 G S1 G|D0 VSS D1 VSS" ;;
@@ -55,7 +57,7 @@ checks() {
     esac
 }
 declare -A extracted
-for check in ypair ypair4 npair_abab ppair rmres_sp zmir smir4 cmir cmir_ring; do
+for check in ypair ypair4 npair_abab ppair ypairs4 rmres_sp zmir smir4 cmir cmir_ring; do
     cell=${check%_ring}
     if [ -z "${extracted[$cell]:-}" ]; then
         extracted[$cell]=ok

@@ -24,6 +24,10 @@ let gm = deriv(current)
 let ratio = gm / gm[75]
 let low = ratio[25]
 let high = ratio[125]
+let zero = gm[75] * 1e6
+let source = v(S)[75]
+echo "gm_zero_us = $&zero"
+echo "source_v = $&source"
 echo "gm_ratio_minus_100mv = $&low"
 echo "gm_ratio_plus_100mv = $&high"
 .endc

@@ -46,6 +46,9 @@ second runs the tests.
 `make signoff CELL=NAME` runs sign-off on another configuration in `signoff/`,
 `make ringcheck` runs the guard-ring check alone on the last build, and
 `make sizing` rewrites the unit-finger table that `kuma::size` reads.
+`make study-NAME` runs the study deck `benches/study/NAME.sp` at its own
+corner, and `make corners-NAME` runs it at every corner of
+`signoff/apf_inv.limits.toml`.
 
 ## 4. Structures
 

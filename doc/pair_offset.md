@@ -217,3 +217,66 @@ listed below.
 | `missing_coupling`, `missing_net` | no Cw line between the two nets | 2 |
 | `garbled_value`, `garbled_word`, `short_line` | a value with a unit, an unknown element, a line short of its value | 2 |
 | `missing_file`, `check_three_names`, `limit_text`, `no_check` | no netlist, a check of three names, a limit of "ten", no check | 2 |
+
+## 7. Series pair and large-signal gm
+
+The `ypairs4` cell holds the devices of `ypair` in strings of four unit
+fingers in series (`kuma::pair -nf 16 -series 4`). Each device keeps 16
+fingers and the same gate area, while its W/L falls 16-fold, from 80 to 5.
+A placement unit is two strings that share a drain column in the middle
+(S, four fingers, drain, four fingers, S), so each device has two units,
+placed ABBA with one dummy at each end inside a ptap ring. The row is as
+long as that of `ypair`. The inner nodes of a string (DA__u0a1 and so on)
+are labelled in the layout and reach no strap. The cell passes drc and lvs
+in `signoff run signoff/kuma.toml` against its typed netlist
+`netlist/structures/ypairs4.spice`.
+
+The bench `benches/study/ypairs4_steer.sp` is `benches/study/ypair_steer.sp`
+with the series pair in place of `ypair`. It runs the schematic netlist with
+a 40 uA ideal tail, both drains held at 2.5 V and the inputs about a common
+mode of 1.65 V. Vid is swept from -150 mV to +150 mV in 2 mV steps, and gm
+is the derivative of I(DB) - I(DA) against Vid. The figure of each pair is
+gm at Vid = +100 mV and -100 mV as a fraction of gm at Vid = 0. The two
+sides agree to within 2e-5, and the table gives the lower. V(S) is the
+common source at Vid = 0.
+
+The results at every corner of `signoff/apf_inv.limits.toml` are listed
+below. They were printed by `make corners-ypair_steer corners-ypairs4_steer`,
+which runs `benches/study/study_corners.tcl` on each deck with the kit's
+`cornerMOShv.lib` section mos_PROCESS and the corner temperature.
+
+| corner | temperature | ypair gm(0) | ypair gm(+/-100 mV) / gm(0) | ypair V(S) | ypairs4 gm(0) | ypairs4 gm(+/-100 mV) / gm(0) | ypairs4 V(S) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 C | 412.0 uS | 0.437 | 0.817 V | 148.8 uS | 0.935 | 0.615 V |
+| tt_cold | -25 C | 470.9 uS | 0.330 | 0.795 V | 166.6 uS | 0.918 | 0.612 V |
+| tt_hot | 100 C | 345.0 uS | 0.565 | 0.853 V | 127.2 uS | 0.952 | 0.621 V |
+| ss_cold | -25 C | 462.4 uS | 0.346 | 0.750 V | 162.6 uS | 0.922 | 0.564 V |
+| ss_hot | 100 C | 339.2 uS | 0.578 | 0.809 V | 124.1 uS | 0.955 | 0.573 V |
+| ff_cold | -25 C | 479.7 uS | 0.314 | 0.842 V | 170.9 uS | 0.913 | 0.662 V |
+| ff_hot | 100 C | 351.0 uS | 0.552 | 0.900 V | 130.5 uS | 0.950 | 0.671 V |
+| sf_cold | -25 C | 466.6 uS | 0.338 | 0.773 V | 164.6 uS | 0.920 | 0.588 V |
+| sf_hot | 100 C | 342.1 uS | 0.572 | 0.831 V | 125.6 uS | 0.954 | 0.597 V |
+| fs_cold | -25 C | 475.3 uS | 0.322 | 0.819 V | 168.7 uS | 0.915 | 0.637 V |
+| fs_hot | 100 C | 348.0 uS | 0.559 | 0.876 V | 128.8 uS | 0.951 | 0.646 V |
+
+The series pair keeps at least 0.913 of its gm at +/-100 mV (ff_cold),
+where `ypair` keeps 0.314 at the same corner. The price is a small-signal
+gm of 2.8 times less at tt and 27 C (148.8 uS against 412.0 uS) and a
+common source 0.18 V to 0.24 V lower, which leaves the tail 0.564 V at
+ss_cold. The nominal deck, `make study-ypairs4_steer`, runs the tt_cold row
+alone.
+
+The twin couplings of the extracted `ypairs4` are listed below. They were
+printed by `tests/test_coupling.sh`, which fails on a pair more than 10 %
+apart.
+
+| couplings | values | difference |
+|---|---|---|
+| C(DA,GB) / C(DB,GA) | 6.050 / 6.314 fF | 4.4 % |
+| C(GA,S) / C(GB,S) | 8.395 / 8.354 fF | 0.5 % |
+| C(GA,DA__u*) / C(GB,DB__u*) | 13.62 / 13.62 fF | 0.0 % |
+| C(VSS,DA__u*) / C(VSS,DB__u*) | 1.257 / 1.257 fF | 0.0 % |
+
+The offset of `ypairs4` has not been simulated, and no `pairmc` run on it
+exists. The gm figures come from the schematic, and no extracted netlist of
+`ypairs4` has been run on the steering bench.
