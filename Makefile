@@ -37,22 +37,24 @@ netlists:
 
 # xschem wants a folder of its own under HOME and the kit name in PDK. It
 # exits 0 on a missing symbol and writes the part as a comment, so a non-zero
-# exit, an error line, no .subckt line or a missing part each fail.
-SCHEMATICS := $(shell tclsh blocks/structures.tcl xschem)
+# exit, an error line, no .subckt line or a missing part each fail. Blocks
+# without a layout yet are netlisted after the structures' schematics.
+SCHEMATICS       := $(shell tclsh blocks/structures.tcl xschem)
+BLOCK_SCHEMATICS := fdccii
+XSCHEM_NETLIST    = PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
+	    ../../xschem/$$cell.sch > $$cell.out 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || grep -qiE '^(error|fatal)|error:' $$cell.out \
+	    || ! grep -q "^\.subckt $$cell " $$cell.spice || grep -q 'IS MISSING' $$cell.spice; then \
+	    cat $$cell.out; rm -f $$cell.spice; \
+	    echo "xschem failed on $$cell (exit $$status)"; exit 1; \
+	fi
 schematics:
 	@[ -n "$(SCHEMATICS)" ] || { echo "blocks/structures.tcl names no schematic"; exit 1; }
 	rm -rf build/xschem
 	mkdir -p build/xschem/home/.xschem
-	cd build/xschem && for cell in $(SCHEMATICS); do \
-	    PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
-	        ../../xschem/$$cell.sch > $$cell.out 2>&1; \
-	    status=$$?; \
-	    if [ $$status -ne 0 ] || grep -qiE '^(error|fatal)|error:' $$cell.out \
-	        || ! grep -q "^\.subckt $$cell " $$cell.spice || grep -q 'IS MISSING' $$cell.spice; then \
-	        cat $$cell.out; rm -f $$cell.spice; \
-	        echo "xschem failed on $$cell (exit $$status)"; exit 1; \
-	    fi; \
-	done
+	cd build/xschem && for cell in $(SCHEMATICS); do $(XSCHEM_NETLIST); done
+	cd build/xschem && for cell in $(BLOCK_SCHEMATICS); do $(XSCHEM_NETLIST); done
 
 # ----------------------------------------------------------------------------
 # Generated sources, committed beside their generators
@@ -63,6 +65,8 @@ generated:
 	rm -rf build/generated
 	tclsh xschem/make_symbols.tcl -out build/generated/xschem $(SYMBOLS)
 	tclsh xschem/make_rmres.tcl build/generated/xschem
+	tclsh xschem/make_fdccii.tcl build/generated/xschem
+	tclsh xschem/make_symbols.tcl -out build/generated/xschem build/generated/xschem/fdccii.sch
 	mkdir -p build/generated/study
 	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
 

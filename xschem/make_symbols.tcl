@@ -1,12 +1,13 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# make_symbols.tcl  Types out box symbols of the structures
+# make_symbols.tcl  Types out box symbols of the structures and blocks
 # ----------------------------------------------------------------------------
-# Usage: tclsh xschem/make_symbols.tcl [-out FOLDER] NAME ...
+# Usage: tclsh xschem/make_symbols.tcl [-out FOLDER] NAME|SCHEMATIC.sch ...
 # Symbols go to FOLDER, by default xschem/.
 # Pins follow the .subckt line of NAME in netlist/structures/*.spice or
-# netlist/*.spice, top down on the left edge, 20 units apart, so a symbol's
-# netlist order is its ports'.
+# netlist/*.spice, or the pins of SCHEMATIC.sch in the order they are placed,
+# top down on the left edge, 20 units apart, so a symbol's netlist order is
+# its ports'.
 
 set here [file dirname [file normalize [info script]]]
 set netlists [file join [file dirname $here] netlist]
@@ -19,14 +20,15 @@ if {[lindex $argv 0] eq "-out"} {
     set argv [lrange $argv 2 end]
 }
 if {![llength $argv] || $out eq ""} {
-    puts stderr "usage: make_symbols.tcl \[-out FOLDER\] NAME ..."
+    puts stderr "usage: make_symbols.tcl \[-out FOLDER\] NAME|SCHEMATIC.sch ..."
     exit 2
 }
 file mkdir $out
 
-foreach name $argv {
+# Ports of the .subckt line of a netlist
+proc netlist_ports {name} {
     set ports {}
-    foreach file $files {
+    foreach file $::files {
         set channel [open $file]
         foreach line [split [read $channel] \n] {
             if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest] && $cell eq $name} {
@@ -35,9 +37,39 @@ foreach name $argv {
         }
         close $channel
     }
-    if {![llength $ports]} {
-        puts stderr "make_symbols: no .subckt $name in the netlists"
+    return $ports
+}
+
+# Pins of a schematic in placing order
+proc schematic_ports {file} {
+    if {[catch {open $file} channel]} {
+        puts stderr "make_symbols: can't read $file"
         exit 1
+    }
+    set ports {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^C \{(?:io|i|o)pin\.sym\} .*\mlab=(\S+?)\}?$} $line -> port]} {
+            lappend ports $port
+        }
+    }
+    close $channel
+    return $ports
+}
+
+foreach name $argv {
+    if {[file extension $name] eq ".sch"} {
+        set ports [schematic_ports $name]
+        if {![llength $ports]} {
+            puts stderr "make_symbols: $name places no pin"
+            exit 1
+        }
+        set name [file rootname [file tail $name]]
+    } else {
+        set ports [netlist_ports $name]
+        if {![llength $ports]} {
+            puts stderr "make_symbols: no .subckt $name in the netlists"
+            exit 1
+        }
     }
 
     # Generator note right after the version line, where xschem takes any object

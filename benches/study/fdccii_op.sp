@@ -1,0 +1,33 @@
+* fdccii_op.sp  Operating point of the fdccii schematic
+* Run with: make schematics study-fdccii_op (xschem netlist of fdccii, tt, 27 C, 10 uA bias)
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.include ../xschem/fdccii.spice
+
+* Conveyor with every Y input at mid-rail
+Xd   REF REF REF REF XP XN ZP IBIAS VDD 0 fdccii
+VDD  VDD 0 3.3
+VREF REF 0 1.65
+IB   VDD IBIAS 10u
+
+* X loads and the Z output held at mid-rail
+RXP  XP REF 4.7k
+RXN  XN REF 4.7k
+VZP  ZP REF 0
+
+* Class AB loop started near its operating point
+.nodeset v(xd.GP)=2.04 v(xd.GN)=0.95 v(xd.LP)=2.05 v(xd.GQ)=2.8 v(xd.LQ)=2.32
+
+.control
+set num_threads=1
+op
+let supply_ua = -i(VDD) * 1e6
+let zp_ua = i(VZP) * 1e6
+let xp_v = v(XP)
+let xn_v = v(XN)
+echo "supply_ua = $&supply_ua"
+echo "xp_v = $&xp_v"
+echo "xn_v = $&xn_v"
+echo "zp_ua = $&zp_ua"
+.endc
+.end

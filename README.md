@@ -14,10 +14,10 @@ is generated from source and is never committed.
 
 Some generated sources are committed because other tools read them in place:
 the structure netlists, `netlist/rmres.spice`, the xschem symbols,
-`xschem/rmres.sch`, the study cells `benches/study/apf_*_ideal.spice` and the
-sizing table. Each names its generator in its first lines. `make all`
-rebuilds them under `build/`, and sign-off compares every one with its
-committed copy.
+`xschem/rmres.sch`, `xschem/fdccii.sch`, the study cells
+`benches/study/apf_*_ideal.spice` and the sizing table. Each names its
+generator in its first lines. `make all` rebuilds them under `build/`, and
+sign-off compares every one with its committed copy.
 
 ## 2. Tools
 
