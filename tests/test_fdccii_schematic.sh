@@ -39,12 +39,12 @@ expect built 0 "$built"
 
 # One finger fewer or more
 derive finger_removed_series 1 '/^XMypa_a_3_2 /d'
-derive finger_removed_single 1 '/^XMbxn_16_1 /d'
+derive finger_removed_single 1 '/^XMtxn_14_1 /d'
 derive finger_added          1 '/^XMtpa_8_1 /{p;s/^XMtpa_8_1/XMtpa_9_1/}'
 derive cap_removed           1 '/^XCccq_2 /d'
 
 # One gate on another net
-derive gate_moved_single     1 '/^XMtpa_1_1 /s/ IBIAS / VBN /'
+derive gate_moved_single     1 '/^XMtpa_1_1 /s/ NT / VBN /'
 derive gate_moved_series     1 '/^XMypa_a_3_2 /s/ Y1 / Y2 /'
 
 # Strings sharing an inner node

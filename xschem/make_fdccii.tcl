@@ -15,20 +15,22 @@ set ports {Y1 Y2 Y3 Y4 XP XN ZP IBIAS VDD VSS}
 
 set table {
     group  structure                     polarity series strings drain  gate   source
-    bdio   {bmir branch 0 (diode)}       n        1      2       IBIAS  IBIAS  VSS
-    bpb    {bmir branch 1}               n        1      2       PB     IBIAS  VSS
-    bvbp   {bmir branch 2}               n        1      4       VBP    IBIAS  VSS
-    bxn    {bmir branch 3}               n        1      16      XN     IBIAS  VSS
-    tpa    {tailp branch 0}              n        1      8       TPA    IBIAS  VSS
-    tpb    {tailp branch 1}              n        1      8       TPB    IBIAS  VSS
-    tna    {tailn branch 0}              n        1      8       TNA    IBIAS  VSS
-    tnb    {tailn branch 1}              n        1      8       TNB    IBIAS  VSS
+    bdio   {bmir branch 0 (diode)}       n        4      2       IBIAS  IBIAS  VSS
+    bpb    {bmir branch 1}               n        4      2       PB     IBIAS  VSS
     pbd    {pmir branch 0 (diode)}       p        4      2       PB     PB     VDD
     topp   {pmir branch 1}               p        4      4       GP     PB     VDD
     pvbn   {pmir branch 2}               p        4      4       VBN    PB     VDD
     pnb    {pmir branch 3}               p        4      2       NB     PB     VDD
+    pnt    {pmir branch 4}               p        4      2       NT     PB     VDD
     nbd    {nmir branch 0 (diode)}       n        4      2       NB     NB     VSS
     botp   {nmir branch 1}               n        4      4       GN     NB     VSS
+    ntd    {ntm branch 0 (diode)}        n        1      2       NT     NT     VSS
+    tvbp   {ntm branch 1}                n        1      4       VBP    NT     VSS
+    txn    {ntm branch 2}                n        1      14      XN     NT     VSS
+    tpa    {tailp branch 0}              n        1      8       TPA    NT     VSS
+    tpb    {tailp branch 1}              n        1      8       TPB    NT     VSS
+    tna    {tailn branch 0}              n        1      8       TNA    NT     VSS
+    tnb    {tailn branch 1}              n        1      8       TNB    NT     VSS
     ypa_a  {ypa device A}                n        3      8       GP     Y1     TPA
     ypa_b  {ypa device B}                n        3      8       LP     Y2     TPA
     ypb_a  {ypb device A}                n        3      8       GP     Y3     TPB
