@@ -2,7 +2,7 @@
 * Run with: make schematics study-fdccii_op (xschem netlist of fdccii, tt, 27 C, 10 uA bias)
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.include ../xschem/fdccii.spice
+.include ../../build/xschem/fdccii.spice
 
 * Conveyor with every Y input at mid-rail
 Xd   REF REF REF REF XP XN ZP IBIAS VDD 0 fdccii

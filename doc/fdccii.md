@@ -1,0 +1,202 @@
+# FDCCII conveyor
+
+## 1. Design
+
+`fdccii` is the fully differential second-generation current conveyor of
+both filters, without its Zn output. Its ports follow the matrix of section
+"Description of ABB: FDCCII" of the reference "CMOS Realizable and Highly
+Cascadable Structures of First-Order All-Pass Filters".
+
+    V(XP) = V(Y1) - V(Y2) + V(Y3)
+    V(XN) = -V(Y1) + V(Y2) + V(Y4)
+    I(ZP) = I(XP), both taken out of the port
+
+Every device is an sg13_hv unit finger (W 3.6 um, L 0.72 um), repeated, and
+every group of devices is one KUMA structure. The schematic
+`xschem/fdccii.sch` is typed out by `xschem/make_fdccii.tcl` from the device
+table of section 3, which is the design's source. The block runs from 3.3 V
+with REF = VDD/2 at the filter and takes 10 uA at IBIAS.
+
+Each X output is a voltage follower built around two Y pairs that share one
+load. The pair that carries the inputs (Y1 and Y2) and the pair that carries
+the feedback (Y3 or Y4 against the X port) put their drains on the same two
+nodes, so the loop balances gm (V(Y1) - V(Y2)) + gm (V(Y3) - V(XP)) = 0 and
+the port takes the sum. All Y inputs are gates.
+
+The XP output is a class AB pair of common-source devices (`zpp` and `zpn`),
+and the ZP copy shares their gates, so alpha has no pole of its own beyond
+the loading of the gate nodes. The pair load `lpm` drives the PMOS gate GP.
+A floating class AB cell (`abp` and `abn`, after Monticelli) joins GP to the
+NMOS gate GN, and two replica diode stacks (`rp1` with `rp2`, `rn1` with
+`rn2`) set its gate voltages, so the quiescent current of the output follows
+the bias current at every corner. The output and copy devices are three
+fingers in series, the same string as the load mirror, at the same current
+per string. GP then sits at the voltage of the load's diode side, which
+removes the systematic offset that a mismatch of these two voltages would
+leave through the mirror's output conductance.
+
+The XN output is an NMOS source follower (`xnf`) with a 70 uA sink. An
+offset in the XN path is absorbed by ZP and hardly reaches the output, so
+its load mirror `lqm` and its follower are plain parallel fingers, which keep
+its loop fast. Two cmim units from GQ to VDD (`ccq`) set the dominant pole of
+that loop.
+
+One master mirror `bmir` takes IBIAS, and its single output feeds the PMOS
+bias mirror `pmir`. Every stage current is mirrored from `pmir`, either
+directly (the class AB top current and the NMOS replica stack) or through
+the NMOS diodes NB (`nmir`, the class AB bottom current) and NT (`ntm`,
+`tailp` and `tailn`: the pair tails, the PMOS replica stack and the XN sink).
+A fault that triples the output device of `bmir` therefore triples every
+stage current.
+
+## 2. Blocks and currents
+
+The branch currents at tt are listed below, with the structure that carries
+each.
+
+| part | structures | current |
+|---|---|---|
+| master mirror, input and output | `bmir` | 10 uA + 10 uA |
+| PMOS bias diode and NMOS diodes NB, NT | `pmir`, `nmir`, `ntm` | 10 uA + 10 uA + 10 uA |
+| replica stacks of the class AB cell | `rp1`, `rp2`, `rn1`, `rn2` | 20 uA + 20 uA |
+| class AB top and bottom current | `pmir`, `nmir`, `abp`, `abn` | 20 uA |
+| XP path pairs, two tails | `ypa`, `ypb`, `tailp` | 2 x 40 uA |
+| XN path pairs, two tails | `yna`, `ynb`, `tailn` | 2 x 40 uA |
+| XP output and ZP copy, quiescent | `zpp`, `zpn` | 20 uA + 20 uA |
+| XN follower sink | `ntm` | 70 uA |
+| total | | about 390 uA |
+
+The supply row of the conveyor is 400 uA, within the 500 uA that the plan
+gives the whole filter. The current counts as measured by the `fdccii_dc`
+bench are in section 7.
+
+## 3. Device table
+
+Each group is listed below as fingers in series (S) times strings in
+parallel, with its nets and its KUMA structure. A pair device A and B share
+the tail, and a mirror's branch 0 is its diode.
+
+| group | structure | type | S x strings | drain | gate | source |
+|---|---|---|---|---|---|---|
+| bdio | `bmir` branch 0 | n | 4 x 2 | IBIAS | IBIAS | VSS |
+| bpb | `bmir` branch 1 | n | 4 x 2 | PB | IBIAS | VSS |
+| pbd | `pmir` branch 0 | p | 4 x 2 | PB | PB | VDD |
+| topp | `pmir` branch 1 | p | 4 x 4 | GP | PB | VDD |
+| pvbn | `pmir` branch 2 | p | 4 x 4 | VBN | PB | VDD |
+| pnb | `pmir` branch 3 | p | 4 x 2 | NB | PB | VDD |
+| pnt | `pmir` branch 4 | p | 4 x 2 | NT | PB | VDD |
+| nbd | `nmir` branch 0 | n | 4 x 2 | NB | NB | VSS |
+| botp | `nmir` branch 1 | n | 4 x 4 | GN | NB | VSS |
+| ntd | `ntm` branch 0 | n | 1 x 2 | NT | NT | VSS |
+| tvbp | `ntm` branch 1 | n | 1 x 4 | VBP | NT | VSS |
+| txn | `ntm` branch 2 | n | 1 x 14 | XN | NT | VSS |
+| tpa, tpb | `tailp` (gate row) | n | 1 x 8 each | TPA, TPB | NT | VSS |
+| tna, tnb | `tailn` (gate row) | n | 1 x 8 each | TNA, TNB | NT | VSS |
+| ypa A, B | `ypa` | n | 3 x 8 each | GP, LP | Y1, Y2 | TPA |
+| ypb A, B | `ypb` | n | 3 x 8 each | GP, LP | Y3, XP | TPB |
+| lpd, lpo | `lpm` | p | 3 x 4 each | LP, GP | LP | VDD |
+| outp, cpyp | `zpp` (gate row) | p | 3 x 2 each | XP, ZP | GP | VDD |
+| outn, cpyn | `zpn` (gate row) | n | 3 x 2 each | XP, ZP | GN | VSS |
+| abp | `abp` row | p | 1 x 2 | GN | VBP | GP |
+| abn | `abn` row | n | 3 x 2 | GP | VBN | GN |
+| rp1 | `rp1` row (diode) | p | 3 x 2 | RP1 | RP1 | VDD |
+| rp2 | `rp2` row (diode) | p | 1 x 4 | VBP | VBP | RP1 |
+| rn1 | `rn1` row (diode) | n | 3 x 2 | RN1 | RN1 | VSS |
+| rn2 | `rn2` row (diode) | n | 3 x 4 | VBN | VBN | RN1 |
+| yna A, B | `yna` | n | 3 x 8 each | LQ, GQ | Y2, Y1 | TNA |
+| ynb A, B | `ynb` | n | 3 x 8 each | LQ, GQ | Y4, XN | TNB |
+| lqd, lqo | `lqm` | p | 1 x 4 each | LQ, GQ | LQ | VDD |
+| xnf | `xnf` row | n | 1 x 8 | VDD | GQ | XN |
+| ccq | `ccq` caparray | cmim | 2 units | GQ | | VDD |
+
+The pairs map onto `kuma::pair -nf 24 -series 3 -pattern ABBA`, the mirrors
+onto `kuma::mirror` (`-series` where S is above one, `-cascode` for the gate
+rows whose branches keep their own drains), the single devices and diode
+stacks onto `kuma::resistor` rows (two strings a unit), and `ccq` onto
+`kuma::caparray`. The conveyor holds 420 fingers and two cmim units.
+
+## 4. Headroom
+
+The hv thresholds at the devices' own bias are 0.63 V for an NMOS finger with
+its source at VSS and 0.74 V for a PMOS finger with its source at VDD (tt,
+27 C). With the body at VSS and the source near REF, the NMOS threshold
+rises to about 1.0 V (`doc/sizing.md`, table of section 2), which sets the
+gate of the XN follower at about 2.8 V. The pairs' common source sits at
+0.6 V to 0.7 V, where the threshold of their source-end fingers is 0.80 V.
+
+Each group is saturated when the drain-end finger of its strings is. The
+table below lists the least margin |VDS| - |VDSsat| of that finger over the
+11 corners and over VIN at REF and REF +/- 100 mV, with ZP at REF + 2 VIN
+(filter I at DC), as printed by the command below. Groups with more than
+0.9 V of margin at every corner are left out.
+
+    make schematics corners-fdccii_headroom
+
+| group | least margin (V) | corner |
+|---|---|---|
+| lqo (XN load output) | 0.046 | ss_hot |
+| tvbp (PMOS replica sink) | 0.371 | ss_cold |
+| tnb, tpa, tpb, tna (pair tails) | 0.383 to 0.459 | ss_hot |
+| ntd (NT diode) | 0.471 | ff_hot |
+| bdio, nbd (diodes) | 0.506, 0.509 | ff_hot |
+| rn1 (NMOS replica) | 0.546 | ff_hot |
+| botp (class AB bottom) | 0.580 | ff_hot |
+| lqd (XN load diode) | 0.595 | ff_hot |
+| pbd (PMOS bias diode) | 0.620 | ff_hot |
+| abn, abp (class AB cell) | 0.666, 0.720 | ss_hot |
+| lpd, lpo (XP load) | 0.687, 0.691 | ff_hot |
+| rp1, rn2 | 0.689, 0.699 | ff_hot |
+| pvbn, topp | 0.703, 0.765 | ss_hot, ff_hot |
+| ypa, ypb (XP path pairs) | 0.930 | fs_hot |
+
+The XN load output `lqo` is the tight one. Its drain is the follower gate GQ,
+which sits a follower threshold with body effect above XN, and at ss_hot
+with XN 100 mV above REF it keeps only 46 mV. Section 9 lists it.
+
+## 5. Offset
+
+At DC the ZP node integrates, so no current flows in R_M and the output
+offset is the offset of the XP path plus R_M times the error of the ZP copy.
+The XN path's own offset moves ZP and does not reach the output. The budget
+below is a hand estimate from the unit-finger threshold mismatch (4.4 mV for
+an NMOS finger and 2.8 mV for a PMOS finger, one sigma, from
+`doc/pair_offset.md` and `doc/mirror_mismatch.md`) and the operating-point
+gm of each group.
+
+| term | sigma |
+|---|---|
+| two XP path pairs, 24 fingers a device | 1.8 mV |
+| XP load `lpm` (12 fingers a side, 40 uA), referred through 240 uS | 0.6 mV |
+| class AB top and bottom currents (20 uA each, strings of 4) | 0.4 mV |
+| ZP copy error (`zpp`, `zpn`, 20 uA) times 4.7 kohm | 1.2 mV |
+| total, 3 sigma | 7 mV |
+
+The 40-sample run of section 7 measures it.
+
+## 6. Loops and port impedance
+
+The XP loop has its dominant pole at GP and GN and sees R_M to the XN port as
+its load. No Miller capacitor sits on XP, because any current that XP draws
+for its own compensation is copied to ZP and appears as an alpha error. The
+XN loop is a single gain stage into the source follower, with its pole set by
+`ccq`. Both follower ports are inductive, with L set by the gate-node
+capacitance over the product of the pair gm and the output gm, and L
+roughly follows the inverse of the mobility from ss_hot to ff_cold. A lead
+capacitor of four cmim units (about 0.5 pF) across R_M in each filter
+cancels most of it, and the gain rows hold the rest.
+
+## 7. Figures
+
+The conveyor benches, their figures against the targets at 11 corners, and
+the commands that made them are entered here once the benches run.
+
+## 8. Distortion with a linear resistor
+
+The THD of filter I with this conveyor and a linear resistor is entered here
+once it has been run.
+
+## 9. Open points
+
+The points below are not met or not built yet.
+- The XN load output `lqo` keeps 46 mV of saturation margin at ss_hot with
+  XN 100 mV above REF.
