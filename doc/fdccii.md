@@ -151,7 +151,7 @@ table below lists the least margin |VDS| - |VDSsat| of that finger over the
 
 The XN load output `lqo` is the tight one. Its drain is the follower gate GQ,
 which sits a follower threshold with body effect above XN, and at ss_hot
-with XN 100 mV above REF it keeps only 46 mV. Section 9 lists it.
+with XN 100 mV above REF it keeps only 46 mV. Section 10 lists it.
 
 ## 5. Offset
 
@@ -195,7 +195,41 @@ the commands that made them are entered here once the benches run.
 The THD of filter I with this conveyor and a linear resistor is entered here
 once it has been run.
 
-## 9. Open points
+## 9. Design attempts
+
+The circuit reached its present form in three steps, each run on the
+development netlist with scratch decks at tt, ss_hot and ff_cold (the decks
+are not part of the project; the figures of section 7 are the ones that
+count). They are recorded here because they bear on the targets that stay
+unmet.
+
+The first form drove both X outputs with class AB common-source devices and
+loaded every pair with a four-high PMOS mirror. The XN loop, a second gain
+stage into 0.5 pF and R_M, had its loop phase past -180 deg at crossover
+(-215 deg to -243 deg), and the XP response peaked 6 dB to 8 dB near
+80 MHz. Miller capacitors of 100 fF from XP to GP and GN steadied the loop
+but moved the alpha phase at 6.4 MHz from +0.56 deg to +3.9 deg, because the
+current they draw from XP is copied to ZP. The XN output then became a
+source follower with its own dominant pole, and XP kept no Miller capacitor.
+
+The second form left a systematic output offset of 10.6 mV at tt and
+14.8 mV at ss_hot. GP sat 0.74 V above the load's diode side, and the load's
+output conductance turned that into an unbalanced current. Output and copy
+devices of three fingers in series at the load's current per string put GP
+within 30 mV of the diode side and the offset at 0.5 mV to 0.7 mV. The class
+AB cell moved GN by only 0.41 of GP, because its NMOS had about 2.5 times the
+gm of its PMOS. A three-high NMOS in the cell took R_Xp from 83 ohm to
+105 ohm down to 54 ohm to 62 ohm.
+
+The third form raised the pair gm at the same compression by 24 fingers a
+device as strings of three (gm 1.6 times that of 16 fingers in strings of
+four). L_Xp fell from 10.4 uH to 17.9 uH to 6.9 uH to 12.5 uH. With a
+fixed 5 kohm and 0.5 pF of lead, |H| from 100 kHz to 20 MHz then stayed
+within -0.28 dB and +0.79 dB at all 11 corners. The remaining spread
+follows the mobility, because L is set by two gm values that both fall from
+cold to hot, and a fixed lead cancels it at one temperature only.
+
+## 10. Open points
 
 The points below are not met or not built yet.
 - The XN load output `lqo` keeps 46 mV of saturation margin at ss_hot with
