@@ -120,8 +120,70 @@ generate wrap      -filters inv -outpoles 40e6
 generate drawn     -filters inv -units 36 -upper 4 -lower 3
 generate renamed   -filters inv -units 36 -upper 4 -lower 3 -style extracted
 generate linear    -linear 5k
+generate default
+generate tunable   -tunable 1
+generate lead      -filters inv -lead 4
+generate leadflat  -filters inv -lead 4 -style extracted
+generate fdccii    -conveyor transistor -tunable 1 -lead 4
 inv=$study/apf_inv_ideal.spice
 ninv=$study/apf_ninv_ideal.spice
+
+# ----------------------------------------------------------------------------
+# Generator options
+# ----------------------------------------------------------------------------
+
+# count FILE PATTERN: lines matching PATTERN
+count() {
+    grep -cE "$2" "$1"
+}
+
+if cmp -s $work/cells/default/apf_inv_ideal.spice $inv && cmp -s $work/cells/default/apf_ninv_ideal.spice $ninv; then
+    pass gen_default
+else
+    miss gen_default "default options no longer write the committed cells"
+fi
+
+cell=$work/cells/fdccii/apf_inv_ideal.spice
+if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS VDD VSS fdccii' $cell && [ "$(count $cell '^Rbias')" -eq 0 ] \
+        && grep -qx 'Xcc REF VIN REF ZP XP XN ZP IBIAS VDD VSS fdccii' $work/cells/fdccii/apf_ninv_ideal.spice; then
+    pass gen_transistor
+else
+    miss gen_transistor "conveyor card or bias resistor of $cell"
+fi
+start=$work/cells/fdccii/fdccii_start.spice
+if [ -f "$start" ] && [ "$(grep -o 'v(xdut\.[A-Za-z.]*)=[0-9.]*' "$start" | wc -l)" -eq 14 ] \
+        && [ ! -f $work/cells/tunable/fdccii_start.spice ]; then
+    pass gen_start
+else
+    miss gen_start "start values of the transistor conveyor"
+fi
+
+cell=$work/cells/tunable/apf_inv_ideal.spice
+if grep -qx 'B1 A B I = V(A,B) \* 1e-4 \* V(G,VSS)' $cell && [ "$(count $cell 'sg13_hv_nmos')" -eq 0 ]; then
+    pass gen_tunable
+else
+    miss gen_tunable "R_M of $cell"
+fi
+
+if [ "$(count $work/cells/lead/apf_inv_ideal.spice '^XL[0-9]+ XP XN cap_cmim w=9.08u l=9.08u$')" -eq 4 ] \
+        && [ "$(count $work/cells/leadflat/apf_inv_ideal.spice '^X[0-9]+ XP VOUT cap_cmim')" -eq 4 ]; then
+    pass gen_lead
+else
+    miss gen_lead "lead units of the schematic or extracted cell"
+fi
+
+for refused in "conveyor -conveyor real" "conveyor_ideal_only -conveyor transistor -rxp 5" \
+        "tunable -tunable yes" "tunable_linear -tunable 1 -linear 5k" "tunable_divider -tunable 1 -upper 4 -lower 3" \
+        "lead -lead -1" "lead_text -lead four"; do
+    set -- $refused
+    name=$1
+    shift
+    if tclsh $study/gen_apf_ideal.tcl -out "$work/cells" "$@" 2> /dev/null; then
+        miss "gen_refused_$name" "accepted $*"
+    else
+        pass "gen_refused_$name"
+    fi
+done
 
 # ----------------------------------------------------------------------------
 # All-pass by hand: linear 5 kohm, 40 units of 125.1224 fF, f0 6.3600 MHz
@@ -201,6 +263,23 @@ for filter in inv ninv; do
         miss hand_vc_$filter "vc_f0 $tuned, wanted 2.0"
     fi
 done
+
+# Tunable R_M of the generator: 0.1 mS/V with 40 units of 125.1224 fF
+# reaches f0 at VC = 2 V x 5.004896 pF / 5 pF = 2.00196 V
+bench tunable_vc dc tt apf_inv $conveyor $work/cells/tunable/apf_inv_ideal.spice
+if relative "$(figure tunable_vc vc_f0)" 2.00196 0.001; then
+    pass tunable_vc
+else
+    miss tunable_vc "vc_f0 $(figure tunable_vc vc_f0), wanted 2.00196"
+fi
+
+# Lead units from XP to XN are not part of C: 40 x 125.1224 fF = 5.00490 pF
+bench lead_c_pf ac tt apf_inv $conveyor $work/cells/lead/apf_inv_ideal.spice
+if relative "$(figure lead_c_pf c_pf)" 5.00490 0.001; then
+    pass lead_c_pf
+else
+    miss lead_c_pf "c_pf $(figure lead_c_pf c_pf), wanted 5.00490"
+fi
 
 # Zp 0.19 V and 0.21 V from REF at the f0 point: the second is too low, so
 # the search moves on to where Zp is 0.2 V off (VC = 2.1 V)
@@ -395,5 +474,13 @@ for which in ac thd dc; do
 done
 bench no_fingers ac tt apf_inv $conveyor $work/cells/linear/apf_inv_ideal.spice
 refused no_fingers
+
+# A run past its time-out stops with ngspice and prints no figure
+TIMEOUT=0.2 bench timeout_thd thd tt apf_inv $conveyor $inv
+if grep -q 'stopped after 0.2 s' "$work/timeout_thd.err"; then
+    refused timeout_thd
+else
+    miss timeout_thd "no time-out message: $(tr '\n' ' ' < "$work/timeout_thd.err")"
+fi
 
 exit $status

@@ -26,6 +26,9 @@ set defaults {
     -style    schematic
     -linear   ""
     -outpoles ""
+    -conveyor ideal
+    -tunable  0
+    -lead     0
 }
 if {[llength $argv] % 2} {
     puts stderr "gen_apf_ideal: options come in pairs"
@@ -46,7 +49,7 @@ if {${-style} ni {schematic extracted}} {
     puts stderr "gen_apf_ideal: -style is schematic or extracted"
     exit 2
 }
-foreach key {-series -parallel -units -upper -lower} {
+foreach key {-series -parallel -units -upper -lower -lead} {
     if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
         puts stderr "gen_apf_ideal: $key takes a count"
         exit 2
@@ -58,6 +61,26 @@ if {${-rmres} ni {0 pseudo servo}} {
 }
 if {${-rmres} ne "0" && (${-style} ne "schematic" || ${-linear} ne "" || ${-upper} || ${-lower})} {
     puts stderr "gen_apf_ideal: -rmres takes R_M and the divider from rmres, schematic style only"
+    exit 2
+}
+if {${-conveyor} ni {ideal transistor}} {
+    puts stderr "gen_apf_ideal: -conveyor is ideal or transistor"
+    exit 2
+}
+if {${-conveyor} eq "transistor"} {
+    foreach key {-rxp -rxn -fa -fbp -fbn -rzp} {
+        if {[dict get $options $key] ne [dict get $defaults $key]} {
+            puts stderr "gen_apf_ideal: $key sets the ideal conveyor only"
+            exit 2
+        }
+    }
+}
+if {${-tunable} ni {0 1}} {
+    puts stderr "gen_apf_ideal: -tunable is 0 or 1"
+    exit 2
+}
+if {${-tunable} && (${-style} ne "schematic" || ${-linear} ne "" || ${-rmres} ne "0" || ${-upper} || ${-lower})} {
+    puts stderr "gen_apf_ideal: -tunable replaces the fingers, schematic style without a divider only"
     exit 2
 }
 
@@ -135,6 +158,8 @@ proc cell_text {filter options} {
         written by gen_apf_ideal.tcl" $rule]
     if {${-linear} ne ""} {
         set summary "R_M a linear ${-linear} ohm"
+    } elseif {${-tunable}} {
+        set summary "R_M a linear 0.1 mS per volt of VC"
     } elseif {${-rmres} ne "0"} {
         set summary "R_M, divider and DC path of rmres (${-rmres})"
     } else {
@@ -144,8 +169,14 @@ proc cell_text {filter options} {
     if {$divided} {
         append summary ", divider of ${-upper} over ${-lower} units"
     }
+    if {${-lead}} {
+        append summary ", lead of ${-lead} units"
+    }
     if {${-outpoles} ne ""} {
         append summary ", output poles at ${-outpoles} Hz"
+    }
+    if {${-conveyor} eq "transistor"} {
+        append summary ", transistor conveyor fdccii"
     }
     if {${-style} eq "extracted"} {
         append summary ", renamed as extracted"
@@ -158,7 +189,11 @@ proc cell_text {filter options} {
     set gate [expr {$extracted && !$divided ? "VC" : "RG"}]
 
     lappend lines ".subckt $cell VDD VSS REF IBIAS VIN VC VOUT"
-    set others [list "Xcc $inputs ZP XP $xn ZP VDD VSS fdccii_ideal $conveyor"]
+    if {${-conveyor} eq "ideal"} {
+        set others [list "Xcc $inputs ZP XP $xn ZP VDD VSS fdccii_ideal $conveyor"]
+    } else {
+        set others [list "Xcc $inputs ZP XP $xn ZP IBIAS VDD VSS fdccii"]
+    }
     if {$xn eq "XN"} {
         if {${-outpoles} eq ""} {
             lappend others "Vxn XN VOUT 0"
@@ -178,18 +213,31 @@ proc cell_text {filter options} {
             lappend others "Vrg VC RG 0"
         }
     }
-    lappend others "Rbias IBIAS VSS 100k"
+    if {${-conveyor} eq "ideal"} {
+        lappend others "Rbias IBIAS VSS 100k"
+    }
 
     if {${-linear} ne ""} {
         set resistor [list [list O [list XP $xn] "${-linear}"]]
+    } elseif {${-tunable}} {
+        set resistor [list [list B [list XP $xn] "I = V(A,B) * 1e-4 * V(G,VSS)"]]
     } else {
         set name [expr {$extracted ? "extracted_net" : "schematic_net"}]
         set resistor [resistor_fingers XP $xn $gate ${-series} ${-parallel} $name]
     }
     set capacitor [capacitor_units ZP ${-upper} ${-lower} ${-units}]
+    set lead {}
+    for {set index 0} {$index < ${-lead}} {incr index} {
+        lappend lead [list C [list XP $xn] "cap_cmim $::unit"]
+    }
 
     if {!$extracted} {
         # schematic style: R_M and C as subcircuits, as drawn
+        set index 0
+        foreach device $lead {
+            lassign $device kind nodes rest
+            lappend others "XL[incr index] [join $nodes] $rest"
+        }
         if {${-rmres} eq "servo"} {
             # rmres takes A on XN, where its dummy fingers sit. The ideal IB
             # stands in for a branch of the block's bias tree.
@@ -204,7 +252,7 @@ proc cell_text {filter options} {
             foreach device $resistor {
                 lassign $device kind nodes rest
                 set nodes [string map {XP A XN B RG G VC G} $nodes]
-                set prefix [expr {$kind eq "M" ? "XM" : "R"}]
+                set prefix [dict get {M XM O R B B} $kind]
                 lappend lines "$prefix[incr index] [join $nodes] $rest"
             }
             lappend lines .ends
@@ -223,7 +271,7 @@ proc cell_text {filter options} {
     # Dummies sit wholly on VSS and the parasitic is 1 aF, so the circuit is
     # the schematic's. A dummy on XP or RG would move f0 by about 0.1%,
     # because ZP copies every current that leaves XP, junctions included.
-    set devices [concat $resistor $capacitor]
+    set devices [concat $resistor $capacitor $lead]
     lappend devices [list D [list VSS VSS VSS VSS] "sg13_hv_nmos $::finger"]
     lappend devices [list D [list VSS VSS VSS VSS] "sg13_hv_nmos $::finger"]
     lappend devices [list D [list VSS VSS] "cap_cmim $::unit"]
@@ -245,13 +293,45 @@ proc cell_text {filter options} {
     return [join $lines \n]\n
 }
 
+# ----------------------------------------------------------------------------
+# Operating-point start of the transistor conveyor
+# ----------------------------------------------------------------------------
+# SPICE takes no .nodeset inside a .subckt, so the start values go in a file
+# of their own, named after the bench instance Xdut and the conveyor Xcc.
+# The conveyor's operating point needs gmin stepping at every corner. At
+# fs_cold three of them took 167 s bare, 71 s from these values and 5 s
+# with KLU as well.
+
+proc start_text {} {
+    set rule "* [string repeat - 76]"
+    set lines [list $rule "* fdccii_start.spice  Conveyor start values, written by gen_apf_ideal.tcl" $rule ""]
+    set values {
+        GP  2.04  GN  0.95  LP  2.05  GQ  2.8   LQ  2.32  PB  2.1
+        NB  0.92  TPA 0.6   TPB 0.6   TNA 0.6   TNB 0.6
+    }
+    set cards {}
+    foreach {net value} $values {
+        lappend cards "v(xdut.xcc.$net)=$value"
+    }
+    lappend lines ".nodeset [join [lrange $cards 0 5]]" ".nodeset [join [lrange $cards 6 end]]"
+    lappend lines ".nodeset v(xdut.XP)=1.65 v(xdut.XN)=1.65 v(xdut.ZP)=1.65" ".option klu"
+    return [join $lines \n]\n
+}
+
 foreach filter ${-filters} {
     if {$filter ni {inv ninv}} {
         puts stderr "gen_apf_ideal: filters are inv and ninv"
         exit 2
     }
+}
+foreach filter ${-filters} {
     set path [file join ${-out} apf_${filter}_ideal.spice]
     set channel [open $path w]
     puts -nonewline $channel [cell_text $filter $options]
+    close $channel
+}
+if {${-conveyor} eq "transistor"} {
+    set channel [open [file join ${-out} fdccii_start.spice] w]
+    puts -nonewline $channel [start_text]
     close $channel
 }

@@ -5,7 +5,7 @@
 # Usage: benches/study/run_bench.sh BENCH CORNER CELL FILE...
 # BENCH is ac, thd or dc, CORNER a name of signoff/apf_inv.limits.toml (tt,
 # ss_hot, ff_cold ...), and the FILEs together form the netlist. RUN_DIR,
-# CAP (typ, bcs, wcs), SEED and VDD override the defaults.
+# CAP (typ, bcs, wcs), SEED, VDD and TIMEOUT (seconds) override the defaults.
 set -euo pipefail
 
 if [ $# -lt 4 ]; then
@@ -49,4 +49,15 @@ export SIGNOFF_DIR=$dir SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/ce
 export SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp
 export SIGNOFF_SEED=${SEED:-}
 cd "$root"
-exec tclsh "benches/apf_$bench.tcl" "$cell"
+
+# Time-out of the whole bench
+# The ngspice runner waits without a bound, and an operating point of the
+# transistor conveyor can stall in gmin or source stepping. timeout signals
+# its whole process group, so ngspice stops with the bench.
+limit=${TIMEOUT:-1800}
+status=0
+timeout --kill-after=10 "$limit" tclsh "benches/apf_$bench.tcl" "$cell" || status=$?
+if [ "$status" -eq 124 ] || [ "$status" -eq 137 ]; then
+    echo "run_bench.sh: $bench at $corner stopped after $limit s" >&2
+fi
+exit "$status"
