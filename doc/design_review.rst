@@ -99,7 +99,7 @@ bench.
      - Y1 and Y2 are gates, so each Y pair sees the full +/-100 mV of a 200 mVpp input. A pair sized for offset (16 fingers, 40 uA) keeps only a third of its gm at the peaks at -25 C, so an Xn path that just meets 150 MHz has a lag that varies threefold in each cycle and the conveyor alone can miss the THD row.
      - high
      - A conveyor target for the Y pair gm at +/-100 mV, a ``-series`` option for ``kuma::pair``, and THD on the transistor-level conveyor with a linear resistor before the resistor study.
-     - open: the fdccii THD bench with a linear resistor; listed under the ``thd`` rows of ``signoff/pending``
+     - The Y pairs of ``fdccii`` are strings of three fingers (``kuma::pair -series``), and ``make corners-ypairs4_steer`` shows the four-high ``ypairs4`` keeping 0.913 to 0.955 of its gm at +/-100 mV at the 11 corners (``doc/pair_offset.md``, section 7). The ``fdccii_ygm`` bench prints the ratio of the conveyor's own pairs at every corner as the stretch row ``ygm``. THD with a linear resistor was run (``doc/fdccii.md``, section 8) and misses its target; see F2 below.
    * - S2
      - The ``ac`` bench takes C from every cap_cmim unit on Zp, but the upper divider capacitor C1 loads Zp only through its series value (0.425 C1 at a ratio of 0.575). With C1 = 1 pF and 4.575 pF grounded, the true C is 5.0 pF and the bench uses 5.575 pF, so a filter 15% low reads -5% and a perfect one reads +11.5%.
      - high
@@ -158,7 +158,7 @@ the part of the work that will.
      - A stand-in Xp stage into 5 kohm is 68 + j430 ohm at 6.366 MHz, and |H| peaks 1.0 dB to 1.5 dB.
      - high
      - A lead capacitor across R_M of about (L_Xp + L_Xn)/R_M^2, and a port inductance target.
-     - open: the conveyor bench printing R and L of each port at every corner
+     - The ``fdccii_port`` bench prints R and L of each port and L net of a four-unit lead at every corner (stretch rows ``rx_sum`` and ``lx_net`` of ``signoff/apf_inv.toml``). The lead of four cmim units is part of the plan (``doc/fdccii.md``, section 6). The gain rows on the filter are open with the filter schematics.
    * - Q3
      - 880 tuned offset samples at 22 steps of 0.63 s take 3.4 core-hours.
      - high
@@ -168,18 +168,86 @@ the part of the work that will.
      - A unit PMOS load at 40 uA adds 2.8 mV to 3.6 mV sigma at the input of a series pair, and the offset total reaches 12 mV at 3 sigma.
      - medium
      - Loads built to keep their share under 1 mV, and listed in the budget.
-     - open: the conveyor offset run of 40 samples
+     - The XP load ``lpm`` is built of strings of three fingers, and the 40-sample ``fdccii_offset`` row of ``signoff/apf_inv.toml`` measures the conveyor's output offset at tt, ss_hot and ff_cold (``doc/fdccii.md``, section 7).
    * - Q5
      - A 7 by 6 row at ff_cold keeps 5 dB of THD margin only from k = 1.09 to 1.185.
      - medium
      - k on the extracted block must be 1.14 +/- 0.04.
      - open: the k study rerun at the chosen size, and k on the extracted filter
 
-4. Parts without a review
+4. Review of the conveyor plan
+==============================
+
+The circuit plan of ``doc/fdccii.md`` and its netlist were given, with the
+requirements and the architecture, to a reader who had no part in them. The
+cases below are the findings, each shown by a simulation of the conveyor in
+filter I (40 cmim units, a four-unit lead across R_M, 0.5 pF on XN, 10 uA
+bias). The plan was changed where the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With R_M above about 8 kohm the XP loop has no phase margin (PM 11 deg to 29 deg at 4995 ohm, -18 deg to -27 deg at 20 kohm, -36 deg to -40 deg at 1 Mohm, all 11 corners). A 10 mV step with R_M at 100 kohm or 1 Mohm makes XP oscillate at 2.3 Vpp to 2.6 Vpp at tt and ss_hot. Every tuning probe at low VC and a power-up before VC is set put the filter in this state.
+     - high
+     - No fix yet. A Miller capacitor on XP is copied into ZP, matched capacitors on XP and ZP made the distortion worse, and a larger quiescent current lowered the margin (``doc/fdccii.md``, section 9). The XP loop must be compensated for an open port without drawing compensation current from XP.
+     - open: ``release:fdccii:open_port`` in ``signoff/pending``. The ``fdccii_ring`` bench prints the ring of XP after a step with R_M open at every corner (stretch row ``ring``).
+   * - F2
+     - Filter I with the transistor conveyor and a linear tuned resistor gives -32.6 dB (ss_hot) to -36.2 dB (ff_cold), against -50 dB for the conveyor's share and -40 dB for the filter row. The second harmonic dominates and grows with amplitude.
+     - high
+     - No fix yet. The error comes from the XP follower's loop gain of about eight at f0. Two further attempts are recorded in ``doc/fdccii.md``, section 9.
+     - The THD runs of ``doc/fdccii.md``, section 8, at 11 corners. Open: ``release:fdccii:thd`` and the ``thd`` rows of the filters.
+   * - F3
+     - With an ideal resistor |H| at 20 MHz reaches 1.05 dB (filter I) and 1.11 dB (filter II) at ss_hot, and filter II passes 1 dB at fs_hot, tt_hot and sf_hot. The port inductance grows from cold to hot, and one fixed lead cannot cover both ends.
+     - high
+     - No fix yet, tied to F1. The lead of four units is the best of three to five units.
+     - The ``ac`` preview of ``doc/fdccii.md``, section 8 (1.040 dB at ss_hot for filter I). Open: ``release:fdccii:gain`` and the ``gain_high`` rows of the filters.
+   * - F4
+     - The tuned R is 4527 ohm to 4720 ohm against 4995 ohm, so f0 lies 5.5 % to 9.4 % below 1/(2 pi R C), which implies 280 ohm to 470 ohm of port resistance against the plan's 150 ohm.
+     - medium
+     - The f0_rc row (+/-10 %) holds in the preview. R_M of the filters is sized from the tuned R, not from 1/(2 pi f0 C), which raises VC at f0 and is counted in the VC headroom of the resized R_M.
+     - The ``fdccii_port`` bench (stretch row ``rx_sum``) and the ``ac`` preview (-5.0 % to -8.8 %). The resized R_M is open with the filter schematics.
+   * - F5
+     - The fault ``bias_mirror_tripled`` (``bpb`` at three times W) gives a conveyor supply of 938 uA (ss_cold) to 1060 uA (ff_hot). The currents grow by 2.4 to 2.8 times, not 3, because the tripled output and the class AB cell leave saturation, so the 1 mA row is broken only at the hot corners and at tt.
+     - medium
+     - The filter adds its bootstrap and servo, which the fault triples as well. The fault entry names the run that catches it, or the fault stays in as a listed miss with the figure it reached; the design is not weakened for it.
+     - open: the ``bias_mirror_tripled`` fault entry with the filter layouts (``release:fault:bias_mirror_tripled``).
+   * - F6
+     - 40 mismatch samples give 3 sigma of 9.0 mV (tt), 8.4 mV (ss_hot) and 9.75 mV (ff_cold), and 10.24 mV with the mean at ff_cold, against the 10 mV target. The copy term is about 2.2 mV sigma, not the 1.2 mV of the hand budget.
+     - medium
+     - The budget of ``doc/fdccii.md``, section 5, now quotes the measured terms. More fingers in ``zpp`` and ``zpn`` would lower the copy term but load GP and GN, which F1 forbids for now.
+     - The stretch row ``fdccii_offset`` of ``signoff/apf_inv.toml`` (40 samples at tt, ss_hot and ff_cold).
+   * - F7
+     - With ``ypb`` device B at half width the mean offset moves to 68 mV to 75 mV while sigma stays 4.3 mV, so three times the sample sigma alone (13 mV) would pass the 15 mV row.
+     - medium
+     - None needed. signoff judges the ``3sigma`` statistic about the mean, so the printed figure is the mean plus or minus three sigma (``ypair_offset`` of ``signoff/kuma.toml`` prints -4.68 mV).
+     - open: the ``ypair_half_width`` fault entry with the filter layouts.
+   * - F8
+     - The architecture's command table reads ``-nf N`` as N units of S fingers, so ``-nf 24 -series 3`` would be 72 fingers; ``-cascode`` rows and ``kuma::resistor`` are not in the architecture's command table; the plan counted 420 fingers where the netlist has 440.
+     - low
+     - ``kuma::pair -nf`` counts the fingers of a device at any ``-series`` (the same-gate-area reading of section 5.1 of the architecture), which the README states. ``-cascode`` rows and ``kuma::resistor`` are package commands with their own cases. The count in ``doc/fdccii.md`` is corrected to 440.
+     - The series cases of ``tests/test_kuma_plan.tcl`` and ``tests/test_fdccii_schematic.sh``, which compares the netlist with the device table.
+   * - F9
+     - The XN load output ``lqo`` keeps 46 mV of saturation margin at ss_hot with VIN 100 mV above REF, and 14 mV (ss_hot), 50 mV (sf_hot) and 67 mV (ss_cold) at the peaks of a 200 mVpp input at f0.
+     - low
+     - No fix yet. A follower of 16 fingers with a load of 8 fingers a side gave 0.18 V at ss_hot but raised the hot-corner gain peak of a fixed-R filter from 0.79 dB to 1.11 dB.
+     - ``make corners-fdccii_headroom``. Open: ``release:fdccii:lqo_headroom``.
+   * - F10
+     - The tuning search brackets VC from 0 V to 5 V while the VC pin is rated 0 V to 3.3 V.
+     - low
+     - None. The 5 V probe exists only in the bench so that a VC above 3.3 V is printed with its value, and any tuned VC above 3.3 V fails ``f0_reach``.
+     - The ``double_c`` case of ``tests/test_filter_benches.sh`` (vc_f0 printed above 3.3 V).
+
+5. Parts without a review
 =========================
 
 The gate servo of ``rmres`` was added to the design after the plan's review
-and has had no review of its own. The transistor-level conveyor has not been
-planned yet. Both stay open under ``release:design_review`` in
-``signoff/pending`` until each has been given, with the requirements, to a
-reader who had no part in it.
+and has had no review of its own. It stays open under
+``release:design_review`` in ``signoff/pending`` until it has been given,
+with the requirements, to a reader who had no part in it.

@@ -63,7 +63,7 @@ each.
 | XP path pairs, two tails | `ypa`, `ypb`, `tailp` | 2 x 40 uA |
 | XN path pairs, two tails | `yna`, `ynb`, `tailn` | 2 x 40 uA |
 | XP output and ZP copy, quiescent | `zpp`, `zpn` | 20 uA + 20 uA |
-| XN follower sink | `ntm` | 70 uA |
+| XN follower sink | `ntm` | 70 uA (84 uA as built, see section 7) |
 | total | | about 390 uA |
 
 The supply row of the conveyor is 400 uA, within the 500 uA that the plan
@@ -113,7 +113,9 @@ The pairs map onto `kuma::pair -nf 24 -series 3 -pattern ABBA`, the mirrors
 onto `kuma::mirror` (`-series` where S is above one, `-cascode` for the gate
 rows whose branches keep their own drains), the single devices and diode
 stacks onto `kuma::resistor` rows (two strings a unit), and `ccq` onto
-`kuma::caparray`. The conveyor holds 420 fingers and two cmim units.
+`kuma::caparray`. The conveyor holds 440 fingers and two cmim units.
+`kuma::pair -nf` counts the fingers of a device at any `-series`, so a pair
+of strings of three keeps the gate area of a plain pair of the same count.
 
 ## 4. Headroom
 
@@ -151,7 +153,7 @@ table below lists the least margin |VDS| - |VDSsat| of that finger over the
 
 The XN load output `lqo` is the tight one. Its drain is the follower gate GQ,
 which sits a follower threshold with body effect above XN, and at ss_hot
-with XN 100 mV above REF it keeps only 46 mV. Section 10 lists it.
+with XN 100 mV above REF it keeps only 46 mV. Section 11 lists it.
 
 ## 5. Offset
 
@@ -171,7 +173,11 @@ gm of each group.
 | ZP copy error (`zpp`, `zpn`, 20 uA) times 4.7 kohm | 1.2 mV |
 | total, 3 sigma | 7 mV |
 
-The 40-sample run of section 7 measures it.
+The plan's review measured 9.0 mV at tt, 8.4 mV at ss_hot and 9.75 mV at
+ff_cold at 3 sigma over 40 samples. The XP path term agreed with the hand
+figure (2.0 mV sigma), and the copy term was about 2.2 mV, nearly twice the
+estimate, because `zpp` and `zpn` hold only six fingers a device. The
+40-sample row of section 7 is the conveyor's own figure.
 
 ## 6. Loops and port impedance
 
@@ -192,8 +198,52 @@ the commands that made them are entered here once the benches run.
 
 ## 8. Distortion with a linear resistor
 
-The THD of filter I with this conveyor and a linear resistor is entered here
-once it has been run.
+Filter I was run with this conveyor, the 40-unit 5 pF array, a lead of four
+cmim units across the resistor, 0.5 pF on VOUT and, in the bench only, a
+linear resistor of 0.1 mS per volt of VC that the tuning search sets to f0.
+The cell and the run are made by the commands below, one run folder a
+corner, on the conveyor netlist of commit fcfbc4e.
+
+    tclsh benches/study/gen_apf_ideal.tcl -out build/thd/cells/t_tun_l4 -conveyor transistor -tunable 1 -lead 4
+    RUN_DIR=build/thd/runs/thd_CORNER benches/study/run_bench.sh thd CORNER apf_inv build/xschem/fdccii.spice build/thd/cells/t_tun_l4/apf_inv_ideal.spice build/thd/cells/t_tun_l4/fdccii_start.spice
+
+The THD for 200 mVpp at f0 is listed below, against -50 dB for the
+conveyor's share. The same cell on the ideal conveyor gives -219 dB to
+-221 dB at every corner, so all of it comes from the conveyor.
+
+| corner | vc_f0 (V) | thd_db | fundamental (mV) |
+|---|---|---|---|
+| tt | 2.149 | -35.2 | 100.5 |
+| tt_cold | 2.128 | -35.8 | 98.9 |
+| tt_hot | 2.184 | -33.9 | 103.4 |
+| ss_cold | 2.141 | -35.3 | 99.2 |
+| ss_hot | 2.207 | -32.6 | 103.4 |
+| ff_cold | 2.119 | -36.2 | 98.5 |
+| ff_hot | 2.168 | -34.5 | 103.0 |
+| sf_cold | 2.132 | -35.7 | 98.9 |
+| sf_hot | 2.191 | -33.6 | 103.2 |
+| fs_cold | 2.126 | -35.9 | 99.0 |
+| fs_hot | 2.179 | -34.1 | 103.5 |
+
+Filter II gives -35.9 dB at tt, -32.5 dB at ss_hot and -37.2 dB at ff_cold.
+The target is missed at every corner by 14 dB to 17 dB, and the filter's own
+-40 dB row is missed as well. The second harmonic dominates (-33.4 dBc to
+-39.0 dBc at the output, against -40.1 dBc to -42.1 dBc for the third).
+
+The error enters at the XP follower. At tt, v(XP) - v(VIN) holds 11.9 mV of
+fundamental with 2.0 mV of second and 1.5 mV of third harmonic, while GP
+swings 188 mV with 51 mV of second harmonic. The follower's loop gain at
+6.4 MHz is only about eight (crossover 40 MHz to 70 MHz), so the class AB
+stage's curvature under the 30 uA to 40 uA that R_M carries is suppressed by
+no more than that. Driven alone at a tenth of f0, the same port gives
+-52.6 dB, and at half amplitude -37.7 dB. The XN path adds a share of
+comparable size.
+
+The same runs with the plain finger R_M (3 in series, 2 in parallel) preview
+the small-signal rows. |H| stays within +1 dB at every corner but ss_hot
+(1.040 dB), with 0.83 dB to 0.96 dB at the other hot corners, and
+f0_rc_error_pct lies between -5.0 % and -8.8 %. The lead of four units is
+the best of three, four and five units.
 
 ## 9. Design attempts
 
@@ -229,8 +279,31 @@ within -0.28 dB and +0.79 dB at all 11 corners. The remaining spread
 follows the mobility, because L is set by two gm values that both fall from
 cold to hot, and a fixed lead cancels it at one temperature only.
 
-## 10. Open points
+Two further attempts at the distortion were made on the development
+netlist after the review of section 10. Output and copy devices of four and
+six strings (40 uA and 60 uA quiescent) took the THD at tt from -35.5 dB to
+-37.5 dB and -38.1 dB, and at ss_hot to -36.5 dB and -37.7 dB, while the
+phase margin of the XP loop at 5 kohm fell from 24 deg to 17 deg and 14 deg.
+Matched Miller capacitors of 60 fF and 120 fF from XP and from ZP to GP and
+GN made it worse (-32.8 dB and -30.3 dB at tt). The distortion is set by the
+XP loop's gain at f0, which these steps do not raise.
 
-The points below are not met or not built yet.
+## 10. Review
+
+The plan was given, with the requirements, to a reader who had no part in
+it. Its ten findings (F1 to F10), with their failing cases, fixes and the
+runs that cover them, are in section 4 of `doc/design_review.rst`. Three are
+high and stay open: the XP loop is unstable with R_M open (F1), the THD with
+a linear resistor misses its target (F2, section 8) and |H| passes 1 dB at
+the hot corners (F3). All three come from the bandwidth of the XP loop.
+
+## 11. Open points
+
+The points below are not met or not built yet, each with a row of
+`signoff/pending`.
+- The XP loop has no phase margin with R_M open (review case F1).
+- THD with a linear resistor is -32.6 dB to -36.2 dB against -50 dB (F2).
+- |H| reaches 1.04 dB at ss_hot in the filter preview (F3).
 - The XN load output `lqo` keeps 46 mV of saturation margin at ss_hot with
-  XN 100 mV above REF.
+  XN 100 mV above REF (F9).
+- The conveyor's layout is drawn with the filter layouts.
