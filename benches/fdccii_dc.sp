@@ -1,0 +1,37 @@
+fdccii supply current and offsets in the filter-I DC connection
+* ----------------------------------------------------------------------------
+* fdccii_dc.sp  Supply current and offsets of fdccii
+* ----------------------------------------------------------------------------
+
+* device under test
+Xdut REF REF REF ZP XP XN ZP IBIAS VDD VSS fdccii
+
+* supply, reference and bias
+Vvss  VSS   0     0
+Vvdd  VDD   0     {vdd}
+Vref  REF   0     {vdd/2}
+Ibias VDD   IBIAS 10u
+
+* filter-I connection, ideal R_M and C
+Rm    XP    XN    4.7k
+Cz    ZP    VSS   5p
+Cxn   XN    REF   0.5p
+
+* The cold corners can hang in gmin stepping without these.
+.nodeset v(xdut.gp)=2.04 v(xdut.gn)=0.95 v(xdut.lp)=2.05 v(xdut.gq)=2.8 v(xdut.lq)=2.32
+.nodeset v(xdut.pb)=2.1 v(xdut.nb)=0.92 v(xdut.tpa)=0.6 v(xdut.tpb)=0.6 v(xdut.tna)=0.6 v(xdut.tnb)=0.6
+.nodeset v(xp)=1.65 v(xn)=1.65 v(zp)=1.65
+
+* The Zp loop holds the Zp current at zero, so Xn - Xp is the copy error
+* of Zp times R_M. The VDD source also feeds IBIAS.
+.control
+set num_threads=1
+op
+let idd_ua         = -i(vvdd) * 1e6
+let offset_mv      = (v(xn) - v(ref)) * 1000
+let xp_offset_mv   = (v(xp) - v(ref)) * 1000
+let copy_offset_mv = (v(xn) - v(xp)) * 1000
+print idd_ua offset_mv xp_offset_mv copy_offset_mv
+.endc
+
+.end
