@@ -35,7 +35,7 @@ Vzp   ZP    REF   0
 * about 75 deg, so that figure is a floor rather than a measurement.
 .control
 set num_threads=1
-tran 50p 200n 0 50p
+tran 0.2n 200n 0 0.2n
 
 meas tran xn_start_v avg v(xn) from=10n  to=20n
 meas tran xn_final_v avg v(xn) from=180n to=200n

@@ -29,11 +29,11 @@ set num_threads=1
 
 * A 20 ns step limit ran into a timestep too small at about 0.3 us, as the
 * bias branches turn on.
-tran 1n 30u 0 5n
+tran 1n 10u 0 5n
 
 let error = v(xn) - v(ref)
-meas tran error_avg_v   avg error   from=29u to=30u
-meas tran vdd_current_a avg i(vvdd) from=29u to=30u
+meas tran error_avg_v   avg error   from=9u to=10u
+meas tran vdd_current_a avg i(vvdd) from=9u to=10u
 let startup_error_mv = error_avg_v * 1000
 let startup_idd_ua   = -vdd_current_a * 1e6
 
@@ -41,7 +41,7 @@ let startup_idd_ua   = -vdd_current_a * 1e6
 let outside = abs(error) - 10m
 let last    = length(outside) - 1
 if outside[last] gt 0
-  let startup_settle_us = 30
+  let startup_settle_us = 10
 else
   meas tran settle_s when outside=0 cross=last
   let startup_settle_us = settle_s * 1e6

@@ -56,7 +56,7 @@ The package commands are listed below.
 
 | command | builds |
 |---|---|
-| `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies, optionally built of strings of fingers in series (`-series`) |
+| `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies, optionally built of strings of fingers in series (`-series`; `-nf` counts the fingers of each device) |
 | `kuma::mirror` | a mirror whose branches hold unit counts in a ratio, optionally interdigitated, series-stacked (`-series`) or as the common-gate row of a cascode (`-cascode`) |
 | `kuma::resistor` | a triode MOS resistor row, units of fingers in series (`-series`) and in parallel (`-units`) |
 | `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units |
@@ -94,7 +94,19 @@ its own ptap ring.
 | rmres_st | mirror | hv_nmos, {1 1}, interdigitated, the tail of the gate servo |
 | rmres | stack | the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch` |
 
-## 5. Open items
+## 5. Blocks
+
+The conveyor `fdccii` is the first block at transistor level. Its
+schematic `xschem/fdccii.sch` is typed out by `xschem/make_fdccii.tcl` from
+the device table that the plan `doc/fdccii.md` explains, and every group of
+that table is one of the structures above. `signoff/apf_inv.toml` includes
+the locked limits of filter I and holds the conveyor's benches
+(`benches/fdccii_*.sp`) with a stretch row for each conveyor target. Until
+the conveyor is laid out with the filters, those rows are judged on the
+schematic netlist, and CI runs the configuration whole and prints them. The
+filter rows of filter I stay in `signoff/pending` until the filter is built.
+
+## 6. Open items
 
 Every specification row, cell and fault that is not yet built or met is a row
 of `signoff/pending`, which CI prints. No release is cut while it holds a row.

@@ -193,8 +193,117 @@ cancels most of it, and the gain rows hold the rest.
 
 ## 7. Figures
 
-The conveyor benches, their figures against the targets at 11 corners, and
-the commands that made them are entered here once the benches run.
+The benches are sign-off decks (`benches/fdccii_*.sp`) entered in
+`signoff/apf_inv.toml`, which includes the locked limits of filter I and
+holds a stretch row for each conveyor target. Each deck instantiates
+`fdccii` by name, so the same decks run on the extracted conveyor once it is
+laid out. Every port is loaded as the filter loads it (4.7 kohm to REF on
+each X port, 0.5 pF on XN, ZP held at REF) unless the table says otherwise,
+and every deck starts the operating point from node sets of the internal
+nets. The benches and their figures are listed below.
+
+| bench | analysis | figures |
+|---|---|---|
+| `fdccii_alpha` | AC, 1 MHz to 5 GHz, Y1 driven | alpha_pole_mhz, alpha_gain_db and alpha_phase_deg at 6.366 MHz, alpha_peak_db |
+| `fdccii_beta` | AC, Y1 to XP and Y4 to XN | betap_pole_mhz, betan_pole_mhz, peaks |
+| `fdccii_pm` | 10 mV step on Y4 | xn_overshoot_pct, xn_pm_deg |
+| `fdccii_port` | AC at 6.366 MHz, 1 A into each X port | rxp_ohm, lxp_uh, rxn_ohm, lxn_uh, rx_sum_ohm, lx_net_uh, c_lead_ff |
+| `fdccii_rzp` | AC at 100 kHz into ZP, Y4 held at REF | rzp_kohm (rzp_loop_kohm with Y4 on ZP) |
+| `fdccii_range` | DC, -110 uA to +110 uA out of each X port | x_current_ua and its four directions |
+| `fdccii_ygm` | AC at 6.366 MHz, loop pair steered by +/-100 mV | ygm_ratio and its four cases |
+| `fdccii_dc` | operating point, filter I at DC | idd_ua, offset_mv, xp_offset_mv, copy_offset_mv |
+| `fdccii_startup` | supply ramp from 0 V in 1 us, 10 us | startup_error_mv, startup_idd_ua, startup_settle_us |
+| `fdccii_ring` | 10 mV step, filter I with R_M at 1 Mohm | ring_mv |
+
+A pole is the first frequency at which the response falls 3 dB below its
+1 MHz value or lags 45 deg. alpha rises with frequency (a lead of 1.6 deg at
+6.4 MHz and a peak of 14 dB to 17 dB near 1 GHz to 2 GHz), because ZP also
+copies the current of the XP node's own capacitance, so alpha_pole_mhz is
+printed as 5000, the end of the sweep. The phase margin of XN follows from
+the step's overshoot by the two-pole model, with the overshoot floored at
+0.01 %, so it cannot read above about 75 deg. R_Zp is ZP's own output
+resistance with Y4 held at REF. With Y4 on ZP, as in the filter, the loop
+copies the R_M current and ZP reads about 4.9 kohm. x_current_ua is the
+least current, either way out of either port, for which the port stays
+within 20 mV of its zero-current value and the ZP copy within 5 %, printed
+as 100 where that holds up to 100 uA. ygm_ratio takes the loop pair's gm
+from the follower's phase lag at 6.366 MHz, which is inversely proportional
+to it in the one-pole region of the loop.
+
+The figures below were made by `signoff run signoff/apf_inv.toml` on the
+schematic netlist at commit 71ad222 (4 min 29 s wall on 8 cores, 33
+core-minutes). The command `signoff sim signoff/apf_inv.toml BENCH
+--schematic` prints any one bench at all 11 corners.
+
+| figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| alpha_pole | MHz | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 | 5000 |
+| alpha phase at 6.366 MHz | deg | 1.612 | 1.629 | 1.599 | 1.598 | 1.571 | 1.663 | 1.629 | 1.610 | 1.582 | 1.649 | 1.617 |
+| betap_pole | MHz | 51.08 | 60.75 | 40.17 | 56.99 | 38.03 | 64.66 | 42.35 | 60.52 | 39.95 | 60.93 | 40.37 |
+| betan_pole | MHz | 52.10 | 58.76 | 43.90 | 56.25 | 42.15 | 61.45 | 45.81 | 57.71 | 43.16 | 59.86 | 44.68 |
+| xn_pm | deg | 62.68 | 61.34 | 64.48 | 62.27 | 65.37 | 60.41 | 63.57 | 61.78 | 64.89 | 60.89 | 64.05 |
+| R_Xp | ohm | 64.99 | 60.33 | 70.71 | 64.54 | 74.16 | 56.58 | 67.65 | 57.89 | 67.94 | 63.05 | 73.78 |
+| L_Xp | uH | 9.418 | 7.678 | 12.53 | 8.311 | 13.42 | 7.102 | 11.72 | 7.734 | 12.64 | 7.627 | 12.43 |
+| R_Xn | ohm | 28.18 | 21.68 | 40.98 | 26.68 | 53.26 | 18.64 | 33.52 | 23.55 | 45.55 | 20.16 | 37.26 |
+| L_Xn | uH | 1.969 | 1.589 | 2.662 | 1.702 | 2.828 | 1.477 | 2.490 | 1.636 | 2.731 | 1.540 | 2.589 |
+| rx_sum | ohm | 93.17 | 82.01 | 111.7 | 91.21 | 127.4 | 75.22 | 101.2 | 81.44 | 113.5 | 83.22 | 111.0 |
+| lx_net | uH | 0.332 | -1.787 | 4.135 | -1.040 | 5.192 | -2.475 | 3.146 | -1.684 | 4.311 | -1.886 | 3.962 |
+| rzp | kohm | 1274 | 1173 | 1421 | 1242 | 1495 | 1109 | 1353 | 1174 | 1424 | 1173 | 1419 |
+| x_current | uA | 84.16 | 85.53 | 82.65 | 84.06 | 81.52 | 87.12 | 83.88 | 85.00 | 82.25 | 86.10 | 83.08 |
+| ygm | ratio | 0.825 | 0.785 | 0.870 | 0.790 | 0.873 | 0.781 | 0.866 | 0.787 | 0.871 | 0.784 | 0.868 |
+| fdccii_supply | uA | 395.8 | 396.4 | 395.7 | 387.9 | 388.9 | 405.5 | 402.9 | 394.9 | 394.4 | 398.1 | 397.0 |
+| ring | mV | 2561 |  |  |  | 2507 | 2776 |  |  |  |  |  |
+
+The 40-sample offset row (fixed seeds, 3 sigma about the mean) reads
+9.45 mV at tt, 9.08 mV at ss_hot and 9.95 mV at ff_cold, inside the 10 mV
+target at all three. Started from an unpowered state at ss_cold, the worst
+corner for start-up, XN settles within 0.58 mV of REF (its DC offset) about
+1.03 us after the supply ramp begins. With R_M open, XP swings 2.5 V to
+2.8 V, which is review case F1.
+
+The targets are compared below. The four targets that are missed, and the
+ring, stay in `signoff/pending` as `release:fdccii` rows.
+
+| target | limit | worst figure | result |
+|---|---|---|---|
+| pole of alpha | at least 500 MHz | above 5 GHz | met |
+| pole of beta, XP path | at least 250 MHz | 38.0 MHz (ss_hot) | missed |
+| pole of beta, XN path, into 4.7 kohm and 0.5 pF | at least 150 MHz | 42.1 MHz (ss_hot) | missed |
+| phase margin of XN | at least 60 deg | 60.4 deg (ff_cold) | met |
+| R_Xp + R_Xn at 6.4 MHz | under 150 ohm | 127.4 ohm (ss_hot) | met |
+| L_Xp + L_Xn net of the lead | within +/-2 uH | -2.48 uH (ff_cold), 5.19 uH (ss_hot) | missed |
+| R_Zp | at least 500 kohm | 1109 kohm (ff_cold) | met |
+| X current without clipping | +/-60 uA | 81.5 uA (ss_hot) | met |
+| Y pair gm at +/-100 mV | at least 0.7 | 0.781 (ff_cold) | met |
+| supply current | at most 400 uA | 405.5 uA (ff_cold) | missed |
+| output offset, 3 sigma, 40 samples | under 10 mV | 9.95 mV (ff_cold) | met |
+| start-up at ss_cold | within 10 mV | 0.58 mV | met |
+
+The betas and the port inductance miss for the reason of section 8. The
+follower loops cross over at 40 MHz to 70 MHz, so the poles sit there, and
+L follows the mobility from cold to hot, so a fixed lead of four units
+cancels it only near tt. The supply misses by 1.4 % at ff_cold, where the
+tails run 4 % above their 40 uA.
+
+Each kind of figure was compared once with a hand figure or a second
+simulation, as listed below. The second simulations are study decks run by
+`make schematics study-NAME` at tt.
+
+| figure | bench value (tt) | check | check value |
+|---|---|---|---|
+| ygm_ratio | 0.825 (+100 mV), 0.873 (-100 mV) | `fdccii_ygm_drain`: gm of the loop pair from its drain currents | 0.851 at both signs, gm 226 uS |
+| lxp_uh, rxp_ohm | 9.418 uH, 65.0 ohm | `fdccii_port_gain`: R_L (1/beta - 1) from the follower gain | 9.448 uH, 52.5 ohm |
+| betap_pole_mhz | 51.1 MHz | first-order pole (R_L + R_Xp)/(2 pi L_Xp) from the port bench | 80.5 MHz |
+| xn_pm_deg | 62.7 deg | loop broken at the XN pair's gate in the plan's review (`doc/design_review.rst`, section 4) | 54 deg to 59 deg |
+| x_current_ua | 84.2 uA (XN sinking) | the XN sink current at the operating point, 14 fingers of `ntm` | 83.9 uA |
+| idd_ua | 395.8 uA | sum of the branch currents of section 2 | about 390 uA |
+| offset_mv, 3 sigma | 9.45 mV | hand budget of section 5 | 7 mV |
+| startup_error_mv | 0.580 mV (ss_cold) | offset_mv of `fdccii_dc` at ss_cold | 0.580 mV |
+| alpha_phase_deg | +1.61 deg | atan(2 pi f R_L C_XP) for the XP node's 148 fF | the same by construction |
+
+The first-order beta pole lies 58 % above the bench value because the port
+is no pure inductance near the loop's crossover. The alpha phase was not
+checked independently, so the last row only shows what the lead means.
 
 ## 8. Distortion with a linear resistor
 

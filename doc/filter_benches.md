@@ -163,6 +163,9 @@ from ZP to VSS. The options of the generator are listed below.
 | -linear | none | a linear resistor in place of the fingers |
 | -outpoles | none | two equal poles after XN, outside the loop |
 | -style | schematic | `extracted` writes one flat cell, renumbered and renamed |
+| -conveyor | ideal | `transistor` instantiates the `fdccii` schematic with its IBIAS pin and writes `fdccii_start.spice` (node sets and `.option klu`), which is given to `run_bench.sh` as the last file |
+| -tunable | 0 | 1 makes R_M a linear conductance of 0.1 mS per volt of VC |
+| -lead | 0 | cmim units from XP to XN, which the `ac` bench does not count in C |
 | -filters, -out | inv ninv, beside the script | cells and folder |
 
 The committed cells use the defaults, which put the tuned VC at 3.23 V at
@@ -171,7 +174,8 @@ limits files.
 
     benches/study/run_bench.sh ac tt apf_inv benches/study/fdccii_ideal.spice benches/study/apf_inv_ideal.spice
 
-The script writes a header with the corner's `cornerMOShv` and `cornerCAP`
+`run_bench.sh` stops a run after `TIMEOUT` seconds (1800 by default) and
+exits 124. The script writes a header with the corner's `cornerMOShv` and `cornerCAP`
 sections (`cap_typ` unless CAP is set), the temperature and vdd, joins the
 files into the netlist, copies the kit's `.spiceinit` and runs the bench in
 `build/study/BENCH_CELL_CORNER`.
