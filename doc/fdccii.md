@@ -231,7 +231,8 @@ from the follower's phase lag at 6.366 MHz, which is inversely proportional
 to it in the one-pole region of the loop.
 
 The figures below were made by `signoff run signoff/apf_inv.toml` on the
-schematic netlist at commit 71ad222 (4 min 29 s wall on 8 cores, 33
+schematic netlist with the benches and configuration of commit 6dde227 (4 min
+29 s wall on 8 cores, 33
 core-minutes). The command `signoff sim signoff/apf_inv.toml BENCH
 --schematic` prints any one bench at all 11 corners.
 
