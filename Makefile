@@ -69,6 +69,7 @@ generated:
 	tclsh xschem/make_symbols.tcl -out build/generated/xschem build/generated/xschem/fdccii.sch
 	mkdir -p build/generated/study
 	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
+	tclsh benches/study/gen_fdccii_headroom.tcl build/generated/study/fdccii_headroom.sp
 
 # ----------------------------------------------------------------------------
 # Sizing table, committed as kuma/data/unit_triode.tsv

@@ -231,9 +231,8 @@ from the follower's phase lag at 6.366 MHz, which is inversely proportional
 to it in the one-pole region of the loop.
 
 The figures below were made by `signoff run signoff/apf_inv.toml` on the
-schematic netlist with the benches and configuration of commit 6dde227 (4 min
-29 s wall on 8 cores, 33
-core-minutes). The command `signoff sim signoff/apf_inv.toml BENCH
+schematic netlist with the benches and configuration of commit 6dde227
+(4 min 29 s wall on 8 cores, 33 core-minutes). The command `signoff sim signoff/apf_inv.toml BENCH
 --schematic` prints any one bench at all 11 corners.
 
 | figure | unit | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
