@@ -93,6 +93,9 @@ refuses subckt_stray_ends {.ends without .subckt} {spice::read_netlist [write st
 refuses subckt_unnamed    {.subckt without a name} {spice::read_netlist [write unnamed.spice ".subckt\n.ends\n"]}
 refuses subckt_twice      {.subckt a is defined twice} {spice::read_netlist [write twice.spice ".subckt a X\n.ends\n.subckt a X\n.ends\n"]}
 refuses subckt_unended    {ends inside .subckt a} {spice::read_netlist [write unended.spice ".subckt a X\nR1 X 0 1k\n"]}
+equals plain_subckts      [dict keys [dict get [spice::read_plain [write plain.spice ".subckt a X\nR1 X 0 1k\n.ends\n"]] subckts]] a
+refuses plain_loose       {can't read "Vtop A 0 1"} {spice::read_plain [write plainloose.spice ".subckt a X\n.ends\nVtop A 0 1\n"]}
+refuses plain_missing     {no netlist} {spice::read_plain [file join [file dirname $path] none.spice]}
 refuses subckt_garbled    {garbled card} {spice::read_netlist [write garbled.spice ".subckt a X\nR1 X\n.ends\n"]}
 
 exit [expr {$::failures > 0}]

@@ -24,15 +24,8 @@ set file [lindex $argv 0]
 # Netlist
 # ----------------------------------------------------------------------------
 
-if {![file readable $file]} {
-    fail 2 "ERROR: no netlist $file"
-}
-if {[catch {spice::read_netlist $file} netlist]} {
+if {[catch {spice::read_plain $file} netlist]} {
     fail 2 "ERROR: $netlist"
-}
-foreach card [dict get $netlist loose] {
-    lassign $card where words
-    fail 2 "ERROR: $where: can't read \"[join $words]\""
 }
 set subckts [dict get $netlist subckts]
 if {[dict keys $subckts] ne "fdccii"} {

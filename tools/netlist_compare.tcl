@@ -17,15 +17,8 @@ proc fail {code message} {
 # instance name dropped. Case is kept, so a net spelt in another case
 # differs, and m= stays a size, so one m=2 card is not two cards.
 proc read_structure {file} {
-    if {![file readable $file]} {
-        fail 2 "ERROR: no netlist $file"
-    }
-    if {[catch {spice::read_netlist $file} netlist]} {
+    if {[catch {spice::read_plain $file} netlist]} {
         fail 2 "ERROR: $netlist"
-    }
-    foreach card [dict get $netlist loose] {
-        lassign $card where words
-        fail 2 "ERROR: $where: can't read \"[join $words]\""
     }
     if {[dict get $netlist globals] ne {0 gnd}} {
         fail 2 "ERROR: $file: can't read .global"

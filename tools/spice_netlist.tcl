@@ -157,6 +157,20 @@ proc spice::element {card} {
 # Netlist
 # ----------------------------------------------------------------------------
 
+# A netlist of subcircuits only: a missing file or any card outside a
+# .subckt is an error
+proc spice::read_plain {path {case keep}} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set netlist [read_netlist $path $case]
+    foreach card [dict get $netlist loose] {
+        lassign $card where words
+        error "$where: can't read \"[join $words]\""
+    }
+    return $netlist
+}
+
 # Returns a dict: subckts (NAME -> dict ports params cards), globals, and
 # loose (dot cards and cards outside any .subckt, as read)
 proc spice::read_netlist {path {case keep}} {
