@@ -189,7 +189,8 @@ XN loop is a single gain stage into the source follower, with its pole set by
 capacitance over the product of the pair gm and the output gm, and L
 roughly follows the inverse of the mobility from ss_hot to ff_cold. A lead
 capacitor of four cmim units (about 0.5 pF) across R_M in each filter
-cancels most of it, and the gain rows hold the rest.
+cancels most of it near tt. The hot corners keep up to 1.04 dB of gain
+peak (section 8), because one fixed lead cannot follow the mobility.
 
 ## 7. Figures
 
