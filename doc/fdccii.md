@@ -67,7 +67,10 @@ each.
 | total | | about 390 uA |
 
 The supply row of the conveyor is 400 uA, within the 500 uA that the plan
-gives the whole filter. The current counts as measured by the `fdccii_dc`
+gives the whole filter. The gate servo of R_M needs 50 nA, a two-hundredth
+of the master current, which no single mirror step of unit fingers makes.
+The filter feeds it through a branch of its own from NT, so it is mirrored
+from `bmir` like every stage, and the conveyor keeps no output for it. The current counts as measured by the `fdccii_dc`
 bench are in section 7.
 
 ## 3. Device table
