@@ -196,18 +196,24 @@ linearity linearity_bad_corner 1 "" tt_warm && pass linearity_bad_corner
 # tools/cap_value.sh
 # ----------------------------------------------------------------------------
 
-# cap_value NAME WANT [FAKE]: committed cap5p against 40 kit units
-cap_value() {
+# exit_code NAME WANT FAKE COMMAND...: COMMAND's exact exit against WANT,
+# with the fake tools of FAKE first on the path when FAKE is not empty
+exit_code() {
     local name=$1 want=$2 path=$PATH got
-    [ -n "${3:-}" ] && path=$work/$3:$PATH
-    PATH=$path tools/cap_value.sh netlist/structures/cap5p.spice cap5p TOP 5004.9 1 "$work/$name" \
-        > "$work/$name.log" 2>&1
+    [ -n "$3" ] && path=$work/$3:$PATH
+    shift 3
+    PATH=$path "$@" > "$work/$name.log" 2>&1
     got=$?
     if [ "$got" -eq "$want" ]; then
         pass "$name"
     else
         miss "$name" "exit $got, wanted $want: $(tail -1 "$work/$name.log")"
     fi
+}
+
+# cap_value NAME WANT [FAKE]: committed cap5p against 40 kit units
+cap_value() {
+    exit_code "$1" "$2" "${3:-}" tools/cap_value.sh netlist/structures/cap5p.spice cap5p TOP 5004.9 1 "$work/$1"
 }
 
 cap_value cap_value_real 0
@@ -219,16 +225,7 @@ cap_value cap_value_exit_1 2 ngspice_exit_1
 
 # cap_divider NAME WANT [FAKE]: the committed divider case, ZP over G
 cap_divider() {
-    local name=$1 want=$2 path=$PATH got
-    [ -n "${3:-}" ] && path=$work/$3:$PATH
-    PATH=$path tclsh tools/cap_divider.tcl tests/cases/cap_value/divider.spice capdiv ZP G "$work/$name" \
-        > "$work/$name.log" 2>&1
-    got=$?
-    if [ "$got" -eq "$want" ]; then
-        pass "$name"
-    else
-        miss "$name" "exit $got, wanted $want: $(tail -1 "$work/$name.log")"
-    fi
+    exit_code "$1" "$2" "${3:-}" tclsh tools/cap_divider.tcl tests/cases/cap_value/divider.spice capdiv ZP G "$work/$1"
 }
 
 # A ratio printed by a tool that then crashed is no figure
