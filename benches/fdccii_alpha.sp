@@ -4,7 +4,7 @@ fdccii current gain from Xp to Zp over frequency
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut Y1 REF REF REF XP XN ZP IBIAS VDD VSS fdccii
+Xdut Y1 REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

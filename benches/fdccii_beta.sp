@@ -4,7 +4,7 @@ fdccii voltage gains from Y1 to Xp and from Y4 to Xn over frequency
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut Y1 REF REF Y4 XP XN ZP IBIAS VDD VSS fdccii
+Xdut Y1 REF REF Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

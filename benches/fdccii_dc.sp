@@ -4,7 +4,7 @@ fdccii supply current and offsets in the filter-I DC connection
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut REF REF REF ZP XP XN ZP IBIAS VDD VSS fdccii
+Xdut REF REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0
@@ -23,7 +23,8 @@ Cxn   XN    REF   0.5p
 .nodeset v(xp)=1.65 v(xn)=1.65 v(zp)=1.65
 
 * The Zp loop holds the Zp current at zero, so Xn - Xp is the copy error
-* of Zp times R_M. The VDD source also feeds IBIAS.
+* of Zp times R_M. The VDD source also feeds IBIAS, and the 5 uA servo
+* bias out of IBS flows to VSS, so it counts in the supply as in the filter.
 .control
 set num_threads=1
 op

@@ -4,7 +4,7 @@ fdccii impedance of the Xp and Xn ports at f0
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut REF REF REF REF XP XN ZP IBIAS VDD VSS fdccii
+Xdut REF REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

@@ -4,7 +4,7 @@ fdccii filter I with R_M open, ring of XP after a small step
 * ----------------------------------------------------------------------------
 
 * device under test in the filter I connection
-Xdut VIN REF REF ZP XP XN ZP IBIAS VDD VSS fdccii
+Xdut VIN REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

@@ -4,7 +4,7 @@ fdccii output resistance of Zp in the filter-I connection
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut REF REF REF Y4 XP XN ZP IBIAS VDD VSS fdccii
+Xdut REF REF REF Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

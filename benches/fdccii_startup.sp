@@ -4,7 +4,7 @@ fdccii power-up in the filter-I connection
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut REF REF REF ZP XP XN ZP IBIAS VDD VSS fdccii
+Xdut REF REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply ramp, reference and bias
 * The bias current ramps with the supply, so that the operating point at
@@ -33,6 +33,7 @@ tran 1n 10u 0 5n
 
 let error = v(xn) - v(ref)
 meas tran error_avg_v   avg error   from=9u to=10u
+* IBS is tied to VSS, so the 5 uA servo bias counts in the supply
 meas tran vdd_current_a avg i(vvdd) from=9u to=10u
 let startup_error_mv = error_avg_v * 1000
 let startup_idd_ua   = -vdd_current_a * 1e6

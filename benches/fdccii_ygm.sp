@@ -4,7 +4,7 @@ fdccii loop-pair gm under +/-100 mV steering, read from the phase lag at f0
 * ----------------------------------------------------------------------------
 
 * device under test
-Xdut Y1 Y2 Y3 Y4 XP XN ZP IBIAS VDD VSS fdccii
+Xdut Y1 Y2 Y3 Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 
 * supply, reference and bias
 Vvss  VSS   0     0

@@ -53,6 +53,10 @@ derive inner_shared          1 '/^XMypa_a_3_[12] /s/ypa_a_3_1/ypa_a_4_1/'
 # Sizes and ports
 derive finger_m2             1 '/^XMxnf_1_1 /s/ m=1$/ m=2/'
 derive ports_reordered       1 's/^(\.subckt fdccii) Y1 Y2 /\1 Y2 Y1 /'
+derive ports_no_ibs          1 's/^(\.subckt fdccii .* IBIAS) IBS /\1 /'
+
+# Servo bias string on another drain
+derive ibs_drain_moved       1 '/^XMpibs_1_4 /s/^XMpibs_1_4 IBS /XMpibs_1_4 NT /'
 
 # Unreadable netlists
 derive garbled               2 '/^XMbdio_1_1 /s/ l=0\.72u / l= /'

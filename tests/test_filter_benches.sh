@@ -125,6 +125,8 @@ generate tunable   -tunable 1
 generate lead      -filters inv -lead 4
 generate leadflat  -filters inv -lead 4 -style extracted
 generate fdccii    -conveyor transistor -tunable 1 -lead 4
+generate servo     -conveyor transistor -rmres servo
+generate bias      -rmres servo
 inv=$study/apf_inv_ideal.spice
 ninv=$study/apf_ninv_ideal.spice
 
@@ -144,12 +146,23 @@ else
 fi
 
 cell=$work/cells/fdccii/apf_inv_ideal.spice
-if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS VDD VSS fdccii' $cell && [ "$(count $cell '^Rbias')" -eq 0 ] \
-        && grep -qx 'Xcc REF VIN REF ZP XP XN ZP IBIAS VDD VSS fdccii' $work/cells/fdccii/apf_ninv_ideal.spice; then
+if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii' $cell && [ "$(count $cell '^Rbias')" -eq 0 ] \
+        && grep -qx 'Xcc REF VIN REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii' $work/cells/fdccii/apf_ninv_ideal.spice; then
     pass gen_transistor
 else
     miss gen_transistor "conveyor card or bias resistor of $cell"
 fi
+
+# The conveyor's IBS feeds the servo in place of the ideal source
+cell=$work/cells/servo/apf_inv_ideal.spice
+if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS IBRM VDD VSS fdccii' $cell && [ "$(count $cell '^Irm')" -eq 0 ] \
+        && grep -qx 'Xrm XN XP ZP RG VC IBRM VDD VSS rmres' $cell \
+        && grep -qx 'Irm VDD IBRM 50n' $work/cells/bias/apf_inv_ideal.spice; then
+    pass gen_servo_bias
+else
+    miss gen_servo_bias "servo bias of $cell or of the ideal-conveyor cell"
+fi
+
 start=$work/cells/fdccii/fdccii_start.spice
 if [ -f "$start" ] && [ "$(grep -o 'v(xdut\.[A-Za-z.]*)=[0-9.]*' "$start" | wc -l)" -eq 14 ] \
         && [ ! -f $work/cells/tunable/fdccii_start.spice ]; then
@@ -173,6 +186,7 @@ else
 fi
 
 for refused in "conveyor -conveyor real" "conveyor_ideal_only -conveyor transistor -rxp 5" \
+        "conveyor_servo_source -conveyor transistor -rmres servo -ib 5u" \
         "tunable -tunable yes" "tunable_linear -tunable 1 -linear 5k" "tunable_divider -tunable 1 -upper 4 -lower 3" \
         "lead -lead -1" "lead_text -lead four"; do
     set -- $refused

@@ -11,7 +11,7 @@
 # Each string holds SERIES unit fingers from SOURCE to DRAIN. A cap row has
 # STRINGS cmim units from its top plate (DRAIN) to SOURCE.
 
-set ports {Y1 Y2 Y3 Y4 XP XN ZP IBIAS VDD VSS}
+set ports {Y1 Y2 Y3 Y4 XP XN ZP IBIAS IBS VDD VSS}
 
 set table {
     group  structure                     polarity series strings drain  gate   source
@@ -22,6 +22,7 @@ set table {
     pvbn   {pmir branch 2}               p        4      4       VBN    PB     VDD
     pnb    {pmir branch 3}               p        4      2       NB     PB     VDD
     pnt    {pmir branch 4}               p        4      2       NT     PB     VDD
+    pibs   {pmir branch 5}               p        4      1       IBS    PB     VDD
     nbd    {nmir branch 0 (diode)}       n        4      2       NB     NB     VSS
     botp   {nmir branch 1}               n        4      4       GN     NB     VSS
     ntd    {ntm branch 0 (diode)}        n        1      2       NT     NT     VSS

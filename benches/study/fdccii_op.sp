@@ -4,8 +4,8 @@
 .lib cornerCAP.lib cap_typ
 .include ../../build/xschem/fdccii.spice
 
-* Conveyor with every Y input at mid-rail
-Xd   REF REF REF REF XP XN ZP IBIAS VDD 0 fdccii
+* Conveyor with every Y input at mid-rail, the servo bias IBS into ground
+Xd   REF REF REF REF XP XN ZP IBIAS 0 VDD 0 fdccii
 VDD  VDD 0 3.3
 VREF REF 0 1.65
 IB   VDD IBIAS 10u

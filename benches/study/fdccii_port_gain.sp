@@ -8,7 +8,7 @@ VREF REF 0 1.65
 IB VDD IBIAS 10u
 * Z = R_L (1/beta - 1) at 6.366 MHz, against the current injection of fdccii_port
 VY1 Y1 REF dc 0 ac 1
-XD Y1 REF REF REF XP XN ZP IBIAS VDD 0 fdccii
+XD Y1 REF REF REF XP XN ZP IBIAS 0 VDD 0 fdccii
 RP XP REF 4.7k
 RN XN REF 4.7k
 CN XN REF 0.5p

@@ -11,7 +11,7 @@ VD VD 0 0
 E1 Y1 REF VD 0 0.5
 E2 Y2 REF VD 0 -0.5
 E3 Y3 REF VD 0 -1
-XD Y1 Y2 Y3 REF XP XN ZP IBIAS VDD 0 fdccii
+XD Y1 Y2 Y3 REF XP XN ZP IBIAS 0 VDD 0 fdccii
 RP XP REF 4.7k
 RN XN REF 4.7k
 CN XN REF 0.5p

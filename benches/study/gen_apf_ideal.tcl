@@ -68,7 +68,7 @@ if {${-conveyor} ni {ideal transistor}} {
     exit 2
 }
 if {${-conveyor} eq "transistor"} {
-    foreach key {-rxp -rxn -fa -fbp -fbn -rzp} {
+    foreach key {-rxp -rxn -fa -fbp -fbn -rzp -ib} {
         if {[dict get $options $key] ne [dict get $defaults $key]} {
             puts stderr "gen_apf_ideal: $key sets the ideal conveyor only"
             exit 2
@@ -192,7 +192,9 @@ proc cell_text {filter options} {
     if {${-conveyor} eq "ideal"} {
         set others [list "Xcc $inputs ZP XP $xn ZP VDD VSS fdccii_ideal $conveyor"]
     } else {
-        set others [list "Xcc $inputs ZP XP $xn ZP IBIAS VDD VSS fdccii"]
+        # The conveyor's servo bias IBS feeds the servo, or else runs to VSS
+        set servo [expr {${-rmres} eq "servo" ? "IBRM" : "VSS"}]
+        set others [list "Xcc $inputs ZP XP $xn ZP IBIAS $servo VDD VSS fdccii"]
     }
     if {$xn eq "XN"} {
         if {${-outpoles} eq ""} {
@@ -239,9 +241,12 @@ proc cell_text {filter options} {
             lappend others "XL[incr index] [join $nodes] $rest"
         }
         if {${-rmres} eq "servo"} {
-            # rmres takes A on XN, where its dummy fingers sit. The ideal IB
-            # stands in for a branch of the block's bias tree.
-            lappend lines {*}$others "Irm VDD IBRM ${-ib}" "Xrm XN XP ZP RG VC IBRM VDD VSS rmres" \
+            # rmres takes A on XN, where its dummy fingers sit. On the ideal
+            # conveyor an ideal IB stands in for the conveyor's IBS branch.
+            if {${-conveyor} eq "ideal"} {
+                lappend others "Irm VDD IBRM ${-ib}"
+            }
+            lappend lines {*}$others "Xrm XN XP ZP RG VC IBRM VDD VSS rmres" \
                 "Xcap ZP RG VSS ${cell}_cap" .ends
         } elseif {${-rmres} eq "pseudo"} {
             lappend lines {*}$others "Xrm XN XP ZP RG VC VSS rmres" "Xcap ZP RG VSS ${cell}_cap" .ends

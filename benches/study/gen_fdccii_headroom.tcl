@@ -21,7 +21,7 @@ set lines {
     ".param vin=0"
     ""
     "* Filter I at DC: ZP sits 2 vin from REF, XP and XN follow VIN"
-    "Xd   VIN REF REF ZP XP XN ZP IBIAS VDD 0 fdccii"
+    "Xd   VIN REF REF ZP XP XN ZP IBIAS 0 VDD 0 fdccii"
     "VDD  VDD 0 3.3"
     "VREF REF 0 1.65"
     "VIN  VIN REF \{vin\}"

@@ -15,7 +15,8 @@ Every device is an sg13_hv unit finger (W 3.6 um, L 0.72 um), repeated, and
 every group of devices is one KUMA structure. The schematic
 `xschem/fdccii.sch` is typed out by `xschem/make_fdccii.tcl` from the device
 table of section 3, which is the design's source. The block runs from 3.3 V
-with REF = VDD/2 at the filter and takes 10 uA at IBIAS.
+with REF = VDD/2 at the filter, takes 10 uA at IBIAS and gives 5 uA at IBS
+to the gate servo of R_M.
 
 Each X output is a voltage follower built around two Y pairs that share one
 load. The pair that carries the inputs (Y1 and Y2) and the pair that carries
@@ -46,6 +47,7 @@ bias mirror `pmir`. Every stage current is mirrored from `pmir`, either
 directly (the class AB top current and the NMOS replica stack) or through
 the NMOS diodes NB (`nmir`, the class AB bottom current) and NT (`ntm`,
 `tailp` and `tailn`: the pair tails, the PMOS replica stack and the XN sink).
+The servo bias at IBS is a `pmir` branch as well.
 A fault that triples the output device of `bmir` therefore triples every
 stage current.
 
@@ -64,14 +66,29 @@ each.
 | XN path pairs, two tails | `yna`, `ynb`, `tailn` | 2 x 40 uA |
 | XP output and ZP copy, quiescent | `zpp`, `zpn` | 20 uA + 20 uA |
 | XN follower sink | `ntm` | 70 uA (84 uA as built, see section 7) |
-| total | | about 390 uA |
+| servo bias out of IBS | `pmir` | 5 uA |
+| total | | about 395 uA |
 
 The supply row of the conveyor is 400 uA, within the 500 uA that the plan
-gives the whole filter. The gate servo of R_M needs 50 nA, a two-hundredth
-of the master current, which no single mirror step of unit fingers makes.
-The filter feeds it through a branch of its own from NT, so it is mirrored
-from `bmir` like every stage, and the conveyor keeps no output for it. The current counts as measured by the `fdccii_dc`
+gives the whole filter. The current counts as measured by the `fdccii_dc`
 bench are in section 7.
+
+### 2.1 Servo bias output
+
+The gate servo of R_M takes 5 uA into its IB pin, the diode of its NMOS tail
+mirror. The conveyor gives it from `pibs`, a sixth branch of `pmir` with one
+string of four fingers, which is half of a two-string branch. The current is
+drawn from VDD, so in the filter it counts in the supply row with the rest
+of the conveyor. The pin order of `fdccii` is Y1 Y2 Y3 Y4 XP XN ZP IBIAS IBS
+VDD VSS.
+
+Every conveyor bench ties IBS to VSS, so the 5 uA flows to ground and is
+part of idd_ua. On the schematic with IBS, `signoff sim signoff/apf_inv.toml
+fdccii_dc --corner tt` prints idd_ua = 401.08 uA, against 395.83 uA without
+it, and `signoff sim signoff/apf_inv.toml fdccii_range --corner tt` prints
+the same x_current_ua of 84.16 uA. The supply stretch row of 400 uA is
+therefore missed at tt as well. The figures of section 7 were made before
+IBS was added.
 
 ## 3. Device table
 
@@ -88,6 +105,7 @@ the tail, and a mirror's branch 0 is its diode.
 | pvbn | `pmir` branch 2 | p | 4 x 4 | VBN | PB | VDD |
 | pnb | `pmir` branch 3 | p | 4 x 2 | NB | PB | VDD |
 | pnt | `pmir` branch 4 | p | 4 x 2 | NT | PB | VDD |
+| pibs | `pmir` branch 5 | p | 4 x 1 | IBS | PB | VDD |
 | nbd | `nmir` branch 0 | n | 4 x 2 | NB | NB | VSS |
 | botp | `nmir` branch 1 | n | 4 x 4 | GN | NB | VSS |
 | ntd | `ntm` branch 0 | n | 1 x 2 | NT | NT | VSS |
@@ -116,7 +134,7 @@ The pairs map onto `kuma::pair -nf 24 -series 3 -pattern ABBA`, the mirrors
 onto `kuma::mirror` (`-series` where S is above one, `-cascode` for the gate
 rows whose branches keep their own drains), the single devices and diode
 stacks onto `kuma::resistor` rows (two strings a unit), and `ccq` onto
-`kuma::caparray`. The conveyor holds 440 fingers and two cmim units.
+`kuma::caparray`. The conveyor holds 444 fingers and two cmim units.
 `kuma::pair -nf` counts the fingers of a device at any `-series`, so a pair
 of strings of three keeps the gate area of a plain pair of the same count.
 

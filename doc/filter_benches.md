@@ -158,12 +158,12 @@ from ZP to VSS. The options of the generator are listed below.
 | -units | 40 | grounded units on ZP |
 | -upper, -lower | 0, 0 | divider units, ZP to RG and RG to VSS |
 | -rdc | 1e9 | ideal DC path from VC to RG when there is a divider |
-| -rmres, -ib | 0, 50n | `pseudo` or `servo` takes R_M, the divider and the gate's DC path from a `rmres` subcircuit of `gen_rmres.tcl` (section 5 of `doc/linearity_study.md`), with -ib feeding the servo |
+| -rmres, -ib | 0, 50n | `pseudo` or `servo` takes R_M, the divider and the gate's DC path from a `rmres` subcircuit of `gen_rmres.tcl` (section 5 of `doc/linearity_study.md`), with -ib feeding the servo on the ideal conveyor |
 | -rxp -rxn -fa -fbp -fbn -rzp | as the conveyor | conveyor parameters |
 | -linear | none | a linear resistor in place of the fingers |
 | -outpoles | none | two equal poles after XN, outside the loop |
 | -style | schematic | `extracted` writes one flat cell, renumbered and renamed |
-| -conveyor | ideal | `transistor` instantiates the `fdccii` schematic with its IBIAS pin and writes `fdccii_start.spice` (node sets and `.option klu`), which is given to `run_bench.sh` as the last file |
+| -conveyor | ideal | `transistor` instantiates the `fdccii` schematic with its IBIAS pin, and its IBS pin on the servo's IB (`-rmres servo`) or on VSS, and writes `fdccii_start.spice` (node sets and `.option klu`), which is given to `run_bench.sh` as the last file |
 | -tunable | 0 | 1 makes R_M a linear conductance of 0.1 mS per volt of VC |
 | -lead | 0 | cmim units from XP to XN, which the `ac` bench does not count in C |
 | -filters, -out | inv ninv, beside the script | cells and folder |
