@@ -40,7 +40,7 @@ netlists:
 # exit, an error line, no .subckt line or a missing part each fail. Blocks
 # without a layout yet are netlisted after the structures' schematics.
 SCHEMATICS       := $(shell tclsh blocks/structures.tcl xschem)
-BLOCK_SCHEMATICS := fdccii
+BLOCK_SCHEMATICS := fdccii apf_inv apf_ninv
 XSCHEM_NETLIST    = PDK=ihp-sg13g2 HOME=$$PWD/home xschem --rcfile ../../xschem/xschemrc -n -s -q -x -o . \
 	    ../../xschem/$$cell.sch > $$cell.out 2>&1; \
 	status=$$?; \
@@ -67,6 +67,9 @@ generated:
 	tclsh xschem/make_rmres.tcl build/generated/xschem
 	tclsh xschem/make_fdccii.tcl build/generated/xschem
 	tclsh xschem/make_symbols.tcl -out build/generated/xschem build/generated/xschem/fdccii.sch
+	tclsh xschem/make_apf.tcl build/generated/xschem
+	tclsh xschem/make_symbols.tcl -out build/generated/xschem \
+	    build/generated/xschem/apf_inv.sch build/generated/xschem/apf_ninv.sch
 	mkdir -p build/generated/study
 	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
 	tclsh benches/study/gen_fdccii_headroom.tcl build/generated/study/fdccii_headroom.sp

@@ -14,7 +14,8 @@ is generated from source and is never committed.
 
 Some generated sources are committed because other tools read them in place:
 the structure netlists, `netlist/rmres.spice`, the xschem symbols,
-`xschem/rmres.sch`, `xschem/fdccii.sch`, the study cells
+`xschem/rmres.sch`, `xschem/fdccii.sch`, the filter schematics
+`xschem/apf_inv.sch` and `xschem/apf_ninv.sch`, the study cells
 `benches/study/apf_*_ideal.spice` and the sizing table. Each names its
 generator in its first lines. `make all` rebuilds them under `build/`, and
 sign-off compares every one with its committed copy.
@@ -105,6 +106,12 @@ the locked limits of filter I and holds the conveyor's benches
 the conveyor is laid out with the filters, those rows are judged on the
 schematic netlist, and CI runs the configuration whole and prints them. The
 filter rows of filter I stay in `signoff/pending` until the filter is built.
+
+The filter schematics `xschem/apf_inv.sch` and `xschem/apf_ninv.sch` are
+typed out by `xschem/make_apf.tcl` from one part list, which the filter
+datasheet lists. They hold the conveyor, `rmres`, the 5 pF array `cap5p` and
+a lead of four cmim units, and `tests/test_apf_schematic.sh` compares their
+netlists with that list through `tools/apf_check.tcl`.
 
 ## 6. Open items
 
