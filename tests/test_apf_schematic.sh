@@ -83,6 +83,35 @@ expect missing          2 "$work/nokit.spice" apf_inv
 expect unknown_cell     2 build/xschem/apf_inv.spice apf_nokit
 
 # ----------------------------------------------------------------------------
+# Start values
+# ----------------------------------------------------------------------------
+
+# start CASE WANTED START_FILE: every node set names a net of the built cells
+start() {
+    local missing="" node net
+    for node in $(grep -o 'v([^)]*)' "$3" 2>/dev/null | sed 's/^v(//; s/)$//'); do
+        case $node in
+            xdut.xcc.*) net=${node#xdut.xcc.}; grep -qE "^X\S* (\S+ )*$net( |$)" build/xschem/fdccii.spice ;;
+            xdut.*)     net=${node#xdut.};     grep -qE "^X\S* (\S+ )*$net( |$)" build/xschem/apf_inv.spice ;;
+            *)          grep -qE "^\.subckt apf_inv (\S+ )*$node( |$)" build/xschem/apf_inv.spice ;;
+        esac || missing="$missing $node"
+    done
+    if [ ! -s "$3" ]; then
+        missing=" (no file $3)"
+    fi
+    if { [ -z "$missing" ] && [ "$2" = found ]; } || { [ -n "$missing" ] && [ "$2" = missing ]; }; then
+        echo "ok $1"
+    else
+        echo "not ok $1 wanted $2, nets not found:${missing:- none}"
+        status=1
+    fi
+}
+start start_values found benches/study/apf_start.spice
+sed 's/xdut\.xcc\.GQ/xdut.xcc.GQX/' benches/study/apf_start.spice > "$work/start_renamed.spice"
+start start_renamed missing "$work/start_renamed.spice"
+start start_missing missing "$work/nokit_start.spice"
+
+# ----------------------------------------------------------------------------
 # Generator
 # ----------------------------------------------------------------------------
 

@@ -174,6 +174,14 @@ limits files.
 
     benches/study/run_bench.sh ac tt apf_inv benches/study/fdccii_ideal.spice benches/study/apf_inv_ideal.spice
 
+The filter schematics of the all-pass filter datasheet run on the same
+benches. Their netlist is joined from the cell, the conveyor, `rmres`, the
+5 pF array and the start values `benches/study/apf_start.spice` (node sets
+of the conveyor under `xdut.xcc` and `.option klu`), as below.
+
+    make schematics
+    benches/study/run_bench.sh ac tt apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice benches/study/apf_start.spice
+
 `run_bench.sh` stops a run after `TIMEOUT` seconds (1800 by default) and
 exits 124. The script writes a header with the corner's `cornerMOShv` and `cornerCAP`
 sections (`cap_typ` unless CAP is set), the temperature and vdd, joins the
