@@ -318,7 +318,7 @@ simulation, as listed below. The second simulations are study decks run by
 | betap_pole_mhz | 51.1 MHz | first-order pole (R_L + R_Xp)/(2 pi L_Xp) from the port bench | 80.5 MHz |
 | xn_pm_deg | 62.7 deg | loop broken at the XN pair's gate in the plan's review (`doc/design_review.rst`, section 4) | 54 deg to 59 deg |
 | x_current_ua | 84.2 uA (XN sinking) | the XN sink current at the operating point, 14 fingers of `ntm` | 83.9 uA |
-| idd_ua | 395.8 uA | sum of the branch currents of section 2 | about 390 uA |
+| idd_ua | 395.8 uA | sum of the branch currents of section 2, without IBS | about 390 uA |
 | offset_mv, 3 sigma | 9.45 mV | hand budget of section 5 | 7 mV |
 | startup_error_mv | 0.580 mV (ss_cold) | offset_mv of `fdccii_dc` at ss_cold | 0.580 mV |
 | alpha_phase_deg | +1.61 deg | atan(2 pi f R_L C_XP) for the XP node's 148 fF | the same by construction |
