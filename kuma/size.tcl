@@ -148,6 +148,8 @@ proc kuma::size_divider {k tolerance unit channel wire most} {
 # series capacitance adds to C at Zp, and R_M's own gate adds to the
 # divider's lower plate, so each S and P is tried with its own divider.
 # Conductance of S x P is 2 P g1 / S, g1 = uncox (W/L) (VC - REF - vt).
+# The filter tunes R to rscale / (2 pi f0 C at Zp), because the conveyor's
+# ports and the lead across R_M move f0 away from 1/(2 pi R C).
 proc kuma::size {args} {
     variable here
     variable unit_w
@@ -160,7 +162,7 @@ proc kuma::size {args} {
     set command kuma::size
     set options [options $command [dict create r 5000 c 5e-12 cunit 125.12e-15 \
         table [file join $here data unit_triode.tsv] corner ss_hot vc 3.2 k 1.15 cgate "" \
-        fingers 24 divider 40 ktol 0.05 quiet flag] $args]
+        fingers 24 divider 40 ktol 0.05 series "" rscale 1.0 quiet flag] $args]
     dict with options {}
 
     # Options
@@ -169,6 +171,7 @@ proc kuma::size {args} {
     set cunit [check_real $command cunit $cunit 0 ""]
     set vc [check_real $command vc $vc 0 $size_vmax high]
     set k [check_real $command k $k 0 2]
+    set rscale [check_real $command rscale $rscale 0 2 high]
     if {$cgate eq ""} {
         error "$command: -cgate is needed (gate wiring in F, 0 for none)"
     }
@@ -177,6 +180,12 @@ proc kuma::size {args} {
     check_count $command fingers $fingers 2
     if {$fingers > $size_max_fingers} {
         error "$command: -fingers $fingers is more than the limit of $size_max_fingers"
+    }
+    if {$series ne ""} {
+        check_count $command series $series 1
+        if {2 * $series > $fingers} {
+            error "$command: -series $series needs [expr {2 * $series}] fingers, more than -fingers $fingers"
+        }
     }
     check_count $command divider $divider 2
     if {$divider > $mim_max_units} {
@@ -201,7 +210,9 @@ proc kuma::size {args} {
     # S and P: VC at the corner nearest the target, fewest fingers on a tie
     set best {}
     set closest {}
-    for {set series 1} {2 * $series <= $fingers} {incr series} {
+    set first [expr {$series eq "" ? 1 : $series}]
+    set last [expr {$series eq "" ? $fingers / 2 : $series}]
+    for {set series $first} {$series <= $last} {incr series} {
         for {set parallel 1} {2 * $series * $parallel <= $fingers} {incr parallel} {
             set count [expr {2 * $series * $parallel}]
             set load [expr {$cgate + $count * $cgg}]
@@ -215,7 +226,7 @@ proc kuma::size {args} {
             lassign $split upper lower
             set series_c [expr {$upper * $cunit * ($lower * $cunit + $load) / (($upper + $lower) * $cunit + $load)}]
             set total [expr {$drawn + $series_c}]
-            set target [expr {1.0 / (2 * $pi * $f0 * $total)}]
+            set target [expr {$rscale / (2 * $pi * $f0 * $total)}]
             set finger [expr {$series / (2.0 * $parallel * $target)}]
             set got [expr {$size_ref + $vt + $finger / ($uncox * $ratio)}]
             set distance [expr {abs($got - $vc)}]
@@ -248,7 +259,7 @@ proc kuma::size {args} {
     set result [dict create f0 $f0 c_units $units c_drawn $drawn \
         divider [list $upper $lower] k_divider $k_got c_gate [dict get $best load] \
         c_divider [dict get $best series_c] c_zp [dict get $best total] \
-        r_target [dict get $best target] corner $corner \
+        r_target [dict get $best target] r_scale $rscale corner $corner \
         series [dict get $best series] parallel [dict get $best parallel] fingers [dict get $best fingers] \
         g_finger $finger vc $reach unreachable $unreachable]
 
@@ -257,8 +268,8 @@ proc kuma::size {args} {
         puts [format "kuma::size  f0 %.4f MHz, C %d units (%.4f pF)" [expr {$f0 / 1e6}] $units [expr {$drawn * 1e12}]]
         puts [format "kuma::size  divider %d + %d units, k %.3f with %.1f fF at the gate, C at Zp %.4f pF" \
             $upper $lower $k_got [expr {[dict get $best load] * 1e15}] [expr {[dict get $best total] * 1e12}]]
-        puts [format "kuma::size  R_M %d in series x %d in parallel (%d fingers), R %.1f ohm" \
-            [dict get $best series] [dict get $best parallel] [dict get $best fingers] [dict get $best target]]
+        puts [format "kuma::size  R_M %d in series x %d in parallel (%d fingers), R %.1f ohm (%.3f of 1/(2 pi f0 C))" \
+            [dict get $best series] [dict get $best parallel] [dict get $best fingers] [dict get $best target] $rscale]
         dict for {name value} $reach {
             puts [format "kuma::size  %-8s VC %.3f V%s" $name $value [expr {$name in $unreachable ? "  cannot reach f0" : ""}]]
         }

@@ -66,6 +66,16 @@ refuses fingers_fraction  {-fingers must be a whole number}         {size -finge
 refuses divider_one       {-divider must be a whole number of at least 2, not "1"} {size -divider 1}
 accepts divider_most                                                {size -divider 400}
 refuses divider_over      {-divider 401 is more than the limit of 400 units} {size -divider 401}
+refuses series_zero       {-series must be a whole number of at least 1, not "0"} {size -series 0}
+accepts series_one                                                  {size -series 1}
+accepts series_most                                                 {size -series 12 -fingers 24}
+refuses series_over       {-series 13 needs 26 fingers, more than -fingers 24} {size -series 13 -fingers 24}
+refuses series_text       {-series must be a whole number of at least 1, not "7x"} {size -series 7x}
+refuses rscale_zero       {-rscale must be a number above 0 and at most 2, not "0"} {size -rscale 0}
+accepts rscale_small                                                {size -rscale 1e-3}
+accepts rscale_most                                                 {size -rscale 2}
+refuses rscale_over       {-rscale must be a number above 0 and at most 2, not "2.001"} {size -rscale 2.001}
+refuses rscale_text       {-rscale must be a number above 0 and at most 2, not "0.9O"} {size -rscale 0.9O}
 refuses corner_unknown    {corner "ss_warm" is not in .* \(known: near_low, } {size -corner ss_warm}
 
 # ----------------------------------------------------------------------------
@@ -125,6 +135,17 @@ near   corner_vc_hand     [dict get $result vc hand] [expr {2.15 + 1.04386e-4 / 
 near   corner_vc_slow     [dict get $result vc slow] [expr {2.75 + 1.04386e-4 / 1.5e-4}] 1e-4
 equals corner_unreachable [dict get $result unreachable] {slow}
 near   r_target           [dict get $result r_target] 4789.92 0.01
+
+# -series 1 leaves 1 x 1 (VC 3.0) and 1 x 2 (2.825) at near_high, so 1 x 1
+# is taken where the free search takes 2 x 1
+set result [size -corner near_high -fingers 4 -series 1]
+equals series_fixed       [list [dict get $result series] [dict get $result parallel]] {1 1}
+near   series_fixed_vc    [dict get $result vc near_high] 3.0 1e-3
+
+# rscale 0.5 halves R of 1 x 1, so g1 doubles to 2.08772e-4 S
+set result [size -corner near_low -fingers 2 -rscale 0.5]
+near   rscale_r_target    [dict get $result r_target] 2394.96 0.01
+near   rscale_vc_hand     [dict get $result vc hand] [expr {2.15 + 2.08772e-4 / 5e-4}] 1e-4
 
 # Reach flag at the edges of 0 to 3.3 V (VC of each row in reach.tsv)
 set result [size -table [file join $cases reach.tsv] -corner near_low -fingers 4]
