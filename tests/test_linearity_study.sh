@@ -50,33 +50,89 @@ else
     miss rmres_ports "$(grep '^.subckt rmres ' "$net")"
 fi
 
-# R_M 5 x 2: 20 channel fingers on G, two dummies wholly on A
+# R_M 7 x 6: 84 channel fingers on G, two dummies wholly on A
 channel=$(cards "$net" rmres_r | awk '$3 == "G" && $2 != $4' | wc -l)
 dummies=$(cards "$net" rmres_r | awk '$2 == "A" && $3 == "A" && $4 == "A"' | wc -l)
-if [ "$channel" -eq 20 ] && [ "$dummies" -eq 2 ]; then
+if [ "$channel" -eq 84 ] && [ "$dummies" -eq 2 ]; then
     pass rmres_fingers
 else
     miss rmres_fingers "$channel channel fingers and $dummies dummies on A"
 fi
 
-# Divider 6 + 4 with the ring kuma::caparray draws around a 3 x 4 array
+# Divider 4 + 2 with the ring kuma::caparray draws around its array
 upper=$(cards "$net" rmres_div | awk '$2 == "ZP" && $3 == "RG"' | wc -l)
 lower=$(cards "$net" rmres_div | awk '$2 == "RG" && $3 == "VSS"' | wc -l)
 spare=$(cards "$net" rmres_div | awk '$2 == "VSS" && $3 == "VSS"' | wc -l)
-ring=$(echo 'source kuma/kuma.tcl; lassign [kuma::cap_shape 10] r c; puts [expr {($r + 2) * ($c + 2) - 10}]' | tclsh)
-if [ "$upper" -eq 6 ] && [ "$lower" -eq 4 ] && [ "$spare" -eq "$ring" ]; then
+ring=$(echo 'source kuma/kuma.tcl; lassign [kuma::cap_shape 6] r c; puts [expr {($r + 2) * ($c + 2) - 6}]' | tclsh)
+if [ "$upper" -eq 4 ] && [ "$lower" -eq 2 ] && [ "$spare" -eq "$ring" ]; then
     pass rmres_divider
 else
     miss rmres_divider "$upper upper, $lower lower, $spare dummies (kuma: $ring)"
 fi
 
-# Servo: pair gates on VC and RG, the RG side drained into RG
+# The defaults are the counts of the sizing call that builds the layout
+sized=$(tclsh <<'EOF'
+source kuma/kuma.tcl
+set channel [open blocks/kuma_structs.tcl]
+regexp {\[(kuma::size [^]]*)\]} [read $channel] -> call
+close $channel
+set size [eval $call]
+puts "[dict get $size series] [dict get $size parallel] [dict get $size divider]"
+EOF
+)
+if [ "$sized" = "7 6 4 2" ]; then
+    pass rmres_sized
+else
+    miss rmres_sized "kuma_structs sizes '$sized', gen_rmres writes 7 6 4 2"
+fi
+
+# Servo pair: two strings of six a device, gates on VC and RG, drains on DA and DB
 pair=$(cards "$net" rmres_sp | awk '$2 != $4' | wc -l)
+tops=$(cards "$net" rmres_sp | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
 inst=$(awk '$1 == "Xsp"' "$net")
-if [ "$pair" -eq 8 ] && [ "$inst" = "Xsp  D   RG  VC  RG  T  VSS rmres_sp" ]; then
+if [ "$pair" -eq 24 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T  VSS rmres_sp" ]; then
     pass rmres_servo
 else
-    miss rmres_servo "$pair pair fingers, instance '$inst'"
+    miss rmres_servo "$pair pair fingers, $tops string tops, instance '$inst'"
+fi
+
+# Copies: 16 diode strings of two and 2 output strings in each hv_pmos
+# mirror, the VC side sourced into RG and the RG side into M, which sinks
+# from RG
+copies=ok
+for cell in rmres_sa rmres_sb; do
+    diode=$(cards "$net" $cell | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u/' | wc -l)
+    output=$(cards "$net" $cell | awk '$2 == "D1" && $3 == "G" && $4 ~ /^D1__u/' | wc -l)
+    rail=$(cards "$net" $cell | awk '$2 == "VDD" && $3 == "VDD" && $4 == "VDD"' | wc -l)
+    if [ "$diode" -ne 16 ] || [ "$output" -ne 2 ] || [ "$rail" -ne 2 ]; then
+        copies="$cell $diode diode, $output output strings, $rail dummies"
+    fi
+done
+nets=$(awk '$1 ~ /^X(pa|pb|nm|st)$/ { printf "%s %s %s %s;", $1, $2, $3, $NF }' "$net")
+if [ "$copies" = ok ] && [ "$nets" = "Xpa DA RG rmres_sa;Xpb DB M rmres_sb;Xnm M RG rmres_nm;Xst IB T rmres_st;" ]; then
+    pass rmres_copies
+else
+    miss rmres_copies "$copies, instances '$nets'"
+fi
+
+# Sink: one string of four a side in each half, the dummies on the diode,
+# where kuma splits it around the output
+diode=$(cards "$net" rmres_nm | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u0[ab]3$/' | wc -l)
+output=$(cards "$net" rmres_nm | awk '$2 == "D1" && $3 == "G"' | wc -l)
+dummies=$(cards "$net" rmres_nm | awk '$2 == "G" && $3 == "G" && $4 == "G"' | wc -l)
+fingers=$(cards "$net" rmres_nm | wc -l)
+if [ "$diode" -eq 2 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 18 ]; then
+    pass rmres_sink
+else
+    miss rmres_sink "$diode diode and $output output strings, $dummies dummies on G, $fingers fingers"
+fi
+
+# The old servo at its old counts comes out as it was committed
+tclsh $study/gen_rmres.tcl -out "$work/servo_5x2.spice" -series 5 -units 2 -upper 6 -lower 4 -dc servo
+if cmp -s "$work/servo_5x2.spice" $cases/servo_5x2/rmres.spice; then
+    pass rmres_servo_5x2
+else
+    miss rmres_servo_5x2 "gen_rmres.tcl -dc servo differs from $cases/servo_5x2/rmres.spice"
 fi
 
 for refused in "dc -dc foo" "upper -upper 0" "dummies -dummies x" "unknown -size 3"; do
