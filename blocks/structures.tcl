@@ -75,16 +75,22 @@ structure rmres_r    resistor study    ptap {-dev hv_nmos -series [dict get $siz
     {hv_nmos, the triode row of R_M, counts from `kuma::size`}
 structure rmres_div  caparray study    {}   {-units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}}} \
     {the gate divider of R_M, counts from `kuma::size`}
-structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1} \
-    {hv_nmos, 4 fingers a device, ABBA, the gate servo pair of R_M}
-structure rmres_sm   mirror   study    ptap {-dev hv_pmos -ratio {1 1} -interdigitate -dummies 1} \
-    {hv_pmos, {1 1}, interdigitated, the load of the gate servo}
+structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 12 -series 6 -pattern ABAB -dummies 1} \
+    {hv_nmos, 12 fingers a device in strings of six in series, ABAB, the gate servo pair of R_M}
+structure rmres_sa   mirror   study    ptap {-dev hv_pmos -ratio {8 1} -series 2 -dummies 1} \
+    {hv_pmos, {8 1}, two fingers in series, the servo's copy of the VC side to RG}
+structure rmres_sb   mirror   study    ptap {-dev hv_pmos -ratio {8 1} -series 2 -dummies 1} \
+    {hv_pmos, {8 1}, two fingers in series, the servo's copy of the RG side to M}
+structure rmres_nm   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1} \
+    {hv_nmos, {1 1}, four fingers in series, the servo's sink from RG}
 structure rmres_st   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -interdigitate -dummies 1} \
     {hv_nmos, {1 1}, interdigitated, the tail of the gate servo}
 structure rmres      stack    xschem   {}   {{
         {rmres_st  {G IB D1 T}}
-        {rmres_sp  {DA D DB RG GA VC GB RG S T}}
-        {rmres_sm  {G D D1 RG}}
+        {rmres_nm  {G M D1 RG}}
+        {rmres_sp  {GA VC GB RG S T}}
+        {rmres_sa  {G DA D1 RG}}
+        {rmres_sb  {G DB D1 M}}
         {rmres_r   {G RG}}
         rmres_div
     } -pins {A B ZP RG VC IB VDD VSS}} \

@@ -99,7 +99,7 @@ schematics schematics_no_netlist 1 xschem_no_netlist && pass schematics_no_netli
 
 # The real xschem exits 0 on a missing symbol
 copy=$(tree schematics_missing_symbol)
-rm "$copy/xschem/rmres_sm.sym"
+rm "$copy/xschem/rmres_sa.sym"
 expect schematics_missing_symbol 1 "$work/schematics_missing_symbol/make.log" make --no-print-directory -C "$copy" schematics \
     && pass schematics_missing_symbol
 

@@ -16,9 +16,11 @@ set out [expr {$argc ? [lindex $argv 0] : $here}]
 set parts {
     rmres_r   Xr     0   0 {A B RG VSS}
     rmres_div Xdiv   0 200 {ZP RG VSS}
-    rmres_sp  Xsp  400   0 {D RG VC RG T VSS}
-    rmres_sm  Xsm  400 200 {D RG VDD VSS}
-    rmres_st  Xst  400 400 {IB T VSS}
+    rmres_sp  Xsp  400   0 {DA DB VC RG T VSS}
+    rmres_sa  Xpa  400 200 {DA RG VDD VSS}
+    rmres_sb  Xpb  400 400 {DB M VDD VSS}
+    rmres_nm  Xnm  800   0 {M RG VSS}
+    rmres_st  Xst  800 200 {IB T VSS}
 }
 set ports {A B ZP RG VC IB VDD VSS}
 
