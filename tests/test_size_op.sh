@@ -13,7 +13,7 @@ mkdir -p "$work"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/"
 
 # The line fit of the table stays within 3 mV of the simulated curve at tt,
-# about 1 % of R at the tuned overdrive of 0.33 V. A 5 % band leaves room
+# about 2 % of R at the tuned overdrive of 0.175 V. A 5 % band leaves room
 # for that and still fails a lost half, a swapped S and P or a factor of 2.
 band=0.05
 
@@ -41,7 +41,7 @@ deck() {
 source kuma/kuma.tcl
 set halves $env(HALVES)
 set file $env(DECK)
-set result [kuma::size -quiet -cgate 33.4e-15]
+set result [kuma::size -quiet -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100]
 set series [dict get $result series]
 set plan [kuma::resistor_plan rsize [list -dev hv_nmos -series $series \
     -units [dict get $result parallel] -dummies 0]]

@@ -12,16 +12,27 @@ choice of R_M is tried with its own divider and its own R target.
 
 R_M is a row of `kuma::resistor`. Each unit holds two halves of S fingers in
 series, and P units sit in parallel, so the conductance is 2 P g1 / S with
-g1 = uncox (W/L) (VC - REF - vt) for one finger. S and P are chosen so that
-VC at f0 lies as near 3.2 V at ss_hot as whole counts allow. ss_hot is the
-corner with the least conductance at 3.3 V, and 3.2 V leaves 0.1 V of
-tuning range above it.
+g1 = uncox (W/L) (VC - REF - vt) for one finger. S is fixed at 7 (`-series`),
+the row at which the k window of the architecture (section 5.3) was found.
+P is chosen so that VC at f0 lies as near 2.93 V at ss_hot as whole counts
+allow. ss_hot is the corner with the least conductance at 3.3 V, and VC must
+stay at or below 3.0 V there with cap_typ, so that the tuning can still take
+up cap_wcs, extraction, the conveyor's ports and the servo's offset
+(section 5.3 of the architecture).
+
+The filter on the transistor-level conveyor does not tune to
+R = 1/(2 pi f0 C). Its `ac` bench printed f0_rc_error_pct = -9.63 % at
+ss_hot (rmres of 5 x 2 units, lead of 4 cmim units), so the tuned R is
+0.904 of that value. `-rscale` carries this factor, and the R target is
+rscale / (2 pi f0 C), with C the capacitance at Zp. rscale must lie above 0
+and at most 2.
 
 The results below were printed by the following command, run from the
 project root. The gate wiring of 33.4 fF is the extracted load of G in
-`capdiv` (`doc/caparray.md`).
+`capdiv` (`doc/caparray.md`). `blocks/kuma_structs.tcl` builds `rmres_r`
+and `rmres_div` from the same call.
 
-    echo 'source kuma/kuma.tcl; kuma::size -cgate 33.4e-15' | tclsh
+    echo 'source kuma/kuma.tcl; kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100' | tclsh
 
 ## 2. Unit finger table
 
@@ -56,24 +67,26 @@ The table is listed below.
 
 ## 3. Resistor
 
-R_M is sized at 5 fingers in series and 2 units in parallel (20 fingers).
-With the divider of section 4 the capacitance at Zp is 5.3729 pF, so the R
-target is 4653.0 ohm and one finger must give 268.6 uS.
+R_M is sized at 7 fingers in series and 6 units in parallel (12 strings, 84
+fingers). With the divider of section 4 the capacitance at Zp is
+5.3462 pF, so the R target is 0.904 x 4676.2 ohm = 4227.3 ohm and one finger
+must give 138.0 uS.
 
-The candidates below show the choice. `-fingers` limits R_M to 24 fingers
-by default, so that its gate stays below two MIM units and the divider
-stays small. The first and last rows were printed with `-fingers 6` and
-`-fingers 48` added to the command of section 1.
+The candidates below show the choice. The first row was printed with
+`-fingers 70` in place of `-fingers 100` and the last with `-vc 2.85` added
+to the command of section 1. `-fingers 100` leaves room for 7 units, and 6
+lands nearest 2.93 V.
 
-| S x P | fingers | divider | R target (ohm) | VC at ss_hot (V) |
-|---|---|---|---|---|
-| 3 x 1 | 6 | 4 + 3 | 4766 | 3.267 |
-| 5 x 2 | 20 | 6 + 4 | 4653 | 3.180 |
-| 8 x 3 | 48 | 4 + 2 | 4715 | 3.207 |
+| S x P | fingers | divider | k | R target (ohm) | VC at ss_hot (V) | VC at ff_cold (V) |
+|---|---|---|---|---|---|---|
+| 7 x 5 | 70 | 4 + 2 | 1.150 | 4238.8 | 2.985 | 2.796 |
+| 7 x 6 | 84 | 4 + 2 | 1.138 | 4227.3 | 2.934 | 2.771 |
+| 7 x 7 | 98 | 4 + 2 | 1.127 | 4217.6 | 2.897 | 2.753 |
 
-The predicted R was compared with a simulated 5 x 2 row of kit instances at
-tt (`tests/test_size_op.sh`). At VC = 3.009 V the row gives 4670.2 ohm
-against 4653.0 ohm predicted, 0.4 % apart.
+The predicted R was compared with a simulated 7 x 6 row of kit instances at
+tt (`tests/test_size_op.sh`, which uses the command of section 1). At
+VC = 2.843 V the row gives 4142.4 ohm against 4227.3 ohm predicted, 2.0 %
+apart.
 
 VC at f0 for every corner is listed below, with the overdrive VC - REF - vt
 and the divider's k of section 4. Every corner reaches f0 inside 0 V to
@@ -81,26 +94,26 @@ and the divider's k of section 4. Every corner reaches f0 inside 0 V to
 
 | corner | VC (V) | overdrive (V) | k |
 |---|---|---|---|
-| tt | 3.009 | 0.341 | 1.146 |
-| tt_cold | 2.963 | 0.264 | 1.146 |
-| tt_hot | 3.096 | 0.476 | 1.146 |
-| ss_cold | 3.035 | 0.282 | 1.147 |
-| ss_hot | 3.180 | 0.506 | 1.147 |
-| ff_cold | 2.890 | 0.246 | 1.145 |
-| ff_hot | 3.011 | 0.446 | 1.146 |
-| sf_cold | 2.999 | 0.273 | 1.146 |
-| sf_hot | 3.138 | 0.491 | 1.147 |
-| fs_cold | 2.926 | 0.254 | 1.146 |
-| fs_hot | 3.053 | 0.461 | 1.146 |
+| tt | 2.843 | 0.175 | 1.134 |
+| tt_cold | 2.835 | 0.135 | 1.133 |
+| tt_hot | 2.865 | 0.245 | 1.135 |
+| ss_cold | 2.898 | 0.145 | 1.136 |
+| ss_hot | 2.934 | 0.260 | 1.138 |
+| ff_cold | 2.771 | 0.126 | 1.130 |
+| ff_hot | 2.794 | 0.229 | 1.132 |
+| sf_cold | 2.866 | 0.140 | 1.135 |
+| sf_hot | 2.899 | 0.252 | 1.136 |
+| fs_cold | 2.803 | 0.131 | 1.132 |
+| fs_hot | 2.829 | 0.237 | 1.133 |
 
-The headroom at ss_hot is 0.120 V, so R_M still reaches f0 there with about
-a quarter more capacitance at Zp than drawn. The extracted cap5p is 2.75 %
-above its drawn value.
+The headroom at ss_hot is 0.366 V below 3.3 V. The k of each corner was
+worked out from the form of section 4 with the cgg of section 2 and 84
+fingers, and the printed k at ss_hot (1.138) is the same figure.
 
 ## 4. Bootstrap divider
 
-The divider has 6 units from Zp to the gate and 4 units from the gate to
-VSS. The gate of R_M (20 fingers of cgg) couples to its channel, which
+The divider has 4 units from Zp to the gate and 2 units from the gate to
+VSS. The gate of R_M (84 fingers of cgg) couples to its channel, which
 carries the common mode v(Zp)/2, and only the wiring (33.4 fF) loads the
 gate to ground, so
 
@@ -110,12 +123,14 @@ with Cu and Cl the upper and lower units. The linearity study measured this
 form within 2 % on the stand-in, where a gate load counted to ground read
 k = 1.14 for a 5 + 2 divider that measured 1.32 (`doc/linearity_study.md`).
 The k of each corner is in the table of section 3. The series capacitance
-of the divider at Zp is 368.1 fF.
+of the divider at Zp is 341.4 fF.
 
 The smallest divider is taken whose k lies within 5 % of the target
 (`-ktol`), because a larger one adds more capacitance at Zp and needs a
 lower R. The counts must also have a common centroid in `kuma::caparray`,
-so an odd count needs an odd total whose array has a centre cell.
+so an odd count needs an odd total whose array has a centre cell. At 84
+fingers 3 + 1 units would give k = 1.164 at ss_hot, but a 2 by 2 array has no
+centre cell, so 4 + 2 is the first divider that can be placed.
 
 ## 5. Left to the linearity study
 
