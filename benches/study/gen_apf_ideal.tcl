@@ -16,7 +16,7 @@ set defaults {
     -lower    0
     -rdc      1e9
     -rmres    0
-    -ib       50n
+    -ib       5u
     -rxp      1
     -rxn      1
     -fa       0
