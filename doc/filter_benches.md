@@ -158,7 +158,7 @@ from ZP to VSS. The options of the generator are listed below.
 | -units | 40 | grounded units on ZP |
 | -upper, -lower | 0, 0 | divider units, ZP to RG and RG to VSS |
 | -rdc | 1e9 | ideal DC path from VC to RG when there is a divider |
-| -rmres, -ib | 0, 5u | `pseudo` or `servo` takes R_M, the divider and the gate's DC path from a `rmres` subcircuit of `gen_rmres.tcl` (sections 5 and 9 of `doc/linearity_study.md`), with -ib feeding the servo. `servo` serves both servos of `gen_rmres.tcl` (`-dc linear` and `-dc servo`) |
+| -rmres, -ib | 0, 5u | `pseudo` or `servo` takes R_M, the divider and the gate's DC path from a `rmres` subcircuit of `gen_rmres.tcl` (sections 5 and 7 of `doc/linearity_study.md`), with -ib feeding the servo. `servo` serves both servos of `gen_rmres.tcl` (`-dc linear` and `-dc servo`) |
 | -rxp -rxn -fa -fbp -fbn -rzp | as the conveyor | conveyor parameters |
 | -linear | none | a linear resistor in place of the fingers |
 | -outpoles | none | two equal poles after XN, outside the loop |

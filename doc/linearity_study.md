@@ -3,17 +3,23 @@
 ## 1. Design
 
 R_M is linearised by a capacitive gate bootstrap. The triode row of
-`kuma::size` (5 fingers in series by 2 units, 20 fingers) runs from XN to
-XP, and a divider of 6 cmim units from ZP to the gate RG and 4 units from RG
-to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.15. The gate takes its DC from
-VC through a small servo, an NMOS pair in unity gain that compares RG with
-VC and is biased by 50 nA at IB. Every device is a kit unit finger or a cmim
-unit. The circuit is the subcircuit `rmres` in `netlist/rmres.spice`,
-written by `benches/study/gen_rmres.tcl`.
+`kuma::size` (7 fingers in series by 6 units, 84 fingers) runs from XN to
+XP, and a divider of 4 cmim units from ZP to the gate RG and 2 units from RG
+to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.138 by the form of the sizing
+(`doc/sizing.md`, section 4). The gate takes its DC from VC through a
+linear servo (section 7), an NMOS pair that compares RG with VC and returns
+the difference of its drain currents to RG as a current, biased by 5 uA at
+IB. Every device is a kit unit finger or a cmim unit. The circuit is the
+subcircuit `rmres` in `netlist/rmres.spice`, written by
+`benches/study/gen_rmres.tcl`.
 
-On the ideal-conveyor stand-in this circuit gives a THD of -55.3 dB to
--61.1 dB for 200 mVpp at f0 at all 11 corners. The plain resistor gives
--19.4 dB to -24.8 dB at the four study corners.
+Attempts 1 to 3 (sections 3 to 6) were made on the earlier row of 5 x 2
+units with a divider of 6 over 4 and the servo of section 5. On the
+ideal-conveyor stand-in that circuit gives a THD of -55.3 dB to -61.1 dB
+for 200 mVpp at f0 at all 11 corners, and the plain resistor gives
+-19.4 dB to -24.8 dB at the four study corners. Their commands name those
+counts and that servo. The THD and k study of the present circuit has not
+been run.
 
 The ports of `rmres` are listed below.
 
@@ -24,7 +30,7 @@ The ports of `rmres` are listed below.
 | ZP | ZP, the upper divider plate |
 | RG | gate of R_M, the divider tap and the servo output |
 | VC | control voltage, servo reference |
-| IB | 50 nA into the servo's tail mirror, from the block's bias |
+| IB | 5 uA into the servo's tail mirror, from the block's bias |
 | VDD, VSS | supplies |
 
 RG is a port so that the `ac` and `thd` benches find the gate net by name
@@ -46,8 +52,9 @@ A corner whose bench fails or prints no figure is marked on its line
 (`exit=N`, `no_figure`), and the driver then exits 1 after printing every
 corner.
 
-The row R_M of `kuma::size` is `-series 5 -parallel 4` in the generator,
-because each of its 2 units holds two strings of 5 fingers. The filter
+The row R_M of attempts 1 to 3 is `-series 5 -parallel 4` in
+`gen_apf_ideal.tcl`, because each of its 2 units holds two strings of 5
+fingers, and `-series 5 -units 2` in `gen_rmres.tcl`. The filter
 capacitor is 40 grounded units in every variant, and the tuning search of
 each bench sets VC for f0 = 6.3662 MHz first.
 
@@ -71,7 +78,10 @@ listed below.
 | case | content | passes when |
 |---|---|---|
 | rmres_committed | `gen_rmres.tcl` with no options | equals `netlist/rmres.spice` byte for byte |
-| rmres_ports, rmres_fingers, rmres_divider, rmres_servo | the generated `rmres` | ports as in section 1, 20 channel fingers and 2 dummies on A, 6 and 4 units with the dummy count of `kuma::cap_shape`, 8 pair fingers and the servo's nets |
+| rmres_ports, rmres_fingers, rmres_divider | the generated `rmres` | ports as in section 1, 84 channel fingers and 2 dummies on A, 4 and 2 units with the dummy count of `kuma::cap_shape` |
+| rmres_sized | the `kuma::size` call of `blocks/kuma_structs.tcl` | 7 x 6 and 4 over 2, the generator's defaults |
+| rmres_servo, rmres_copies, rmres_sink | the generated servo | 24 pair fingers in four strings of six with the nets of section 7, 16 diode and 2 output strings of two in `rmres_sa` and `rmres_sb` with their dummies on VDD, strings of four in `rmres_nm` with its dummies on the diode, the nets of every servo instance |
+| rmres_servo_5x2 | `gen_rmres.tcl -series 5 -units 2 -upper 6 -lower 4 -dc servo` | equals the `rmres` of attempt 3 (`tests/cases/filter/servo_5x2/rmres.spice`) byte for byte |
 | rmres_refused_* | a bad -dc, -upper 0, a bad -dummies, an unknown option | non-zero exit |
 | gate_hand_* | `rmres_gate.tcl` on 1 Mohm and 1 pF (`tests/cases/filter/rmres_gate_linear.spice`) | 1 Mohm, 25 kohm, +80 nA and -80 nA within 0.1 % |
 | gate_missing | no file | non-zero exit, no figure |
@@ -118,7 +128,8 @@ carries v_cm itself. With Cg the gate capacitance of the row and Cw the
 wiring to ground, k is close to (2 Cu + Cg)/(Cu + Cl + Cg + Cw). This gives
 1.346 for 5 over 2 and 1.171 for 6 over 4 at ff_cold (Cg 210 fF, Cw 0),
 against 1.323 and 1.160 measured. The divider search of `kuma::size` now
-uses this form and picks 6 over 4 units (`doc/sizing.md`, section 4).
+uses this form. It picked 6 over 4 units for the 5 x 2 row and picks 4 over
+2 for the present 7 x 6 row (`doc/sizing.md`, section 4).
 
 ### 4.2 k window
 
@@ -206,8 +217,8 @@ MID. Each row is diode-connected towards MID, so the pair conducts the same
 way in both directions. The wells sit either on MID or on VC. The filter
 figures below were printed by the commands that follow.
 
-    benches/study/linearity.sh thd inv pseudo_mid "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well mid" ff_cold fs_cold ss_hot tt
-    benches/study/linearity.sh thd inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well vc" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv pseudo_mid "-series 5 -parallel 4 -rmres pseudo" "-series 5 -units 2 -upper 6 -lower 4 -dc pseudo -well mid" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-series 5 -units 2 -upper 6 -lower 4 -dc pseudo -well vc" ff_cold fs_cold ss_hot tt
 
 | corner | wells on MID | wells on VC |
 |---|---|---|
@@ -239,13 +250,13 @@ ideal path, and the `ac` bench prints gain_max_db = -0.0001 and gain_min_db
 = -0.082 with the wells on VC, as for the ideal path. That run was made by
 the command below. The path does not, however, hold the gate at VC.
 
-    benches/study/linearity.sh ac inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-upper 6 -lower 4 -dc pseudo -well vc" ss_hot
+    benches/study/linearity.sh ac inv pseudo_vc "-series 5 -parallel 4 -rmres pseudo" "-series 5 -units 2 -upper 6 -lower 4 -dc pseudo -well vc" ss_hot
 
 At the cold corners and tt the current into RG has the same sign and size at
 both polarities, so whatever flows there besides the path (junction leakage
 or the deck's 1 fA resolution) decides RG. With the wells on VC the path
 conducts 3.4 times more one way than the other at ss_hot, which would pump
-the gate's DC away from VC under a large signal (not measured, section 7).
+the gate's DC away from VC under a large signal (not measured, section 8).
 The settling time r_dc C at RG runs from about 10 ms at ss_hot to several
 seconds at ff_cold, so RG would follow a change of VC far more slowly than
 the tuning.
@@ -268,7 +279,7 @@ v(VC), so it pumps the gate's DC far less than the unit-finger path.
 The tail current sets the trade between the load on RG and the margin over
 leakage. The figures below were printed by the command that follows.
 
-    benches/study/linearity.sh thd inv servo_ibI "-series 5 -parallel 4 -rmres servo -ib I" "-upper 6 -lower 4" ff_cold ss_hot
+    benches/study/linearity.sh thd inv servo_ibI "-series 5 -parallel 4 -rmres servo -ib I" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" ff_cold ss_hot
 
 | IB | thd_db, ff_cold | thd_db, ss_hot |
 |---|---|---|
@@ -281,9 +292,9 @@ IB = 50 nA is chosen, 15 dB inside the row at ff_cold and more than four
 orders of magnitude above picoampere leakage. The chosen circuit and its k
 +/- 10 % neighbours were run by the commands below.
 
-    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" ff_cold fs_cold ss_hot tt
-    benches/study/linearity.sh thd inv servo_9_8 "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 9 -lower 8" ff_cold fs_cold ss_hot tt
-    benches/study/linearity.sh thd inv servo_10_5 "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 10 -lower 5" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv servo_9_8 "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 9 -lower 8 -dc servo" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh thd inv servo_10_5 "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 10 -lower 5 -dc servo" ff_cold fs_cold ss_hot tt
 
 | corner | k, 6 over 4 | thd_db | k, 9 over 8 | thd_db | k, 10 over 5 | thd_db |
 |---|---|---|---|---|---|---|
@@ -298,9 +309,10 @@ at the cold corners. The +11 % neighbour misses at the cold corners, as with
 the ideal path.
 
 The DC path of the chosen `rmres` was measured by the command below, at the
-tuned VC of section 6.
+tuned VC of section 6, on the `rmres.spice` that the `servo` commands of
+this section write.
 
-    tclsh benches/study/rmres_gate.tcl CORNER VC netlist/rmres.spice 50n
+    tclsh benches/study/rmres_gate.tcl CORNER VC build/study/linearity/servo/rmres.spice 50n
 
 | corner | r_dc (ohm) | z_gate (ohm) | C at RG (fF) | current at +80 mV | current at -80 mV |
 |---|---|---|---|---|---|
@@ -325,7 +337,7 @@ The in-band gain was printed by the commands below.
 
     benches/study/linearity.sh ac inv plain "-series 5 -parallel 4" - ff_cold fs_cold ss_hot tt
     benches/study/linearity.sh ac inv ideal_6_4 "-series 5 -parallel 4 -upper 6 -lower 4" - ff_cold fs_cold ss_hot tt
-    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" ff_cold fs_cold ss_hot tt
+    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" ff_cold fs_cold ss_hot tt
 
 | circuit | gain_max_db | gain_min_db |
 |---|---|---|
@@ -340,8 +352,8 @@ and 175 kHz, costs under 0.01 dB of gain from 100 kHz upwards.
 
 The chosen circuit was run at all 11 corners by the commands below.
 
-    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
-    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
+    benches/study/linearity.sh thd inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
+    benches/study/linearity.sh ac inv servo "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" tt ff_cold fs_cold ss_hot tt_cold tt_hot ss_cold ff_hot sf_cold sf_hot fs_hot
 
 | corner | vc_f0 (V) | k_gate | thd_db | gain_max_db | f0_rc_error_pct |
 |---|---|---|---|---|---|
@@ -362,8 +374,8 @@ VC at ss_hot is 3.179 V, which leaves 0.12 V of tuning range below 3.3 V.
 Filter II was run once at tt by the commands below. It gives thd_db = -58.5
 and k_gate = 1.152, and its `ac` figures equal those of filter I.
 
-    benches/study/linearity.sh thd ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt
-    benches/study/linearity.sh ac ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-upper 6 -lower 4" tt
+    benches/study/linearity.sh thd ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" tt
+    benches/study/linearity.sh ac ninv servo_ninv "-series 5 -parallel 4 -rmres servo -ib 50n" "-series 5 -units 2 -upper 6 -lower 4 -dc servo" tt
 
 The divider adds its series value of 2.4 units (300 fF) to the 40 grounded
 units, so C at ZP rises from 5.005 pF to 5.305 pF at tt. The tuned R falls
@@ -376,7 +388,88 @@ which accounts for the sign. The plain row prints +1.55 % to +1.59 %, most
 likely because its grounded gate draws channel current from XP that ZP
 copies.
 
-## 7. Limits of the study
+## 7. Attempt 5, linear servo
+
+### 7.1 Circuit
+
+The servo of attempt 3 is a unity-gain NMOS pair whose RG input sees the
+full gate swing of about 80 mV peak at f0. At a 50 nA tail that pair is
+nearly fully steered over each cycle, so its output current is no longer an
+odd function of v(RG) - v(VC) and it rectifies. Under a full 200 mVpp input
+the mean of RG then falls well below VC, which raises R_M at full amplitude
+and moves f0 with the amplitude (section 5.3 of the architecture). The
+servo must therefore sense RG within its linear range and drive RG with a
+current.
+
+The new servo takes its pair from strings of six fingers, which lowers W/L
+by 36 against a plain pair of the same fingers and raises the overdrive, and
+biases it at 5 uA, so 80 mV stays well inside the pair's linear range. The
+VC side's drain current (DA) is copied at 1/8 by an hv_pmos mirror and
+sourced into RG. The RG side's drain current (DB) is copied at 1/8 by a
+second, equal mirror into M, where a 1:1 hv_nmos mirror sinks it from RG.
+RG therefore receives (I(DA) - I(DB))/8 from two mirror outputs, a current
+with a high output impedance. If RG rises above VC, the RG side takes more
+of the tail current and the sink pulls RG back. The ports of `rmres` are
+those of attempt 3.
+
+The devices are listed below. A string is a chain of fingers in series from
+source to drain, and strings of one device sit in parallel. The dummies are
+those that `kuma::pair` and `kuma::mirror` draw, and the netlist holds them
+as drawn, so that LVS compares like with like.
+
+| instance | structure | device | content | dummies | nets |
+|---|---|---|---|---|---|
+| Xr | rmres_r | hv_nmos | 12 strings of 7 (84 fingers) | 2, on A | A B RG VSS |
+| Xdiv | rmres_div | cap_cmim | 4 units ZP to RG, 2 units RG to VSS | 14, on VSS | ZP RG VSS |
+| Xsp | rmres_sp | hv_nmos | pair, 2 strings of 6 a device, ABAB (24 fingers) | 2, on S | DA DB VC RG T VSS |
+| Xpa | rmres_sa | hv_pmos | mirror {8 1}, diode 16 strings of 2 on DA, output 2 strings of 2 on RG (36 fingers) | 2, on VDD | DA RG VDD VSS |
+| Xpb | rmres_sb | hv_pmos | as Xpa, diode on DB, output on M | 2, on VDD | DB M VDD VSS |
+| Xnm | rmres_nm | hv_nmos | mirror {1 1}, 2 strings of 4 a side, interdigitated, diode on M, output on RG (16 fingers) | 2, on M | M RG VSS |
+| Xst | rmres_st | hv_nmos | mirror {1 1}, 2 fingers a side, interdigitated, diode on IB, output on the tail T | 2, on VSS | IB T VSS |
+
+The two 8:1 mirrors are one layout drawn twice. `kuma::stack` takes every
+part once, so they are two structures of the same options, `rmres_sa` and
+`rmres_sb`. A `kuma::mirror` unit is two strings, so the ratio {8 1} with
+`-series 2` gives 16 diode strings and 2 output strings. In `rmres_nm` the
+diode unit is split around the output, and its dummies carry the diode
+net M.
+
+### 7.2 Gate DC path
+
+The DC path was measured by the command below with IB = 5 uA. VC at each
+corner lies 9 mV to 17 mV above the sizing's VC at f0 (`doc/sizing.md`,
+section 3).
+
+    tclsh benches/study/rmres_gate.tcl CORNER VC netlist/rmres.spice 5u
+
+| corner | VC (V) | r_dc (ohm) | z_gate (ohm) | C at RG (fF) | current at +80 mV | current at -80 mV |
+|---|---|---|---|---|---|---|
+| ff_cold | 2.78 | 205e3 | 13.46e3 | 1858 | +445.4 nA | -308.3 nA |
+| tt | 2.86 | 240e3 | 13.75e3 | 1819 | +385.3 nA | -263.6 nA |
+| ss_hot | 2.95 | 292e3 | 13.99e3 | 1787 | +322.7 nA | -214.9 nA |
+
+The servo's conductance is 4.9 uS at ff_cold and 3.4 uS at ss_hot, the gm
+of one pair device divided by 8. The currents at VC + 80 mV and VC - 80 mV
+differ, because RG is held about VC and not about the servo's own rest
+point. Half their sum times r_dc (arithmetic, not a run) puts that rest
+point 14.1 mV (ff_cold), 14.6 mV (tt) and 15.7 mV (ss_hot) below VC. The
+slope over +/-80 mV, (i+ - i-)/160 mV, is 4.71 uS at ff_cold against
+4.88 uS at VC, so the path compresses by only 3.5 % at the full gate swing.
+The offset is systematic, most likely because the sink's output runs at a
+far higher drain voltage than its diode and copies more than it takes in,
+and the tuning takes it up.
+
+The gate settles with r_dc C of 0.38 us (ff_cold) to 0.52 us (ss_hot), and
+the path's corner 1/(2 pi r_dc C) lies between 305 kHz and 418 kHz. The
+path is 15 (ff_cold) to 21 (ss_hot) times the reactance at RG. With the
+5 x 2 row and an ideal resistor from VC, section 4.4 needed eighteen times
+the reactance for 5 dB of margin at ff_cold, so the THD run must show
+whether the servo's load costs margin at the cold corners.
+
+The THD, the k window and the mean of RG under a full input were not run on
+this circuit.
+
+## 8. Limits of the study
 
 The points below were not run, and each can change the figures above.
 - The transistor-level conveyor, whose Y pairs add distortion of their own
@@ -386,43 +479,66 @@ The points below were not run, and each can change the figures above.
   the tuning, but no Monte Carlo run was made.
 - The capacitor corners cap_bcs and cap_wcs.
 - A run long enough for the gate's DC to settle under signal, which would
-  show how far the pumping of sections 4.5 and 5 moves RG.
-- The 50 nA branch that feeds IB, which the block's bias tree must provide.
+  show how far the pumping of sections 4.5 and 5 moves RG. For the linear
+  servo of section 7 no bench of the mean of RG under a full input is
+  committed.
+- The 50 nA branch that feeds IB in attempt 3, and the 5 uA branch of the
+  linear servo, which the block's bias tree must provide.
 - The `thd` bench keeps periods 5 to 8. The servo's time constant of about
   1 us is close to that window, so the gate may still carry a small
   settling tail while the harmonics are taken.
+- Every filter figure of the present circuit (7 x 6 row, divider 4 over 2,
+  linear servo).
 
-## 8. Conclusion
+## 9. Conclusion
 
-The chosen resistor circuit is `rmres` of `netlist/rmres.spice`. It meets
--40 dB at the four study corners on the stand-in with 15 dB or more to
-spare, and at all 11 corners with 15.3 dB or more. The passive bootstrap
-with a unit-finger DC path (attempt 2) leaves the gate's DC undefined, and
-attempt 3 holds it with a servo while the divider keeps k.
+The resistor circuit is `rmres` of `netlist/rmres.spice`. Attempt 3 (5 x 2
+row, divider 6 over 4, servo at 50 nA) meets -40 dB at the four study
+corners on the stand-in with 15 dB or more to spare, and at all 11 corners
+with 15.3 dB or more. The passive bootstrap with a unit-finger DC path
+(attempt 2) leaves the gate's DC undefined, attempt 3 holds it with a servo
+while the divider keeps k, and the servo of section 7 holds it without
+rectifying the gate swing. The row and divider now follow the sizing on the
+transistor-level conveyor (`doc/sizing.md`).
 
 The unit counts are listed below.
 
 | part | content |
 |---|---|
-| R_M | 5 fingers in series by 2 units (20 hv_nmos fingers), one dummy at each end, both on A (XN) |
-| divider | 6 cmim units from ZP to RG, 4 from RG to VSS, k = 1.15 |
-| DC path | servo: hv_nmos pair of 4 fingers a device (gates VC and RG, drains D and RG), hv_pmos mirror {1 1} (diode on D, output on RG), hv_nmos tail mirror {1 1} (diode on IB, output on the tail T) |
-| bias | IB = 50 nA |
+| R_M | 7 fingers in series by 6 units (84 hv_nmos fingers), one dummy at each end, both on A (XN) |
+| divider | 4 cmim units from ZP to RG, 2 from RG to VSS, k = 1.138 by the sizing |
+| DC path | linear servo of section 7 |
+| bias | IB = 5 uA |
 
-The structures to draw for `rmres` are listed below, with the nets of each
-instance in the order of its ports.
+The structures drawn for `rmres` are listed below, with the nets of each
+instance in the order of its ports. The row and divider counts come from
+the `kuma::size` call of `blocks/kuma_structs.tcl`.
 
 | instance | structure | command | nets |
 |---|---|---|---|
-| Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 5 -units 2 -dummies 1` | A B RG VSS |
-| Xdiv | rmres_div | `kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}}` | ZP RG VSS |
-| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1` | D RG VC RG T VSS |
-| Xsm | rmres_sm | `kuma::mirror rmres_sm -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1` | D RG VDD VSS |
+| Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 7 -units 6 -dummies 1` | A B RG VSS |
+| Xdiv | rmres_div | `kuma::caparray rmres_div -units {4 2} -centroid -nets {{ZP RG} {RG VSS}}` | ZP RG VSS |
+| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 12 -series 6 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
+| Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DA RG VDD VSS |
+| Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DB M VDD VSS |
+| Xnm | rmres_nm | `kuma::mirror rmres_nm -dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1` | M RG VSS |
 | Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {1 1} -interdigitate -dummies 1` | IB T VSS |
 
-Each row sits in its own ptap ring (`kuma::guard`). The divider array is 3
-by 4 units with two spare cells inside a ring of dummy units, 20 dummies in
-all. `netlist/rmres.spice` is regenerated by the command below, and
+Each row sits in its own ptap ring (`kuma::guard`). The divider array is 2
+by 3 units inside a ring of dummy units, 14 dummies in all.
+`netlist/rmres.spice` is regenerated by the command below, and
 `tests/test_linearity_study.sh` checks that it matches.
 
     tclsh benches/study/gen_rmres.tcl
+
+The areas below were printed by `signoff run signoff/kuma.toml`.
+
+| cell | area (um2) | devices |
+|---|---|---|
+| rmres_r | 1247 | 86 hv_nmos |
+| rmres_div | 2930 | 20 cmim |
+| rmres_sp | 414 | 26 hv_nmos |
+| rmres_sa, rmres_sb | 611 each | 38 hv_pmos each |
+| rmres_nm | 303 | 18 hv_nmos |
+| rmres_st | 136 | 6 hv_nmos |
+| rmres | 15558 | 136 hv_nmos, 76 hv_pmos, 20 cmim |

@@ -195,8 +195,12 @@ larger over the smaller. The figures below were printed by that test
 | cell | C(DA,GB) / C(DB,GA) before | after | C(GA,S) / C(GB,S) before | after |
 |---|---|---|---|---|
 | ypair | 6.102 / 0.429 fF | 6.145 / 6.409 fF (4.3 %) | 15.61 / 9.849 fF | 15.30 / 15.26 fF (0.3 %) |
-| ypair4, ppair, rmres_sp | 1.806 / 0.107 fF | 1.816 / 1.882 fF (3.6 %) | 4.270 / 2.519 fF | 4.193 / 4.152 fF (1.0 %) |
+| ypair4, ppair, rmres_sp (then of 4 fingers a device) | 1.806 / 0.107 fF | 1.816 / 1.882 fF (3.6 %) | 4.270 / 2.519 fF | 4.193 / 4.152 fF (1.0 %) |
 | npair_abab | 2.140 / 0.107 fF | 2.150 / 2.216 fF (3.1 %) | 4.648 / 2.604 fF | 4.571 / 4.570 fF (0.0 %) |
+
+The present `rmres_sp` (two strings of six fingers a device, ABAB) reads
+4.623 / 4.821 fF (4.3 %) for C(DA,GB) / C(DB,GA) and 5.823 / 5.823 fF
+(0.0 %) for C(GA,S) / C(GB,S) in the same test.
 
 The offset of section 4 is a DC figure and does not see these
 capacitances. The layout rows of section 4 read the same with the built
