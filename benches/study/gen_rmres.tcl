@@ -6,6 +6,7 @@
 # With no options it rewrites netlist/rmres.spice.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
 # Row and divider as the kuma::size call of blocks/kuma_structs.tcl gives them
 set defaults [dict create \
     -out       [file join $root netlist rmres.spice] \
