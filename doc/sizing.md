@@ -22,10 +22,17 @@ up cap_wcs, extraction, the conveyor's ports and the servo's offset
 
 The filter on the transistor-level conveyor does not tune to
 R = 1/(2 pi f0 C). Its `ac` bench printed f0_rc_error_pct = -9.63 % at
-ss_hot (rmres of 5 x 2 units, lead of 4 cmim units), so the tuned R is
-0.904 of that value. `-rscale` carries this factor, and the R target is
-rscale / (2 pi f0 C), with C the capacitance at Zp. rscale must lie above 0
-and at most 2.
+ss_hot with the `rmres` of attempt 3 of the linearity study (5 x 2 units,
+divider 6 over 4, servo at 50 nA) and a lead of 4 cmim units, so the tuned
+R is 0.904 of that value. `-rscale` carries this factor, and the R target
+is rscale / (2 pi f0 C), with C the capacitance at Zp. rscale must lie
+above 0 and at most 2. The figure was printed by the commands below, after
+`make all`, on the conveyor netlist `build/xschem/fdccii.spice`.
+
+    tclsh benches/study/gen_rmres.tcl -out build/rscale/rmres.spice -series 5 -units 2 -upper 6 -lower 4 -dc servo
+    tclsh benches/study/gen_apf_ideal.tcl -out build/rscale -filters inv -conveyor transistor -rmres servo -ib 50n -lead 4
+    RUN_DIR=build/rscale/ac_ss_hot benches/study/run_bench.sh ac ss_hot apf_inv build/xschem/fdccii.spice \
+        build/rscale/rmres.spice build/rscale/apf_inv_ideal.spice build/rscale/fdccii_start.spice
 
 The results below were printed by the following command, run from the
 project root. The gate wiring of 33.4 fF is the extracted load of G in
