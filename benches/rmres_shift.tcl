@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# rmres_shift.tcl  Gate DC shift of rmres under a full signal
+# ----------------------------------------------------------------------------
+# Usage: tclsh benches/rmres_shift.tcl CELL [FILTER], from signoff
+# FILTER (apf_inv by default) names the row of the tuned-VC table.
+
+namespace eval shift {
+    variable pi        3.141592653589793
+    variable f0        [expr {1.0 / (2 * 3.141592653589793 * 5e3 * 5e-12)}]
+    variable amplitude 0.1
+    variable ib        5e-6
+    variable settle    10e-6
+    variable periods   12
+    variable points    100
+}
+
+proc shift::fail {message} {
+    puts stderr "rmres_shift bench: $message"
+    exit 1
+}
+
+apply {{here} {
+    source [file join $here .. tools spice_netlist.tcl]
+    source [file join $here .. tools ngspice_run.tcl]
+    source [file join $here apf_vc.tcl]
+}} [file dirname [file normalize [info script]]]
+
+# ----------------------------------------------------------------------------
+# Setup
+# ----------------------------------------------------------------------------
+
+global env
+if {$argc < 1 || $argc > 2} {
+    shift::fail "usage: tclsh benches/rmres_shift.tcl CELL \[FILTER\]"
+}
+lassign $argv cell filter
+if {$filter eq ""} {
+    set filter apf_inv
+}
+foreach key {DIR HEADER NETLIST VDD CORNER} {
+    if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
+        shift::fail "SIGNOFF_$key is not set"
+    }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    shift::fail "SIGNOFF_VDD is not a voltage: $vdd"
+}
+foreach key {HEADER NETLIST} {
+    if {![file readable $env(SIGNOFF_$key)]} {
+        shift::fail "can't read SIGNOFF_$key $env(SIGNOFF_$key)"
+    }
+}
+if {[catch {spice::read_netlist $env(SIGNOFF_NETLIST)} netlist]} {
+    shift::fail $netlist
+}
+set cell [string tolower $cell]
+if {![dict exists $netlist subckts $cell]} {
+    shift::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
+}
+set ports [dict get $netlist subckts $cell ports]
+if {$ports ne {a b zp rg vc ib vdd vss}} {
+    shift::fail "$cell has ports [join $ports], not A B ZP RG VC IB VDD VSS"
+}
+if {[catch {apf::vc_lookup $filter $env(SIGNOFF_CORNER)} vc]} {
+    shift::fail $vc
+}
+if {$vc eq ""} {
+    shift::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
+}
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+# The terminals follow filter I at f0: Zp leads by -45 deg at sqrt(2) times
+# the input, Xp is the input and Xn lags by 90 deg.
+
+set ref    [expr {$vdd / 2.0}]
+set period [expr {1.0 / $shift::f0}]
+set step   [expr {$period / $shift::points}]
+set window [expr {$shift::periods * $period}]
+set stop   [expr {$shift::settle + 2 * $window}]
+set middle [expr {$stop - $window}]
+set first  [expr {$stop - 2 * $window}]
+set zp_amp [expr {sqrt(2.0) * $shift::amplitude}]
+
+set lines [list \
+    "* rmres_shift bench of $cell" \
+    ".include \"[file normalize $env(SIGNOFF_HEADER)]\"" \
+    ".include \"[file normalize $env(SIGNOFF_NETLIST)]\"" \
+    "" \
+    "Xdut XN XP ZP RG VC IB VDD 0 $cell" \
+    "Vvdd VDD 0 $vdd" \
+    "Vvc  VC  0 $vc" \
+    "Ib   VDD IB $shift::ib" \
+    "Vzp  ZP  0 dc $ref sin($ref $zp_amp $shift::f0 0 0 -45)" \
+    "Vxp  XP  0 dc $ref sin($ref $shift::amplitude $shift::f0 0 0 0)" \
+    "Vxn  XN  0 dc $ref sin($ref $shift::amplitude $shift::f0 0 0 -90)" \
+    "" \
+    ".control" \
+    "set num_threads=1" \
+    "set numdgt=10" \
+    "op" \
+    "let shift_rg0 = v(rg)" \
+    "print shift_rg0" \
+    "tran $step $stop 0 $step" \
+    "meas tran shift_early avg v(rg) from=$first to=$middle" \
+    "meas tran shift_late avg v(rg) from=$middle to=$stop" \
+    "echo shift_done" \
+    ".endc" \
+    ".end"]
+set deck [file join [file normalize $env(SIGNOFF_DIR)] rmres_shift.sp]
+set channel [open $deck w]
+puts $channel [join $lines \n]
+close $channel
+
+# ----------------------------------------------------------------------------
+# Run and figures
+# ----------------------------------------------------------------------------
+
+lassign [ngspice::run $deck] text fault
+if {$fault ne ""} {
+    shift::fail $fault
+}
+if {![regexp -line {^shift_done} $text]} {
+    shift::fail "ngspice did not finish the deck (see [file rootname $deck].log)"
+}
+foreach name {shift_rg0 shift_early shift_late} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
+        shift::fail "ngspice printed no number for $name"
+    }
+    set $name $value
+}
+puts [format "rg_shift_mv = %.4f" [expr {($shift_late - $shift_rg0) * 1e3}]]
+puts [format "rg_drift_mv = %.4f" [expr {($shift_late - $shift_early) * 1e3}]]
+puts [format "rg_offset_mv = %.4f" [expr {($shift_rg0 - $vc) * 1e3}]]
+puts [format "vc = %.6g" $vc]
