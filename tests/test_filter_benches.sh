@@ -157,7 +157,7 @@ fi
 cell=$work/cells/servo/apf_inv_ideal.spice
 if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS IBRM VDD VSS fdccii' $cell && [ "$(count $cell '^Irm')" -eq 0 ] \
         && grep -qx 'Xrm XN XP ZP RG VC IBRM VDD VSS rmres' $cell \
-        && grep -qx 'Irm VDD IBRM 50n' $work/cells/bias/apf_inv_ideal.spice; then
+        && grep -qx 'Irm VDD IBRM 5u' $work/cells/bias/apf_inv_ideal.spice; then
     pass gen_servo_bias
 else
     miss gen_servo_bias "servo bias of $cell or of the ideal-conveyor cell"
@@ -186,7 +186,7 @@ else
 fi
 
 for refused in "conveyor -conveyor real" "conveyor_ideal_only -conveyor transistor -rxp 5" \
-        "conveyor_servo_source -conveyor transistor -rmres servo -ib 5u" \
+        "conveyor_servo_source -conveyor transistor -rmres servo -ib 50n" \
         "tunable -tunable yes" "tunable_linear -tunable 1 -linear 5k" "tunable_divider -tunable 1 -upper 4 -lower 3" \
         "lead -lead -1" "lead_text -lead four"; do
     set -- $refused
