@@ -64,7 +64,9 @@ proc apf::start {name arguments} {
 # VC search on the sign of Re(H) at f0. Re(H) is negative below the tuned
 # VC for filter I and positive for filter II. A probe whose Zp has left REF
 # by more than the rail margin counts as below, because R_M is then too
-# weak to hold the Zp integrator. Leaves kuma_ok and kuma_vc.
+# weak to hold the Zp integrator. Each probe is one AC step at f0, whose
+# operating point is kept as the plot before it (option keepopinfo), so Zp
+# is read without an op of its own. Leaves kuma_ok and kuma_vc.
 proc apf::tune_control {run} {
     variable f0
     variable vc_low
@@ -75,10 +77,10 @@ proc apf::tune_control {run} {
     set side [expr {[dict get $run filter] eq "inv" ? -1 : 1}]
     set probe [list \
         "alter vvc dc = kuma_vc" \
-        "op" \
-        "let kuma_zp = v(xdut.zp)" \
         "ac lin 1 $f0 $f0" \
         "let kuma_re = real(v(vout) / v(vin))" \
+        "setplot previous" \
+        "let kuma_zp = v(xdut.zp)" \
         "let kuma_low = (abs(kuma_zp - kuma_ref) gt $rail) or (kuma_re * kuma_side gt 0)" \
         {echo "kuma probe $&kuma_vc $&kuma_zp $&kuma_re $&kuma_low"}]
     set lines [list \
@@ -124,6 +126,7 @@ proc apf::write_deck {run source elements control} {
         "" \
         ".control" \
         "set num_threads=1" \
+        "option keepopinfo" \
         "set numdgt=12" \
         "set wr_singlescale" \
         "set wr_vecnames" \

@@ -288,6 +288,7 @@ printf '.param inject=42u\n' > "$work/rail_outside.param"
 for side in inside outside; do
     bench rail_$side dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/rail_$side.param"
 done
+bench rail_outside_ninv dc tt apf_ninv $conveyor $cases/tunable_linear.spice "$work/rail_outside.param"
 if relative "$(figure rail_inside vc_f0)" 2.0 0.001; then
     pass rail_inside
 else
@@ -297,6 +298,11 @@ if relative "$(figure rail_outside vc_f0)" 2.1 0.002; then
     pass rail_outside
 else
     miss rail_outside "vc_f0 $(figure rail_outside vc_f0), wanted 2.1"
+fi
+if relative "$(figure rail_outside_ninv vc_f0)" 2.1 0.002; then
+    pass rail_outside_ninv
+else
+    miss rail_outside_ninv "vc_f0 $(figure rail_outside_ninv vc_f0), wanted 2.1"
 fi
 
 # Doubled C needs VC above the row; eightfold C has no bracket below 5 V
