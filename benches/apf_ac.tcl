@@ -46,7 +46,7 @@ lappend control "end"
 
 set deck [apf::write_deck $run "Vin   VIN   0     dc [dict get $run ref] ac 1" $elements $control]
 set values [apf::simulate $run $deck]
-if {![apf::tuned $values {gain_max_db gain_min_db phase_swing_deg f0_rc_error_pct}]} {
+if {![apf::tuned $run $values {gain_max_db gain_min_db phase_swing_deg f0_rc_error_pct}]} {
     exit 0
 }
 

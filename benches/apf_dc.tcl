@@ -13,7 +13,7 @@ set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op" \
     "let kuma_idd = -i(vvdd)" "let kuma_vout = v(vout)" "print kuma_idd kuma_vout" "end"]
 set deck [apf::write_deck $run "Vin   VIN   0     dc [dict get $run ref] ac 1" {} $control]
 set values [apf::simulate $run $deck]
-if {![apf::tuned $values {idd_ua offset_mv}]} {
+if {![apf::tuned $run $values {idd_ua offset_mv}]} {
     exit 0
 }
 

@@ -9,9 +9,11 @@ namespace eval apf {
     variable vc_high   5.0
     variable steps     24
     variable rail      0.2
+    variable window    0.02
     variable unreached 9.9
     variable load      0.5p
     variable bench     apf
+    variable table     [file join [file dirname [file normalize [info script]]] apf_vc.tsv]
 }
 
 proc apf::fail {message} {
@@ -27,7 +29,7 @@ proc apf::figure {name value {format %.6g}} {
 apply {{here} {
     source [file join $here .. tools spice_netlist.tcl]
     source [file join $here .. tools ngspice_run.tcl]
-    foreach part {apf_netlist apf_rc apf_measure apf_ngspice} {
+    foreach part {apf_netlist apf_rc apf_measure apf_table apf_ngspice} {
         source [file join $here $part.tcl]
     }
 }} [file dirname [file normalize [info script]]]

@@ -27,7 +27,7 @@ proc apf::start {name arguments} {
     }
 
     # Environment
-    foreach key {DIR HEADER NETLIST VDD} {
+    foreach key {DIR HEADER NETLIST VDD CORNER} {
         if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
             fail "SIGNOFF_$key is not set"
         }
@@ -56,51 +56,160 @@ proc apf::start {name arguments} {
     if {![dict exists [nets_of $devices] zp]} {
         fail "no net ZP in $cell"
     }
+
+    # VC table
+    variable table
+    if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
+        set table [file normalize $env(APF_VC_TABLE)]
+    }
+    set corner $env(SIGNOFF_CORNER)
+    set table_vc [table_vc [read_table $table] $cell $corner]
+
     return [dict create cell $cell filter $filter vdd $vdd ref [expr {$vdd / 2.0}] \
         dir [file normalize $env(SIGNOFF_DIR)] header [file normalize $env(SIGNOFF_HEADER)] \
-        netlist [file normalize $env(SIGNOFF_NETLIST)] devices $devices]
+        netlist [file normalize $env(SIGNOFF_NETLIST)] devices $devices \
+        corner $corner table $table table_vc $table_vc fixed 0]
 }
 
 # VC search on the sign of Re(H) at f0. Re(H) is negative below the tuned
 # VC for filter I and positive for filter II. A probe whose Zp has left REF
 # by more than the rail margin counts as below, because R_M is then too
-# weak to hold the Zp integrator. Each probe is one AC step at f0, whose
-# operating point is kept as the plot before it (option keepopinfo), so Zp
-# is read without an op of its own. Leaves kuma_ok and kuma_vc.
+# weak to hold the Zp integrator. Leaves kuma_ok, kuma_vc and kuma_probes.
 proc apf::tune_control {run} {
-    variable f0
     variable vc_low
     variable vc_high
+    variable window
     variable steps
-    variable rail
     variable unreached
-    set side [expr {[dict get $run filter] eq "inv" ? -1 : 1}]
-    set probe [list \
+    set lines [list \
+        "let kuma_ref = [dict get $run ref]" \
+        "let kuma_side = [expr {[dict get $run filter] eq "inv" ? -1 : 1}]" \
+        "let kuma_vc = $vc_low" \
+        "let kuma_zp = 0" \
+        "let kuma_re = 0" \
+        "let kuma_f = 0" \
+        "let kuma_low = 0" \
+        "let kuma_ok = 1" \
+        "let kuma_step = 0" \
+        "let kuma_probes = 0" \
+        "let kuma_lo = $vc_low" \
+        "let kuma_hi = $vc_high" \
+        "let kuma_flo = 0" \
+        "let kuma_fhi = 0" \
+        "let kuma_moved = 0" \
+        "let kuma_stall = 0" \
+        "let kuma_width = 0" \
+        "let kuma_window = 0" \
+        "let kuma_open = 0"]
+    set table_vc [dict get $run table_vc]
+
+    # Sample at the table's VC, no search
+    if {[dict get $run fixed]} {
+        lappend lines "let kuma_vc = $table_vc" "print kuma_ok kuma_vc kuma_probes"
+        return $lines
+    }
+
+    # Window around the table's VC
+    if {$table_vc ne ""} {
+        set low [expr {max($table_vc - $window, $vc_low)}]
+        set high [expr {min($table_vc + $window, $vc_high)}]
+        lappend lines "let kuma_vc = $low" {*}[probe_control] \
+            "let kuma_lo = kuma_vc" "let kuma_flo = kuma_f" "let kuma_window = kuma_low" \
+            "let kuma_vc = $high" {*}[probe_control] \
+            "let kuma_hi = kuma_vc" "let kuma_fhi = kuma_f" \
+            "if kuma_low" "let kuma_window = 0" "end" \
+            "if kuma_window" {*}[window_control] "end"
+    }
+
+    # Full search, as the fallback
+    lappend lines "if kuma_window eq 0" \
+        "let kuma_lo = $vc_low" "let kuma_hi = $vc_high" \
+        "let kuma_vc = kuma_lo" {*}[probe_control] "if kuma_low eq 0" "let kuma_ok = 0" "end" \
+        "let kuma_vc = kuma_hi" {*}[probe_control] "if kuma_low" "let kuma_ok = 0" "end" \
+        "if kuma_ok" "while kuma_step lt $steps" "let kuma_vc = (kuma_lo + kuma_hi) / 2" \
+        {*}[probe_control] "if kuma_low" "let kuma_lo = kuma_vc" "else" "let kuma_hi = kuma_vc" "end" \
+        "let kuma_step = kuma_step + 1" "end" "let kuma_vc = (kuma_lo + kuma_hi) / 2" \
+        "else" "let kuma_vc = $unreached" "end" \
+        "end" \
+        "print kuma_ok kuma_vc kuma_probes kuma_window kuma_open"
+    return $lines
+}
+
+# One probe at kuma_vc: an AC step at f0, whose operating point is kept as
+# the plot before it (option keepopinfo), so Zp is read without an op of
+# its own. kuma_f is positive exactly when the probe counts as below.
+proc apf::probe_control {} {
+    variable f0
+    variable rail
+    return [list \
         "alter vvc dc = kuma_vc" \
         "ac lin 1 $f0 $f0" \
         "let kuma_re = real(v(vout) / v(vin))" \
         "setplot previous" \
         "let kuma_zp = v(xdut.zp)" \
-        "let kuma_low = (abs(kuma_zp - kuma_ref) gt $rail) or (kuma_re * kuma_side gt 0)" \
+        "let kuma_f = kuma_re * kuma_side" \
+        "if (abs(kuma_zp - kuma_ref) - $rail) gt kuma_f" \
+        "let kuma_f = abs(kuma_zp - kuma_ref) - $rail" \
+        "end" \
+        "let kuma_low = kuma_f gt 0" \
+        "let kuma_probes = kuma_probes + 1" \
         {echo "kuma probe $&kuma_vc $&kuma_zp $&kuma_re $&kuma_low"}]
-    set lines [list \
-        "let kuma_ref = [dict get $run ref]" \
-        "let kuma_side = $side" \
-        "let kuma_lo = $vc_low" \
-        "let kuma_hi = $vc_high" \
-        "let kuma_vc = $vc_low" \
-        "let kuma_zp = 0" \
-        "let kuma_re = 0" \
-        "let kuma_low = 0" \
-        "let kuma_ok = 1" \
-        "let kuma_step = 0"]
-    lappend lines {*}$probe "if kuma_low eq 0" "let kuma_ok = 0" "end"
-    lappend lines "let kuma_vc = kuma_hi" {*}$probe "if kuma_low" "let kuma_ok = 0" "end"
-    lappend lines "if kuma_ok" "while kuma_step lt $steps" "let kuma_vc = (kuma_lo + kuma_hi) / 2" \
-        {*}$probe "if kuma_low" "let kuma_lo = kuma_vc" "else" "let kuma_hi = kuma_vc" "end" \
-        "let kuma_step = kuma_step + 1" "end" "let kuma_vc = (kuma_lo + kuma_hi) / 2" \
-        "else" "let kuma_vc = $unreached" "end" "print kuma_ok kuma_vc"
-    return $lines
+}
+
+# Regula falsi, Illinois variant, inside a bracket from kuma_lo (below) to
+# kuma_hi, down to the bisection's resolution. Where three steps in a row
+# leave the bracket above half its width, the next one bisects, so the
+# count below is enough.
+proc apf::window_control {} {
+    variable window
+    variable vc_low
+    variable vc_high
+    variable steps
+    set resolution [expr {($vc_high - $vc_low) / 2.0 ** $steps}]
+    set limit [expr {4 * int(ceil(log(2 * $window / $resolution) / log(2))) + 4}]
+    return [list \
+        "let kuma_step = 0" \
+        "let kuma_width = kuma_hi - kuma_lo" \
+        "while ((kuma_hi - kuma_lo) gt $resolution) and (kuma_step lt $limit)" \
+        "if kuma_stall ge 3" \
+        "let kuma_vc = (kuma_lo + kuma_hi) / 2" \
+        "else" \
+        "let kuma_vc = kuma_hi - kuma_fhi * (kuma_hi - kuma_lo) / (kuma_fhi - kuma_flo)" \
+        "if kuma_vc lt (kuma_lo + [expr {$resolution / 2}])" \
+        "let kuma_vc = kuma_lo + [expr {$resolution / 2}]" \
+        "end" \
+        "if kuma_vc gt (kuma_hi - [expr {$resolution / 2}])" \
+        "let kuma_vc = kuma_hi - [expr {$resolution / 2}]" \
+        "end" \
+        "end" \
+        {*}[probe_control] \
+        "if kuma_low" \
+        "let kuma_lo = kuma_vc" \
+        "let kuma_flo = kuma_f" \
+        "if kuma_moved eq -1" \
+        "let kuma_fhi = kuma_fhi / 2" \
+        "end" \
+        "let kuma_moved = -1" \
+        "else" \
+        "let kuma_hi = kuma_vc" \
+        "let kuma_fhi = kuma_f" \
+        "if kuma_moved eq 1" \
+        "let kuma_flo = kuma_flo / 2" \
+        "end" \
+        "let kuma_moved = 1" \
+        "end" \
+        "if (kuma_hi - kuma_lo) le (kuma_width / 2)" \
+        "let kuma_width = kuma_hi - kuma_lo" \
+        "let kuma_stall = 0" \
+        "else" \
+        "let kuma_stall = kuma_stall + 1" \
+        "end" \
+        "let kuma_step = kuma_step + 1" \
+        "end" \
+        "if (kuma_hi - kuma_lo) gt $resolution" \
+        "let kuma_open = 1" \
+        "end" \
+        "let kuma_vc = (kuma_lo + kuma_hi) / 2"]
 }
 
 # Deck around the cell in the run folder; source is the VIN card
@@ -168,20 +277,39 @@ proc apf::simulate {run deck} {
 }
 
 # Tuned VC, or the unreached mark with the dependent figures as failed
-proc apf::tuned {values names} {
+proc apf::tuned {run values names} {
     variable unreached
-    foreach key {kuma_ok kuma_vc} {
+    variable bench
+    variable window
+    foreach key {kuma_ok kuma_vc kuma_probes} {
         if {![dict exists $values $key]} {
             fail "the tuning search printed no $key"
         }
     }
+
+    # Window or fallback
+    set table_vc [dict get $run table_vc]
+    set where "[dict get $run cell] at [dict get $run corner] in [dict get $run table]"
+    if {$table_vc eq ""} {
+        puts stderr "$bench bench: no row for $where, full search from $apf::vc_low V to $apf::vc_high V"
+    } elseif {![dict get $run fixed]} {
+        if {[value $values kuma_open] != 0} {
+            fail "the search inside $table_vc V +/- [format %g [expr {$window * 1e3}]] mV, row of $where, did not close"
+        }
+        if {[value $values kuma_window] == 0} {
+            puts stderr "$bench bench: the window $table_vc V +/- [format %g [expr {$window * 1e3}]] mV, row of $where,\
+                holds no sign change, full search from $apf::vc_low V to $apf::vc_high V"
+        }
+    }
+
     if {[dict get $values kuma_ok] != 0} {
         figure vc_f0 [dict get $values kuma_vc]
+        figure probes [dict get $values kuma_probes]
         return 1
     }
-    variable bench
     puts stderr "$bench bench: no VC from $apf::vc_low V to $apf::vc_high V brackets f0"
     figure vc_f0 $unreached
+    figure probes [dict get $values kuma_probes]
     foreach name $names {
         puts "$name = failed"
     }

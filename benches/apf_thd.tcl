@@ -29,7 +29,7 @@ if {$bootstrap} {
 lappend control "tran $step $stop 0 $step" "linearize v(vout)" "wrdata thd.dat v(vout)" "end"
 set deck [apf::write_deck $run $source {} $control]
 set values [apf::simulate $run $deck]
-if {![apf::tuned $values thd_db]} {
+if {![apf::tuned $run $values thd_db]} {
     exit 0
 }
 

@@ -15,11 +15,15 @@ mkdir -p "$work/cells"
 pass() { echo "ok $1"; }
 miss() { echo "not ok $1 $2"; status=1; }
 
-# bench NAME BENCH CORNER CELL FILE...: output in $work/NAME.out, exit in $work/NAME.exit
+# bench NAME BENCH CORNER CELL FILE...: output in $work/NAME.out, exit in
+# $work/NAME.exit. The VC table is $table, which has no rows, or $vc_table
+# where a case sets it, so the committed table never reaches a case.
+table=$PWD/$work/no_rows.tsv
+printf '# no rows\ncell\tcorner\tvc_f0\n' > "$table"
 bench() {
     local name=$1 which=$2 corner=$3 cell=$4
     shift 4
-    RUN_DIR=$PWD/$work/$name $study/run_bench.sh "$which" "$corner" "$cell" "$@" \
+    APF_VC_TABLE=${vc_table:-$table} RUN_DIR=$PWD/$work/$name $study/run_bench.sh "$which" "$corner" "$cell" "$@" \
         > "$work/$name.out" 2> "$work/$name.err"
     echo $? > "$work/$name.exit"
 }
@@ -458,6 +462,169 @@ else
 fi
 
 # ----------------------------------------------------------------------------
+# Warm start from the VC table
+# ----------------------------------------------------------------------------
+# The full searches above are the references. A row within 20 mV of the
+# tuned VC closes inside its window, any other row or none falls back to
+# the full search, and every way lands within 1 uV of the full search.
+
+# exact NAME: kuma_vc of the run's ngspice log, all its digits
+exact() {
+    awk '$1 == "kuma_vc" && $2 == "=" { print $3 }' "$work/$1"/*.log 2> /dev/null | tail -1
+}
+
+# rows NAME [CELL CORNER VC]...: path of a table with these rows
+rows() {
+    local path=$PWD/$work/$1.tsv
+    shift
+    printf '# case table\ncell\tcorner\tvc_f0\n' > "$path"
+    while [ $# -ge 3 ]; do
+        printf '%s\t%s\t%s\n' "$1" "$2" "$3" >> "$path"
+        shift 3
+    done
+    echo "$path"
+}
+
+# shifted VALUE DELTA: VALUE + DELTA to six digits, as the generator writes
+shifted() {
+    awk -v v="$1" -v d="$2" 'BEGIN { printf "%.6g\n", v + d }'
+}
+
+# warm NAME REFERENCE MOST: within 1 uV of REFERENCE in at most MOST
+# probes, with no fallback on stderr
+warm() {
+    local probes
+    probes=$(figure $1 probes)
+    if ! near "$(exact $1)" "$(exact $2)" 1e-6; then
+        miss $1 "VC $(exact $1), full search $(exact $2)"
+    elif ! [ "${probes:-99}" -le "$3" ] 2> /dev/null; then
+        miss $1 "$probes probes, wanted at most $3"
+    elif grep -q 'full search' "$work/$1.err"; then
+        miss $1 "fell back: $(tr '\n' ' ' < "$work/$1.err")"
+    else
+        pass $1
+    fi
+}
+
+# fallback NAME REFERENCE PROBES REASON: the full search's VC after PROBES
+# probes, with REASON on stderr
+fallback() {
+    if ! near "$(exact $1)" "$(exact $2)" 1e-6; then
+        miss $1 "VC $(exact $1), full search $(exact $2)"
+    elif [ "$(figure $1 probes)" != "$3" ]; then
+        miss $1 "$(figure $1 probes) probes, wanted $3"
+    elif ! grep -q "$4.*full search from" "$work/$1.err"; then
+        miss $1 "no fallback message: $(tr '\n' ' ' < "$work/$1.err")"
+    else
+        pass $1
+    fi
+}
+
+full=$(exact tune_inv_tt)
+vc_table=$(rows right apf_inv tt "$(shifted $full 0)") bench table_right ac tt apf_inv $conveyor $inv
+warm table_right tune_inv_tt 10
+vc_table=$(rows ninv_right apf_ninv tt "$(shifted $(exact tune_ninv_tt) 0)") \
+    bench table_ninv_right ac tt apf_ninv $conveyor $ninv
+warm table_ninv_right tune_ninv_tt 10
+vc_table=$(rows off apf_inv tt "$(shifted $full 0.1)") bench table_off ac tt apf_inv $conveyor $inv
+fallback table_off tune_inv_tt 28 "holds no sign change"
+vc_table=$(rows no_row apf_ninv tt 3 apf_inv ss_hot 3.2) bench table_no_row ac tt apf_inv $conveyor $inv
+fallback table_no_row tune_inv_tt 26 "no row for apf_inv at tt"
+
+# Window edges, 1 mV inside and outside on either side
+for edge in "above_inside 0.019" "above_outside 0.021" "below_inside -0.019" "below_outside -0.021"; do
+    set -- $edge
+    vc_table=$(rows edge_$1 apf_inv tt "$(shifted $full $2)") bench table_$1 ac tt apf_inv $conveyor $inv
+done
+warm table_above_inside tune_inv_tt 12
+warm table_below_inside tune_inv_tt 12
+fallback table_above_outside tune_inv_tt 28 "holds no sign change"
+fallback table_below_outside tune_inv_tt 28 "holds no sign change"
+
+# The same row first and last among others
+vc_table=$(rows first apf_inv tt "$(shifted $full 0)" apf_ninv tt 2 apf_inv ss_hot 2) \
+    bench table_row_first dc tt apf_inv $conveyor $inv
+vc_table=$(rows last apf_ninv tt 2 apf_inv ss_hot 2 apf_inv tt "$(shifted $full 0)") \
+    bench table_row_last dc tt apf_inv $conveyor $inv
+warm table_row_first tune_inv_tt 10
+warm table_row_last tune_inv_tt 10
+
+# Zp rail as the edge, and the thd bench
+vc_table=$(rows rail apf_inv tt "$(shifted $(exact rail_outside) 0)") \
+    bench table_rail dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/rail_outside.param"
+warm table_rail rail_outside 12
+vc_table=$(rows thd apf_inv tt "$(shifted $(exact thd_known) 0)") \
+    bench table_thd thd tt apf_inv $conveyor $cases/tunable_linear.spice "$work/thd_known.param"
+warm table_thd thd_known 12
+if [ "$(figure table_thd thd_db)" = "$(figure thd_known thd_db)" ]; then
+    pass table_thd_db
+else
+    miss table_thd_db "thd_db $(figure table_thd thd_db), full search $(figure thd_known thd_db)"
+fi
+
+# A garbled row, even of another cell, and unequal rows either way stop every bench
+rows garbled apf_inv tt 3.04744 > /dev/null
+printf 'apf_ninv\ttt\n' >> "$work/garbled.tsv"
+rows twice_up apf_inv tt 3.04744 apf_inv tt 3.05 > /dev/null
+rows twice_down apf_inv tt 3.05 apf_inv tt 3.04744 > /dev/null
+for which in ac thd dc; do
+    for garbled in garbled twice_up twice_down; do
+        vc_table=$PWD/$work/$garbled.tsv bench table_${garbled}_$which $which tt apf_inv $conveyor $inv
+        if grep -q "$garbled.tsv line [0-9]*: " "$work/table_${garbled}_$which.err"; then
+            refused table_${garbled}_$which
+        else
+            miss table_${garbled}_$which "no table message: $(tr '\n' ' ' < "$work/table_${garbled}_$which.err")"
+        fi
+    done
+done
+vc_table=$PWD/$work/nosuch.tsv bench table_missing dc tt apf_inv $conveyor $inv
+refused table_missing
+
+# The committed table is read where APF_VC_TABLE is unset, and names its generator
+(
+    unset APF_VC_TABLE
+    RUN_DIR=$PWD/$work/table_committed $study/run_bench.sh dc tt apf_inv_pole $conveyor $cases/known_cells.spice \
+        > "$work/table_committed.out" 2> "$work/table_committed.err"
+)
+if grep -q "no row for apf_inv_pole at tt in $PWD/benches/apf_vc.tsv" "$work/table_committed.err" \
+        && [ "$(figure table_committed probes)" = 26 ] \
+        && head -2 benches/apf_vc.tsv | grep -q '^# .*generated by benches/gen_apf_vc.sh'; then
+    pass table_committed
+else
+    miss table_committed "$(tr '\n' ' ' < "$work/table_committed.err")"
+fi
+
+# Generator: two corners of both committed cells, as the full searches print them
+RUN_DIR=$PWD/$work/generator CELLS="apf_inv apf_ninv" CORNERS="tt ss_hot" \
+    benches/gen_apf_vc.sh "$work/generated.tsv" $conveyor $inv $ninv > "$work/generator.log" 2>&1
+wanted=$(printf 'cell\tcorner\tvc_f0\napf_inv\ttt\t%s\napf_inv\tss_hot\t%s\napf_ninv\ttt\t%s\napf_ninv\tss_hot\t%s' \
+    "$(figure tune_inv_tt vc_f0)" "$(figure tune_inv_ss_hot vc_f0)" "$(figure tune_ninv_tt vc_f0)" \
+    "$(figure tune_inv_ss_hot vc_f0)")
+if [ "$(grep -v '^#' "$work/generated.tsv" 2> /dev/null)" = "$wanted" ] \
+        && head -1 "$work/generated.tsv" | grep -q 'generated by benches/gen_apf_vc.sh'; then
+    pass generator
+else
+    miss generator "$(tr '\n' ' ' < "$work/generated.tsv" 2>&1)"
+fi
+RUN_DIR=$PWD/$work/generator_unreached CELLS=apf_inv CORNERS=tt \
+    benches/gen_apf_vc.sh "$work/unreached.tsv" $conveyor $work/cells/unreached/apf_inv_ideal.spice \
+    > "$work/generator_unreached.log" 2>&1
+code=$?
+if [ "$code" -ne 0 ] && [ ! -e "$work/unreached.tsv" ] && grep -q 'found no VC' "$work/generator_unreached.log"; then
+    pass generator_unreached
+else
+    miss generator_unreached "exit $code: $(tr '\n' ' ' < "$work/generator_unreached.log")"
+fi
+RUN_DIR=$PWD/$work/generator_missing CELLS=apf_inv CORNERS=tt \
+    benches/gen_apf_vc.sh "$work/missing.tsv" $conveyor "$work/nosuch.spice" > "$work/generator_missing.log" 2>&1
+code=$?
+if [ "$code" -ne 0 ] && [ ! -e "$work/missing.tsv" ]; then
+    pass generator_missing
+else
+    miss generator_missing "exit $code: $(tr '\n' ' ' < "$work/generator_missing.log")"
+fi
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
@@ -469,6 +636,7 @@ for which in ac thd dc; do
     (
         export SIGNOFF_DIR=$PWD/$work/missing_$which SIGNOFF_HEADER=$PWD/$work/missing_$which/header.spice
         export SIGNOFF_NETLIST=$PWD/$work/missing_$which/nosuch.spice SIGNOFF_VDD=3.3 PDK=ihp-sg13g2
+        export SIGNOFF_CORNER=tt SIGNOFF_SEED= APF_VC_TABLE=$table
         tclsh benches/apf_$which.tcl apf_inv > "$work/missing_$which.out" 2> "$work/missing_$which.err"
         echo $? > "$work/missing_$which.exit"
     )

@@ -199,4 +199,59 @@ close $channel
 refuses own_subckt_m {apf::flatten [apf::read_netlist $path] top} "*m= on xa of own subcircuit half*"
 check own_subckt_plain [llength [apf::flatten [spice::read_netlist $path lower] half]] 1 0
 
+# ----------------------------------------------------------------------------
+# VC table
+# ----------------------------------------------------------------------------
+
+# table NAME TEXT: path of a table file holding TEXT
+proc table {name text} {
+    set path [file join $::root build tests filter_figures $name.tsv]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc same {name got wanted} {
+    if {$got eq $wanted} {
+        puts "ok $name"
+    } else {
+        puts "not ok $name got \"$got\", wanted \"$wanted\""
+        incr ::failures
+    }
+}
+
+set header "# test table\ncell\tcorner\tvc_f0\n"
+set rows [apf::read_table [table rows "$header\napf_inv\ttt\t3.0\n# comment\napf_ninv\ttt\t3.1\napf_inv\tss_hot\t3.2\n"]]
+check table_inv_tt [apf::table_vc $rows apf_inv tt] 3.0 0
+check table_ninv_tt [apf::table_vc $rows apf_ninv tt] 3.1 0
+check table_inv_ss_hot [apf::table_vc $rows apf_inv ss_hot] 3.2 0
+same table_no_row [apf::table_vc $rows apf_inv ff_cold] ""
+same table_no_cell [apf::table_vc $rows apf_other tt] ""
+check table_row_first [apf::table_vc [apf::read_table [table first \
+    "${header}apf_inv\ttt\t2.5\napf_inv\tss_hot\t3.2\napf_ninv\ttt\t3.1\n"]] apf_inv tt] 2.5 0
+check table_row_last [apf::table_vc [apf::read_table [table last \
+    "${header}apf_inv\tss_hot\t3.2\napf_ninv\ttt\t3.1\napf_inv\ttt\t2.5\n"]] apf_inv tt] 2.5 0
+check table_ends [dict size [apf::read_table [table ends "${header}apf_inv\ttt\t0\napf_inv\tss_hot\t5\n"]]] 2 0
+
+# Unequal rows for one cell and corner, either order
+refuses table_second_row_low_first {apf::read_table [table twice_up "${header}apf_inv\ttt\t3.0\napf_inv\ttt\t3.1\n"]} \
+    "*line 4: a second row for apf_inv at tt"
+refuses table_second_row_high_first {apf::read_table [table twice_down "${header}apf_inv\ttt\t3.1\napf_inv\ttt\t3.0\n"]} \
+    "*line 4: a second row for apf_inv at tt"
+
+# Garbled or missing tables
+refuses table_missing {apf::read_table [file join $root build tests filter_figures nosuch.tsv]} "can't read the VC table*"
+refuses table_empty {apf::read_table [table empty ""]} "*holds no header line"
+refuses table_no_header {apf::read_table [table no_header "apf_inv\ttt\t3.0\n"]} "*line 1: the header is not*"
+refuses table_header_spaces {apf::read_table [table spaces "cell corner vc_f0\napf_inv\ttt\t3.0\n"]} "*line 1: the header is not*"
+refuses table_short_row {apf::read_table [table short "${header}apf_inv\ttt\n"]} "*line 3: garbled row*"
+refuses table_long_row {apf::read_table [table long "${header}apf_inv\ttt\t3.0\t1\n"]} "*line 3: garbled row*"
+refuses table_spaced_row {apf::read_table [table spaced "${header}apf_inv tt 3.0\n"]} "*line 3: garbled row*"
+refuses table_text_vc {apf::read_table [table text "${header}apf_inv\ttt\tthree\n"]} "*line 3: garbled row*"
+refuses table_vc_above {apf::read_table [table above "${header}apf_inv\ttt\t5.001\n"]} "*line 3: garbled row*"
+refuses table_vc_below {apf::read_table [table below "${header}apf_inv\ttt\t-0.001\n"]} "*line 3: garbled row*"
+refuses table_garbled_other_row {apf::read_table [table other "${header}apf_inv\ttt\t3.0\napf_ninv\ttt\n"]} \
+    "*line 4: garbled row*"
+
 exit [expr {$failures > 0}]
