@@ -8,11 +8,29 @@ source [file join [file dirname [file normalize [info script]]] apf_lib.tcl]
 
 set run [apf::start dc $argv]
 
+# Nominal run or mismatch sample
+# signoff sets SIGNOFF_SEED empty in a nominal run and to the sample's number
+# (1 to N at every corner) in a mismatch run. A sample is measured at the
+# table's VC with one operating point, where the table has a row.
+if {![info exists env(SIGNOFF_SEED)]} {
+    apf::fail "SIGNOFF_SEED is not set (empty in a nominal run)"
+}
+set seed $env(SIGNOFF_SEED)
+if {$seed ne "" && (![string is digit -strict $seed] || $seed < 1)} {
+    apf::fail "SIGNOFF_SEED is not a sample number: $seed"
+}
+if {$seed eq ""} {
+    dict set run stale 1
+} elseif {[dict get $run table_vc] ne ""} {
+    dict set run fixed 1
+}
+
 # IBIAS is fed from the VDD node, so the VDD source carries both currents
 set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op" \
     "let kuma_idd = -i(vvdd)" "let kuma_vout = v(vout)" "print kuma_idd kuma_vout" "end"]
 set deck [apf::write_deck $run "Vin   VIN   0     dc [dict get $run ref] ac 1" {} $control]
 set values [apf::simulate $run $deck]
+
 if {![apf::tuned $run $values {idd_ua offset_mv}]} {
     exit 0
 }

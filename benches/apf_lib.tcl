@@ -10,6 +10,7 @@ namespace eval apf {
     variable steps     24
     variable rail      0.2
     variable window    0.02
+    variable stale     0.002
     variable unreached 9.9
     variable load      0.5p
     variable bench     apf

@@ -68,7 +68,7 @@ proc apf::start {name arguments} {
     return [dict create cell $cell filter $filter vdd $vdd ref [expr {$vdd / 2.0}] \
         dir [file normalize $env(SIGNOFF_DIR)] header [file normalize $env(SIGNOFF_HEADER)] \
         netlist [file normalize $env(SIGNOFF_NETLIST)] devices $devices \
-        corner $corner table $table table_vc $table_vc fixed 0]
+        corner $corner table $table table_vc $table_vc fixed 0 stale 0]
 }
 
 # VC search on the sign of Re(H) at f0. Re(H) is negative below the tuned
@@ -281,6 +281,7 @@ proc apf::tuned {run values names} {
     variable unreached
     variable bench
     variable window
+    variable stale
     foreach key {kuma_ok kuma_vc kuma_probes} {
         if {![dict exists $values $key]} {
             fail "the tuning search printed no $key"
@@ -303,7 +304,15 @@ proc apf::tuned {run values names} {
     }
 
     if {[dict get $values kuma_ok] != 0} {
-        figure vc_f0 [dict get $values kuma_vc]
+        # A VC that has left the table's is refused where the bench asks,
+        # so a stale table can't pass on to the samples.
+        set vc [dict get $values kuma_vc]
+        if {[dict get $run stale] && $table_vc ne "" && abs($vc - $table_vc) > $stale} {
+            fail [format "tuned VC %.6g V is %+.3f mV from %s V, row of %s (limit %g mV):\
+                the table is stale, write it again with benches/gen_apf_vc.sh" \
+                $vc [expr {($vc - $table_vc) * 1e3}] $table_vc $where [expr {$stale * 1e3}]]
+        }
+        figure vc_f0 $vc
         figure probes [dict get $values kuma_probes]
         return 1
     }

@@ -625,6 +625,66 @@ else
 fi
 
 # ----------------------------------------------------------------------------
+# Nominal run and mismatch samples of the dc bench
+# ----------------------------------------------------------------------------
+# The nominal run (SEED empty) tunes from the table and refuses a tuned VC
+# more than 2 mV from the row. A sample (SEED set) with a row takes the
+# row's VC with one operating point: with 38 uA into ZP, the offset is then
+# 38 uA / (0.1 mS/V x VC), 172.727 mV at 2.2 V against 190 mV when tuned.
+
+linear=$(exact hand_vc_inv)
+vc_table=$(rows nominal apf_inv tt "$(shifted $linear 0)") bench dc_nominal dc tt apf_inv $conveyor $cases/tunable_linear.spice
+warm dc_nominal hand_vc_inv 10
+for edge in "inside_plus 0.0019" "outside_plus 0.0021" "inside_minus -0.0019" "outside_minus -0.0021"; do
+    set -- $edge
+    vc_table=$(rows stale_$1 apf_inv tt "$(shifted $linear $2)") \
+        bench dc_stale_$1 dc tt apf_inv $conveyor $cases/tunable_linear.spice
+done
+warm dc_stale_inside_plus hand_vc_inv 12
+warm dc_stale_inside_minus hand_vc_inv 12
+for side in plus minus; do
+    if grep -q 'the table is stale' "$work/dc_stale_outside_$side.err"; then
+        refused dc_stale_outside_$side
+    else
+        miss dc_stale_outside_$side "no stale message: $(tr '\n' ' ' < "$work/dc_stale_outside_$side.err")"
+    fi
+done
+
+SEED=3 vc_table=$(rows sample apf_inv tt 2.2) \
+    bench dc_sample dc tt apf_inv $conveyor $cases/tunable_linear.spice "$work/rail_inside.param"
+analyses=$(grep -c 'Doing analysis' "$work/dc_sample/dc.log")
+if [ "$(figure dc_sample vc_f0)" = 2.2 ] && [ "$(figure dc_sample probes)" = 0 ] && [ "$analyses" -eq 1 ] \
+        && relative "$(figure dc_sample offset_mv)" 172.727 0.001; then
+    pass dc_sample
+else
+    miss dc_sample "$analyses analyses: $(tr '\n' ' ' < "$work/dc_sample.out")"
+fi
+SEED=3 bench dc_sample_no_row dc tt apf_inv $conveyor $cases/tunable_linear.spice
+fallback dc_sample_no_row hand_vc_inv 26 "no row for apf_inv at tt"
+for seed in x 0 -1; do
+    SEED=$seed vc_table=$(rows seed apf_inv tt 2.2) bench dc_seed_$seed dc tt apf_inv $conveyor $cases/tunable_linear.spice
+    if grep -q 'SIGNOFF_SEED is not a sample number' "$work/dc_seed_$seed.err"; then
+        refused dc_seed_$seed
+    else
+        miss dc_seed_$seed "no seed message: $(tr '\n' ' ' < "$work/dc_seed_$seed.err")"
+    fi
+done
+mkdir -p "$work/dc_seed_unset"
+(
+    export SIGNOFF_DIR=$PWD/$work/dc_seed_unset SIGNOFF_HEADER=$PWD/$work/tune_inv_tt/header.spice
+    export SIGNOFF_NETLIST=$PWD/$work/hand_vc_inv/cells.spice SIGNOFF_VDD=3.3 SIGNOFF_CORNER=tt
+    export APF_VC_TABLE=$table PDK=ihp-sg13g2
+    unset SIGNOFF_SEED
+    tclsh benches/apf_dc.tcl apf_inv > "$work/dc_seed_unset.out" 2> "$work/dc_seed_unset.err"
+    echo $? > "$work/dc_seed_unset.exit"
+)
+if grep -q 'SIGNOFF_SEED is not set' "$work/dc_seed_unset.err"; then
+    refused dc_seed_unset
+else
+    miss dc_seed_unset "no seed message: $(tr '\n' ' ' < "$work/dc_seed_unset.err")"
+fi
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
