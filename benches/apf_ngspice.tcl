@@ -157,9 +157,9 @@ proc apf::probe_control {} {
 }
 
 # Regula falsi, Illinois variant, inside a bracket from kuma_lo (below) to
-# kuma_hi, down to the bisection's resolution. Where three steps in a row
-# leave the bracket above half its width, the next one bisects, so the
-# count below is enough.
+# kuma_hi, down to the bisection's resolution. After three steps that have
+# not halved the bracket the next one bisects, so four steps a halving is
+# the most that the count below must allow.
 proc apf::window_control {} {
     variable window
     variable vc_low

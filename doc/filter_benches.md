@@ -6,8 +6,9 @@ The filters `apf_inv` (filter I) and `apf_ninv` (filter II) are measured by
 three command benches, `benches/apf_ac.tcl`, `benches/apf_thd.tcl` and
 `benches/apf_dc.tcl`. Their shared code is loaded by `benches/apf_lib.tcl`
 and lies in `apf_netlist.tcl` (cell netlist), `apf_rc.tcl` (R_M and C),
-`apf_measure.tcl` (figures of a sweep or waveform) and `apf_ngspice.tcl`
-(deck and ngspice runner). The netlist is read by `tools/spice_netlist.tcl`,
+`apf_measure.tcl` (figures of a sweep or waveform), `apf_table.tcl` (the
+table of tuned VC) and `apf_ngspice.tcl` (tuning search, deck and ngspice
+runner). The netlist is read by `tools/spice_netlist.tcl`,
 the reader that `tools/netlist_compare.tcl` uses as well. Each bench
 is a tclsh script that takes the cell name, reads `$SIGNOFF_NETLIST`, writes
 an ngspice deck into `$SIGNOFF_DIR` that includes `$SIGNOFF_HEADER` and the
@@ -35,31 +36,43 @@ and the others are printed for study.
 
 | bench | analysis after tuning | judged figures | further figures |
 |---|---|---|---|
-| `ac` | AC, 100 points a decade from 100 kHz to 100 MHz | vc_f0, gain_max_db, gain_min_db, phase_swing_deg, f0_rc_error_pct | f0_mhz, f0_rc_mhz, rm_ohm, c_pf, c_unit_ff |
-| `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, fundamental_mv, k_gate |
-| `dc` | operating point with VIN = REF | idd_ua, offset_mv | vc_f0 |
+| `ac` | AC, 100 points a decade from 100 kHz to 100 MHz | vc_f0, gain_max_db, gain_min_db, phase_swing_deg, f0_rc_error_pct | probes, f0_mhz, f0_rc_mhz, rm_ohm, c_pf, c_unit_ff |
+| `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, probes, fundamental_mv, k_gate |
+| `dc` | operating point with VIN = REF | idd_ua, offset_mv | vc_f0, probes |
+
+The figure probes is the number of tuning probes that the run took (section
+2), and shows its cost.
 
 The gains are the largest and smallest |H| from 100 kHz to 20 MHz, with the
 band edges interpolated linearly in log f. The phase swing is the difference
 of the continuous phase (ngspice `cph`) at 60 MHz and at 100 kHz, so a phase
 that passes -180 deg is not folded back. The offset is v(VOUT) - REF. A
-bench exits 1 with a message when the netlist is missing or cannot be read,
-when ngspice reports an error or stops early, or when the `ac` bench cannot
-find R_M or C. It then prints no figure.
+bench exits 1 with a message when the netlist or the VC table is missing or
+cannot be read, when ngspice reports an error or stops early, when the `ac`
+bench cannot find R_M or C, or when the nominal `dc` run finds the table
+stale (section 2.3). It then prints no figure.
 
 ## 2. Tuning search
 
+### 2.1 Search
+
 Every bench first sets VC so that f0 = 1/(2 pi 5 kohm 5 pF) = 6.3662 MHz.
-The search bisects on the sign of Re(H) at f0, which is zero exactly at
+The search works on the sign of Re(H) at f0, which is zero exactly at
 -90 deg for filter I and +90 deg for filter II and never wraps. Each probe
-is an operating point followed by a single-frequency AC step. The constants
-are listed below.
+is one single-frequency AC step at f0. Its operating point is kept as a plot
+of its own (ngspice option `keepopinfo`), and v(xdut.zp) is read from that
+plot, so a probe costs one operating-point solve. The constants are listed
+below.
 
 | quantity | value |
 |---|---|
-| search range | 0 V to 5 V |
-| steps after the two end probes | 24 (resolution 0.3 uV) |
+| full search range | 0 V to 5 V |
+| steps after the two end probes | 24 |
+| resolution | 5 V / 2^24 = 0.3 uV |
+| window around the table's VC | +/- 20 mV |
+| steps in the window, at most | 76 |
 | Zp margin from REF | 0.2 V |
+| stale table, nominal `dc` run | more than 2 mV from the row |
 | vc_f0 without a bracket | 9.9 |
 
 A probe counts as below the tuned VC when Re(H) has the sign of a weak
@@ -72,11 +85,92 @@ below.
 | I, `apf_inv` | negative | positive |
 | II, `apf_ninv` | positive | negative |
 
-The 0 V probe must count as low and the 5 V probe as high. Otherwise the
-bench prints `vc_f0 = 9.9`, prints its other judged figures as `failed`
-(which signoff reads as no value) and exits 0, so each row fails with a
-reason rather than passing at an arbitrary VC. A tuned VC above 3.3 V is
-printed as found and fails the f0_reach row.
+Where the table of section 2.2 has a row for the cell and corner, the bench
+first probes the row's VC minus and plus 20 mV. When the lower probe counts
+as low and the upper one as high, the bracket is closed by regula falsi
+(Illinois variant) on the larger of side x Re(H) and |v(Zp) - REF| - 0.2 V,
+a quantity that is positive exactly when a probe counts as low. After three
+steps that have not halved the bracket, the next step bisects. The search
+stops when the bracket is no wider than the resolution, and VC is its
+middle. On the cells of section 8 this takes 5 to 7 probes in place of 26,
+and VC agrees with the full search within 0.3 uV.
+
+Without a row, or where the window holds no sign change, the bench says so
+on stderr and runs the full search. It bisects from 0 V to 5 V, and the
+0 V probe must count as low and the 5 V probe as high. Otherwise the bench
+prints `vc_f0 = 9.9`, prints its other judged figures as `failed` (which
+signoff reads as no value) and exits 0, so each row fails with a reason
+rather than passing at an arbitrary VC. A tuned VC above 3.3 V is printed
+as found and fails the f0_reach row.
+
+The cost on the transistor conveyor is shown by the study cell of
+`gen_apf_ideal.tcl -conveyor transistor -rmres servo -ib 50n -series 5
+-parallel 4 -lead 4`, run at ss_hot as
+`run_bench.sh ac ss_hot apf_inv build/xschem/fdccii.spice netlist/rmres.spice CELL fdccii_start.spice`
+on one core. Every operating point of this cell ends in gmin stepping and
+takes about 2.3 s. The times are listed below.
+
+| search | probes | analyses | wall time |
+|---|---|---|---|
+| full, an `op` and an AC step a probe (the bench at commit 12198af) | 26 | 55 | 115 s |
+| full, one AC step a probe | 26 | 29 | 67 s |
+| window, from a row of `gen_apf_vc.sh` for this cell | 8 | 11 | 26 s |
+
+The first two give the same VC and figures to every digit. The window
+search lands 0.25 uV from them, which moves f0_mhz and rm_ohm by one in
+their last printed digit. The `dc` bench took 115 s at commit 12198af,
+20 s for the nominal run from the table and 4.4 s for a sample
+(`SEED=1`, typical models), whose offset agreed with the nominal run's
+within 0.002 uV.
+
+### 2.2 Table of tuned VC
+
+The table `benches/apf_vc.tsv` holds one row for each cell and corner, with
+tab-separated columns cell, corner and vc_f0 under a header line of those
+names. Lines that start with `#` are comments. A bench reads the table named
+by `APF_VC_TABLE`, or the committed one where that is unset. A missing
+table, a row that does not parse, a VC outside 0 V to 5 V or a second row for
+the same cell and corner stops every bench with a message, and never sends
+it to the full search.
+
+The table is written by `benches/gen_apf_vc.sh`, which takes the table's
+path and the netlist files in the manner of `run_bench.sh`. It runs the `ac`
+bench's full search for both filters at every corner of each filter's
+limits file (`CELLS`, `CORNERS` and `JOBS` override this) and writes the
+table only when every run has found a VC. The committed table was made from
+the study cells on the ideal conveyor by the command below, and must be
+written again from the netlist that sign-off judges. A study of other cells
+under the same names points `APF_VC_TABLE` at a table without rows or at
+one written for those cells, because the nominal `dc` run refuses a row
+that its cell does not reach.
+
+    benches/gen_apf_vc.sh benches/apf_vc.tsv benches/study/fdccii_ideal.spice benches/study/apf_inv_ideal.spice benches/study/apf_ninv_ideal.spice
+
+### 2.3 Nominal run and mismatch samples
+
+signoff runs the `dc` bench once at each corner for the nominal figures,
+and once for each sample of the offset row. It sets `SIGNOFF_SEED` empty in
+the nominal run, and to the sample number (1 to N, the same numbers at every
+corner) in a sample run, whose header takes the `_mismatch` sections of the
+kit's corner libraries with `.option seed=N`. This was read from the
+environment of a command bench under `signoff sim CONFIG BENCH --samples 3`
+at tt and ss_hot. `run_bench.sh` exports its `SEED` as `SIGNOFF_SEED`
+(empty by default) but keeps the typical model sections. The `dc` bench
+refuses an unset or non-numeric `SIGNOFF_SEED` and works in one of the
+modes below.
+
+| SIGNOFF_SEED | table row | the `dc` bench |
+|---|---|---|
+| empty | present | tunes from the row, and exits 1 when VC lies more than 2 mV from it |
+| empty | absent | full search |
+| 1 to N | present | one operating point at the row's VC, no search, prints that VC as vc_f0 and probes = 0 |
+| 1 to N | absent | full search |
+
+A sample is thus measured at the VC to which the nominal run of its corner
+tunes, within 2 mV, and a stale table fails that nominal run. That the
+offset of a sample at this VC lies within 0.1 mV of its offset at its own
+tuned VC has not been shown here, and is left to a design study on the
+filter schematics.
 
 ## 3. R and C from the netlist
 
@@ -242,15 +336,16 @@ The gain cases allow 0.03 dB and the f0 cases 0.25 points for that.
 
 ## 8. Tests
 
-`tests/test_filter_benches.sh` runs in about 12 s. Its cases are listed
-below.
+`tests/test_filter_benches.sh` runs in about 20 s. Every case reads a table
+without rows unless it names its own, so the committed table reaches none
+but table_committed. Its cases are listed below.
 
 | case | content | passes when |
 |---|---|---|
 | allpass_hand_inv, allpass_hand_ninv | linear 5 kohm on the stand-in | phase within 0.05 deg and gain within 0.005 dB of the formula |
 | tune_inv_tt, tune_inv_ss_hot, tune_inv_ff_cold, tune_ninv_tt | committed cells | vc_f0 within 1% of the first sign change of a 10 mV sweep of VC |
 | hand_vc_inv, hand_vc_ninv | linear fixture | vc_f0 within 0.1% of 2.0 V |
-| rail_inside, rail_outside | 38 uA and 42 uA into ZP (0.19 V and 0.21 V off at f0) | vc_f0 at 2.0 V and 2.1 V |
+| rail_inside, rail_outside, rail_outside_ninv | 38 uA and 42 uA into ZP (0.19 V and 0.21 V off at f0), filter I and II | vc_f0 at 2.0 V and 2.1 V |
 | double_c | 80 grounded units | vc_f0 above 3.3 V (3.43 V) or 9.9 |
 | unreached | 320 grounded units | vc_f0 = 9.9, other figures `failed`, exit 0 |
 | wrap_swing | two 40 MHz poles after the output | phase_swing_deg within 1 deg of the hand value |
@@ -263,6 +358,22 @@ below.
 | f0_copy_plus, f0_copy_minus, f0_copy_zero | `known_cells.spice` with 0.1, -0.1 and 0 times the XP current added into ZP | f0_rc_error_pct within 0.25 points of +10, -10 and 0 |
 | thd_known, thd_clean | linear fixture with and without c2 and c3 | -37.246 dB within 0.05 dB, and below -80 dB |
 | k_divider, k_plain | linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1% of 8/7, and 0 |
+| table_right, table_ninv_right | committed cells at tt, row at the full search's VC to six digits | VC within 1 uV of the full search, at most 10 probes, no fallback |
+| table_off | row 0.1 V above | fallback message, 28 probes, VC of the full search |
+| table_no_row | rows of other cells and corners only | "no row" message, 26 probes, VC of the full search |
+| table_above_inside, table_below_inside, table_above_outside, table_below_outside | row 19 mV and 21 mV above and below | the window within 1 uV in at most 12 probes, the fallback with 28 |
+| table_row_first, table_row_last | the wanted row first and last among others | as table_right |
+| table_rail, table_thd, table_thd_db | row at rail_outside's VC (the Zp margin as the edge), and the `thd` bench with thd_known's row | as table_right, and thd_db as printed by thd_known |
+| table_garbled_*, table_twice_up_*, table_twice_down_* | a row of another cell cut short, and two unequal rows for the cell in both orders, for each bench | non-zero exit, no figure, a message naming the table line |
+| table_missing | no table file | non-zero exit, no figure |
+| table_committed | `APF_VC_TABLE` unset, a cell without a row | the committed table is read, 26 probes, and names its generator |
+| generator | `gen_apf_vc.sh` on both committed cells at tt and ss_hot | the rows equal the full searches' vc_f0 |
+| generator_unreached, generator_missing | 320 grounded units, a missing netlist file | non-zero exit, no table |
+| dc_nominal | linear fixture, row at the full search's VC | as table_right |
+| dc_stale_inside_plus, dc_stale_inside_minus, dc_stale_outside_plus, dc_stale_outside_minus | row 1.9 mV and 2.1 mV below and above the tuned VC | within 1 uV, and refused with the stale message |
+| dc_sample | `SEED=3`, row at 2.2 V, 38 uA into ZP | vc_f0 = 2.2, probes = 0, one analysis in the log, offset_mv within 0.1% of 172.727 |
+| dc_sample_no_row | `SEED=3`, no row | fallback message, 26 probes, VC of the full search |
+| dc_seed_x, dc_seed_0, dc_seed_-1, dc_seed_unset | `SIGNOFF_SEED` not a sample number, or unset | non-zero exit, no figure, a message naming SIGNOFF_SEED |
 | missing_ac, missing_thd, missing_dc | no netlist file | non-zero exit, no figure |
 | garbled_ac, garbled_thd, garbled_dc | netlist cut inside a .subckt | non-zero exit, no figure |
 | garbled_card_ac, garbled_card_thd, garbled_card_dc | one finger card cut short | non-zero exit, no figure |
@@ -283,6 +394,9 @@ without a simulator, in well under a second. Its cases are listed below.
 | dummies_left_out, merged_output, no_finger_path, inner_node_shared, no_xp | finger search |
 | divider_*, units_*, unit_to_other_net, no_units_on_zp | C with the divider in both orders, unit sorting and refusals |
 | units_m, units_m_zero, units_m_text, finger_m, own_subckt_m, own_subckt_plain | m= on units, fingers and own subcircuits |
+| table_inv_tt, table_ninv_tt, table_inv_ss_hot, table_no_row, table_no_cell, table_row_first, table_row_last, table_ends | rows of the VC table, comments and blank lines, 0 V and 5 V |
+| table_second_row_low_first, table_second_row_high_first | two unequal rows for one cell and corner, either order, refused |
+| table_missing, table_empty, table_no_header, table_header_spaces, table_short_row, table_long_row, table_spaced_row, table_text_vc, table_vc_above, table_vc_below, table_garbled_other_row | refused tables |
 
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted
