@@ -15,6 +15,7 @@ namespace eval apf {
     variable load      0.5p
     variable bench     apf
     variable table     [file join [file dirname [file normalize [info script]]] apf_vc.tsv]
+    variable start     [file join [file dirname [file normalize [info script]]] apf_start.lib]
 }
 
 proc apf::fail {message} {
@@ -30,7 +31,7 @@ proc apf::figure {name value {format %.6g}} {
 apply {{here} {
     source [file join $here .. tools spice_netlist.tcl]
     source [file join $here .. tools ngspice_run.tcl]
-    foreach part {apf_netlist apf_rc apf_measure apf_table apf_ngspice} {
+    foreach part {apf_netlist apf_rc apf_measure apf_table apf_start apf_ngspice} {
         source [file join $here $part.tcl]
     }
 }} [file dirname [file normalize [info script]]]

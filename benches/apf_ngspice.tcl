@@ -65,10 +65,18 @@ proc apf::start {name arguments} {
     set corner $env(SIGNOFF_CORNER)
     set table_vc [table_vc [read_table $table] $cell $corner]
 
+    # Start values
+    variable start
+    if {[info exists env(APF_START_LIB)] && $env(APF_START_LIB) ne ""} {
+        set start [file normalize $env(APF_START_LIB)]
+    }
+    set section [start_section $start $cell $corner]
+
     return [dict create cell $cell filter $filter vdd $vdd ref [expr {$vdd / 2.0}] \
         dir [file normalize $env(SIGNOFF_DIR)] header [file normalize $env(SIGNOFF_HEADER)] \
         netlist [file normalize $env(SIGNOFF_NETLIST)] devices $devices \
-        corner $corner table $table table_vc $table_vc fixed 0 stale 0]
+        corner $corner table $table table_vc $table_vc fixed 0 stale 0 \
+        start $start section $section]
 }
 
 # VC search on the sign of Re(H) at f0. Re(H) is negative below the tuned
@@ -221,6 +229,7 @@ proc apf::write_deck {run source elements control} {
         "* $bench bench of [dict get $run cell]" \
         ".include \"[dict get $run header]\"" \
         ".include \"[dict get $run netlist]\"" \
+        {*}[start_include $run] \
         "" \
         "Xdut VDD VSS REF IBIAS VIN VC VOUT [dict get $run cell]" \
         "" \

@@ -6,7 +6,8 @@
 # The FILEs together form the netlist, as for run_bench.sh. CELLS (apf_inv
 # apf_ninv), CORNERS (those of each cell's limits file) and JOBS (1) override
 # the defaults, RUN_DIR names the work folder, and CAP, VDD and TIMEOUT pass
-# on to run_bench.sh.
+# on to run_bench.sh. The operating points at the tuned VC go into START
+# (apf_start.lib beside TABLE by default), the benches' start values.
 set -euo pipefail
 
 if [ $# -lt 2 ]; then
@@ -28,6 +29,8 @@ work=${RUN_DIR:-$root/build/vc_table}
 mkdir -p "$work"
 rm -f "$work"/*.out "$work"/*.err "$work"/*.exit "$work/rows.tsv"
 printf '# no rows\ncell\tcorner\tvc_f0\n' > "$work/no_rows.tsv"
+rm -f "$work"/*.raw
+start=${START:-$(dirname "$table")/apf_start.lib}
 
 # Runs, JOBS at a time
 names=()
@@ -45,7 +48,8 @@ for cell in $cells; do
         names+=("$name")
         (
             status=0
-            APF_VC_TABLE=$work/no_rows.tsv RUN_DIR=$work/$name \
+            APF_VC_TABLE=$work/no_rows.tsv APF_START_LIB=$work/no_start.lib \
+                APF_OP_DUMP=$work/$name.raw RUN_DIR=$work/$name \
                 "$root/benches/study/run_bench.sh" ac "$corner" "$cell" "$@" \
                 > "$work/$name.out" 2> "$work/$name.err" || status=$?
             echo "$status" > "$work/$name.exit"
@@ -82,4 +86,9 @@ done
     printf 'cell\tcorner\tvc_f0\n'
     cat "$rows"
 } > "$table.new"
+raws=()
+for name in "${names[@]}"; do
+    raws+=("$work/$name.raw")
+done
+tclsh "$root/benches/gen_apf_start.tcl" "$start" "benches/gen_apf_vc.sh $table $*" "${raws[@]}"
 mv "$table.new" "$table"
