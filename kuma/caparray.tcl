@@ -18,6 +18,9 @@ namespace eval kuma {
     variable cap_strap_width   0.60
     variable cap_strap_pitch   1.20
 
+    # TopMetal1 bridges between top plates of a top-only net
+    variable cap_bridge_width  1.66
+
     # Limits
     variable mim_max_units  400
     variable mim_max_nets   8
@@ -155,13 +158,48 @@ proc kuma::cap_nets {command counts nets} {
     return $nets
 }
 
+# Nets that may only be a top plate. Every capacitor touching one gets it on
+# its top plate, and a capacitor between two of them is refused.
+proc kuma::cap_top_only {command nets top_only} {
+    if {[catch {llength $top_only}]} {
+        error "$command: -toponly is not a list of net names: \"$top_only\""
+    }
+    set seen {}
+    foreach net $top_only {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+            error "$command: bad net name \"$net\" in -toponly (letters, digits and _ only)"
+        }
+        if {$net in $seen} {
+            error "$command: -toponly names $net twice"
+        }
+        if {$net eq "VSS"} {
+            error "$command: VSS can't be top plate only, because it is the bottom plate of every dummy unit"
+        }
+        if {$net ni [concat {*}$nets]} {
+            error "$command: -toponly net $net is on no capacitor (nets: [join [lsort -unique [concat {*}$nets]] {, }])"
+        }
+        lappend seen $net
+    }
+
+    set index 0
+    return [lmap pair $nets {
+        incr index
+        lassign $pair top bottom
+        if {$top in $top_only && $bottom in $top_only} {
+            error "$command: capacitor $index joins $top and $bottom, both top plate only,\
+                so one of them would be a bottom plate"
+        }
+        expr {$bottom in $top_only ? [list $bottom $top] : $pair}
+    }]
+}
+
 # Checks every option and returns the plan; draws nothing.
 proc kuma::caparray_plan {name arguments} {
     variable mim_max_units
     variable mim_max_nets
 
     set command "kuma::caparray $name"
-    set options [options $command {units "" centroid flag nets ""} $arguments]
+    set options [options $command {units "" centroid flag nets "" toponly ""} $arguments]
     check_name $command $name
 
     set counts [dict get $options units]
@@ -191,6 +229,10 @@ proc kuma::caparray_plan {name arguments} {
         error "$command: [llength $ports] nets ([join $ports {, }]), more than the $mim_max_nets tracks a column holds"
     }
 
+    # Plates turned for top-only nets; the ports keep the order given
+    set top_only [dict get $options toponly]
+    set nets [cap_top_only $command $nets $top_only]
+
     lassign [cap_shape $units] rows columns
     if {[dict get $options centroid]} {
         set grid [cap_centroid $command $counts $rows $columns]
@@ -198,7 +240,7 @@ proc kuma::caparray_plan {name arguments} {
         set grid [cap_fill $counts $rows $columns]
     }
     return [dict create options $options counts $counts nets $nets ports $ports \
-        rows $rows columns $columns grid $grid]
+        top_only $top_only rows $rows columns $columns grid $grid]
 }
 
 # Track of each net inside a column, as an offset from the MIM's left edge.
@@ -217,6 +259,75 @@ proc kuma::cap_tracks {ports} {
     return $tracks
 }
 
+# Top plates of a top-only net are joined on TopMetal1 to their neighbours
+# of the same net, across the column gap and across the tap channel (at the
+# net's track, where the upper unit has no tab). Each group so joined keeps
+# the tap of its lowest unit, leftmost first, and drops the others. Returns
+# the bridges and the names of the units without a top tap.
+proc kuma::cap_top_joins {units tracks top_only} {
+    variable mim_size
+    variable mim_pitch_x
+    variable mim_pitch_y
+    variable cap_bridge_width
+
+    # Units of top-only nets, bottom row first
+    set joined [dict create]
+    foreach unit $units {
+        if {[dict get $unit capacitor] >= 0 && [dict get $unit top] in $top_only} {
+            dict set joined [list [dict get $unit row] [dict get $unit column]] $unit
+        }
+    }
+
+    # Bridges to the right and upward
+    set half [expr {$cap_bridge_width / 2}]
+    set bridges {}
+    dict for {key unit} $joined {
+        lassign $key row column
+        set net [dict get $unit top]
+        set x [dict get $unit x]
+        set y [dict get $unit y]
+        set right [list $row [expr {$column + 1}]]
+        if {[dict exists $joined $right] && [dict get $joined $right top] eq $net} {
+            set middle [expr {$y + $mim_size / 2}]
+            lappend bridges [list [expr {$x + $mim_size}] [expr {$middle - $half}] \
+                [expr {$x + $mim_pitch_x}] [expr {$middle + $half}]]
+        }
+        set up [list [expr {$row + 1}] $column]
+        if {[dict exists $joined $up] && [dict get $joined $up top] eq $net} {
+            set track [expr {$x + [dict get $tracks $net]}]
+            lappend bridges [list [expr {$track - $half}] [expr {$y + $mim_size}] \
+                [expr {$track + $half}] [expr {$y + $mim_pitch_y}]]
+        }
+    }
+
+    # Groups, each seeded by its first unit in row order
+    set joined_names {}
+    set seen [dict create]
+    dict for {key unit} $joined {
+        if {[dict exists $seen $key]} {
+            continue
+        }
+        dict set seen $key 1
+        set net [dict get $unit top]
+        set queue [list $key]
+        while {[llength $queue]} {
+            set queue [lassign $queue here]
+            lassign $here row column
+            foreach next [list [list $row [expr {$column + 1}]] [list $row [expr {$column - 1}]] \
+                    [list [expr {$row + 1}] $column] [list [expr {$row - 1}] $column]] {
+                if {[dict exists $seen $next] || ![dict exists $joined $next]
+                        || [dict get $joined $next top] ne $net} {
+                    continue
+                }
+                dict set seen $next 1
+                lappend joined_names [dict get $joined $next name]
+                lappend queue $next
+            }
+        }
+    }
+    return [list $bridges $joined_names]
+}
+
 # Full geometry of a plan in um: leaf placements, paint in drawing order,
 # pins, straps, devices and the cell box. Unit (0, 0) is the lower left
 # ring unit, with its MIM at the origin.
@@ -231,6 +342,7 @@ proc kuma::caparray_layout {plan} {
 
     set ports [dict get $plan ports]
     set nets [dict get $plan nets]
+    set top_only [dict get $plan top_only]
     set grid [dict get $plan grid]
     set rows [expr {[dict get $plan rows] + 2}]
     set columns [expr {[dict get $plan columns] + 2}]
@@ -266,8 +378,9 @@ proc kuma::caparray_layout {plan} {
     # Taps below each unit. Top plate: TopMetal1 tab, TopVia1 onto a Metal5
     # island, then Via4 and Via3 onto the net's Metal3 track. Bottom plate:
     # Metal5 tab, Via4 and Via3. TopVia1 keeps 1.13 from the MIM (Vmim rule)
-    # and Via4 keeps 0.85 (MIM.i in Magic's deck).
-    set metal6 {}
+    # and Via4 keeps 0.85 (MIM.i in Magic's deck). A unit joined to a tapped
+    # neighbour by a bridge has no top tap.
+    lassign [cap_top_joins $units $tracks $top_only] metal6 joined
     set metal5 {}
     set metal4 {}
     set via5 {}
@@ -278,18 +391,24 @@ proc kuma::caparray_layout {plan} {
         dict with unit {}
         set top_x [expr {$x + [dict get $tracks $top]}]
         set bottom_x [expr {$x + [dict get $tracks $bottom]}]
-        lappend metal6 [list [expr {$top_x - 0.83}] [expr {$y - 2.08}] [expr {$top_x + 0.83}] [expr {$y + 0.50}]]
-        lappend via5 [list [expr {$top_x - 0.31}] [expr {$y - 1.75}] [expr {$top_x + 0.31}] [expr {$y - 1.13}]]
-        lappend metal4 [list [expr {$top_x - 0.20}] [expr {$y - 2.80}] [expr {$top_x + 0.20}] [expr {$y - 2.10}]]
-        lappend via4 [list [expr {$top_x - 0.10}] [expr {$y - 2.35}] [expr {$top_x + 0.10}] [expr {$y - 2.15}]]
-        lappend via3 [list [expr {$top_x - 0.10}] [expr {$y - 2.75}] [expr {$top_x + 0.10}] [expr {$y - 2.55}]]
-        dict lappend reach [list $column $top] [expr {$y - 2.50}]
-        if {$top eq $bottom} {
-            # Dummy: the island runs up into its own bottom plate
-            lappend metal5 [list [expr {$top_x - 0.31}] [expr {$y - 2.40}] [expr {$top_x + 0.31}] [expr {$y - 0.50}]]
-            continue
+
+        # Top plate
+        if {$name ni $joined} {
+            lappend metal6 [list [expr {$top_x - 0.83}] [expr {$y - 2.08}] [expr {$top_x + 0.83}] [expr {$y + 0.50}]]
+            lappend via5 [list [expr {$top_x - 0.31}] [expr {$y - 1.75}] [expr {$top_x + 0.31}] [expr {$y - 1.13}]]
+            lappend metal4 [list [expr {$top_x - 0.20}] [expr {$y - 2.80}] [expr {$top_x + 0.20}] [expr {$y - 2.10}]]
+            lappend via4 [list [expr {$top_x - 0.10}] [expr {$y - 2.35}] [expr {$top_x + 0.10}] [expr {$y - 2.15}]]
+            lappend via3 [list [expr {$top_x - 0.10}] [expr {$y - 2.75}] [expr {$top_x + 0.10}] [expr {$y - 2.55}]]
+            dict lappend reach [list $column $top] [expr {$y - 2.50}]
+            if {$top eq $bottom} {
+                # Dummy: the island runs up into its own bottom plate
+                lappend metal5 [list [expr {$top_x - 0.31}] [expr {$y - 2.40}] [expr {$top_x + 0.31}] [expr {$y - 0.50}]]
+                continue
+            }
+            lappend metal5 [list [expr {$top_x - 0.31}] [expr {$y - 2.40}] [expr {$top_x + 0.31}] [expr {$y - 1.13}]]
         }
-        lappend metal5 [list [expr {$top_x - 0.31}] [expr {$y - 2.40}] [expr {$top_x + 0.31}] [expr {$y - 1.13}]]
+
+        # Bottom plate
         lappend metal5 [list [expr {$bottom_x - 0.30}] [expr {$y - 1.10}] [expr {$bottom_x + 0.30}] [expr {$y - 0.50}]]
         lappend metal4 [list [expr {$bottom_x - 0.20}] [expr {$y - 1.50}] [expr {$bottom_x + 0.20}] [expr {$y - 0.80}]]
         lappend via4 [list [expr {$bottom_x - 0.10}] [expr {$y - 1.05}] [expr {$bottom_x + 0.10}] [expr {$y - 0.85}]]
@@ -297,7 +416,16 @@ proc kuma::caparray_layout {plan} {
         dict lappend reach [list $column $bottom] [expr {$y - 1.20}]
     }
 
-    # Straps, one a net in port order from the top, and the tracks down to them
+    # Straps, one a net in port order from the top, and the tracks down to
+    # them. A top-only strap ends just past its last track.
+    set ends [dict create]
+    foreach key [dict keys $reach] {
+        lassign $key column net
+        set x [expr {$column * $mim_pitch_x + [dict get $tracks $net] + 0.30}]
+        if {$net in $top_only && (![dict exists $ends $net] || $x > [dict get $ends $net])} {
+            dict set ends $net $x
+        }
+    }
     set straps [dict create]
     set centres [dict create]
     set pins {}
@@ -307,7 +435,8 @@ proc kuma::caparray_layout {plan} {
     set index 0
     foreach net $ports {
         set centre [expr {$cap_strap_top - $cap_strap_width / 2 - $index * $cap_strap_pitch}]
-        set strap [list $box_x0 [expr {$centre - $cap_strap_width / 2}] $box_x1 [expr {$centre + $cap_strap_width / 2}]]
+        set end [expr {[dict exists $ends $net] ? [dict get $ends $net] : $box_x1}]
+        set strap [list $box_x0 [expr {$centre - $cap_strap_width / 2}] $end [expr {$centre + $cap_strap_width / 2}]]
         dict set straps $net $strap
         lappend metal2 $strap
         lappend pins [list $net $box_x0 [lindex $strap 1] [expr {$box_x0 + $cap_strap_width}] [lindex $strap 3]]

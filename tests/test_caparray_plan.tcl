@@ -67,6 +67,25 @@ equals ports_divider      [dict get [plan -units {4 3} -nets {{ZP G} {G VSS}}] p
 equals ports_vss_last     [dict get [plan -units {4 3} -nets {{VSS A} {B A}}] ports]  {A B VSS}
 equals ports_no_vss_given [dict get [plan -units 4 -nets {{P N}}] ports]       {P N VSS}
 
+# Top-only nets: plates turned where needed, ports in the order given
+equals toponly_divider    [dict get [plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly G] nets] {{G ZP} {G VSS}}
+equals toponly_ports      [dict get [plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly G] ports] {ZP G VSS}
+equals toponly_kept       [dict get [plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly ZP] nets] {{ZP G} {G VSS}}
+equals toponly_none       [dict get [plan -units {4 3} -nets {{ZP G} {G VSS}}] nets] {{ZP G} {G VSS}}
+equals toponly_two        [dict get [plan -units {2 2 2} -nets {{A VSS} {B A} {C B}} -toponly {A C}] nets] {{A VSS} {A B} {C B}}
+refuses toponly_vss       {VSS can't be top plate only, because it is the bottom plate of every dummy unit} \
+    {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly VSS}
+refuses toponly_both      {capacitor 1 joins ZP and G, both top plate only, so one of them would be a bottom plate} \
+    {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly {G ZP}}
+refuses toponly_both_two  {capacitor 2 joins B and A} {plan -units {2 2} -nets {{A VSS} {B A}} -toponly {B A}}
+refuses toponly_garbled   {-toponly is not a list of net names: "\{G"} {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly "\{G"}
+refuses toponly_name      {bad net name "G-1" in -toponly}   {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly G-1}
+refuses toponly_twice     {-toponly names G twice}           {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly {G G}}
+refuses toponly_stray     {-toponly net X is on no capacitor \(nets: G, VSS, ZP\)} \
+    {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly X}
+refuses toponly_default   {-toponly net G is on no capacitor} {plan -units 4 -toponly G}
+accepts toponly_empty                                        {plan -units {4 3} -nets {{ZP G} {G VSS}} -toponly {}}
+
 # Eight nets fit the tracks of a column, nine do not
 accepts nets_most {plan -units {1 1 1 1 1 1 1} -nets {{A VSS} {B VSS} {C VSS} {D VSS} {E VSS} {F VSS} {G VSS}}}
 refuses nets_over {9 nets .* more than the 8 tracks} \
@@ -168,7 +187,8 @@ proc check_layout {name arguments} {
     lassign [dict get $layout box] x0 y0 x1 y1
     set faults {}
 
-    # Straps span the box, one a port, in port order from the top
+    # Straps span the box, one a port, in port order from the top. A
+    # top-only strap ends inside the box.
     set straps [dict get $layout straps]
     if {[dict keys $straps] ne [dict get $plan ports]} {
         lappend faults "straps {[dict keys $straps]}"
@@ -176,7 +196,11 @@ proc check_layout {name arguments} {
     set previous Inf
     dict for {net strap} $straps {
         lassign $strap sx0 sy0 sx1 sy1
-        if {$sx0 != $x0 || $sx1 != $x1} {
+        if {$net in [dict get $plan top_only]} {
+            if {$sx0 != $x0 || $sx1 >= $x1} {
+                lappend faults "top-only strap $net runs $sx0 to $sx1, box $x0 to $x1"
+            }
+        } elseif {$sx0 != $x0 || $sx1 != $x1} {
             lappend faults "strap $net runs $sx0 to $sx1, box $x0 to $x1"
         }
         if {$sy1 >= $previous} {
@@ -211,6 +235,126 @@ check_layout layout_cap5p   {-units 40 -centroid}
 check_layout layout_capdiv  {-units {4 3} -centroid -nets {{ZP G} {G VSS}}}
 check_layout layout_spare   {-units 10}
 check_layout layout_eight   {-units {1 1 1 1 1 1 1} -nets {{A VSS} {B VSS} {C VSS} {D VSS} {E VSS} {F VSS} {G VSS}}}
+check_layout layout_toponly {-units {6 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly RG}
+
+# ----------------------------------------------------------------------------
+# Top-only routing
+# ----------------------------------------------------------------------------
+# Checked against the paint: no unit has a top-only net on its bottom plate,
+# the units of such a net that touch (same row or column, next cell) form
+# groups, and each group has exactly one TopMetal1 tab, one Metal3 track
+# under it and the net's strap reaching that track.
+
+proc check_top_only {name arguments groups_wanted} {
+    set kuma::structures [dict create]
+    set plan [kuma::caparray_plan c $arguments]
+    set layout [kuma::caparray_layout $plan]
+    set top_only [dict get $plan top_only]
+    set tracks [dict get $layout tracks]
+    set faults {}
+
+    foreach device [dict get $layout devices] {
+        if {[lindex $device 2] in $top_only} {
+            lappend faults "[lindex $device 2] on a bottom plate"
+            break
+        }
+    }
+
+    # Groups by flood fill over the units
+    set cells [dict create]
+    foreach unit [dict get $layout units] {
+        if {[dict get $unit top] in $top_only && [dict get $unit capacitor] >= 0} {
+            dict set cells [list [dict get $unit row] [dict get $unit column]] $unit
+        }
+    }
+    set group_of [dict create]
+    set groups 0
+    dict for {key unit} $cells {
+        if {[dict exists $group_of $key]} continue
+        incr groups
+        set queue [list $key]
+        dict set group_of $key $groups
+        while {[llength $queue]} {
+            set queue [lassign $queue here]
+            lassign $here row column
+            foreach next [list [list [expr {$row + 1}] $column] [list [expr {$row - 1}] $column] \
+                    [list $row [expr {$column + 1}]] [list $row [expr {$column - 1}]]] {
+                if {[dict exists $cells $next] && ![dict exists $group_of $next]
+                        && [dict get $cells $next top] eq [dict get $unit top]} {
+                    dict set group_of $next $groups
+                    lappend queue $next
+                }
+            }
+        }
+    }
+    if {$groups != $groups_wanted} {
+        lappend faults "$groups groups, wanted $groups_wanted"
+    }
+
+    # Tabs: TopMetal1 from 2.08 below a unit to 0.50 into it, at its track
+    set tabs [dict create]
+    dict for {key unit} $cells {
+        set x [expr {[dict get $unit x] + [dict get $tracks [dict get $unit top]]}]
+        set y [dict get $unit y]
+        foreach shape [dict get $layout paint] {
+            lassign $shape layer px0 py0 px1 py1
+            if {$layer eq "metal6" && abs($px0 - ($x - 0.83)) < 0.006 && abs($py0 - ($y - 2.08)) < 0.006
+                    && abs($py1 - ($y + 0.50)) < 0.006} {
+                dict lappend tabs [dict get $group_of $key] $key
+            }
+        }
+    }
+    for {set group 1} {$group <= $groups} {incr group} {
+        if {![dict exists $tabs $group] || [llength [dict get $tabs $group]] != 1} {
+            lappend faults "group $group has tabs {[expr {[dict exists $tabs $group] ? [dict get $tabs $group] : ""}]}"
+        }
+    }
+
+    # Each tab's track reaches its strap
+    dict for {group keys} $tabs {
+        set unit [dict get $cells [lindex $keys 0]]
+        set net [dict get $unit top]
+        set x [expr {[dict get $unit x] + [dict get $tracks $net]}]
+        lassign [dict get $layout straps $net] sx0 sy0 sx1 sy1
+        if {$sx1 < $x + 0.10} {
+            lappend faults "strap $net ends at $sx1, before its track at $x"
+        }
+        set found 0
+        foreach shape [dict get $layout paint] {
+            lassign $shape layer px0 py0 px1 py1
+            if {$layer eq "metal3" && $px0 < $x && $px1 > $x && $py0 <= ($sy0 + $sy1) / 2 - 0.10
+                    && $py1 >= [dict get $unit y] - 2.55} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            lappend faults "no Metal3 track from strap $net up to unit [lindex $keys 0]"
+        }
+    }
+    report $name [join $faults {; }]
+}
+
+check_top_only toponly_rmres_div {-units {6 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly RG} 1
+check_top_only toponly_fill      {-units {4 3} -nets {{ZP G} {G VSS}} -toponly G} 1
+check_top_only toponly_diagonal  {-units {1 2 1} -nets {{A VSS} {B VSS} {A C}} -toponly A} 2
+check_top_only toponly_two_nets  {-units {2 2 2} -nets {{A VSS} {B A} {C B}} -toponly {A C}} 2
+
+# Bridges of the divider, every touching pair of its ten units: 7 across
+# and 6 upward. Tabs are the TopMetal1 shapes 2.58 high.
+set kuma::structures [dict create]
+set layout [kuma::caparray_layout [plan -units {6 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly RG]]
+set across 0
+set upward 0
+foreach shape [dict get $layout paint] {
+    lassign $shape layer x0 y0 x1 y1
+    if {$layer ne "metal6" || abs($y1 - $y0 - 2.58) < 0.006} continue
+    if {abs($x1 - $x0 - 1.82) < 0.006} {
+        incr across
+    } else {
+        incr upward
+    }
+}
+equals toponly_bridges [list $across $upward] {7 6}
 
 # Tracks of eight nets stay apart and keep the TopMetal1 tab over the unit
 set tracks [dict values [kuma::cap_tracks {A B C D E F G VSS}]]

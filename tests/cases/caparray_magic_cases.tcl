@@ -24,6 +24,12 @@ proc run_cases {} {
     refuses_clean nocell_netname kuma::caparray bad_netname {bad net name "Z-P"}        {-units 4 -nets {{Z-P G}}}
     refuses_clean nocell_odd kuma::caparray     bad_odd     {no common centroid}        {-units {3 3} -centroid}
     refuses_clean nocell_centre kuma::caparray  bad_centre  {has no centre cell}        {-units 3 -centroid}
+    refuses_clean nocell_top_vss kuma::caparray bad_top_vss {VSS can't be top plate only} \
+        {-units {4 3} -nets {{ZP G} {G VSS}} -toponly VSS}
+    refuses_clean nocell_top_both kuma::caparray bad_top_both {capacitor 1 joins ZP and G, both top plate only} \
+        {-units {4 3} -nets {{ZP G} {G VSS}} -toponly {ZP G}}
+    refuses_clean nocell_top_garbled kuma::caparray bad_top_garbled {-toponly is not a list of net names} \
+        {-units {4 3} -nets {{ZP G} {G VSS}} -toponly "\{G"}
 
     # A failure while drawing removes the half-built cell
     rename kuma::paint_box kuma::paint_box_kept
@@ -102,6 +108,46 @@ proc run_cases {} {
         }
     }
     report divider_box $reason
+
+    # Top-only divider, extracted flat: G on the top plate of every unit it
+    # touches and one net, though only one unit is tapped
+    if {[catch {kuma::caparray ktop -units {4 3} -centroid -nets {{ZP G} {G VSS}} -toponly G} message]} {
+        report toponly_build "refused: $message"
+    } else {
+        report toponly_ports [expr {[layout_ports ktop] eq {ZP G VSS} ? "" : "layout ports {[layout_ports ktop]}"}]
+        set here [pwd]
+        cd $out
+        load ktop -silent
+        select top cell
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice cthresh infinite
+        ext2spice -o ktop.spice
+        cd $here
+        set counts {}
+        if {[catch {open [file join $out ktop.spice]} channel]} {
+            report toponly_extracted "no netlist: $channel"
+        } else {
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^X\S+\s+(\S+)\s+(\S+)\s+cap_cmim\M} $line -> plus minus]} {
+                    dict incr counts [list $plus $minus]
+                }
+            }
+            close $channel
+            set wanted {{G ZP} 4 {G VSS} 3 {VSS VSS} 18}
+            set reason ""
+            if {[dict size $counts] != [dict size $wanted]} {
+                set reason "units by plates {$counts}"
+            }
+            dict for {pair count} $wanted {
+                if {![dict exists $counts $pair] || [dict get $counts $pair] != $count} {
+                    set reason "units by plates {$counts}"
+                }
+            }
+            report toponly_extracted $reason
+        }
+    }
 
     # Name already taken by a structure
     if {![catch {kuma::caparray kdiv -units 4} message]} {
