@@ -52,6 +52,27 @@ proc kuma::stack_parts {command parts} {
     return $result
 }
 
+# Extent of a spine track over its straps {x0 y0 x1 y1 ...} in a block
+# from y = 0 to TOP: {LOW HIGH LABEL}, LABEL the lower end of a 1 um pin
+# label or "" when the net is no pin. The track runs from its first strap
+# to its last, and a pin carries it on to the nearer block edge.
+proc kuma::spine_span {straps top pinned} {
+    variable spine_width
+    if {![llength $straps]} {
+        error "kuma::spine_span: a track needs at least one strap"
+    }
+    set half [expr {$spine_width / 2}]
+    set low [expr {[tcl::mathfunc::min {*}[lmap strap $straps {lindex $strap 1}]] - $half}]
+    set high [expr {[tcl::mathfunc::max {*}[lmap strap $straps {lindex $strap 3}]] + $half}]
+    if {!$pinned} {
+        return [list $low $high ""]
+    }
+    if {$low <= $top - $high} {
+        return [list 0.0 [expr {max($high, 1.0)}] 0.0]
+    }
+    return [list [expr {min($low, $top - 1.0)}] $top [expr {$top - 1.0}]]
+}
+
 proc kuma::block_net {map net} {
     if {[dict exists $map $net]} {
         return [dict get $map $net]
@@ -141,8 +162,8 @@ proc kuma::stack {name parts args} {
         set via [expr {$via_size / 2}]
         foreach net $nets {
             set x [dict get $track_x $net]
-            set low [tcl::mathfunc::min {*}[lmap strap [dict get $straps $net] {lindex $strap 1}]]
-            paint_box metal3 [expr {$x - $half}] [expr {$low - $half}] [expr {$x + $half}] $top
+            lassign [spine_span [dict get $straps $net] $top [expr {$net in $pins}]] low high label
+            paint_box metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
 
             # Strap extensions and their vias
             foreach strap [dict get $straps $net] {
@@ -152,7 +173,7 @@ proc kuma::stack {name parts args} {
                 paint_box via2 [expr {$x - $via}] [expr {$middle - $via}] [expr {$x + $via}] [expr {$middle + $via}]
             }
             if {$net in $pins} {
-                pin $net metal3 [expr {$x - $half}] [expr {$top - 1.0}] [expr {$x + $half}] $top
+                pin $net metal3 [expr {$x - $half}] $label [expr {$x + $half}] [expr {$label + 1.0}]
             }
         }
 

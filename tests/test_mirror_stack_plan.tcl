@@ -257,4 +257,27 @@ refuses stack_shape      {a part is NAME or}               {kuma::stack b {{p1 {
 equals  stack_map        [kuma::stack_parts test {{p1 {DA OUT}} m1}] {{p1 {DA OUT}} {m1 {}}}
 equals  stack_block_net  [list [kuma::block_net {DA OUT} DA] [kuma::block_net {DA OUT} DB]] {OUT DB}
 
+# ----------------------------------------------------------------------------
+# Spine tracks
+# ----------------------------------------------------------------------------
+# Straps {x0 y0 x1 y1} in a block 100 high; the track is 0.5 wide, so it
+# passes each end strap by 0.25.
+
+set spine_straps {{0 20 5 20.3} {0 60 5 60.6} {0 40 5 40.3}}
+equals spine_inner        [kuma::spine_span $spine_straps 100 0] {19.75 60.85 {}}
+equals spine_single       [kuma::spine_span {{0 50 5 50.3}} 100 0] {49.75 50.55 {}}
+equals spine_pin_bottom   [kuma::spine_span $spine_straps 100 1] {0.0 60.85 0.0}
+equals spine_pin_top      [kuma::spine_span {{0 70 5 70.3} {0 45 5 45.3}} 100 1] {44.75 100 99.0}
+
+# Equal gaps of 49.5 to both edges go to the bottom; a gap 0.25 shorter on
+# either side wins
+equals spine_pin_tie      [kuma::spine_span {{0 49.75 5 50.25}} 100 1] {0.0 50.5 0.0}
+equals spine_pin_low_gap  [kuma::spine_span {{0 49.5 5 50.25}} 100 1] {0.0 50.5 0.0}
+equals spine_pin_high_gap [kuma::spine_span {{0 49.75 5 50.5}} 100 1] {49.5 100 99.0}
+
+# A pin whose strap is within 1 um of its edge still gets a whole label
+equals spine_pin_short    [kuma::spine_span {{0 0.2 5 0.5}} 100 1] {0.0 1.0 0.0}
+equals spine_pin_short_top [kuma::spine_span {{0 99.5 5 99.8}} 100 1] {99.0 100 99.0}
+refuses spine_no_strap     {a track needs at least one strap} {kuma::spine_span {} 100 1}
+
 exit [expr {$failures > 0}]
