@@ -73,7 +73,7 @@ structure tblock     stack    xschem   {}   {{
 structure rmres_r    resistor study    ptap {-dev hv_nmos -series [dict get $size series] \
         -units [dict get $size parallel] -dummies 1} \
     {hv_nmos, the triode row of R_M, counts from `kuma::size`}
-structure rmres_div  caparray study    {}   {-units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}}} \
+structure rmres_div  caparray study    {}   {-units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}} \
     {the gate divider of R_M, counts from `kuma::size`}
 structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1} \
     {hv_nmos, 4 fingers a device, ABBA, the gate servo pair of R_M}

@@ -59,8 +59,9 @@ else
     miss rmres_fingers "$channel channel fingers and $dummies dummies on A"
 fi
 
-# Divider 6 + 4 with the ring kuma::caparray draws around a 3 x 4 array
-upper=$(cards "$net" rmres_div | awk '$2 == "ZP" && $3 == "RG"' | wc -l)
+# Divider 6 + 4 with the ring kuma::caparray draws around a 3 x 4 array,
+# RG on the top plate of every unit (-toponly RG)
+upper=$(cards "$net" rmres_div | awk '$2 == "RG" && $3 == "ZP"' | wc -l)
 lower=$(cards "$net" rmres_div | awk '$2 == "RG" && $3 == "VSS"' | wc -l)
 spare=$(cards "$net" rmres_div | awk '$2 == "VSS" && $3 == "VSS"' | wc -l)
 ring=$(echo 'source kuma/kuma.tcl; lassign [kuma::cap_shape 10] r c; puts [expr {($r + 2) * ($c + 2) - 10}]' | tclsh)
