@@ -138,7 +138,7 @@ the part of the work that will.
      - Extracted ``rmres`` at ff_cold has k = 1.097 against 1.153 on the schematic, because RG is a bottom plate and runs the full spine.
      - high
      - RG only ever a top plate, routed locally, spine tracks ending at their last strap.
-     - open: k printed by the ``thd`` bench on the extracted filter
+     - ``kuma::caparray -toponly`` with the ``toponly_*`` cases of ``tests/test_caparray_plan.tcl`` and ``tests/test_caparray_magic.sh`` (the middle net of a divider on the top plate of every unit it touches, read from the netlist Magic extracts), ``kuma::spine_span`` with the ``spine_*`` cases of ``tests/test_mirror_stack_plan.tcl``. The extracted ``rmres`` now gives k = 1.118 at ff_cold (1.117 to 1.118 at ff_cold, fs_cold, ss_hot and tt) with C(RG, VSS) of 35.5 fF against 58.8 fF, on the ideal conveyor (MIM capacitor arrays, section 5). Open: k printed by the ``thd`` bench on the extracted filter.
    * - P4
      - ``tblock`` spends 3,280 um2 on two small rows holding 357 um2 of devices.
      - medium

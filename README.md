@@ -59,9 +59,9 @@ The package commands are listed below.
 | `kuma::pair` | two matched devices in one row, ABBA or ABAB, with dummies, optionally built of strings of fingers in series (`-series`; `-nf` counts the fingers of each device) |
 | `kuma::mirror` | a mirror whose branches hold unit counts in a ratio, optionally interdigitated, series-stacked (`-series`) or as the common-gate row of a cascode (`-cascode`) |
 | `kuma::resistor` | a triode MOS resistor row, units of fingers in series (`-series`) and in parallel (`-units`) |
-| `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units |
+| `kuma::caparray` | cap_cmim units of one or more capacitors in a common-centroid array inside a ring of dummy units, with nets that may only be a top plate (`-toponly`) |
 | `kuma::guard` | a closed ptap ring around one pair, mirror or resistor, tied to VSS |
-| `kuma::stack` | a block of parts in a column, joined by a Metal3 spine, with Metal4 supply rails |
+| `kuma::stack` | a block of parts in a column, joined by a Metal3 spine whose tracks end at their last strap (a pin at the nearer block edge), with Metal4 supply rails |
 | `kuma::lef` | a LEF abstract of a built cell |
 | `kuma::size` | R_M series and parallel counts and the bootstrap divider from the all-pass target (`doc/sizing.md`) |
 

@@ -415,7 +415,7 @@ instance in the order of its ports.
 | instance | structure | command | nets |
 |---|---|---|---|
 | Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 5 -units 2 -dummies 1` | A B RG VSS |
-| Xdiv | rmres_div | `kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}}` | ZP RG VSS |
+| Xdiv | rmres_div | `kuma::caparray rmres_div -units {6 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
 | Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 4 -pattern ABBA -dummies 1` | D RG VC RG T VSS |
 | Xsm | rmres_sm | `kuma::mirror rmres_sm -dev hv_pmos -ratio {1 1} -interdigitate -dummies 1` | D RG VDD VSS |
 | Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {1 1} -interdigitate -dummies 1` | IB T VSS |
