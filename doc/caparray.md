@@ -148,6 +148,7 @@ I with the ideal conveyor, the extracted `rmres` taking the place of the
 schematic one. The schematic column runs the same commands on
 `netlist/rmres.spice`.
 
+    mkdir -p build/study/extracted
     tclsh benches/study/gen_apf_ideal.tcl -out build/study/extracted -filters inv -rmres servo
     benches/study/run_bench.sh thd CORNER apf_inv benches/study/fdccii_ideal.spice \
         build/extracted/rmres.spice build/study/extracted/apf_inv_ideal.spice
