@@ -517,7 +517,7 @@ the `kuma::size` call of `blocks/kuma_structs.tcl`.
 | instance | structure | command | nets |
 |---|---|---|---|
 | Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 7 -units 6 -dummies 1` | A B RG VSS |
-| Xdiv | rmres_div | `kuma::caparray rmres_div -units {4 2} -centroid -nets {{ZP RG} {RG VSS}}` | ZP RG VSS |
+| Xdiv | rmres_div | `kuma::caparray rmres_div -units {4 2} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
 | Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 12 -series 6 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
 | Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DA RG VDD VSS |
 | Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DB M VDD VSS |
