@@ -24,12 +24,7 @@ foreach size $sizes {
 }
 
 # Operating point, sweep, replica units
-set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op"]
-
-# Operating point for the start library, written only by its generator
-if {[info exists env(APF_OP_DUMP)] && $env(APF_OP_DUMP) ne ""} {
-    lappend control "set filetype=ascii" "write [file normalize $env(APF_OP_DUMP)] all"
-}
+set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op" {*}[apf::dump_control]]
 set names {}
 set index 0
 foreach finger [dict get $network fingers] {

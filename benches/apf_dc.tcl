@@ -26,7 +26,7 @@ if {$seed eq ""} {
 }
 
 # IBIAS is fed from the VDD node, so the VDD source carries both currents
-set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op" \
+set control [list "if kuma_ok" "alter vvc dc = kuma_vc" "op" {*}[apf::dump_control] \
     "let kuma_idd = -i(vvdd)" "let kuma_vout = v(vout)" "print kuma_idd kuma_vout" "end"]
 set deck [apf::write_deck $run "Vin   VIN   0     dc [dict get $run ref] ac 1" {} $control]
 set values [apf::simulate $run $deck]

@@ -68,6 +68,15 @@ proc apf::start_include {run} {
 # Writing the library
 # ----------------------------------------------------------------------------
 
+# Lines that write the operating point just solved, for the generator only
+proc apf::dump_control {} {
+    global env
+    if {![info exists env(APF_OP_DUMP)] || $env(APF_OP_DUMP) eq ""} {
+        return {}
+    }
+    return [list "set filetype=ascii" "write [file normalize $env(APF_OP_DUMP)] all"]
+}
+
 # Node voltages of an ngspice ascii raw file of one operating point. Only
 # the nodes of the instance Xdut and its output are kept; the model's
 # inner nodes (with #) and the bench's sources are dropped.

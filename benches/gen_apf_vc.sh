@@ -27,12 +27,11 @@ jobs=${JOBS:-1}
 # Work folder and a table without rows, so every run takes the full search
 work=${RUN_DIR:-$root/build/vc_table}
 mkdir -p "$work"
-rm -f "$work"/*.out "$work"/*.err "$work"/*.exit "$work/rows.tsv"
+rm -rf "$work/first" "$work/search" "$work/rows.tsv" "$work/first.tsv" "$work/first.lib"
 printf '# no rows\ncell\tcorner\tvc_f0\n' > "$work/no_rows.tsv"
-rm -f "$work"/*.raw
 start=${START:-$(dirname "$table")/apf_start.lib}
 
-# Runs, JOBS at a time
+# Cells and corners
 names=()
 for cell in $cells; do
     corners=${CORNERS:-}
@@ -44,34 +43,63 @@ for cell in $cells; do
         [ -n "$corners" ] || { echo "gen_apf_vc.sh: $limits names no corner" >&2; exit 1; }
     fi
     for corner in $corners; do
-        name=$cell.$corner
-        names+=("$name")
+        names+=("$cell.$corner")
+    done
+done
+
+# One bench run a cell and corner, JOBS at a time
+each() {
+    local phase=$1 bench=$2
+    shift 2
+    for name in "${names[@]}"; do
         (
             status=0
-            APF_VC_TABLE=$work/no_rows.tsv APF_START_LIB=$work/no_start.lib \
-                APF_OP_DUMP=$work/$name.raw RUN_DIR=$work/$name \
-                "$root/benches/study/run_bench.sh" ac "$corner" "$cell" "$@" \
-                > "$work/$name.out" 2> "$work/$name.err" || status=$?
-            echo "$status" > "$work/$name.exit"
+            env "$@" APF_OP_DUMP="$work/$phase/$name.raw" RUN_DIR="$work/$phase/$name" \
+                "$root/benches/study/run_bench.sh" "$bench" "${name#*.}" "${name%.*}" "${files[@]}" \
+                > "$work/$phase/$name.out" 2> "$work/$phase/$name.err" || status=$?
+            echo "$status" > "$work/$phase/$name.exit"
         ) &
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
             wait -n || true
         done
     done
+    wait
+    for name in "${names[@]}"; do
+        if [ "$(cat "$work/$phase/$name.exit")" != 0 ]; then
+            echo "gen_apf_vc.sh: $phase run of $name exited $(cat "$work/$phase/$name.exit") (see $work/$phase/$name.err)" >&2
+            return 1
+        fi
+    done
+}
+raws() {
+    for name in "${names[@]}"; do
+        echo "$work/$1/$name.raw"
+    done
+}
+files=("$@")
+
+# Start values from one cold operating point at a first VC
+# A long search from a cold start can lose the operating point at the cold
+# corners (a NaN in the bias string), so the search runs from start values.
+mkdir -p "$work/first" "$work/search"
+printf '# first VC\ncell\tcorner\tvc_f0\n' > "$work/first.tsv"
+for name in "${names[@]}"; do
+    printf '%s\t%s\t%s\n' "${name%.*}" "${name#*.}" "${FIRST_VC:-2.9}" >> "$work/first.tsv"
 done
-wait
+each first dc SEED=1 APF_VC_TABLE="$work/first.tsv" APF_START_LIB="$work/no_start.lib" || exit 1
+mapfile -t dumps < <(raws first)
+tclsh "$root/benches/gen_apf_start.tcl" "$work/first.lib" "first VC" "${dumps[@]}"
+
+# Full search from those start values
+each search ac APF_VC_TABLE="$work/no_rows.tsv" APF_START_LIB="$work/first.lib" || exit 1
 
 # Rows, in the order run
 rows=$work/rows.tsv
 : > "$rows"
 failed=0
 for name in "${names[@]}"; do
-    status=$(cat "$work/$name.exit" 2>/dev/null || echo none)
-    vc=$(awk '$1 == "vc_f0" && $2 == "=" { print $3 }' "$work/$name.out")
-    if [ "$status" != 0 ]; then
-        echo "gen_apf_vc.sh: $name exited $status (see $work/$name.err)" >&2
-        failed=1
-    elif ! [[ "$vc" =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || [ "$vc" = 9.9 ]; then
+    vc=$(awk '$1 == "vc_f0" && $2 == "=" { print $3 }' "$work/search/$name.out")
+    if ! [[ "$vc" =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || [ "$vc" = 9.9 ]; then
         echo "gen_apf_vc.sh: $name found no VC (vc_f0 = ${vc:-none})" >&2
         failed=1
     else
@@ -86,9 +114,6 @@ done
     printf 'cell\tcorner\tvc_f0\n'
     cat "$rows"
 } > "$table.new"
-raws=()
-for name in "${names[@]}"; do
-    raws+=("$work/$name.raw")
-done
-tclsh "$root/benches/gen_apf_start.tcl" "$start" "benches/gen_apf_vc.sh $table $*" "${raws[@]}"
+mapfile -t dumps < <(raws search)
+tclsh "$root/benches/gen_apf_start.tcl" "$start" "benches/gen_apf_vc.sh $table $*" "${dumps[@]}"
 mv "$table.new" "$table"
