@@ -120,8 +120,14 @@ proc kuma::size_centroid {counts} {
 # no total up to the limit has one. R_M's own gate capacitance couples to
 # its channel, which carries v(Zp)/2, not to ground, so
 # k = (2 Cu + Cchannel) / (Cu + Cl + Cchannel + Cwire); the study measured
-# this within 2 % where a grounded gate load read 15 % low.
-proc kuma::size_divider {k tolerance unit channel wire most} {
+# this within 2 % where a grounded gate load read 15 % low. A FIXED pair of
+# counts is taken as it is, whatever its k.
+proc kuma::size_divider {k tolerance unit channel wire most {fixed {}}} {
+    if {[llength $fixed]} {
+        lassign $fixed upper lower
+        set got [expr {(2.0 * $upper * $unit + $channel) / (($upper + $lower) * $unit + $channel + $wire)}]
+        return [list $upper $lower [expr {abs($got - $k) / $k}] $got]
+    }
     for {set total 2} {$total <= $most} {incr total} {
         set best {}
         for {set upper 1} {$upper < $total} {incr upper} {
@@ -146,7 +152,8 @@ proc kuma::size_divider {k tolerance unit channel wire most} {
 
 # f0 comes from the article's R and C. C is whole MIM units. The divider's
 # series capacitance adds to C at Zp, and R_M's own gate adds to the
-# divider's lower plate, so each S and P is tried with its own divider.
+# divider's lower plate, so each S and P is tried with its own divider, or
+# with the one that -divider fixes.
 # Conductance of S x P is 2 P g1 / S, g1 = uncox (W/L) (VC - REF - vt).
 # The filter tunes R to rscale / (2 pi f0 C at Zp), because the conveyor's
 # ports and the lead across R_M move f0 away from 1/(2 pi R C).
@@ -162,7 +169,7 @@ proc kuma::size {args} {
     set command kuma::size
     set options [options $command [dict create r 5000 c 5e-12 cunit 125.12e-15 \
         table [file join $here data unit_triode.tsv] corner ss_hot vc 3.2 k 1.15 cgate "" \
-        fingers 24 divider 40 ktol 0.05 series "" rscale 1.0 quiet flag] $args]
+        fingers 24 divider "" dividerunits 40 ktol 0.05 series "" rscale 1.0 quiet flag] $args]
     dict with options {}
 
     # Options
@@ -187,9 +194,24 @@ proc kuma::size {args} {
             error "$command: -series $series needs [expr {2 * $series}] fingers, more than -fingers $fingers"
         }
     }
-    check_count $command divider $divider 2
-    if {$divider > $mim_max_units} {
-        error "$command: -divider $divider is more than the limit of $mim_max_units units"
+    check_count $command dividerunits $dividerunits 2
+    if {$dividerunits > $mim_max_units} {
+        error "$command: -dividerunits $dividerunits is more than the limit of $mim_max_units units"
+    }
+    if {$divider ne ""} {
+        if {![string is list $divider] || [llength $divider] != 2} {
+            error "$command: -divider takes two unit counts, upper and lower, not \"$divider\""
+        }
+        foreach count $divider {
+            check_count $command divider $count 1
+        }
+        set sum [tcl::mathop::+ {*}$divider]
+        if {$sum > $mim_max_units} {
+            error "$command: -divider {$divider} is $sum units, more than the limit of $mim_max_units"
+        }
+        if {![size_centroid $divider]} {
+            error "$command: -divider {$divider} has no common centroid in kuma::caparray"
+        }
     }
     set units [expr {round($c / $cunit)}]
     if {$units < 1 || $units > $mim_max_units} {
@@ -216,7 +238,7 @@ proc kuma::size {args} {
         for {set parallel 1} {2 * $series * $parallel <= $fingers} {incr parallel} {
             set count [expr {2 * $series * $parallel}]
             set load [expr {$cgate + $count * $cgg}]
-            set split [size_divider $k $ktol $cunit [expr {$count * $cgg}] $cgate $divider]
+            set split [size_divider $k $ktol $cunit [expr {$count * $cgg}] $cgate $dividerunits $divider]
             if {$split eq ""} {
                 if {$closest eq ""} {
                     set closest [list $series $parallel $load]
@@ -239,7 +261,7 @@ proc kuma::size {args} {
     }
     if {$best eq ""} {
         lassign $closest series parallel load
-        error "$command: no divider up to $divider units gives k = $k within [format %g [expr {$ktol * 100}]] %\
+        error "$command: no divider up to $dividerunits units gives k = $k within [format %g [expr {$ktol * 100}]] %\
             for any R_M, even $series x $parallel with [format %.1f [expr {$load * 1e15}]] fF at the gate"
     }
 
@@ -266,8 +288,8 @@ proc kuma::size {args} {
     # Report
     if {!$quiet} {
         puts [format "kuma::size  f0 %.4f MHz, C %d units (%.4f pF)" [expr {$f0 / 1e6}] $units [expr {$drawn * 1e12}]]
-        puts [format "kuma::size  divider %d + %d units, k %.3f with %.1f fF at the gate, C at Zp %.4f pF" \
-            $upper $lower $k_got [expr {[dict get $best load] * 1e15}] [expr {[dict get $best total] * 1e12}]]
+        puts [format "kuma::size  divider %d + %d units%s, k %.3f with %.1f fF at the gate, C at Zp %.4f pF" \
+            $upper $lower [expr {$divider eq "" ? "" : " (fixed)"}] $k_got [expr {[dict get $best load] * 1e15}] [expr {[dict get $best total] * 1e12}]]
         puts [format "kuma::size  R_M %d in series x %d in parallel (%d fingers), R %.1f ohm (%.3f of 1/(2 pi f0 C))" \
             [dict get $best series] [dict get $best parallel] [dict get $best fingers] [dict get $best target] $rscale]
         dict for {name value} $reach {

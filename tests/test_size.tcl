@@ -63,9 +63,20 @@ accepts fingers_two                                                 {size -finge
 accepts fingers_most                                                {size -fingers 200}
 refuses fingers_over      {-fingers 201 is more than the limit of 200} {size -fingers 201}
 refuses fingers_fraction  {-fingers must be a whole number}         {size -fingers 2.5}
-refuses divider_one       {-divider must be a whole number of at least 2, not "1"} {size -divider 1}
-accepts divider_most                                                {size -divider 400}
-refuses divider_over      {-divider 401 is more than the limit of 400 units} {size -divider 401}
+refuses divider_units_one  {-dividerunits must be a whole number of at least 2, not "1"} {size -dividerunits 1}
+accepts divider_units_most                                          {size -dividerunits 400}
+refuses divider_units_over {-dividerunits 401 is more than the limit of 400 units} {size -dividerunits 401}
+refuses divider_upper_zero {-divider must be a whole number of at least 1, not "0"} {size -divider {0 4}}
+accepts divider_upper_one                                           {size -divider {1 8}}
+refuses divider_lower_zero {-divider must be a whole number of at least 1, not "0"} {size -divider {8 0}}
+accepts divider_lower_one                                           {size -divider {8 1}}
+accepts divider_fixed_most                                          {size -divider {200 200}}
+refuses divider_fixed_over {-divider \{201 200\} is 401 units, more than the limit of 400} {size -divider {201 200}}
+refuses divider_garbled   {-divider must be a whole number of at least 1, not "4x"} {size -divider {8 4x}}
+refuses divider_one_count {-divider takes two unit counts, upper and lower, not "8"} {size -divider 8}
+refuses divider_three     {-divider takes two unit counts, upper and lower, not "8 4 2"} {size -divider {8 4 2}}
+refuses divider_brace     {-divider takes two unit counts} {size -divider "8 \{4"}
+refuses divider_no_centre {-divider \{3 2\} has no common centroid} {size -divider {3 2}}
 refuses series_zero       {-series must be a whole number of at least 1, not "0"} {size -series 0}
 accepts series_one                                                  {size -series 1}
 accepts series_most                                                 {size -series 12 -fingers 24}
@@ -97,12 +108,30 @@ set result [size]
 equals divider_centroid   [dict get $result divider] {4 3}
 near   divider_k          [dict get $result k_divider] [expr {8 / 7.0}] 1e-9
 near   divider_series     [dict get $result c_divider] [expr {12 / 7.0 * 125.12e-15}] 1e-20
-refuses divider_total_short {no divider up to 6 units gives k = 1.15} {size -divider 6}
-equals divider_total_seven [dict get [size -divider 7] divider] {4 3}
+refuses divider_total_short {no divider up to 6 units gives k = 1.15} {size -dividerunits 6}
+equals divider_total_seven [dict get [size -dividerunits 7] divider] {4 3}
 
 # 4 + 3 misses k by 0.621 %
-equals divider_ktol_inside [dict get [size -ktol 0.0063 -divider 7] divider] {4 3}
-refuses divider_ktol_outside {no divider up to 7 units gives k = 1.15 within 0.62 %} {size -ktol 0.0062 -divider 7}
+equals divider_ktol_inside [dict get [size -ktol 0.0063 -dividerunits 7] divider] {4 3}
+refuses divider_ktol_outside {no divider up to 7 units gives k = 1.15 within 0.62 %} {size -ktol 0.0062 -dividerunits 7}
+
+# A fixed 8 + 4 is taken though its k = 16/12 lies 16 % above the target,
+# and adds 32/12 units at Zp, so R = 5000 x 40 / (40 + 8/3) units of
+# 125.12 fF
+set result [size -divider {8 4}]
+equals divider_fixed      [dict get $result divider] {8 4}
+near   divider_fixed_k    [dict get $result k_divider] [expr {4 / 3.0}] 1e-9
+near   divider_fixed_series [dict get $result c_divider] [expr {8 / 3.0 * 125.12e-15}] 1e-20
+near   divider_fixed_r    [dict get $result r_target] [expr {5000 * 5e-12 / ((40 + 8 / 3.0) * 125.12e-15)}] 0.01
+
+# One unit of gate wiring to ground: k = 16 / (12 + 1)
+near   divider_fixed_wire_k [dict get [size -divider {8 4} -cgate 125.12e-15 -fingers 2] k_divider] \
+    [expr {16 / 13.0}] 1e-9
+
+# The report prints the fixed counts and k by the same form
+set report [exec [info nameofexecutable] << "source [file join $root kuma kuma.tcl]
+    kuma::size -table [file join $cases hand.tsv] -corner hand -cgate 0 -divider {8 4}"]
+equals divider_fixed_printed [regexp {divider 8 \+ 4 units \(fixed\), k 1\.333 } $report] 1
 
 # One unit of gate load moves the divider to 4 + 2
 set result [size -cgate 125.12e-15 -fingers 2]
