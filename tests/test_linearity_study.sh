@@ -136,7 +136,16 @@ else
     miss rmres_servo_5x2 "gen_rmres.tcl -dc servo differs from $cases/servo_5x2/rmres.spice"
 fi
 
-for refused in "dc -dc foo" "upper -upper 0" "dummies -dummies x" "unknown -size 3"; do
+# Attempt 5, the first linear servo, at its own counts
+tclsh $study/gen_rmres.tcl -out "$work/linear_attempt5.spice" -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1
+if cmp -s "$work/linear_attempt5.spice" $cases/linear_attempt5/rmres.spice; then
+    pass rmres_linear_attempt5
+else
+    miss rmres_linear_attempt5 "gen_rmres.tcl differs from $cases/linear_attempt5/rmres.spice"
+fi
+
+for refused in "dc -dc foo" "upper -upper 0" "dummies -dummies x" "unknown -size 3" \
+    "pairseries -pairseries 0" "copyratio -copyratio 16x" "tailratio -tailratio 0"; do
     set -- $refused
     if tclsh $study/gen_rmres.tcl -out "$work/refused.spice" "$2" "$3" 2> /dev/null; then
         miss "rmres_refused_$1" "accepted $2 $3"
