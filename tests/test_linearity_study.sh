@@ -171,6 +171,27 @@ for check in "r_dc_ohm 1e6" "z_gate_ohm 25000" "i_plus_na 80" "i_minus_na -80"; 
     fi
 done
 
+# The free gate of the same fixture rests on VC
+got=$(figure "$work/gate.out" rg_offset_mv)
+if awk -v x="$got" 'BEGIN { exit !(x ~ /^[-+0-9.eE]+$/ && x > -0.001 && x < 0.001) }'; then
+    pass gate_hand_rg_offset_mv
+else
+    miss gate_hand_rg_offset_mv "$got, wanted 0"
+fi
+
+# 10 nA drawn from RG: the free gate rests 10 mV below VC, and the held
+# gate takes 90 nA at +80 mV and -70 nA at -80 mV
+RUN_DIR=$work/gate_offset tclsh $study/rmres_gate.tcl tt 3.0 $cases/rmres_gate_offset.spice 5u > "$work/offset.out" 2>&1
+for check in "r_dc_ohm 1e6" "i_plus_na 90" "i_minus_na -70" "rg_offset_mv -10"; do
+    set -- $check
+    got=$(figure "$work/offset.out" "$1")
+    if relative "$got" "$2" 0.001; then
+        pass gate_offset_$1
+    else
+        miss gate_offset_$1 "$got, wanted $2"
+    fi
+done
+
 if RUN_DIR=$work/gate_missing tclsh $study/rmres_gate.tcl tt 3.0 "$work/nosuch.spice" > "$work/missing.out" 2>&1; then
     miss gate_missing "exit 0"
 elif grep -q ' = ' "$work/missing.out"; then

@@ -51,11 +51,11 @@ if {![regexp -nocase -line {^\s*\.subckt\s+rmres\s+(.*)$} $text -> ports]} {
 }
 set ports [string toupper [regexp -all -inline {\S+} $ports]]
 if {$ports eq {A B ZP RG VC VSS}} {
-    set instance "Xrm REF REF REF RG VC 0 rmres"
+    set instances [list "Xrm REF REF REF RG VC 0 rmres" "Xfree REF REF REF FREE VC 0 rmres"]
     set bias {}
 } elseif {$ports eq {A B ZP RG VC IB VDD VSS}} {
-    set instance "Xrm REF REF REF RG VC IB VDD 0 rmres"
-    set bias [list "Ib VDD IB $ib"]
+    set instances [list "Xrm REF REF REF RG VC IB VDD 0 rmres" "Xfree REF REF REF FREE VC IBFREE VDD 0 rmres"]
+    set bias [list "Ib VDD IB $ib" "Ibfree VDD IBFREE $ib"]
 } else {
     fail "rmres has ports [join $ports], not A B ZP RG VC \[IB VDD\] VSS"
 }
@@ -63,9 +63,11 @@ if {$ports eq {A B ZP RG VC VSS}} {
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-# RG is held at VC + v by a source while A, B and ZP sit at REF. A PMOS
-# pseudo-resistor conducts far below the default abstol of 1 pA, so the
-# deck resolves 1 fA; 1e-18 stops the operating point from converging.
+# RG is held at VC + v by a source while A, B and ZP sit at REF. A second
+# copy leaves its gate (FREE) to the DC path alone, so the operating point
+# gives the gate's own rest point. A PMOS pseudo-resistor conducts far
+# below the default abstol of 1 pA, so the deck resolves 1 fA; 1e-18 stops
+# the operating point from converging.
 
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set dir [file normalize [file join [file dirname [info script]] .. .. build study rmres_gate_$corner]]
@@ -80,7 +82,7 @@ set lines [list "* rmres gate at $corner" \
     ".temp $temp" \
     ".option abstol=1e-15 seed=1" \
     ".include \"[file normalize $file]\"" \
-    $instance \
+    {*}$instances \
     "Vdd VDD 0 $vdd" \
     "Vref REF 0 $ref" \
     "Vvc VC 0 $vc" \
@@ -90,6 +92,8 @@ set lines [list "* rmres gate at $corner" \
     "set num_threads=1" \
     "set numdgt=12" \
     "op" \
+    "let gate_free = v(free) - v(vc)" \
+    "print gate_free" \
     "ac lin 1 1 1" \
     "let gate_g = -real(i(vrg))" \
     "print gate_g" \
@@ -109,7 +113,7 @@ close $channel
 
 set env(PDK) ihp-sg13g2
 set values [apf::run_deck [file join $dir gate.sp] gate {(?i)source stepping failed}]
-foreach name {gate_g gate_b gate_low gate_high} {
+foreach name {gate_free gate_g gate_b gate_low gate_high} {
     if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
         fail "ngspice printed no $name (see $dir/gate.log)"
     }
@@ -119,7 +123,8 @@ foreach name {gate_g gate_b gate_low gate_high} {
 # Figures
 # ----------------------------------------------------------------------------
 # r_dc from the real part of the RG admittance at 1 Hz, z_gate from the
-# capacitance at RG at f0, currents into RG at VC + SWING and VC - SWING
+# capacitance at RG at f0, currents into RG at VC + SWING and VC - SWING,
+# the free gate's rest point from VC
 
 dict with values {}
 puts [format "r_dc_ohm = %.4g" [expr {$gate_g > 0 ? 1.0 / $gate_g : 1e300}]]
@@ -127,3 +132,4 @@ puts [format "z_gate_ohm = %.4g" [expr {1.0 / $gate_b}]]
 puts [format "c_gate_ff = %.4g" [expr {$gate_b / (2 * $pi * $f0) * 1e15}]]
 puts [format "i_plus_na = %.4g" [expr {$gate_high * 1e9}]]
 puts [format "i_minus_na = %.4g" [expr {$gate_low * 1e9}]]
+puts [format "rg_offset_mv = %.4g" [expr {$gate_free * 1e3}]]
