@@ -14,8 +14,10 @@ if {[catch {
     package require kuma
 
     # R_M counts. 33.4 fF is the gate wiring of a divider, and 0.904 is
-    # the tuned R over 1/(2 pi f0 C) on the transistor conveyor.
-    set size [kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100 -quiet]
+    # the tuned R over 1/(2 pi f0 C) on the transistor conveyor. The
+    # divider is fixed at the 8 over 4 of the linearity study's attempt 6,
+    # not the smallest that the search would take.
+    set size [kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100 -divider {8 4} -quiet]
 
     # Every structure of the list in its order. Options are evaluated as
     # the words of a list, so a substituted count list stays one word.

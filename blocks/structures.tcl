@@ -75,16 +75,16 @@ structure rmres_r    resistor study    ptap {-dev hv_nmos -series [dict get $siz
     {hv_nmos, the triode row of R_M, counts from `kuma::size`}
 structure rmres_div  caparray study    {}   {-units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}} \
     {the gate divider of R_M, counts from `kuma::size`}
-structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 12 -series 6 -pattern ABAB -dummies 1} \
-    {hv_nmos, 12 fingers a device in strings of six in series, ABAB, the gate servo pair of R_M}
-structure rmres_sa   mirror   study    ptap {-dev hv_pmos -ratio {8 1} -series 2 -dummies 1} \
-    {hv_pmos, {8 1}, two fingers in series, the servo's copy of the VC side to RG}
-structure rmres_sb   mirror   study    ptap {-dev hv_pmos -ratio {8 1} -series 2 -dummies 1} \
-    {hv_pmos, {8 1}, two fingers in series, the servo's copy of the RG side to M}
+structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 24 -series 12 -pattern ABAB -dummies 1} \
+    {hv_nmos, 24 fingers a device in strings of twelve in series, ABAB, the gate servo pair of R_M}
+structure rmres_sa   mirror   study    ptap {-dev hv_pmos -ratio {16 1} -series 2 -dummies 1} \
+    {hv_pmos, {16 1}, two fingers in series, the servo's copy of the VC side to RG}
+structure rmres_sb   mirror   study    ptap {-dev hv_pmos -ratio {16 1} -series 2 -dummies 1} \
+    {hv_pmos, {16 1}, two fingers in series, the servo's copy of the RG side to M}
 structure rmres_nm   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1} \
     {hv_nmos, {1 1}, four fingers in series, the servo's sink from RG}
-structure rmres_st   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -interdigitate -dummies 1} \
-    {hv_nmos, {1 1}, interdigitated, the tail of the gate servo}
+structure rmres_st   mirror   study    ptap {-dev hv_nmos -ratio {2 1} -interdigitate -dummies 1} \
+    {hv_nmos, {2 1}, interdigitated, the tail of the gate servo at half of IB}
 structure rmres      stack    xschem   {}   {{
         {rmres_st  {G IB D1 T}}
         {rmres_nm  {G M D1 RG}}

@@ -59,13 +59,13 @@ else
     miss rmres_fingers "$channel channel fingers and $dummies dummies on A"
 fi
 
-# Divider 4 + 2 with the ring kuma::caparray draws around its array,
+# Divider 8 + 4 with the ring kuma::caparray draws around its array,
 # RG on the top plate of every unit (-toponly RG)
 upper=$(cards "$net" rmres_div | awk '$2 == "RG" && $3 == "ZP"' | wc -l)
 lower=$(cards "$net" rmres_div | awk '$2 == "RG" && $3 == "VSS"' | wc -l)
 spare=$(cards "$net" rmres_div | awk '$2 == "VSS" && $3 == "VSS"' | wc -l)
-ring=$(echo 'source kuma/kuma.tcl; lassign [kuma::cap_shape 6] r c; puts [expr {($r + 2) * ($c + 2) - 6}]' | tclsh)
-if [ "$upper" -eq 4 ] && [ "$lower" -eq 2 ] && [ "$spare" -eq "$ring" ]; then
+ring=$(echo 'source kuma/kuma.tcl; lassign [kuma::cap_shape 12] r c; puts [expr {($r + 2) * ($c + 2) - 12}]' | tclsh)
+if [ "$upper" -eq 8 ] && [ "$lower" -eq 4 ] && [ "$spare" -eq "$ring" ]; then
     pass rmres_divider
 else
     miss rmres_divider "$upper upper, $lower lower, $spare dummies (kuma: $ring)"
@@ -81,23 +81,23 @@ set size [eval $call]
 puts "[dict get $size series] [dict get $size parallel] [dict get $size divider]"
 EOF
 )
-if [ "$sized" = "7 6 4 2" ]; then
+if [ "$sized" = "7 6 8 4" ]; then
     pass rmres_sized
 else
-    miss rmres_sized "kuma_structs sizes '$sized', gen_rmres writes 7 6 4 2"
+    miss rmres_sized "kuma_structs sizes '$sized', gen_rmres writes 7 6 8 4"
 fi
 
-# Servo pair: two strings of six a device, gates on VC and RG, drains on DA and DB
+# Servo pair: two strings of twelve a device, gates on VC and RG, drains on DA and DB
 pair=$(cards "$net" rmres_sp | awk '$2 != $4' | wc -l)
 tops=$(cards "$net" rmres_sp | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
 inst=$(awk '$1 == "Xsp"' "$net")
-if [ "$pair" -eq 24 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T  VSS rmres_sp" ]; then
+if [ "$pair" -eq 48 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T  VSS rmres_sp" ]; then
     pass rmres_servo
 else
     miss rmres_servo "$pair pair fingers, $tops string tops, instance '$inst'"
 fi
 
-# Copies: 16 diode strings of two and 2 output strings in each hv_pmos
+# Copies: 32 diode strings of two and 2 output strings in each hv_pmos
 # mirror, the VC side sourced into RG and the RG side into M, which sinks
 # from RG
 copies=ok
@@ -105,7 +105,7 @@ for cell in rmres_sa rmres_sb; do
     diode=$(cards "$net" $cell | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u/' | wc -l)
     output=$(cards "$net" $cell | awk '$2 == "D1" && $3 == "G" && $4 ~ /^D1__u/' | wc -l)
     rail=$(cards "$net" $cell | awk '$2 == "VDD" && $3 == "VDD" && $4 == "VDD"' | wc -l)
-    if [ "$diode" -ne 16 ] || [ "$output" -ne 2 ] || [ "$rail" -ne 2 ]; then
+    if [ "$diode" -ne 32 ] || [ "$output" -ne 2 ] || [ "$rail" -ne 2 ]; then
         copies="$cell $diode diode, $output output strings, $rail dummies"
     fi
 done
@@ -126,6 +126,18 @@ if [ "$diode" -eq 2 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fing
     pass rmres_sink
 else
     miss rmres_sink "$diode diode and $output output strings, $dummies dummies on G, $fingers fingers"
+fi
+
+# Tail: two diode units on IB and one output unit on T, so T carries half
+# of IB, the dummies on VSS
+diode=$(cards "$net" rmres_st | awk '$2 == "G" && $3 == "G" && $4 == "VSS"' | wc -l)
+output=$(cards "$net" rmres_st | awk '$2 == "D1" && $3 == "G" && $4 == "VSS"' | wc -l)
+dummies=$(cards "$net" rmres_st | awk '$2 == "VSS" && $3 == "VSS" && $4 == "VSS"' | wc -l)
+fingers=$(cards "$net" rmres_st | wc -l)
+if [ "$diode" -eq 4 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 8 ]; then
+    pass rmres_tail
+else
+    miss rmres_tail "$diode diode and $output output fingers, $dummies dummies on VSS, $fingers fingers"
 fi
 
 # The old servo at its old counts comes out as it was committed

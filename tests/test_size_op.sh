@@ -41,7 +41,7 @@ deck() {
 source kuma/kuma.tcl
 set halves $env(HALVES)
 set file $env(DECK)
-set result [kuma::size -quiet -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100]
+set result [kuma::size -quiet -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100 -divider {8 4}]
 set series [dict get $result series]
 set plan [kuma::resistor_plan rsize [list -dev hv_nmos -series $series \
     -units [dict get $result parallel] -dummies 0]]

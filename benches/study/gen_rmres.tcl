@@ -14,12 +14,12 @@ set defaults [dict create \
     -series     7 \
     -units      6 \
     -dummies    1 \
-    -upper      4 \
-    -lower      2 \
+    -upper      8 \
+    -lower      4 \
     -dc         linear \
-    -pairseries 6 \
-    -copyratio  8 \
-    -tailratio  1 \
+    -pairseries 12 \
+    -copyratio  16 \
+    -tailratio  2 \
     -dcseries   1 \
     -dcunits    1 \
     -well       mid \

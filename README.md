@@ -90,11 +90,11 @@ its own ptap ring.
 | tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
 | rmres_r | resistor | hv_nmos, the triode row of R_M, counts from `kuma::size` |
 | rmres_div | caparray | the gate divider of R_M, counts from `kuma::size` |
-| rmres_sp | pair | hv_nmos, 12 fingers a device in strings of six in series, ABAB, the gate servo pair of R_M |
-| rmres_sa | mirror | hv_pmos, {8 1}, two fingers in series, the servo's copy of the VC side to RG |
-| rmres_sb | mirror | hv_pmos, {8 1}, two fingers in series, the servo's copy of the RG side to M |
+| rmres_sp | pair | hv_nmos, 24 fingers a device in strings of twelve in series, ABAB, the gate servo pair of R_M |
+| rmres_sa | mirror | hv_pmos, {16 1}, two fingers in series, the servo's copy of the VC side to RG |
+| rmres_sb | mirror | hv_pmos, {16 1}, two fingers in series, the servo's copy of the RG side to M |
 | rmres_nm | mirror | hv_nmos, {1 1}, four fingers in series, the servo's sink from RG |
-| rmres_st | mirror | hv_nmos, {1 1}, interdigitated, the tail of the gate servo |
+| rmres_st | mirror | hv_nmos, {2 1}, interdigitated, the tail of the gate servo at half of IB |
 | rmres | stack | the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch` |
 
 ## 5. Blocks
