@@ -8,7 +8,8 @@ R = 5 kohm and C = 5 pF give f0 = 1/(2 pi R C) = 6.3662 MHz, which is the
 design target. C is built from 40 cmim units of 125.12 fF (5.0048 pF). The
 bootstrap divider from Zp to the gate of R_M loads Zp with its series
 capacitance, and the gate of R_M loads the divider's lower plate, so every
-choice of R_M is tried with its own divider and its own R target.
+choice of R_M is tried with its own R target, and with its own divider
+unless `-divider` fixes one (section 4).
 
 R_M is a row of `kuma::resistor`. Each unit holds two halves of S fingers in
 series, and P units sit in parallel, so the conductance is 2 P g1 / S with
@@ -36,10 +37,11 @@ above 0 and at most 2. The figure was printed by the commands below, after
 
 The results below were printed by the following command, run from the
 project root. The gate wiring of 33.4 fF is the extracted load of G in
-`capdiv` (`doc/caparray.md`). `blocks/kuma_structs.tcl` builds `rmres_r`
-and `rmres_div` from the same call.
+`capdiv` (`doc/caparray.md`). `-divider {8 4}` fixes the divider of
+section 4. `blocks/kuma_structs.tcl` builds `rmres_r` and `rmres_div` from
+the same call.
 
-    echo 'source kuma/kuma.tcl; kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100' | tclsh
+    echo 'source kuma/kuma.tcl; kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale 0.904 -fingers 100 -divider {8 4}' | tclsh
 
 ## 2. Unit finger table
 
@@ -76,8 +78,8 @@ The table is listed below.
 
 R_M is sized at 7 fingers in series and 6 units in parallel (12 strings, 84
 fingers). With the divider of section 4 the capacitance at Zp is
-5.3462 pF, so the R target is 0.904 x 4676.2 ohm = 4227.3 ohm and one finger
-must give 138.0 uS.
+5.5749 pF, so the R target is 0.904 x 4484.4 ohm = 4053.9 ohm and one finger
+must give 143.9 uS.
 
 The candidates below show the choice. The first row was printed with
 `-fingers 70` in place of `-fingers 100` and the last with `-vc 2.85` added
@@ -86,13 +88,13 @@ lands nearest 2.93 V.
 
 | S x P | fingers | divider | k | R target (ohm) | VC at ss_hot (V) | VC at ff_cold (V) |
 |---|---|---|---|---|---|---|
-| 7 x 5 | 70 | 4 + 2 | 1.150 | 4238.8 | 2.985 | 2.796 |
-| 7 x 6 | 84 | 4 + 2 | 1.138 | 4227.3 | 2.934 | 2.771 |
-| 7 x 7 | 98 | 4 + 2 | 1.127 | 4217.6 | 2.897 | 2.753 |
+| 7 x 5 | 70 | 8 + 4 | 1.213 | 4072.8 | 2.998 | 2.802 |
+| 7 x 6 | 84 | 8 + 4 | 1.201 | 4053.9 | 2.945 | 2.776 |
+| 7 x 7 | 98 | 8 + 4 | 1.190 | 4037.2 | 2.907 | 2.758 |
 
 The predicted R was compared with a simulated 7 x 6 row of kit instances at
 tt (`tests/test_size_op.sh`, which uses the command of section 1). At
-VC = 2.843 V the row gives 4142.4 ohm against 4227.3 ohm predicted, 2.0 %
+VC = 2.850 V the row gives 3988.7 ohm against 4053.9 ohm predicted, 1.6 %
 apart.
 
 VC at f0 for every corner is listed below, with the overdrive VC - REF - vt
@@ -101,25 +103,25 @@ and the divider's k of section 4. Every corner reaches f0 inside 0 V to
 
 | corner | VC (V) | overdrive (V) | k |
 |---|---|---|---|
-| tt | 2.843 | 0.175 | 1.134 |
-| tt_cold | 2.835 | 0.135 | 1.133 |
-| tt_hot | 2.865 | 0.245 | 1.135 |
-| ss_cold | 2.898 | 0.145 | 1.136 |
-| ss_hot | 2.934 | 0.260 | 1.138 |
-| ff_cold | 2.771 | 0.126 | 1.130 |
-| ff_hot | 2.794 | 0.229 | 1.132 |
-| sf_cold | 2.866 | 0.140 | 1.135 |
-| sf_hot | 2.899 | 0.252 | 1.136 |
-| fs_cold | 2.803 | 0.131 | 1.132 |
-| fs_hot | 2.829 | 0.237 | 1.133 |
+| tt | 2.850 | 0.183 | 1.197 |
+| tt_cold | 2.841 | 0.141 | 1.196 |
+| tt_hot | 2.875 | 0.255 | 1.198 |
+| ss_cold | 2.904 | 0.151 | 1.199 |
+| ss_hot | 2.945 | 0.271 | 1.201 |
+| ff_cold | 2.776 | 0.132 | 1.193 |
+| ff_hot | 2.804 | 0.239 | 1.195 |
+| sf_cold | 2.872 | 0.146 | 1.198 |
+| sf_hot | 2.910 | 0.263 | 1.199 |
+| fs_cold | 2.808 | 0.136 | 1.195 |
+| fs_hot | 2.839 | 0.247 | 1.196 |
 
-The headroom at ss_hot is 0.366 V below 3.3 V. The k of each corner was
+The headroom at ss_hot is 0.355 V below 3.3 V. The k of each corner was
 worked out from the form of section 4 with the cgg of section 2 and 84
-fingers, and the printed k at ss_hot (1.138) is the same figure.
+fingers, and the printed k at ss_hot (1.201) is the same figure.
 
 ## 4. Bootstrap divider
 
-The divider has 4 units from Zp to the gate and 2 units from the gate to
+The divider has 8 units from Zp to the gate and 4 units from the gate to
 VSS. The gate of R_M (84 fingers of cgg) couples to its channel, which
 carries the common mode v(Zp)/2, and only the wiring (33.4 fF) loads the
 gate to ground, so
@@ -130,14 +132,23 @@ with Cu and Cl the upper and lower units. The linearity study measured this
 form within 2 % on the stand-in, where a gate load counted to ground read
 k = 1.14 for a 5 + 2 divider that measured 1.32 (`doc/linearity_study.md`).
 The k of each corner is in the table of section 3. The series capacitance
-of the divider at Zp is 341.4 fF.
+of the divider at Zp is 570.1 fF.
 
-The smallest divider is taken whose k lies within 5 % of the target
-(`-ktol`), because a larger one adds more capacitance at Zp and needs a
-lower R. The counts must also have a common centroid in `kuma::caparray`,
-so an odd count needs an odd total whose array has a centre cell. At 84
-fingers 3 + 1 units would give k = 1.164 at ss_hot, but a 2 by 2 array has no
-centre cell, so 4 + 2 is the first divider that can be placed.
+Without `-divider`, the search takes the smallest divider, up to 40 units
+(`-dividerunits`), whose k lies within 5 % of the target (`-ktol`), because
+a larger one adds more capacitance at Zp and needs a lower R. The counts
+must also have a common centroid in `kuma::caparray`, so an odd count needs
+an odd total whose array has a centre cell. At 84 fingers 3 + 1 units would
+give k = 1.164 at ss_hot, but a 2 by 2 array has no centre cell, so 4 + 2
+is the first divider that the search would place.
+
+The divider is fixed at 8 + 4 units, the divider of the linearity study's
+attempt 6 (Resistor linearity study, section 8). It doubles the
+capacitance at the gate, so the gate servo's DC path has a lower reactance
+to exceed. The form gives k = 1.201 for it, which does not count the
+servo's own load at the gate. With `-divider` the counts are taken as given,
+whatever their k, but they must each be at least 1, total at most 400
+units and have a common centroid.
 
 ## 5. Left to the linearity study
 
