@@ -4,22 +4,23 @@
 
 R_M is linearised by a capacitive gate bootstrap. The triode row of
 `kuma::size` (7 fingers in series by 6 units, 84 fingers) runs from XN to
-XP, and a divider of 4 cmim units from ZP to the gate RG and 2 units from RG
-to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.138 by the form of the sizing
-(`doc/sizing.md`, section 4). The gate takes its DC from VC through a
-linear servo (section 7), an NMOS pair that compares RG with VC and returns
-the difference of its drain currents to RG as a current, biased by 5 uA at
-IB. Every device is a kit unit finger or a cmim unit. The circuit is the
-subcircuit `rmres` in `netlist/rmres.spice`, written by
-`benches/study/gen_rmres.tcl`.
+XP, and a divider of 8 cmim units from ZP to the gate RG and 4 units from RG
+to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.201 by the form of the sizing
+(Filter sizing, section 4), which does not count the servo's load at RG.
+The gate takes its DC from VC through the linear servo of attempt 6
+(section 8), an NMOS pair that compares RG with VC and returns the
+difference of its drain currents to RG as a current. The servo takes 5 uA
+at IB, and its tail carries half of it. Every device is a kit unit finger
+or a cmim unit. The circuit is the subcircuit `rmres` in
+`netlist/rmres.spice`, written by `benches/study/gen_rmres.tcl`.
 
 Attempts 1 to 3 (sections 3 to 6) were made on the earlier row of 5 x 2
 units with a divider of 6 over 4 and the servo of section 5. On the
 ideal-conveyor stand-in that circuit gives a THD of -55.3 dB to -61.1 dB
 for 200 mVpp at f0 at all 11 corners, and the plain resistor gives
 -19.4 dB to -24.8 dB at the four study corners. Their commands name those
-counts and that servo. The THD and k study of the present circuit has not
-been run.
+counts and that servo. This document holds no THD or k figure of the
+present circuit.
 
 The ports of `rmres` are listed below.
 
@@ -66,8 +67,10 @@ The gate's DC path is measured apart from the filter by
 `benches/study/rmres_gate.tcl`, which holds RG at VC + v with a source and
 prints r_dc_ohm (the inverse of the real part of the RG admittance at 1 Hz),
 z_gate_ohm (the reactance of the capacitance at RG at f0), and the current
-into RG at v = +80 mV and -80 mV, the gate swing at f0. Its form is shown
-below.
+into RG at v = +80 mV and -80 mV, the gate swing at f0. A second copy of
+the cell in the same deck leaves its gate to the DC path alone, and
+rg_offset_mv is that gate's operating point less VC, the rest point of the
+path. Its form is shown below.
 
     tclsh benches/study/rmres_gate.tcl CORNER VC FILE [IB] [SWING]
 
@@ -78,12 +81,14 @@ listed below.
 | case | content | passes when |
 |---|---|---|
 | rmres_committed | `gen_rmres.tcl` with no options | equals `netlist/rmres.spice` byte for byte |
-| rmres_ports, rmres_fingers, rmres_divider | the generated `rmres` | ports as in section 1, 84 channel fingers and 2 dummies on A, 4 and 2 units with the dummy count of `kuma::cap_shape` |
-| rmres_sized | the `kuma::size` call of `blocks/kuma_structs.tcl` | 7 x 6 and 4 over 2, the generator's defaults |
-| rmres_servo, rmres_copies, rmres_sink | the generated servo | 24 pair fingers in four strings of six with the nets of section 7, 16 diode and 2 output strings of two in `rmres_sa` and `rmres_sb` with their dummies on VDD, strings of four in `rmres_nm` with its dummies on the diode, the nets of every servo instance |
+| rmres_ports, rmres_fingers, rmres_divider | the generated `rmres` | ports as in section 1, 84 channel fingers and 2 dummies on A, 8 and 4 units with the dummy count of `kuma::cap_shape` |
+| rmres_sized | the `kuma::size` call of `blocks/kuma_structs.tcl` | 7 x 6 and 8 over 4, the generator's defaults |
+| rmres_servo, rmres_copies, rmres_sink, rmres_tail | the generated servo | 48 pair fingers in four strings of twelve with the nets of section 8, 32 diode and 2 output strings of two in `rmres_sa` and `rmres_sb` with their dummies on VDD, strings of four in `rmres_nm` with its dummies on the diode, 4 diode and 2 output fingers in `rmres_st` with its dummies on VSS, the nets of every servo instance |
 | rmres_servo_5x2 | `gen_rmres.tcl -series 5 -units 2 -upper 6 -lower 4 -dc servo` | equals the `rmres` of attempt 3 (`tests/cases/filter/servo_5x2/rmres.spice`) byte for byte |
-| rmres_refused_* | a bad -dc, -upper 0, a bad -dummies, an unknown option | non-zero exit |
-| gate_hand_* | `rmres_gate.tcl` on 1 Mohm and 1 pF (`tests/cases/filter/rmres_gate_linear.spice`) | 1 Mohm, 25 kohm, +80 nA and -80 nA within 0.1 % |
+| rmres_linear_attempt5 | `gen_rmres.tcl -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1` | equals the `rmres` of attempt 5 (`tests/cases/filter/linear_attempt5/rmres.spice`) byte for byte |
+| rmres_refused_* | a bad -dc, -upper 0, a bad -dummies, an unknown option, -pairseries 0, a garbled -copyratio, -tailratio 0 | non-zero exit |
+| gate_hand_* | `rmres_gate.tcl` on 1 Mohm and 1 pF (`tests/cases/filter/rmres_gate_linear.spice`) | 1 Mohm, 25 kohm, +80 nA and -80 nA within 0.1 %, rg_offset_mv within 1 uV of 0 |
+| gate_offset_* | the same with 10 nA drawn from RG (`tests/cases/filter/rmres_gate_offset.spice`) | 1 Mohm, +90 nA, -70 nA and -10 mV within 0.1 % |
 | gate_missing | no file | non-zero exit, no figure |
 | driver_same | `linearity.sh` on the committed cell at tt | the same thd_db as `run_bench.sh` |
 | k_divider, k_plain | `thd` on a linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1 % of 8/7, and 0 |
@@ -256,7 +261,7 @@ At the cold corners and tt the current into RG has the same sign and size at
 both polarities, so whatever flows there besides the path (junction leakage
 or the deck's 1 fA resolution) decides RG. With the wells on VC the path
 conducts 3.4 times more one way than the other at ss_hot, which would pump
-the gate's DC away from VC under a large signal (not measured, section 8).
+the gate's DC away from VC under a large signal (not measured, section 9).
 The settling time r_dc C at RG runs from about 10 ms at ss_hot to several
 seconds at ff_cold, so RG would follow a change of VC far more slowly than
 the tuning.
@@ -412,8 +417,8 @@ with a high output impedance. If RG rises above VC, the RG side takes more
 of the tail current and the sink pulls RG back. The ports of `rmres` are
 those of attempt 3.
 
-The devices are listed below. A string is a chain of fingers in series from
-source to drain, and strings of one device sit in parallel. The dummies are
+The devices of attempt 5 are listed below. A string is a chain of fingers
+in series from source to drain, and strings of one device sit in parallel. The dummies are
 those that `kuma::pair` and `kuma::mirror` draw, and the netlist holds them
 as drawn, so that LVS compares like with like.
 
@@ -436,11 +441,13 @@ net M.
 
 ### 7.2 Gate DC path
 
-The DC path was measured by the command below with IB = 5 uA. VC at each
-corner lies 9 mV to 17 mV above the sizing's VC at f0 (`doc/sizing.md`,
-section 3).
+The DC path was measured by the commands below with IB = 5 uA, on the
+netlist of attempt 5 that the first command writes. VC at each corner lies
+9 mV to 17 mV above the VC at f0 that the sizing gave for the divider of 4
+over 2.
 
-    tclsh benches/study/rmres_gate.tcl CORNER VC netlist/rmres.spice 5u
+    tclsh benches/study/gen_rmres.tcl -out build/study/attempt5/rmres.spice -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1
+    tclsh benches/study/rmres_gate.tcl CORNER VC build/study/attempt5/rmres.spice 5u
 
 | corner | VC (V) | r_dc (ohm) | z_gate (ohm) | C at RG (fF) | current at +80 mV | current at -80 mV |
 |---|---|---|---|---|---|---|
@@ -453,7 +460,8 @@ of one pair device divided by 8. The currents at VC + 80 mV and VC - 80 mV
 differ, because RG is held about VC and not about the servo's own rest
 point. Half their sum times r_dc (arithmetic, not a run) puts that rest
 point 14.1 mV (ff_cold), 14.6 mV (tt) and 15.7 mV (ss_hot) below VC. The
-slope over +/-80 mV, (i+ - i-)/160 mV, is 4.71 uS at ff_cold against
+operating point of the free gate (rg_offset_mv of the same commands) puts
+it 13.8 mV, 14.4 mV and 15.5 mV below VC. The slope over +/-80 mV, (i+ - i-)/160 mV, is 4.71 uS at ff_cold against
 4.88 uS at VC, so the path compresses by only 3.5 % at the full gate swing.
 The offset is systematic, most likely because the sink's output runs at a
 far higher drain voltage than its diode and copies more than it takes in,
@@ -469,7 +477,73 @@ whether the servo's load costs margin at the cold corners.
 The THD, the k window and the mean of RG under a full input were not run on
 this circuit.
 
-## 8. Limits of the study
+## 8. Attempt 6, stronger servo
+
+### 8.1 Circuit
+
+The DC path of attempt 5 is only 15 (ff_cold) to 21 (ss_hot) times the
+reactance at RG (section 7.2), and at ff_cold this falls short of the
+eighteen times that section 4.4 asks for 5 dB of margin. r_dc is too low,
+so attempt 6 keeps the topology of section 7.1 and lowers the servo's
+transconductance at RG. The pair takes strings of twelve fingers in place
+of six, which halves its W/L, and its tail carries 2.5 uA in place of
+5 uA. The copies to RG and M are 1/16 in place of 1/8. Half the W/L at
+half the current halves the pair's gm, and the copy halves it again, so
+the conductance at RG should fall by about four. IB stays at 5 uA, so the
+conveyor's bias output is unchanged, and the tail mirror takes it at a
+ratio of 2 to 1.
+
+The divider grows from 4 over 2 units to 8 over 4, which raises the
+capacitance at RG and so lowers the reactance that the path must exceed.
+The form of the sizing gives k = 1.201 for it at ss_hot (Filter sizing,
+section 4). That form counts the gate of R_M and the wiring at RG, but not
+the servo's pair and mirror outputs.
+
+The devices of attempt 6 are listed below, in the terms of section 7.1.
+
+| instance | structure | device | content | dummies | nets |
+|---|---|---|---|---|---|
+| Xr | rmres_r | hv_nmos | 12 strings of 7 (84 fingers) | 2, on A | A B RG VSS |
+| Xdiv | rmres_div | cap_cmim | 8 units ZP to RG, 4 units RG to VSS, a 3 by 4 array | 18, on VSS | ZP RG VSS |
+| Xsp | rmres_sp | hv_nmos | pair, 2 strings of 12 a device, ABAB (48 fingers) | 2, on S | DA DB VC RG T VSS |
+| Xpa | rmres_sa | hv_pmos | mirror {16 1}, diode 32 strings of 2 on DA, output 2 strings of 2 on RG (68 fingers) | 2, on VDD | DA RG VDD VSS |
+| Xpb | rmres_sb | hv_pmos | as Xpa, diode on DB, output on M | 2, on VDD | DB M VDD VSS |
+| Xnm | rmres_nm | hv_nmos | mirror {1 1}, 2 strings of 4 a side, interdigitated, diode on M, output on RG (16 fingers) | 2, on M | M RG VSS |
+| Xst | rmres_st | hv_nmos | mirror {2 1}, diode 4 fingers on IB split around the output of 2 fingers on the tail T | 2, on VSS | IB T VSS |
+
+Attempt 5 is written again by the options of section 7.2. The options
+`-pairseries`, `-copyratio` and `-tailratio` of `gen_rmres.tcl` set the
+pair's string length and the two ratios, and their defaults are those of
+attempt 6.
+
+### 8.2 Gate DC path
+
+The DC path was measured by the command below with IB = 5 uA. VC at each
+corner lies within 16 mV of the sizing's VC at f0 (Filter sizing,
+section 3).
+
+    tclsh benches/study/rmres_gate.tcl CORNER VC netlist/rmres.spice 5u
+
+| corner | VC (V) | r_dc (ohm) | z_gate (ohm) | C at RG (fF) | current at +80 mV | current at -80 mV | rg_offset_mv |
+|---|---|---|---|---|---|---|---|
+| ff_cold | 2.76 | 786e3 | 9.27e3 | 2698 | +118.1 nA | -78.5 nA | -15.2 |
+| tt | 2.85 | 925e3 | 9.39e3 | 2663 | +101.6 nA | -66.9 nA | -15.7 |
+| ss_hot | 2.93 | 1132e3 | 9.52e3 | 2626 | +84.2 nA | -54.4 nA | -16.6 |
+
+r_dc is 3.8 to 3.9 times that of attempt 5, and the divider lowers the
+reactance at RG by about a third, so the path is now 85 (ff_cold) to 119
+(ss_hot) times the reactance at RG. The servo's conductance is 1.27 uS at
+ff_cold and 0.88 uS at ss_hot. The slope over +/-80 mV, (i+ - i-)/160 mV,
+is 1.23 uS at ff_cold, so the path compresses by 3.4 % at the full gate
+swing (1.9 % at ss_hot). The free gate rests 15.2 mV to 16.6 mV below VC,
+1.1 mV to 1.4 mV further than in attempt 5, and the tuning takes this up as
+before.
+
+The gate settles with r_dc C of 2.1 us (ff_cold) to 3.0 us (ss_hot), about
+5.6 times slower than in attempt 5, and the path's corner
+1/(2 pi r_dc C) lies between 54 kHz and 75 kHz.
+
+## 9. Limits of the study
 
 The points below were not run, and each can change the figures above.
 - The transistor-level conveyor, whose Y pairs add distortion of their own
@@ -480,17 +554,18 @@ The points below were not run, and each can change the figures above.
 - The capacitor corners cap_bcs and cap_wcs.
 - A run long enough for the gate's DC to settle under signal, which would
   show how far the pumping of sections 4.5 and 5 moves RG. For the linear
-  servo of section 7 no bench of the mean of RG under a full input is
-  committed.
+  servos of sections 7 and 8 no bench of the mean of RG under a full input
+  is committed.
 - The 50 nA branch that feeds IB in attempt 3, and the 5 uA branch of the
   linear servo, which the block's bias tree must provide.
-- The `thd` bench keeps periods 5 to 8. The servo's time constant of about
-  1 us is close to that window, so the gate may still carry a small
-  settling tail while the harmonics are taken.
-- Every filter figure of the present circuit (7 x 6 row, divider 4 over 2,
-  linear servo).
+- The `thd` bench keeps periods 5 to 8. The servo's time constant of 2.1 us
+  to 3.0 us (section 8.2) is longer than the 0.79 us of the first five
+  periods, so the gate may still carry a settling tail while the harmonics
+  are taken.
+- Every filter figure of the present circuit (7 x 6 row, divider 8 over 4,
+  servo of attempt 6).
 
-## 9. Conclusion
+## 10. Conclusion
 
 The resistor circuit is `rmres` of `netlist/rmres.spice`. Attempt 3 (5 x 2
 row, divider 6 over 4, servo at 50 nA) meets -40 dB at the four study
@@ -498,17 +573,19 @@ corners on the stand-in with 15 dB or more to spare, and at all 11 corners
 with 15.3 dB or more. The passive bootstrap with a unit-finger DC path
 (attempt 2) leaves the gate's DC undefined, attempt 3 holds it with a servo
 while the divider keeps k, and the servo of section 7 holds it without
-rectifying the gate swing. The row and divider now follow the sizing on the
-transistor-level conveyor (`doc/sizing.md`).
+rectifying the gate swing. The servo of section 8 raises that DC path to 85
+times the reactance at RG or more. The row follows the sizing on the
+transistor-level conveyor (Filter sizing), and the sizing takes the
+divider of section 8 as fixed.
 
 The unit counts are listed below.
 
 | part | content |
 |---|---|
 | R_M | 7 fingers in series by 6 units (84 hv_nmos fingers), one dummy at each end, both on A (XN) |
-| divider | 4 cmim units from ZP to RG, 2 from RG to VSS, k = 1.138 by the sizing |
-| DC path | linear servo of section 7 |
-| bias | IB = 5 uA |
+| divider | 8 cmim units from ZP to RG, 4 from RG to VSS, k = 1.201 by the sizing |
+| DC path | linear servo of section 8 |
+| bias | IB = 5 uA, 2.5 uA in the servo's tail |
 
 The structures drawn for `rmres` are listed below, with the nets of each
 instance in the order of its ports. The row and divider counts come from
@@ -517,15 +594,15 @@ the `kuma::size` call of `blocks/kuma_structs.tcl`.
 | instance | structure | command | nets |
 |---|---|---|---|
 | Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 7 -units 6 -dummies 1` | A B RG VSS |
-| Xdiv | rmres_div | `kuma::caparray rmres_div -units {4 2} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
-| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 12 -series 6 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
-| Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DA RG VDD VSS |
-| Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {8 1} -series 2 -dummies 1` | DB M VDD VSS |
+| Xdiv | rmres_div | `kuma::caparray rmres_div -units {8 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
+| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 24 -series 12 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
+| Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DA RG VDD VSS |
+| Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DB M VDD VSS |
 | Xnm | rmres_nm | `kuma::mirror rmres_nm -dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1` | M RG VSS |
-| Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {1 1} -interdigitate -dummies 1` | IB T VSS |
+| Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {2 1} -interdigitate -dummies 1` | IB T VSS |
 
-Each row sits in its own ptap ring (`kuma::guard`). The divider array is 2
-by 3 units inside a ring of dummy units, 14 dummies in all.
+Each row sits in its own ptap ring (`kuma::guard`). The divider array is 3
+by 4 units inside a ring of dummy units, 18 dummies in all.
 `netlist/rmres.spice` is regenerated by the command below, and
 `tests/test_linearity_study.sh` checks that it matches.
 
@@ -536,9 +613,9 @@ The areas below were printed by `signoff run signoff/kuma.toml`.
 | cell | area (um2) | devices |
 |---|---|---|
 | rmres_r | 1247 | 86 hv_nmos |
-| rmres_div | 2930 | 20 cmim |
-| rmres_sp | 414 | 26 hv_nmos |
-| rmres_sa, rmres_sb | 611 each | 38 hv_pmos each |
+| rmres_div | 4352 | 30 cmim |
+| rmres_sp | 749 | 50 hv_nmos |
+| rmres_sa, rmres_sb | 1069 each | 70 hv_pmos each |
 | rmres_nm | 303 | 18 hv_nmos |
-| rmres_st | 136 | 6 hv_nmos |
-| rmres | 15558 | 136 hv_nmos, 76 hv_pmos, 20 cmim |
+| rmres_st | 166 | 8 hv_nmos |
+| rmres | 16982 | 162 hv_nmos, 140 hv_pmos, 30 cmim |

@@ -198,9 +198,9 @@ larger over the smaller. The figures below were printed by that test
 | ypair4, ppair, rmres_sp (then of 4 fingers a device) | 1.806 / 0.107 fF | 1.816 / 1.882 fF (3.6 %) | 4.270 / 2.519 fF | 4.193 / 4.152 fF (1.0 %) |
 | npair_abab | 2.140 / 0.107 fF | 2.150 / 2.216 fF (3.1 %) | 4.648 / 2.604 fF | 4.571 / 4.570 fF (0.0 %) |
 
-The present `rmres_sp` (two strings of six fingers a device, ABAB) reads
-4.623 / 4.821 fF (4.3 %) for C(DA,GB) / C(DB,GA) and 5.823 / 5.823 fF
-(0.0 %) for C(GA,S) / C(GB,S) in the same test.
+The present `rmres_sp` (two strings of twelve fingers a device, ABAB)
+reads 8.856 / 9.252 fF (4.5 %) for C(DA,GB) / C(DB,GA) and 10.02 /
+10.02 fF (0.0 %) for C(GA,S) / C(GB,S) in the same test.
 
 The offset of section 4 is a DC figure and does not see these
 capacitances. The layout rows of section 4 read the same with the built
