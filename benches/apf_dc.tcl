@@ -19,9 +19,12 @@ set seed $env(SIGNOFF_SEED)
 if {$seed ne "" && (![string is digit -strict $seed] || $seed < 1)} {
     apf::fail "SIGNOFF_SEED is not a sample number: $seed"
 }
+# APF_SAMPLE_SEARCH=1 gives each sample its own search instead, for the
+# study that compares the two (doc/apf.md).
+set search [expr {[info exists env(APF_SAMPLE_SEARCH)] && $env(APF_SAMPLE_SEARCH) eq "1"}]
 if {$seed eq ""} {
     dict set run stale 1
-} elseif {[dict get $run table_vc] ne ""} {
+} elseif {[dict get $run table_vc] ne "" && !$search} {
     dict set run fixed 1
 }
 

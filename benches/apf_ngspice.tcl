@@ -65,6 +65,15 @@ proc apf::start {name arguments} {
     set corner $env(SIGNOFF_CORNER)
     set table_vc [table_vc [read_table $table] $cell $corner]
 
+    # A wider window lets a table generator search without the end probes
+    variable window
+    if {[info exists env(APF_VC_WINDOW)] && $env(APF_VC_WINDOW) ne ""} {
+        set window $env(APF_VC_WINDOW)
+        if {![string is double -strict $window] || $window <= 0 || $window > 1} {
+            fail "APF_VC_WINDOW is not a window of more than 0 V and at most 1 V: $window"
+        }
+    }
+
     # Start values
     variable start
     if {[info exists env(APF_START_LIB)] && $env(APF_START_LIB) ne ""} {
@@ -230,6 +239,11 @@ proc apf::write_deck {run source elements control} {
         ".include \"[dict get $run header]\"" \
         ".include \"[dict get $run netlist]\"" \
         {*}[start_include $run] \
+        "" \
+        "* A 1 Tohm shunt on every node takes the singular inner nodes out of the" \
+        "* PSP fingers of R_M, whose channel carries no DC current, so Newton" \
+        "* converges from the start values. It draws at most 3.3 pA a node." \
+        ".option klu rshunt=1e12" \
         "" \
         "Xdut VDD VSS REF IBIAS VIN VC VOUT [dict get $run cell]" \
         "" \

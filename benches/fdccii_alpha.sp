@@ -3,6 +3,10 @@ fdccii current gain from Xp to Zp over frequency
 * fdccii_alpha.sp  Current gain alpha of the fdccii Zp copy
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut Y1 REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
 

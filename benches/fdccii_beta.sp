@@ -3,6 +3,10 @@ fdccii voltage gains from Y1 to Xp and from Y4 to Xn over frequency
 * fdccii_beta.sp  Voltage followers beta_p and beta_n of fdccii
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut Y1 REF REF Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 

@@ -3,6 +3,10 @@ fdccii small step on Y4 and overshoot of Xn
 * fdccii_pm.sp  Xn step overshoot and phase margin of fdccii
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut REF REF REF Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 

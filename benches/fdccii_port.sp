@@ -3,6 +3,10 @@ fdccii impedance of the Xp and Xn ports at f0
 * fdccii_port.sp  Xp and Xn port impedances of fdccii at 6.366 MHz
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut REF REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
 

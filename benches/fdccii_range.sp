@@ -3,6 +3,10 @@ fdccii current range of the Xp and Xn ports
 * fdccii_range.sp  Xp and Xn port current range of fdccii
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut REF REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
 

@@ -3,6 +3,10 @@ fdccii filter I with R_M open, ring of XP after a small step
 * fdccii_ring.sp  XP ring of fdccii with the filter resistor open
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test in the filter I connection
 Xdut VIN REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii
 

@@ -3,6 +3,10 @@ fdccii power-up in the filter-I connection
 * fdccii_startup.sp  Supply ramp and settling of fdccii
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut REF REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii
 

@@ -3,6 +3,10 @@ fdccii loop-pair gm under +/-100 mV steering, read from the phase lag at f0
 * fdccii_ygm.sp  Y pair gm compression of fdccii in closed loop
 * ----------------------------------------------------------------------------
 
+* The operating point ends in gmin stepping at every corner, and the first
+* Newton pass costs 5 to 7 times as long at -25 C for the same result.
+.option noopiter
+
 * device under test
 Xdut Y1 Y2 Y3 Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
 

@@ -90,15 +90,17 @@ each first dc SEED=1 APF_VC_TABLE="$work/first.tsv" APF_START_LIB="$work/no_star
 mapfile -t dumps < <(raws first)
 tclsh "$root/benches/gen_apf_start.tcl" "$work/first.lib" "first VC" "${dumps[@]}"
 
-# Full search from those start values
-each search ac APF_VC_TABLE="$work/no_rows.tsv" APF_START_LIB="$work/first.lib" || exit 1
+# Search from those start values
+# The window of 0.4 V around the first VC keeps the probes away from 0 V and
+# 5 V. After an operating point with R_M off, the later ones can fail.
+each search ac APF_VC_TABLE="$work/first.tsv" APF_VC_WINDOW=0.4 APF_START_LIB="$work/first.lib" || exit 1
 
 # Rows, in the order run
 rows=$work/rows.tsv
 : > "$rows"
 failed=0
 for name in "${names[@]}"; do
-    vc=$(awk '$1 == "vc_f0" && $2 == "=" { print $3 }' "$work/search/$name.out")
+    vc=$(awk '$1 == "vc_f0" && $2 == "=" { print $3 }' "$work/search/$name.out" | tail -1)
     if ! [[ "$vc" =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || [ "$vc" = 9.9 ]; then
         echo "gen_apf_vc.sh: $name found no VC (vc_f0 = ${vc:-none})" >&2
         failed=1

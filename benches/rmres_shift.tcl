@@ -5,26 +5,22 @@
 # Usage: tclsh benches/rmres_shift.tcl CELL [FILTER], from signoff
 # FILTER (apf_inv by default) names the row of the tuned-VC table.
 
+source [file join [file dirname [file normalize [info script]]] apf_lib.tcl]
+set apf::bench rmres_shift
+
+# The servo settles with r_dc C of 2.1 us to 3.0 us, so 30 us is ten time
+# constants at the slowest corner.
 namespace eval shift {
-    variable pi        3.141592653589793
-    variable f0        [expr {1.0 / (2 * 3.141592653589793 * 5e3 * 5e-12)}]
     variable amplitude 0.1
     variable ib        5e-6
-    variable settle    10e-6
+    variable settle    30e-6
     variable periods   12
-    variable points    100
+    variable points    50
 }
 
 proc shift::fail {message} {
-    puts stderr "rmres_shift bench: $message"
-    exit 1
+    apf::fail $message
 }
-
-apply {{here} {
-    source [file join $here .. tools spice_netlist.tcl]
-    source [file join $here .. tools ngspice_run.tcl]
-    source [file join $here apf_vc.tcl]
-}} [file dirname [file normalize [info script]]]
 
 # ----------------------------------------------------------------------------
 # Setup
@@ -52,9 +48,7 @@ foreach key {HEADER NETLIST} {
         shift::fail "can't read SIGNOFF_$key $env(SIGNOFF_$key)"
     }
 }
-if {[catch {spice::read_netlist $env(SIGNOFF_NETLIST)} netlist]} {
-    shift::fail $netlist
-}
+set netlist [apf::read_netlist $env(SIGNOFF_NETLIST)]
 set cell [string tolower $cell]
 if {![dict exists $netlist subckts $cell]} {
     shift::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
@@ -63,9 +57,10 @@ set ports [dict get $netlist subckts $cell ports]
 if {$ports ne {a b zp rg vc ib vdd vss}} {
     shift::fail "$cell has ports [join $ports], not A B ZP RG VC IB VDD VSS"
 }
-if {[catch {apf::vc_lookup $filter $env(SIGNOFF_CORNER)} vc]} {
-    shift::fail $vc
+if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
+    set apf::table [file normalize $env(APF_VC_TABLE)]
 }
+set vc [apf::table_vc [apf::read_table $apf::table] $filter $env(SIGNOFF_CORNER)]
 if {$vc eq ""} {
     shift::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
 }
@@ -77,7 +72,7 @@ if {$vc eq ""} {
 # the input, Xp is the input and Xn lags by 90 deg.
 
 set ref    [expr {$vdd / 2.0}]
-set period [expr {1.0 / $shift::f0}]
+set period [expr {1.0 / $apf::f0}]
 set step   [expr {$period / $shift::points}]
 set window [expr {$shift::periods * $period}]
 set stop   [expr {$shift::settle + 2 * $window}]
@@ -94,9 +89,9 @@ set lines [list \
     "Vvdd VDD 0 $vdd" \
     "Vvc  VC  0 $vc" \
     "Ib   VDD IB $shift::ib" \
-    "Vzp  ZP  0 dc $ref sin($ref $zp_amp $shift::f0 0 0 -45)" \
-    "Vxp  XP  0 dc $ref sin($ref $shift::amplitude $shift::f0 0 0 0)" \
-    "Vxn  XN  0 dc $ref sin($ref $shift::amplitude $shift::f0 0 0 -90)" \
+    "Vzp  ZP  0 dc $ref sin($ref $zp_amp $apf::f0 0 0 -45)" \
+    "Vxp  XP  0 dc $ref sin($ref $shift::amplitude $apf::f0 0 0 0)" \
+    "Vxn  XN  0 dc $ref sin($ref $shift::amplitude $apf::f0 0 0 -90)" \
     "" \
     ".control" \
     "set num_threads=1" \

@@ -254,4 +254,45 @@ refuses table_vc_below {apf::read_table [table below "${header}apf_inv\ttt\t-0.0
 refuses table_garbled_other_row {apf::read_table [table other "${header}apf_inv\ttt\t3.0\napf_ninv\ttt\n"]} \
     "*line 4: garbled row*"
 
+# ----------------------------------------------------------------------------
+# Start library
+# ----------------------------------------------------------------------------
+
+set good ".lib apf_inv_tt\n.nodeset v(xdut.zp)=1.65 v(vout)=1.6506\n.endl\n\n.lib apf_inv_ss_hot\n.nodeset v(xdut.rg)=2.93\n.endl\n"
+same start_sections [apf::start_sections [table start_good $good]] {apf_inv_tt apf_inv_ss_hot}
+same start_section_found [apf::start_section [table start_good2 $good] apf_inv ss_hot] apf_inv_ss_hot
+same start_section_missing [apf::start_section [table start_good3 $good] apf_ninv tt] ""
+same start_no_file [apf::start_sections [file join $root build tests filter_figures nosuch.lib]] {}
+refuses start_twice {apf::start_sections [table start_twice "$good.lib apf_inv_tt\n.endl\n"]} "*section apf_inv_tt opened inside another or twice"
+refuses start_nested {apf::start_sections [table start_nested ".lib a\n.lib b\n.endl\n.endl\n"]} "*opened inside another or twice"
+refuses start_no_endl {apf::start_sections [table start_no_endl ".lib a\n.nodeset v(x)=1\n"]} "*section a has no .endl"
+refuses start_outside {apf::start_sections [table start_outside ".nodeset v(x)=1\n"]} "*line 1: garbled line*"
+refuses start_garbled_value {apf::start_sections [table start_value ".lib a\n.nodeset v(x)=one\n.endl\n"]} "*line 2: garbled line*"
+refuses start_stray_endl {apf::start_sections [table start_endl ".endl\n"]} "*.endl outside a section"
+
+# Operating points, ascii raw as ngspice writes it
+proc raw {name pairs} {
+    set text "Title: op\nPlotname: Operating Point\nFlags: real\nNo. Variables: [expr {[llength $pairs] / 2}]\nNo. Points: 1\nVariables:\n"
+    set index 0
+    foreach {variable value} $pairs {
+        append text "\t$index\t$variable\tvoltage\n"
+        incr index
+    }
+    append text "Values:\n 0"
+    foreach {variable value} $pairs {
+        append text "\t$value\n"
+    }
+    return [table $name $text]
+}
+set nodes [apf::raw_nodes [raw raw_good {vdd 3.3 vout 1.6506 xdut.zp 1.6501 xdut.xcc.xm1.n#noi 0.2 vvdd#branch -1e-4 v(xdut.RG) 2.93}]]
+same raw_kept [lsort [dict keys $nodes]] {vout xdut.rg xdut.zp}
+check raw_value [dict get $nodes xdut.rg] 2.93 0
+refuses raw_count {apf::raw_nodes [table raw_count "No. Variables: 3\nVariables:\n\t0\tvout\tvoltage\nValues:\n 0\t1.65\n"]} \
+    "*not the ascii raw file of one operating point"
+refuses raw_value_text {apf::raw_nodes [raw raw_text {vout one}]} "*garbled value one of vout"
+refuses raw_no_cell {apf::raw_nodes [raw raw_none {vdd 3.3 ref 1.65}]} "*holds no node of the cell"
+refuses raw_missing {apf::raw_nodes [file join $root build tests filter_figures nosuch.raw]} "can't read the operating point*"
+same start_lines [apf::start_lines s [dict create b 2 a 1 c 3 d 4 e 5 f 6 g 7]] \
+    [list ".lib s" ".nodeset v(a)=1 v(b)=2 v(c)=3 v(d)=4 v(e)=5 v(f)=6" ".nodeset v(g)=7" .endl]
+
 exit [expr {$failures > 0}]

@@ -5,7 +5,8 @@
 # Usage: benches/study/run_bench.sh BENCH CORNER CELL FILE...
 # BENCH is ac, thd or dc, CORNER a name of signoff/apf_inv.limits.toml (tt,
 # ss_hot, ff_cold ...), and the FILEs together form the netlist. RUN_DIR,
-# CAP (typ, bcs, wcs), SEED, VDD and TIMEOUT (seconds) override the defaults.
+# CAP (typ, bcs, wcs), SEED, VDD, TIMEOUT (seconds) and APF_START_LIB
+# override the defaults.
 set -euo pipefail
 
 if [ $# -lt 4 ]; then
@@ -48,6 +49,10 @@ export PDK=ihp-sg13g2
 export SIGNOFF_DIR=$dir SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice
 export SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp
 export SIGNOFF_SEED=${SEED:-}
+
+# Study cells share their names with the filters, so the filters' start
+# values stay out unless APF_START_LIB names a library.
+export APF_START_LIB=${APF_START_LIB:-/dev/null}
 cd "$root"
 
 # Time-out of the whole bench
