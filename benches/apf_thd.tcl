@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] apf_lib.tcl]
 
 set periods    8
 set kept       4
-set points     500
+set points     250
 set harmonics  10
 set amplitude  0.1
 

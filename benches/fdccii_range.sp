@@ -51,7 +51,7 @@ foreach port xp xn
     if $differ ne 0
       let end = -110u
     end
-    let step = end / 220
+    let step = end / 110
     dc i{$port} 0 $&end $&step
 
     * margins, positive inside

@@ -244,10 +244,69 @@ bias). The plan was changed where the last column says so.
      - None. The 5 V probe exists only in the bench so that a VC above 3.3 V is printed with its value, and any tuned VC above 3.3 V fails ``f0_reach``.
      - The ``double_c`` case of ``tests/test_filter_benches.sh`` (vc_f0 printed above 3.3 V).
 
-5. Parts without a review
-=========================
+5. Review of the resistor's resize and gate servo
+=================================================
 
-The gate servo of ``rmres`` was added to the design after the plan's review
-and has had no review of its own. It stays open under
-``release:design_review`` in ``signoff/pending`` until it has been given,
-with the requirements, to a reader who had no part in it.
+The resize of R_M (7 by 6 units), the linear gate servo and the filter
+schematics were given as a plan, with the requirements and the
+architecture, to a reader who had no part in them. The reader ran the
+plan's own netlist (divider 4 over 2, servo with 16:1 output mirrors) alone
+and in filter I on the transistor conveyor. The cases below are the
+findings, and the last column names what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - With the divider of 4 over 2, k driven from ZP with the filter's common mode on the row is 1.086 (ff_cold) to 1.091 (ss_hot) at cap_typ and 1.075 to 1.080 at cap_bcs, and 1.056 to 1.071 with the 33 fF of wiring that the plan counts, against the window of 1.10 to 1.18. The servo's own capacitance costs 0.032, and the sizing's formula is a further 0.04 high.
+     - high
+     - The divider is 8 over 4, fixed in the sizing call (``kuma::size -divider {8 4}``), because the formula leaves out the servo's load at RG.
+     - k_gate of the ``thd`` bench at every corner (All-pass filters datasheet, section 5) and the k study (Resistor linearity study, section 9).
+   * - G2
+     - A fresh operating point at VC = 0 V fails at fs_cold, ss_cold, sf_cold and tt_cold (gmin and source stepping and the transient start all fail), so the full search's first probe stops the bench there. Node sets did not help.
+     - high
+     - Every filter bench deck carries ``.option klu rshunt=1e12``. With it the operating point at VC = 0 V converges at fs_cold (679 iterations), and tuned operating points start from the stored node values of ``benches/apf_start.lib``. The table's window keeps every probe of a sign-off run within 20 mV of the tuned VC, and the table generator searches a 0.4 V window around 2.9 V.
+     - The ``ac``, ``thd`` and ``dc`` runs of both filters at 11 corners in CI. The fallback to the full search stays untested on the transistor filter.
+   * - G3
+     - Measured costs (an operating point and an AC step 5.3 s, a sample 5.25 s, the ``thd`` transient 46 s to 50 s) put the filters' sign-off at about 245 core-minutes against the 100 of the whole CI.
+     - high
+     - Start values and the shunt let Newton converge in about 45 iterations (0.1 s) in place of about 1000 in gmin stepping. Offset samples run one operating point at the table's VC, and the ``rmres_shift`` row runs at three corners.
+     - The core-minutes of each ``signoff run`` (All-pass filters datasheet, section 4) and the CI total.
+   * - G4
+     - 40 mismatch samples give RG - VC of -15.7 mV +/- 7.5 mV (ss_hot) and -15.5 mV +/- 8.1 mV (ff_cold), 22.5 mV to 24.2 mV at 3 sigma against the 12 mV of the architecture's budget. Four samples at ff_cold moved the offset by up to 0.09 mV between the table's VC and their own tuned VC, which scales to about 0.24 mV at 3 sigma.
+     - medium
+     - VC still holds its range (about 3.00 V at ss_hot with cap_wcs, extraction and the 3 sigma offset). The offset study (All-pass filters datasheet, section 6) compares the two VCs with 40 samples at tt, ss_hot and ff_cold.
+     - All-pass filters datasheet, section 6.
+   * - G5
+     - With VDD ramped from 0 V to 3.3 V in 1 us at ss_cold the filter transient stops at 0.5 us to 0.8 us at the conveyor bench's step (timestep too small). With a 0.2 ns step it runs, XP oscillates at 2.1 Vpp to 2.8 Vpp while RG climbs (R_M open, case F1), and the output settles by 8 us within 0.57 mV.
+     - medium
+     - No fix yet, tied to F1.
+     - open: ``release:apf:startup`` in ``signoff/pending``.
+   * - G6
+     - f0_rc_error_pct is -10.03 % at ss_hot with cap_wcs (-9.06 % with cap_typ). The divider's load at ZP measures 228 fF to 249 fF against its series value of 167 fF, so the bench's C is about 1.2 % low.
+     - medium
+     - None in the bench, whose C rule is that of the architecture (review case S2). The capacitor corners are crossings, run outside CI.
+     - open: ``release:crossings:apf_inv`` and ``release:crossings:apf_ninv``.
+   * - G7
+     - The mean of RG under a full signal moves by -1.51 mV at VC = 3.15 V and -9.49 mV at 3.25 V (ss_hot), because the PMOS output on RG leaves saturation on the positive peaks.
+     - low
+     - None needed while VC stays near 3.0 V. The tuned VC is 2.95 V at ss_hot with cap_typ (``benches/apf_vc.tsv``).
+     - The stretch row ``rg_shift`` of ``signoff/apf_inv.toml`` at the table's VC.
+   * - G8
+     - The ss_hot peak is 1.40 dB with cap_wcs; the servo's time constant is about 1.1 us at ss_hot; the tail copies 5.9 uA to 6.7 uA of the 5 uA at IB, so the servo draws about 12 uA.
+     - low
+     - The peak is case F3. The ``rmres_shift`` bench settles for 30 us, ten time constants of the stronger servo (2.1 us to 3.0 us).
+     - ``gain_high`` rows; ``rg_drift_mv`` of the ``rmres_shift`` bench.
+
+The reader checked and found sound the servo loop (first order, no peaking,
+-3 dB at 148 kHz to 204 kHz), the rectification at the tuned VC (-0.50 mV to
+-0.82 mV at six corners, settled over 40 us at ff_cold), the headroom of
+every servo node at VC = 3.3 V at ss_hot, the tuning range with cap_wcs,
+the DC path against the divider, and the IBS branch. Extraction, filter II,
+start-up at other corners, the fault runs and area were not checked.

@@ -16,7 +16,9 @@ proc ngspice::run {deck {extra ""}} {
     set log [file rootname $deck].log
     set here [pwd]
     cd [file dirname $deck]
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
+    # Line-buffered output keeps the notes that ngspice writes to stderr
+    # between the lines of stdout, not inside them.
+    set status [catch {exec stdbuf -oL ngspice -b [file tail $deck] >& $log} message]
     cd $here
 
     if {[catch {open $log r} channel]} {

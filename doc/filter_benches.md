@@ -214,7 +214,7 @@ nothing.
 ## 4. Distortion
 
 The `thd` bench drives VIN with REF + 100 mV sin(2 pi f0 t) and runs 8
-periods with a fixed step of a 500th of a period, then linearizes v(VOUT)
+periods with a fixed step of a 250th of a period, then linearizes v(VOUT)
 onto that grid. The first 4 periods are dropped. The Zp node settles with
 the time constant RC, a sixth of a period, and the bias of a transistor
 conveyor may settle more slowly. The last 4 whole periods put every harmonic

@@ -7,8 +7,8 @@ R_M is linearised by a capacitive gate bootstrap. The triode row of
 XP, and a divider of 8 cmim units from ZP to the gate RG and 4 units from RG
 to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.201 by the form of the sizing
 (Filter sizing, section 4), which does not count the servo's load at RG.
-The gate takes its DC from VC through the linear servo of attempt 6
-(section 8), an NMOS pair that compares RG with VC and returns the
+The gate takes its DC from VC through the stronger linear servo of
+attempt 4 (section 8), an NMOS pair that compares RG with VC and returns the
 difference of its drain currents to RG as a current. The servo takes 5 uA
 at IB, and its tail carries half of it. Every device is a kit unit finger
 or a cmim unit. The circuit is the subcircuit `rmres` in
@@ -85,7 +85,7 @@ listed below.
 | rmres_sized | the `kuma::size` call of `blocks/kuma_structs.tcl` | 7 x 6 and 8 over 4, the generator's defaults |
 | rmres_servo, rmres_copies, rmres_sink, rmres_tail | the generated servo | 48 pair fingers in four strings of twelve with the nets of section 8, 32 diode and 2 output strings of two in `rmres_sa` and `rmres_sb` with their dummies on VDD, strings of four in `rmres_nm` with its dummies on the diode, 4 diode and 2 output fingers in `rmres_st` with its dummies on VSS, the nets of every servo instance |
 | rmres_servo_5x2 | `gen_rmres.tcl -series 5 -units 2 -upper 6 -lower 4 -dc servo` | equals the `rmres` of attempt 3 (`tests/cases/filter/servo_5x2/rmres.spice`) byte for byte |
-| rmres_linear_attempt5 | `gen_rmres.tcl -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1` | equals the `rmres` of attempt 5 (`tests/cases/filter/linear_attempt5/rmres.spice`) byte for byte |
+| rmres_linear_attempt5 | `gen_rmres.tcl -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1` | equals the `rmres` of the first linear servo (`tests/cases/filter/linear_attempt5/rmres.spice`) byte for byte |
 | rmres_refused_* | a bad -dc, -upper 0, a bad -dummies, an unknown option, -pairseries 0, a garbled -copyratio, -tailratio 0 | non-zero exit |
 | gate_hand_* | `rmres_gate.tcl` on 1 Mohm and 1 pF (`tests/cases/filter/rmres_gate_linear.spice`) | 1 Mohm, 25 kohm, +80 nA and -80 nA within 0.1 %, rg_offset_mv within 1 uV of 0 |
 | gate_offset_* | the same with 10 nA drawn from RG (`tests/cases/filter/rmres_gate_offset.spice`) | 1 Mohm, +90 nA, -70 nA and -10 mV within 0.1 % |
@@ -393,7 +393,7 @@ which accounts for the sign. The plain row prints +1.55 % to +1.59 %, most
 likely because its grounded gate draws channel current from XP that ZP
 copies.
 
-## 7. Attempt 5, linear servo
+## 7. Attempt 4, new size and a linear servo
 
 ### 7.1 Circuit
 
@@ -417,7 +417,7 @@ with a high output impedance. If RG rises above VC, the RG side takes more
 of the tail current and the sink pulls RG back. The ports of `rmres` are
 those of attempt 3.
 
-The devices of attempt 5 are listed below. A string is a chain of fingers
+The devices of the first linear servo are listed below. A string is a chain of fingers
 in series from source to drain, and strings of one device sit in parallel. The dummies are
 those that `kuma::pair` and `kuma::mirror` draw, and the netlist holds them
 as drawn, so that LVS compares like with like.
@@ -442,7 +442,7 @@ net M.
 ### 7.2 Gate DC path
 
 The DC path was measured by the commands below with IB = 5 uA, on the
-netlist of attempt 5 that the first command writes. VC at each corner lies
+netlist of the first linear servo that the first command writes. VC at each corner lies
 9 mV to 17 mV above the VC at f0 that the sizing gave for the divider of 4
 over 2.
 
@@ -477,14 +477,14 @@ whether the servo's load costs margin at the cold corners.
 The THD, the k window and the mean of RG under a full input were not run on
 this circuit.
 
-## 8. Attempt 6, stronger servo
+## 8. Attempt 4, stronger servo
 
 ### 8.1 Circuit
 
-The DC path of attempt 5 is only 15 (ff_cold) to 21 (ss_hot) times the
+The DC path of the first linear servo is only 15 (ff_cold) to 21 (ss_hot) times the
 reactance at RG (section 7.2), and at ff_cold this falls short of the
 eighteen times that section 4.4 asks for 5 dB of margin. r_dc is too low,
-so attempt 6 keeps the topology of section 7.1 and lowers the servo's
+so the stronger servo keeps the topology of section 7.1 and lowers the servo's
 transconductance at RG. The pair takes strings of twelve fingers in place
 of six, which halves its W/L, and its tail carries 2.5 uA in place of
 5 uA. The copies to RG and M are 1/16 in place of 1/8. Half the W/L at
@@ -499,7 +499,7 @@ The form of the sizing gives k = 1.201 for it at ss_hot (Filter sizing,
 section 4). That form counts the gate of R_M and the wiring at RG, but not
 the servo's pair and mirror outputs.
 
-The devices of attempt 6 are listed below, in the terms of section 7.1.
+The devices of the stronger servo are listed below, in the terms of section 7.1.
 
 | instance | structure | device | content | dummies | nets |
 |---|---|---|---|---|---|
@@ -511,10 +511,10 @@ The devices of attempt 6 are listed below, in the terms of section 7.1.
 | Xnm | rmres_nm | hv_nmos | mirror {1 1}, 2 strings of 4 a side, interdigitated, diode on M, output on RG (16 fingers) | 2, on M | M RG VSS |
 | Xst | rmres_st | hv_nmos | mirror {2 1}, diode 4 fingers on IB split around the output of 2 fingers on the tail T | 2, on VSS | IB T VSS |
 
-Attempt 5 is written again by the options of section 7.2. The options
-`-pairseries`, `-copyratio` and `-tailratio` of `gen_rmres.tcl` set the
-pair's string length and the two ratios, and their defaults are those of
-attempt 6.
+The first linear servo is written again by the options of section 7.2.
+The options `-pairseries`, `-copyratio` and `-tailratio` of
+`gen_rmres.tcl` set the pair's string length and the two ratios, and their
+defaults are those of the stronger servo.
 
 ### 8.2 Gate DC path
 
@@ -530,17 +530,17 @@ section 3).
 | tt | 2.85 | 925e3 | 9.39e3 | 2663 | +101.6 nA | -66.9 nA | -15.7 |
 | ss_hot | 2.93 | 1132e3 | 9.52e3 | 2626 | +84.2 nA | -54.4 nA | -16.6 |
 
-r_dc is 3.8 to 3.9 times that of attempt 5, and the divider lowers the
+r_dc is 3.8 to 3.9 times that of the first linear servo, and the divider lowers the
 reactance at RG by about a third, so the path is now 85 (ff_cold) to 119
 (ss_hot) times the reactance at RG. The servo's conductance is 1.27 uS at
 ff_cold and 0.88 uS at ss_hot. The slope over +/-80 mV, (i+ - i-)/160 mV,
 is 1.23 uS at ff_cold, so the path compresses by 3.4 % at the full gate
 swing (1.9 % at ss_hot). The free gate rests 15.2 mV to 16.6 mV below VC,
-1.1 mV to 1.4 mV further than in attempt 5, and the tuning takes this up as
+1.1 mV to 1.4 mV further than with the first linear servo, and the tuning takes this up as
 before.
 
 The gate settles with r_dc C of 2.1 us (ff_cold) to 3.0 us (ss_hot), about
-5.6 times slower than in attempt 5, and the path's corner
+5.6 times slower than with the first linear servo, and the path's corner
 1/(2 pi r_dc C) lies between 54 kHz and 75 kHz.
 
 ## 9. Limits of the study
@@ -563,7 +563,7 @@ The points below were not run, and each can change the figures above.
   periods, so the gate may still carry a settling tail while the harmonics
   are taken.
 - Every filter figure of the present circuit (7 x 6 row, divider 8 over 4,
-  servo of attempt 6).
+  stronger servo of attempt 4).
 
 ## 10. Conclusion
 
