@@ -26,15 +26,18 @@ The parts of both filters are listed below, each with the nets on its pins.
 | Xcc | `fdccii` | conveyor of 444 unit fingers and 2 cmim units | Y1 to Y4 as above, XP on XP, XN on VOUT, ZP on ZP, IBIAS on IBIAS, IBS on IBRM, VDD, VSS |
 | Xrm | `rmres` | stack of the triode row of R_M, the gate divider and the gate servo | A on VOUT, B on XP, ZP on ZP, RG on RG, VC on VC, IB on IBRM, VDD, VSS |
 | Xc | `cap5p` | caparray of 40 cmim units in a common centroid, 30 dummies | TOP on ZP, VSS on VSS |
-| XClead1 to XClead4 | kit `cap_cmim`, W = L = 9.08 um | one unit an instance | c0 on XP, c1 on VOUT |
+| XClead1 to XClead6 | kit `cap_cmim`, W = L = 9.08 um | one unit an instance | c0 on XP, c1 on VOUT |
 
 The gate servo of `rmres` takes its 5 uA bias at IB from the conveyor's IBS
 output (net IBRM), so the whole filter runs from the 10 uA at IBIAS. The A
 side of R_M, where the dummy fingers of its row sit, is on XN, because every
 current that XP draws, parasitic ones included, is copied into ZP. The lead
-of four cmim units across R_M cancels most of the port inductance of the
-conveyor near tt (FDCCII conveyor datasheet, section 6). Its bottom plates
-(c1) are on VOUT for the same reason.
+of six cmim units (0.75 pF) across R_M cancels most of the port inductance
+of the conveyor, which grows from the cold to the hot corners (FDCCII
+conveyor datasheet, section 6). Four units left the hot corners peaking at
+up to 1.26 dB and five units at 1.005 dB (ss_hot), while six units keep the
+largest |H| at 0.74 dB and the smallest at -0.99 dB (ff_cold), section 3.3.
+Its bottom plates (c1) are on VOUT for the same reason.
 
 The cells hold no ideal element. The nets ZP, XP and RG keep their names in
 the netlist, because the `ac` bench finds the fingers of R_M by the gate net

@@ -169,8 +169,38 @@ modes below.
 A sample is thus measured at the VC to which the nominal run of its corner
 tunes, within 2 mV, and a stale table fails that nominal run. That the
 offset of a sample at this VC lies within 0.1 mV of its offset at its own
-tuned VC has not been shown here, and is left to a design study on the
-filter schematics.
+tuned VC is the study of the All-pass filters datasheet, section 6, which
+sets `APF_SAMPLE_SEARCH=1` so that every sample runs its own search from
+the row.
+
+### 2.4 Start values
+
+The operating point of the transistor-level filter ends in about 1000
+Newton iterations of dynamic gmin stepping from a cold start, at 2 s to
+20 s a point, and a cold-corner search that has probed VC = 0 V can lose
+it altogether (a NaN in the conveyor's bias string). Every deck therefore
+carries `.option klu rshunt=1e12` and includes the section CELL_CORNER of
+the start library `benches/apf_start.lib` (or of the file named by
+`APF_START_LIB`), which holds a `.nodeset` line for every node of the tuned
+filter at that corner. The shunt of 1 Tohm from every node to ground takes
+out the singular inner nodes of the PSP fingers of R_M, whose channel
+carries no DC current, and draws at most 3.3 pA a node. With both, Newton
+converges in about 45 iterations, also for mismatch samples and for probes
+20 mV away from the stored VC. A missing library or section only costs time,
+and the bench says so on stderr. A library whose lines are not `.lib`,
+`.endl` or `.nodeset` stops the bench. `run_bench.sh` names no library
+unless `APF_START_LIB` is set, because the study cells share the filters'
+names.
+
+The table and the library are written together by
+`benches/gen_apf_vc.sh TABLE FILE...`, in two passes. The first runs the
+`dc` bench once at each cell and corner at VC = 2.9 V (`FIRST_VC`) from a
+cold start and keeps its operating point (`APF_OP_DUMP`). The second runs
+the `ac` bench from those start values with a window of 0.4 V
+(`APF_VC_WINDOW`) around 2.9 V, so no probe goes near 0 V. The tuned VC of
+each run goes into the table, and the operating point at that VC into the
+library (`benches/gen_apf_start.tcl`). Both files say in their header that
+they are generated and give the command.
 
 ## 3. R and C from the netlist
 
