@@ -206,8 +206,8 @@ bias). The plan was changed where the last column says so.
    * - F3
      - With an ideal resistor |H| at 20 MHz reaches 1.05 dB (filter I) and 1.11 dB (filter II) at ss_hot, and filter II passes 1 dB at fs_hot, tt_hot and sf_hot. The port inductance grows from cold to hot, and one fixed lead cannot cover both ends.
      - high
-     - The lead grows to six units (0.75 pF) in the filter schematics, sized against the tuned R_M of 7 by 6 units. Filter I on the schematic then keeps |H| between -0.99 dB (ff_cold) and 0.74 dB (ss_hot) at all 11 corners, where four units gave up to 1.26 dB and five units 1.005 dB (All-pass filters datasheet, section 3.3). The margin at ff_cold is 0.01 dB, and extraction and the capacitor corners are not run yet.
-     - The ``gain_high`` and ``gain_low`` rows of both filters, judged on the schematic at 11 corners in CI.
+     - The lead grows to five units (0.63 pF) in the filter schematics, sized against the tuned R_M of 7 by 6 units. Filter I on the schematic then keeps |H| below 0.86 dB at every hot corner but ss_hot, where it reaches 1.005 dB; four units gave up to 1.26 dB. Six units meet the row at every corner but drop the THD at ff_cold from -33.1 dB to -24.6 dB (All-pass filters datasheet, section 3.3).
+     - The ``gain_high`` rows of both filters, judged on the schematic at 11 corners in CI. Open: ``apf_inv:spec:gain_high/schematic`` and the same row of filter II while they miss.
    * - F4
      - The tuned R is 4527 ohm to 4720 ohm against 4995 ohm, so f0 lies 5.5 % to 9.4 % below 1/(2 pi R C), which implies 280 ohm to 470 ohm of port resistance against the plan's 150 ohm.
      - medium

@@ -59,8 +59,8 @@ derive rmres_twice      1 apf_inv  '/^Xrm /{p;s/^Xrm /Xrm2 /}'
 
 # Capacitor and lead
 derive cap_on_xp        1 apf_inv  '/^Xc /s/^Xc ZP /Xc XP /'
-derive lead_removed     1 apf_inv  '/^XClead6 /d'
-derive lead_added       1 apf_ninv '/^XClead6 /{p;s/^XClead6/XClead7/}'
+derive lead_removed     1 apf_inv  '/^XClead5 /d'
+derive lead_added       1 apf_ninv '/^XClead5 /{p;s/^XClead5/XClead6/}'
 derive lead_on_zp       1 apf_inv  '/^XClead2 /s/ XP VOUT / ZP VOUT /'
 derive lead_m2          1 apf_inv  '/^XClead1 /s/ m=1$/ m=2/'
 derive lead_size        1 apf_inv  '/^XClead3 /s/ w=9\.08u / w=9.09u /'

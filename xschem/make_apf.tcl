@@ -23,7 +23,7 @@ set parts {
 
 # Lead units, each one cap_cmim from XP (c0, top plate) to VOUT (c1). The
 # bottom plate goes on VOUT, where its parasitic is not copied into ZP.
-set lead_units 6
+set lead_units 5
 set unit_size  "w=9.08u l=9.08u"
 
 # tests/test_apf_schematic.sh sources this file for the tables alone

@@ -102,18 +102,33 @@ its own ptap ring.
 The conveyor `fdccii` is the first block at transistor level. Its
 schematic `xschem/fdccii.sch` is typed out by `xschem/make_fdccii.tcl` from
 the device table that the plan `doc/fdccii.md` explains, and every group of
-that table is one of the structures above. `signoff/apf_inv.toml` includes
-the locked limits of filter I and holds the conveyor's benches
-(`benches/fdccii_*.sp`) with a stretch row for each conveyor target. Until
-the conveyor is laid out with the filters, those rows are judged on the
-schematic netlist, and CI runs the configuration whole and prints them. The
-filter rows of filter I stay in `signoff/pending` until the filter is built.
+that table is one of the structures above.
 
 The filter schematics `xschem/apf_inv.sch` and `xschem/apf_ninv.sch` are
 typed out by `xschem/make_apf.tcl` from one part list, which the filter
-datasheet lists. They hold the conveyor, `rmres`, the 5 pF array `cap5p` and
-a lead of four cmim units, and `tests/test_apf_schematic.sh` compares their
-netlists with that list through `tools/apf_check.tcl`.
+datasheet `doc/apf.md` lists. They hold the conveyor, `rmres`, the 5 pF
+array `cap5p` and a lead of five cmim units, and
+`tests/test_apf_schematic.sh` compares their netlists with that list
+through `tools/apf_check.tcl`.
+
+`signoff/apf_inv.toml` and `signoff/apf_ninv.toml` include the locked
+limits of each filter and run the filter benches `ac`, `thd` and `dc`
+(`benches/apf_*.tcl`) at every corner, with 40 mismatch samples at every
+corner for the offset row. `signoff/apf_inv.toml` also holds the
+conveyor's benches (`benches/fdccii_*.sp`) and the gate-shift bench of
+`rmres` (`benches/rmres_shift.tcl`), each with stretch rows. Until the
+layouts exist, every row is judged on the schematic netlists, and CI runs
+both configurations whole and prints the wall time of each run.
+
+The filter benches start from the committed table of tuned VC
+`benches/apf_vc.tsv` and the start library `benches/apf_start.lib`, both
+written by one command from the netlists that sign-off judges. After a
+change to the filter, the conveyor or `rmres`, they are rewritten as below
+(about 4 minutes on 8 cores), and the nominal `dc` run fails while the
+table is stale.
+
+    make schematics
+    JOBS=8 benches/gen_apf_vc.sh benches/apf_vc.tsv build/xschem/apf_inv.spice build/xschem/apf_ninv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice benches/study/apf_start.spice
 
 ## 6. Open items
 

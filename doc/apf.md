@@ -26,17 +26,15 @@ The parts of both filters are listed below, each with the nets on its pins.
 | Xcc | `fdccii` | conveyor of 444 unit fingers and 2 cmim units | Y1 to Y4 as above, XP on XP, XN on VOUT, ZP on ZP, IBIAS on IBIAS, IBS on IBRM, VDD, VSS |
 | Xrm | `rmres` | stack of the triode row of R_M, the gate divider and the gate servo | A on VOUT, B on XP, ZP on ZP, RG on RG, VC on VC, IB on IBRM, VDD, VSS |
 | Xc | `cap5p` | caparray of 40 cmim units in a common centroid, 30 dummies | TOP on ZP, VSS on VSS |
-| XClead1 to XClead6 | kit `cap_cmim`, W = L = 9.08 um | one unit an instance | c0 on XP, c1 on VOUT |
+| XClead1 to XClead5 | kit `cap_cmim`, W = L = 9.08 um | one unit an instance | c0 on XP, c1 on VOUT |
 
 The gate servo of `rmres` takes its 5 uA bias at IB from the conveyor's IBS
 output (net IBRM), so the whole filter runs from the 10 uA at IBIAS. The A
 side of R_M, where the dummy fingers of its row sit, is on XN, because every
 current that XP draws, parasitic ones included, is copied into ZP. The lead
-of six cmim units (0.75 pF) across R_M cancels most of the port inductance
+of five cmim units (0.63 pF) across R_M cancels most of the port inductance
 of the conveyor, which grows from the cold to the hot corners (FDCCII
-conveyor datasheet, section 6). Four units left the hot corners peaking at
-up to 1.26 dB and five units at 1.005 dB (ss_hot), while six units keep the
-largest |H| at 0.74 dB and the smallest at -0.99 dB (ff_cold), section 3.3.
+conveyor datasheet, section 6). Section 3.3 gives the choice.
 Its bottom plates (c1) are on VOUT for the same reason.
 
 The cells hold no ideal element. The nets ZP, XP and RG keep their names in
@@ -57,3 +55,75 @@ The pins are listed below in the order of the cell's subcircuit.
 | VIN | input | filter input, biased at REF |
 | VC | input | resistor control voltage, 0 V to 3.3 V |
 | VOUT | output | filter output (XN), rated for 0.5 pF |
+
+## 3. Resistor, bootstrap and lead
+
+### 3.1 R_M and its control range
+
+R_M is a row of 7 hv_nmos fingers in series by 6 units of two strings (84
+fingers), sized by `kuma::size -cgate 33.4e-15 -series 7 -vc 2.93 -rscale
+0.904 -divider {8 4}` in `blocks/kuma_structs.tcl` (Filter sizing). The
+factor 0.904 is the tuned R of the transistor-level conveyor over
+1/(2 pi f0 C), review case F4, so R_M reaches f0 about 0.1 V lower in VC
+than a row sized from 5 kohm. The tuned VC of every corner is held in the
+committed table `benches/apf_vc.tsv`, written by `benches/gen_apf_vc.sh` on
+the filter schematics. Its rows for filter I are listed below. Filter II
+tunes within 0.2 mV of filter I at every corner.
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| VC at f0 (V) | 2.849 | 2.836 | 2.877 | 2.903 | 2.950 | 2.767 | 2.804 | 2.869 | 2.913 | 2.802 | 2.841 |
+
+VC at f0 is thus at most 2.950 V (ss_hot) with cap_typ, inside the 3.0 V
+that the architecture allows before the capacitor corners, extraction and
+the servo's offset take their share. With cap_wcs the tuned VC at ss_hot is
+VCWCS V, which leaves VCSPARE V to 3.3 V. That run was made by the command
+below.
+
+    CAP=wcs APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh ac ss_hot apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
+
+### 3.2 Bootstrap and gate servo
+
+The gate RG takes the AC of ZP through a divider of 8 cmim units from ZP to
+RG and 4 from RG to VSS, with RG on the top plate of every unit
+(`kuma::caparray -toponly {RG}`). Its DC comes from VC through the gate
+servo, an NMOS pair of two strings of 12 fingers a device at a 2.5 uA tail
+whose drain currents are copied at 1/16 into RG (Resistor linearity study,
+sections 7 and 8). The servo loads RG with 786 kohm to 1132 kohm, 85 to 119
+times the reactance at RG at f0, and RG rests about 16 mV below VC. The
+bootstrap ratio k printed by the `thd` bench and the distortion are given
+in section 8, and the shift of the gate's DC under a full signal in
+section 7.
+
+### 3.3 Lead
+
+The lead of cmim units from XP to VOUT was chosen from `ac` runs of filter I
+at every corner with four, five and six units. The table gives the largest
+and the smallest |H| in dB from 100 kHz to 20 MHz. The four-unit column is
+the `signoff run signoff/apf_inv.toml` of the first filter schematic, in
+which the `ac` bench lost its log lines at ss_cold and fs_cold to
+interleaved ngspice notes (since mended). The other columns were made by
+`benches/study/run_bench.sh ac CORNER apf_inv` on the same files with the
+lead units changed.
+
+| corner | 4 units | 5 units | 6 units |
+|---|---|---|---|
+| tt | 0.328 / -0.040 | -0.011 / -0.245 | -0.038 / -0.544 |
+| tt_cold | -0.041 / -0.226 | -0.041 / -0.539 | -0.041 / -0.875 |
+| tt_hot | 1.135 / -0.034 | 0.856 / -0.034 | 0.566 / -0.096 |
+| ss_cold | no run | -0.039 / -0.453 | -0.040 / -0.778 |
+| ss_hot | 1.258 / -0.033 | 1.005 / -0.033 | 0.743 / -0.056 |
+| ff_cold | -0.042 / -0.314 | -0.043 / -0.640 | -0.043 / -0.988 |
+| ff_hot | 0.967 / -0.035 | 0.667 / -0.036 | 0.355 / -0.170 |
+| sf_cold | -0.041 / -0.224 | -0.041 / -0.536 | -0.041 / -0.872 |
+| sf_hot | 1.123 / -0.034 | 0.848 / -0.035 | 0.563 / -0.099 |
+| fs_cold | no run | -0.041 / -0.545 | -0.041 / -0.882 |
+| fs_hot | 1.137 / -0.034 | 0.853 / -0.034 | 0.559 / -0.098 |
+
+Four units leave the four hot corners above the 1 dB row. Six units hold
+both gain rows at every corner, with 0.012 dB to the -1 dB row at ff_cold,
+but the dip that they open near 20 MHz at ff_cold comes with a THD of
+-24.6 dB there, against -33.0 dB with four units and -33.1 dB with five
+(`run_bench.sh thd ff_cold apf_inv` on the same files). Five units are
+chosen. They miss the 1 dB row at ss_hot by 0.005 dB and meet it at every
+other corner, and the row stays open with that figure (section 9).
