@@ -127,3 +127,71 @@ but the dip that they open near 20 MHz at ff_cold comes with a THD of
 (`run_bench.sh thd ff_cold apf_inv` on the same files). Five units are
 chosen. They miss the 1 dB row at ss_hot by 0.005 dB and meet it at every
 other corner, and the row stays open with that figure (section 9).
+
+## 4. Benches and run cost
+
+RUNCOST
+
+## 5. Specification on the schematic
+
+SPECTABLE
+
+## 6. Offset at the corner's VC
+
+Each of the 40 offset samples at a corner is measured at the VC of that
+corner's row of `benches/apf_vc.tsv`, with one operating point, and not at
+the VC to which its own mismatch would tune it. The two were compared on
+filter I at tt, ss_hot and ff_cold with the same 40 seeds, by the commands
+below. The second sets `APF_SAMPLE_SEARCH=1`, so that every sample runs its
+own search from the row (All-pass filter benches, section 2.3).
+
+    signoff sim signoff/apf_inv.toml dc --corner CORNER --samples 40
+    APF_SAMPLE_SEARCH=1 signoff sim signoff/apf_inv.toml dc --corner CORNER --samples 40
+
+The results are listed below. A sample's own VC lies 21 mV below to 13 mV
+above the row, mostly from the gate servo's offset, and R_M moves by about
+0.75 % a millivolt of RG, which scales the part of the offset that the
+copied Zp offset current sets across R_M.
+
+| corner | own VC less the row's | largest change of a sample's offset | 3 sigma about the mean, row's VC | 3 sigma about the mean, own VC |
+|---|---|---|---|---|
+| tt | -20.4 mV to +12.1 mV | 0.229 mV | 9.276 mV | 9.291 mV |
+| ss_hot | -20.3 mV to +13.0 mV | 0.130 mV | 8.943 mV | 8.947 mV |
+| ff_cold | -21.1 mV to +11.5 mV | 0.357 mV | 9.757 mV | 9.791 mV |
+
+The offset of single samples changes by up to 0.36 mV, more than the
+0.1 mV that review case Q3 allows for measuring at the corner's VC. The
+figure of the offset row changes by at most 0.034 mV, against 5.2 mV of
+margin to the 15 mV row. Tuning every sample from the row costs 7 probes a
+sample (about 3 times the cost of one operating point), which CI cannot
+afford (section 4), so the samples stay at the corner's VC and the
+difference stays open under `release:apf:offset_tuning`.
+
+## 7. Gate shift under a full signal
+
+The `rmres_shift` bench (`benches/rmres_shift.tcl`) drives `rmres` alone
+with the waveforms of filter I at f0 for a 200 mVpp input (ZP 141 mV peak
+at -45 deg, XP 100 mV at 0 deg, XN 100 mV at -90 deg, around REF), with VC
+at the corner's row of the table and 5 uA at IB. It runs 30 us, ten time
+constants of the servo at its slowest corner, at a step of a 50th of a
+period, and prints rg_shift_mv, the mean of RG over the last 12 periods
+less RG at the operating point without signal, rg_drift_mv, the change of
+that mean from the 12 periods before, and rg_offset_mv, RG less VC at the
+operating point. CI runs it at tt, ss_hot and ff_cold (stretch row
+`rg_shift`, at most 3 mV either way, review case P1). It was run once at
+every corner by `signoff sim signoff/apf_inv.toml rmres_shift --corner
+CORNER`, with the results below.
+
+SHIFTTABLE
+
+## 8. Distortion
+
+The `thd` row is missed at every corner on the schematic. The conveyor
+sets the figure, as review case F2 found with a linear resistor, and the
+k study of the Resistor linearity study, section 9, is the fourth recorded
+attempt. Its best figure is -32.2 dB at ss_hot, at k = 1.0, against -30.4 dB
+at the design's k of 1.14. THDTEXT
+
+## 9. Open rows
+
+OPENROWS

@@ -435,6 +435,9 @@ without a simulator, in well under a second. Its cases are listed below.
 | table_inv_tt, table_ninv_tt, table_inv_ss_hot, table_no_row, table_no_cell, table_row_first, table_row_last, table_ends | rows of the VC table, comments and blank lines, 0 V and 5 V |
 | table_second_row_low_first, table_second_row_high_first | two unequal rows for one cell and corner, either order, refused |
 | table_missing, table_empty, table_no_header, table_header_spaces, table_short_row, table_long_row, table_spaced_row, table_text_vc, table_vc_above, table_vc_below, table_garbled_other_row | refused tables |
+| start_sections, start_section_found, start_section_missing, start_no_file | sections of the start library, a missing section and a missing library (no section, a note) |
+| start_twice, start_nested, start_no_endl, start_outside, start_garbled_value, start_stray_endl | refused start libraries |
+| raw_kept, raw_value, raw_count, raw_value_text, raw_no_cell, raw_missing, start_lines | nodes kept from an ascii raw file of one operating point, refused raw files, and the lines of a section |
 
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted

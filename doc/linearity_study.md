@@ -7,6 +7,7 @@ R_M is linearised by a capacitive gate bootstrap. The triode row of
 XP, and a divider of 8 cmim units from ZP to the gate RG and 4 units from RG
 to VSS gives the gate k = 2 v(RG)/v(ZP) = 1.201 by the form of the sizing
 (Filter sizing, section 4), which does not count the servo's load at RG.
+The filter's `thd` bench measures k = 1.127 to 1.140 (section 9).
 The gate takes its DC from VC through the stronger linear servo of
 attempt 4 (section 8), an NMOS pair that compares RG with VC and returns the
 difference of its drain currents to RG as a current. The servo takes 5 uA
@@ -19,8 +20,9 @@ units with a divider of 6 over 4 and the servo of section 5. On the
 ideal-conveyor stand-in that circuit gives a THD of -55.3 dB to -61.1 dB
 for 200 mVpp at f0 at all 11 corners, and the plain resistor gives
 -19.4 dB to -24.8 dB at the four study corners. Their commands name those
-counts and that servo. This document holds no THD or k figure of the
-present circuit.
+counts and that servo. Attempt 4 (sections 7 to 9) holds the present
+circuit, measured in the filter schematic on the transistor-level
+conveyor.
 
 The ports of `rmres` are listed below.
 
@@ -543,29 +545,59 @@ The gate settles with r_dc C of 2.1 us (ff_cold) to 3.0 us (ss_hot), about
 5.6 times slower than with the first linear servo, and the path's corner
 1/(2 pi r_dc C) lies between 54 kHz and 75 kHz.
 
-## 9. Limits of the study
+## 9. Attempt 4, k study on the transistor-level conveyor
 
-The points below were not run, and each can change the figures above.
-- The transistor-level conveyor, whose Y pairs add distortion of their own
-  (review case S1).
-- Extraction. Wiring to ground at RG lowers k by about 2 % per 33 fF.
-- Mismatch. The pair's random offset moves the tuned VC and is taken up by
-  the tuning, but no Monte Carlo run was made.
-- The capacitor corners cap_bcs and cap_wcs.
-- A run long enough for the gate's DC to settle under signal, which would
-  show how far the pumping of sections 4.5 and 5 moves RG. For the linear
-  servos of sections 7 and 8 no bench of the mean of RG under a full input
-  is committed.
-- The 50 nA branch that feeds IB in attempt 3, and the 5 uA branch of the
-  linear servo, which the block's bias tree must provide.
-- The `thd` bench keeps periods 5 to 8. The servo's time constant of 2.1 us
-  to 3.0 us (section 8.2) is longer than the 0.79 us of the first five
-  periods, so the gate may still carry a settling tail while the harmonics
-  are taken.
-- Every filter figure of the present circuit (7 x 6 row, divider 8 over 4,
-  stronger servo of attempt 4).
+This is the fourth attempt of the THD study. The filter I schematic
+(`xschem/apf_inv.sch`: the transistor-level conveyor, the 7 x 6 row, the
+stronger servo of section 8 and a lead of five cmim units) was run with the
+divider of the design (8 over 4) and with dividers near k - 10 % (6 over 5)
+and k + 10 % (12 over 4), at the four study corners. Each figure was printed
+by the `thd` bench through the command below, with `rmres` written by
+`gen_rmres.tcl -upper U -lower L` and the VC table and start library of the
+design (All-pass filter benches, section 2).
 
-## 10. Conclusion
+    APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh thd CORNER apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice RMRES netlist/structures/cap5p.spice
+
+The table gives k_gate and thd_db.
+
+| corner | 6 over 5 | 8 over 4 (design) | 12 over 4 |
+|---|---|---|---|
+| ff_cold | 0.987, -35.7 dB | 1.127, -33.1 dB | 1.264, -27.4 dB |
+| fs_cold | 0.988, -35.5 dB | 1.129, -32.9 dB | 1.266, -27.4 dB |
+| ss_hot | 0.997, -32.2 dB | 1.140, -30.4 dB | 1.278, -27.8 dB |
+| tt | 0.991, -35.6 dB | 1.133, -32.7 dB | 1.271, -28.1 dB |
+
+The row of -40 dB is missed at every corner and every k. The conveyor alone
+gives -32.6 dB to -36.2 dB with a linear resistor (FDCCII conveyor
+datasheet, section 8), so the conveyor sets the figure. Its second harmonic
+partly cancels that of R_M when R_M is bootstrapped less, and the best
+figure, -32.2 dB at ss_hot, comes at k = 1.0, not at the 1.14 where R_M
+alone is most linear (section 8 and the ideal-conveyor runs of the review,
+case Q5). The design keeps k = 1.13 to 1.14, inside the window of 1.10 to
+1.18 that R_M needs on its own, so that the resistor does not become the
+limit once the conveyor is mended. The thd row stays open with -30.4 dB
+(ss_hot) as the design's figure and -32.2 dB as the best reached.
+
+## 10. Limits of the study
+
+Attempts 1 to 3 ran on the ideal-conveyor stand-in only, and attempt 4 ran
+on the filter schematic. The points below were not run, and each can change
+the figures above.
+- Extraction. Wiring to ground at RG lowers k by about 2 % per 33 fF; RG is
+  now a top plate only, which halved that wiring on the first layout
+  (MIM capacitor arrays, section 5).
+- The capacitor corners cap_bcs and cap_wcs, except the VC of the filter at
+  ss_hot with cap_wcs (All-pass filters datasheet, section 3.1).
+- Mismatch of the THD. The offset row draws 40 samples at every corner, but
+  no THD run was made with mismatch.
+- The `thd` bench keeps periods 5 to 8, while the servo settles with 2.1 us
+  to 3.0 us. The servo does not rectify (the mean of RG moves by less than
+  1 mV under a full signal, All-pass filters datasheet, section 7), so the
+  gate's DC stays at its operating point during the window.
+- Filter II, whose `thd` figures are printed by its sign-off run at every
+  corner but were not swept in k.
+
+## 11. Conclusion
 
 The resistor circuit is `rmres` of `netlist/rmres.spice`. Attempt 3 (5 x 2
 row, divider 6 over 4, servo at 50 nA) meets -40 dB at the four study
@@ -576,7 +608,9 @@ while the divider keeps k, and the servo of section 7 holds it without
 rectifying the gate swing. The servo of section 8 raises that DC path to 85
 times the reactance at RG or more. The row follows the sizing on the
 transistor-level conveyor (Filter sizing), and the sizing takes the
-divider of section 8 as fixed.
+divider of section 8 as fixed. On the filter schematic (attempt 4) the
+filter misses -40 dB at every corner, with -30.4 dB to -33.1 dB at the
+design's k and -32.2 dB at best, because the conveyor sets the figure.
 
 The unit counts are listed below.
 
