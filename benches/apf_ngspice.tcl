@@ -6,6 +6,29 @@
 # Setup and deck
 # ----------------------------------------------------------------------------
 
+# Checks the run's SIGNOFF_ variables and returns the supply voltage
+proc apf::environment {} {
+    global env
+    foreach key {DIR HEADER NETLIST VDD CORNER} {
+        if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
+            fail "SIGNOFF_$key is not set"
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        fail "SIGNOFF_VDD is not a voltage: $vdd"
+    }
+    if {![file isdirectory $env(SIGNOFF_DIR)]} {
+        fail "no folder $env(SIGNOFF_DIR)"
+    }
+    foreach key {HEADER NETLIST} {
+        if {![file readable $env(SIGNOFF_$key)]} {
+            fail "can't read SIGNOFF_$key $env(SIGNOFF_$key)"
+        }
+    }
+    return $vdd
+}
+
 proc apf::start {name arguments} {
     variable bench $name
     global env
@@ -26,24 +49,7 @@ proc apf::start {name arguments} {
         fail "filter type of $cell is inv or ninv"
     }
 
-    # Environment
-    foreach key {DIR HEADER NETLIST VDD CORNER} {
-        if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
-            fail "SIGNOFF_$key is not set"
-        }
-    }
-    set vdd $env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
-        fail "SIGNOFF_VDD is not a voltage: $vdd"
-    }
-    if {![file isdirectory $env(SIGNOFF_DIR)]} {
-        fail "no folder $env(SIGNOFF_DIR)"
-    }
-    foreach key {HEADER NETLIST} {
-        if {![file readable $env(SIGNOFF_$key)]} {
-            fail "can't read SIGNOFF_$key $env(SIGNOFF_$key)"
-        }
-    }
+    set vdd [environment]
 
     # Cell
     set netlist [read_netlist $env(SIGNOFF_NETLIST)]

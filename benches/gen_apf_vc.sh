@@ -24,11 +24,10 @@ cells=${CELLS:-apf_inv apf_ninv}
 jobs=${JOBS:-1}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || { echo "gen_apf_vc.sh: JOBS is not a count: $jobs" >&2; exit 2; }
 
-# Work folder and a table without rows, so every run takes the full search
+# Work folder
 work=${RUN_DIR:-$root/build/vc_table}
 mkdir -p "$work"
 rm -rf "$work/first" "$work/search" "$work/rows.tsv" "$work/first.tsv" "$work/first.lib"
-printf '# no rows\ncell\tcorner\tvc_f0\n' > "$work/no_rows.tsv"
 start=${START:-$(dirname "$table")/apf_start.lib}
 
 # Cells and corners

@@ -18,51 +18,34 @@ namespace eval shift {
     variable points    50
 }
 
-proc shift::fail {message} {
-    apf::fail $message
-}
-
 # ----------------------------------------------------------------------------
 # Setup
 # ----------------------------------------------------------------------------
 
 global env
 if {$argc < 1 || $argc > 2} {
-    shift::fail "usage: tclsh benches/rmres_shift.tcl CELL \[FILTER\]"
+    apf::fail "usage: tclsh benches/rmres_shift.tcl CELL \[FILTER\]"
 }
 lassign $argv cell filter
 if {$filter eq ""} {
     set filter apf_inv
 }
-foreach key {DIR HEADER NETLIST VDD CORNER} {
-    if {![info exists env(SIGNOFF_$key)] || $env(SIGNOFF_$key) eq ""} {
-        shift::fail "SIGNOFF_$key is not set"
-    }
-}
-set vdd $env(SIGNOFF_VDD)
-if {![string is double -strict $vdd] || $vdd <= 0} {
-    shift::fail "SIGNOFF_VDD is not a voltage: $vdd"
-}
-foreach key {HEADER NETLIST} {
-    if {![file readable $env(SIGNOFF_$key)]} {
-        shift::fail "can't read SIGNOFF_$key $env(SIGNOFF_$key)"
-    }
-}
+set vdd [apf::environment]
 set netlist [apf::read_netlist $env(SIGNOFF_NETLIST)]
 set cell [string tolower $cell]
 if {![dict exists $netlist subckts $cell]} {
-    shift::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
+    apf::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
 }
 set ports [dict get $netlist subckts $cell ports]
 if {$ports ne {a b zp rg vc ib vdd vss}} {
-    shift::fail "$cell has ports [join $ports], not A B ZP RG VC IB VDD VSS"
+    apf::fail "$cell has ports [join $ports], not A B ZP RG VC IB VDD VSS"
 }
 if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
     set apf::table [file normalize $env(APF_VC_TABLE)]
 }
 set vc [apf::table_vc [apf::read_table $apf::table] $filter $env(SIGNOFF_CORNER)]
 if {$vc eq ""} {
-    shift::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
+    apf::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
 }
 
 # ----------------------------------------------------------------------------
@@ -116,14 +99,14 @@ close $channel
 
 lassign [ngspice::run $deck] text fault
 if {$fault ne ""} {
-    shift::fail $fault
+    apf::fail $fault
 }
 if {![regexp -line {^shift_done} $text]} {
-    shift::fail "ngspice did not finish the deck (see [file rootname $deck].log)"
+    apf::fail "ngspice did not finish the deck (see [file rootname $deck].log)"
 }
 foreach name {shift_rg0 shift_early shift_late} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        shift::fail "ngspice printed no number for $name"
+        apf::fail "ngspice printed no number for $name"
     }
     set $name $value
 }

@@ -184,6 +184,15 @@ CORNER`, with the results below.
 
 SHIFTTABLE
 
+`tests/test_rmres_shift.sh` runs the bench on stand-ins of `rmres`
+(`tests/cases/filter/shift`) whose gate sits 15.5 mV below VC at the
+operating point and whose mean moves by +3.1 mV or -3.1 mV after 1 us
+under an 80 mV sine at f0. The bench prints 3.104 mV and -3.096 mV, drift
+0 and offset -15.5 mV, which is the hand value of each within the 4 uV that
+the 50 points of a period leave in the mean. A missing netlist, one cut
+inside `rmres`, an `rmres` without the IB port and a corner without a row
+in the VC table each stop it with a message and no figure.
+
 ## 8. Distortion
 
 The `thd` row is missed at every corner on the schematic. The conveyor

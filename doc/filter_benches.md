@@ -405,7 +405,7 @@ but table_committed. Its cases are listed below.
 | table_garbled_*, table_twice_up_*, table_twice_down_* | a row of another cell cut short, and two unequal rows for the cell in both orders, for each bench | non-zero exit, no figure, a message naming the table line |
 | table_missing | no table file | non-zero exit, no figure |
 | table_committed | `APF_VC_TABLE` unset, a cell without a row | the committed table is read, 26 probes, and names its generator |
-| generator | `gen_apf_vc.sh` on both committed cells at tt and ss_hot | the rows equal the full searches' vc_f0 |
+| generator | `gen_apf_vc.sh` on both committed cells at tt and ss_hot | the rows equal the full searches' vc_f0, and the start library holds one section for each cell and corner |
 | generator_unreached, generator_missing | 320 grounded units, a missing netlist file | non-zero exit, no table |
 | dc_nominal | linear fixture, row at the full search's VC | as table_right |
 | dc_stale_inside_plus, dc_stale_inside_minus, dc_stale_outside_plus, dc_stale_outside_minus | row 1.9 mV and 2.1 mV below and above the tuned VC | within 1 uV, and refused with the stale message |
