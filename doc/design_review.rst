@@ -206,7 +206,7 @@ bias). The plan was changed where the last column says so.
    * - F3
      - With an ideal resistor |H| at 20 MHz reaches 1.05 dB (filter I) and 1.11 dB (filter II) at ss_hot, and filter II passes 1 dB at fs_hot, tt_hot and sf_hot. The port inductance grows from cold to hot, and one fixed lead cannot cover both ends.
      - high
-     - The lead grows to five units (0.63 pF) in the filter schematics, sized against the tuned R_M of 7 by 6 units. Filter I on the schematic then keeps |H| below 0.86 dB at every hot corner but ss_hot, where it reaches 1.005 dB; four units gave up to 1.26 dB. Six units meet the row at every corner but drop the THD at ff_cold from -33.1 dB to -24.6 dB (All-pass filters datasheet, section 3.3).
+     - The lead grows to five units (0.63 pF) in the filter schematics, sized against the tuned R_M of 7 by 6 units. Filter I on the schematic then keeps |H| below 0.86 dB at every hot corner but ss_hot, where it reaches 1.005 dB; four units gave up to 1.26 dB. Six units meet the row at every corner but drop the THD at ff_cold from -33.1 dB to -24.6 dB (All-pass filters apf_inv and apf_ninv, section 3.3).
      - The ``gain_high`` rows of both filters, judged on the schematic at 11 corners in CI. Open: ``apf_inv:spec:gain_high/schematic`` and the same row of filter II while they miss.
    * - F4
      - The tuned R is 4527 ohm to 4720 ohm against 4995 ohm, so f0 lies 5.5 % to 9.4 % below 1/(2 pi R C), which implies 280 ohm to 470 ohm of port resistance against the plan's 150 ohm.
@@ -267,7 +267,7 @@ findings, and the last column names what covers each.
      - With the divider of 4 over 2, k driven from ZP with the filter's common mode on the row is 1.086 (ff_cold) to 1.091 (ss_hot) at cap_typ and 1.075 to 1.080 at cap_bcs, and 1.056 to 1.071 with the 33 fF of wiring that the plan counts, against the window of 1.10 to 1.18. The servo's own capacitance costs 0.032, and the sizing's formula is a further 0.04 high.
      - high
      - The divider is 8 over 4, fixed in the sizing call (``kuma::size -divider {8 4}``), because the formula leaves out the servo's load at RG.
-     - k_gate of the ``thd`` bench at every corner (All-pass filters datasheet, section 5) and the k study (Resistor linearity study, section 9).
+     - k_gate of the ``thd`` bench at every corner (All-pass filters apf_inv and apf_ninv, section 5) and the k study (Resistor linearity study, section 9).
    * - G2
      - A fresh operating point at VC = 0 V fails at fs_cold, ss_cold, sf_cold and tt_cold (gmin and source stepping and the transient start all fail), so the full search's first probe stops the bench there. Node sets did not help.
      - high
@@ -277,12 +277,12 @@ findings, and the last column names what covers each.
      - Measured costs (an operating point and an AC step 5.3 s, a sample 5.25 s, the ``thd`` transient 46 s to 50 s) put the filters' sign-off at about 245 core-minutes against the 100 of the whole CI.
      - high
      - Start values and the shunt let Newton converge in about 45 iterations (0.1 s) in place of about 1000 in gmin stepping. Offset samples run one operating point at the table's VC, and the ``rmres_shift`` row runs at three corners.
-     - The core-minutes of each ``signoff run`` (All-pass filters datasheet, section 4) and the CI total.
+     - The core-minutes of each ``signoff run`` (All-pass filters apf_inv and apf_ninv, section 4) and the CI total.
    * - G4
      - 40 mismatch samples give RG - VC of -15.7 mV +/- 7.5 mV (ss_hot) and -15.5 mV +/- 8.1 mV (ff_cold), 22.5 mV to 24.2 mV at 3 sigma against the 12 mV of the architecture's budget. Four samples at ff_cold moved the offset by up to 0.09 mV between the table's VC and their own tuned VC, which scales to about 0.24 mV at 3 sigma.
      - medium
-     - VC still holds its range (about 3.00 V at ss_hot with cap_wcs, extraction and the 3 sigma offset). The offset study (All-pass filters datasheet, section 6) compares the two VCs with 40 samples at tt, ss_hot and ff_cold.
-     - All-pass filters datasheet, section 6.
+     - VC still holds its range (about 3.00 V at ss_hot with cap_wcs, extraction and the 3 sigma offset). The offset study (All-pass filters apf_inv and apf_ninv, section 6) compares the two VCs with 40 samples at tt, ss_hot and ff_cold.
+     - All-pass filters apf_inv and apf_ninv, section 6.
    * - G5
      - With VDD ramped from 0 V to 3.3 V in 1 us at ss_cold the filter transient stops at 0.5 us to 0.8 us at the conveyor bench's step (timestep too small). With a 0.2 ns step it runs, XP oscillates at 2.1 Vpp to 2.8 Vpp while RG climbs (R_M open, case F1), and the output settles by 8 us within 0.57 mV.
      - medium

@@ -77,7 +77,7 @@ tunes within 0.2 mV of filter I at every corner.
 VC at f0 is thus at most 2.950 V (ss_hot) with cap_typ, inside the 3.0 V
 that the architecture allows before the capacitor corners, extraction and
 the servo's offset take their share. With cap_wcs the tuned VC at ss_hot is
-VCWCS V, which leaves VCSPARE V to 3.3 V. That run was made by the command
+2.979 V, which leaves 0.32 V to 3.3 V. That run was made by the command
 below.
 
     CAP=wcs APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh ac ss_hot apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
@@ -130,11 +130,86 @@ other corner, and the row stays open with that figure (section 9).
 
 ## 4. Benches and run cost
 
-RUNCOST
+Every filter bench first tunes VC (All-pass filter benches, section 2).
+It probes the corner's row of `benches/apf_vc.tsv` 20 mV below and above
+and closes that bracket in 5 to 8 probes, and every operating point starts
+from the corner's section of `benches/apf_start.lib` with
+`.option klu rshunt=1e12`, so Newton converges in about 45 iterations
+instead of about 1000 in gmin stepping. Each of the 40 offset samples of a
+corner runs one operating point at the row's VC (section 6). The conveyor's
+own benches in `signoff/apf_inv.toml` are plain decks and start cold.
+
+The two sign-off runs below were made on this machine (8 cores) on the
+schematics of this landing, one after the other, while a one-core study
+ran beside them. Core-minutes are the user time of the run.
+
+| run | wall time | core-minutes | runs of ngspice |
+|---|---|---|---|
+| `signoff run signoff/apf_inv.toml` | 848 s | 88.9 | 688 (ac, thd and nominal dc 33, offset samples 440, rmres_shift 3, conveyor decks 212 with 120 offset samples) |
+| `signoff run signoff/apf_ninv.toml` | 576 s | 66.3 | 473 (ac, thd and nominal dc 33, offset samples 440) |
+
+A mismatch sample costs 3.3 s of one core when the machine is idle (0.7 s
+to load the kit's libraries, 1.3 s to expand the kit subcircuits of about
+750 fingers, 0.8 s to parse, and 45 Newton iterations at about 38 ms each),
+and 4 s to 6 s when eight run at once. The 880 samples of both filters thus
+take 60 to 80 core-minutes alone, and the whole CI takes about 165
+core-minutes, against the 100 that review case Q3 allows for 60 minutes on
+two cores. On this machine CI ends in about 30 minutes. The overrun stays
+open under `release:apf:ci_budget`; fewer kit instances a sample (parallel
+strings of the structures drawn as one device in the netlist that sign-off
+simulates) are the way to close it.
 
 ## 5. Specification on the schematic
 
-SPECTABLE
+Every row of the specification was judged on the schematic netlists at
+every corner by the two runs of section 4, with cap_typ. The tables give
+the figures of each run's `spec/values.csv`, filter I first.
+
+| corner | vc_f0 (V) | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua | offset_mv, mean -/+ 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.850 | -0.011 | -0.245 | 238.4 | -7.34 | -32.7 | 404.5 | -7.63 / 9.28 |
+| tt_cold | 2.836 | -0.041 | -0.539 | 235.2 | -6.55 | -32.9 | 405.2 | -8.01 / 9.53 |
+| tt_hot | 2.879 | 0.856 | -0.034 | 250.7 | -8.70 | -31.7 | 404.3 | -7.21 / 9.07 |
+| ss_cold | 2.903 | -0.039 | -0.453 | 235.3 | -7.03 | -32.4 | 396.6 | -7.77 / 9.32 |
+| ss_hot | 2.952 | 1.005 | -0.033 | 253.9 | -9.59 | -30.4 | 397.4 | -7.06 / 8.94 |
+| ff_cold | 2.768 | -0.043 | -0.640 | 236.3 | -6.22 | -33.1 | 414.5 | -8.25 / 9.76 |
+| ff_hot | 2.805 | 0.667 | -0.036 | 247.5 | -8.10 | -32.4 | 411.6 | -7.36 / 9.21 |
+| sf_cold | 2.870 | -0.041 | -0.536 | 235.4 | -6.65 | -32.8 | 403.6 | -8.03 / 9.50 |
+| sf_hot | 2.915 | 0.848 | -0.035 | 251.9 | -8.94 | -31.4 | 403.0 | -7.24 / 9.04 |
+| fs_cold | 2.802 | -0.041 | -0.545 | 234.9 | -6.48 | -32.9 | 406.9 | -7.98 / 9.57 |
+| fs_hot | 2.842 | 0.853 | -0.034 | 249.5 | -8.50 | -31.9 | 405.6 | -7.17 / 9.10 |
+
+| corner | vc_f0 (V) | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua | offset_mv, mean -/+ 3 sigma |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.850 | 0.038 | -0.236 | 240.4 | -7.38 | -32.9 | 404.5 | -7.63 / 9.27 |
+| tt_cold | 2.836 | -0.043 | -0.525 | 237.0 | -6.58 | -33.2 | 405.2 | -8.01 / 9.53 |
+| tt_hot | 2.879 | 0.921 | -0.037 | 253.1 | -8.76 | -31.7 | 404.3 | -7.21 / 9.07 |
+| ss_cold | 2.903 | -0.042 | -0.444 | 237.3 | -7.05 | -32.6 | 396.6 | -7.77 / 9.32 |
+| ss_hot | 2.952 | 1.066 | -0.036 | 256.5 | -9.65 | -30.2 | 397.4 | -7.06 / 8.94 |
+| ff_cold | 2.768 | -0.045 | -0.621 | 238.1 | -6.25 | -33.4 | 414.5 | -8.25 / 9.76 |
+| ff_hot | 2.805 | 0.734 | -0.038 | 249.7 | -8.17 | -32.5 | 411.6 | -7.35 / 9.21 |
+| sf_cold | 2.870 | -0.043 | -0.522 | 237.3 | -6.68 | -33.1 | 403.6 | -8.03 / 9.50 |
+| sf_hot | 2.915 | 0.913 | -0.037 | 254.4 | -9.01 | -31.3 | 403.0 | -7.23 / 9.04 |
+| fs_cold | 2.802 | -0.043 | -0.531 | 236.8 | -6.50 | -33.2 | 406.9 | -7.98 / 9.57 |
+| fs_hot | 2.842 | 0.918 | -0.037 | 251.8 | -8.57 | -32.0 | 405.6 | -7.17 / 9.10 |
+
+The margins and misses are listed below, from the worst corner of each row.
+
+| row | limit | filter I | filter II | result |
+|---|---|---|---|---|
+| f0_reach | 0 V to 3.3 V | 2.952 V (ss_hot), 0.35 V to spare | 2.952 V (ss_hot) | met |
+| gain_high | at most 1 dB | 1.005 dB (ss_hot) | 1.066 dB (ss_hot) | missed at ss_hot only, section 3.3 |
+| gain_low | at least -1 dB | -0.640 dB (ff_cold) | -0.621 dB (ff_cold) | met, 0.36 dB margin |
+| phase_swing | at least 150 deg | 234.9 deg (fs_cold) | 236.8 deg (fs_cold) | met, 85 deg margin |
+| f0_rc | -10 % to +10 % | -9.59 % (ss_hot) | -9.65 % (ss_hot) | met, 0.35 points margin |
+| thd | at most -40 dB | -30.4 dB (ss_hot) | -30.2 dB (ss_hot) | missed at every corner, section 8 |
+| supply | at most 1000 uA | 414.5 uA (ff_cold) | 414.5 uA (ff_cold) | met, 585 uA margin |
+| offset | -15 mV to 15 mV at 3 sigma | 9.76 mV (ff_cold) | 9.76 mV (ff_cold) | met, 5.2 mV margin |
+
+The offsets of both filters agree to the printed digits, because with VIN
+at REF both filters have the same DC connection. The figure f0_rc stays
+below -6 % at every corner, since the ports' resistance of the conveyor
+(review case F4) lowers f0 against 1/(2 pi R C).
 
 ## 6. Offset at the corner's VC
 
@@ -182,7 +257,19 @@ operating point. CI runs it at tt, ss_hot and ff_cold (stretch row
 every corner by `signoff sim signoff/apf_inv.toml rmres_shift --corner
 CORNER`, with the results below.
 
-SHIFTTABLE
+| corner | VC (V) | rg_shift_mv | rg_drift_mv | rg_offset_mv |
+|---|---|---|---|---|
+| tt | 2.8493 | -0.734 | 0.000 | -15.68 |
+| tt_cold | 2.8355 | -0.847 | 0.000 | -15.55 |
+| tt_hot | 2.8773 | -0.612 | -0.001 | -16.27 |
+| ss_cold | 2.9034 | -0.849 | 0.000 | -15.87 |
+| ss_hot | 2.9520 | -0.627 | -0.001 | -16.82 |
+| ff_cold | 2.7682 | -0.848 | 0.000 | -15.27 |
+| ff_hot | 2.8052 | -0.605 | 0.000 | -15.83 |
+| sf_cold | 2.8695 | -0.850 | 0.000 | -15.74 |
+| sf_hot | 2.9152 | -0.620 | -0.001 | -16.57 |
+| fs_cold | 2.8024 | -0.845 | 0.000 | -15.38 |
+| fs_hot | not run | | | |
 
 `tests/test_rmres_shift.sh` runs the bench on stand-ins of `rmres`
 (`tests/cases/filter/shift`) whose gate sits 15.5 mV below VC at the
@@ -199,8 +286,22 @@ The `thd` row is missed at every corner on the schematic. The conveyor
 sets the figure, as review case F2 found with a linear resistor, and the
 k study of the Resistor linearity study, section 9, is the fourth recorded
 attempt. Its best figure is -32.2 dB at ss_hot, at k = 1.0, against -30.4 dB
-at the design's k of 1.14. THDTEXT
+at the design's k of 1.14. The design's figures at every corner are those of section 5, -30.2 dB to
+-33.4 dB for both filters. The row stays open with these figures, and the
+five attempts of the FDCCII conveyor datasheet, section 9, are the record
+of why the conveyor cannot yet do better.
 
 ## 9. Open rows
 
-OPENROWS
+The rows of `signoff/pending` that this landing leaves for the filters
+are listed below. Each filter row also stays open for the layout, which is
+not built yet.
+
+| key | figure reached | reason |
+|---|---|---|
+| apf_inv:spec:gain_high/schematic, apf_ninv:spec:gain_high/schematic | 1.005 dB and 1.066 dB at ss_hot | the lead trades the hot corners' peak against the THD at ff_cold (section 3.3) |
+| apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -30.4 dB and -30.2 dB at ss_hot | the conveyor sets the figure (section 8) |
+| release:apf:offset_tuning | 0.36 mV of a sample's offset | samples run at the corner's VC (section 6) |
+| release:apf:ci_budget | about 165 core-minutes | the cost of a mismatch sample (section 4) |
+| release:apf:startup | XP swings 2.1 Vpp to 2.8 Vpp until RG is up | review case G5, no start-up bench of the filters yet |
+| release:rmres:servo_offset | 22.5 mV to 24.2 mV at 3 sigma on the reviewed servo | review case G4 |

@@ -169,7 +169,7 @@ modes below.
 A sample is thus measured at the VC to which the nominal run of its corner
 tunes, within 2 mV, and a stale table fails that nominal run. That the
 offset of a sample at this VC lies within 0.1 mV of its offset at its own
-tuned VC is the study of the All-pass filters datasheet, section 6, which
+tuned VC is the study of the All-pass filters apf_inv and apf_ninv, section 6, which
 sets `APF_SAMPLE_SEARCH=1` so that every sample runs its own search from
 the row.
 

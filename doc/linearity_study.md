@@ -587,12 +587,12 @@ the figures above.
   now a top plate only, which halved that wiring on the first layout
   (MIM capacitor arrays, section 5).
 - The capacitor corners cap_bcs and cap_wcs, except the VC of the filter at
-  ss_hot with cap_wcs (All-pass filters datasheet, section 3.1).
+  ss_hot with cap_wcs (All-pass filters apf_inv and apf_ninv, section 3.1).
 - Mismatch of the THD. The offset row draws 40 samples at every corner, but
   no THD run was made with mismatch.
 - The `thd` bench keeps periods 5 to 8, while the servo settles with 2.1 us
   to 3.0 us. The servo does not rectify (the mean of RG moves by less than
-  1 mV under a full signal, All-pass filters datasheet, section 7), so the
+  1 mV under a full signal, All-pass filters apf_inv and apf_ninv, section 7), so the
   gate's DC stays at its operating point during the window.
 - Filter II, whose `thd` figures are printed by its sign-off run at every
   corner but were not swept in k.
