@@ -139,7 +139,7 @@ fi
 generator() {
     local folder=$work/$1 said got
     mkdir -p "$folder"
-    cp xschem/make_apf.tcl xschem/fdccii.sym xschem/rmres.sym xschem/cap5p.sym "$folder/"
+    cp xschem/make_apf.tcl xschem/symbol_pins.tcl xschem/fdccii.sym xschem/rmres.sym xschem/cap5p.sym "$folder/"
     (cd "$folder" && eval "$3")
     said=$(PDK_ROOT=${4:-${PDK_ROOT:-}} tclsh "$folder/make_apf.tcl" "$folder/out" 2>&1)
     got=$?

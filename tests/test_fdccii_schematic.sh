@@ -69,6 +69,7 @@ generator() {
     local folder=$work/$1 said got
     mkdir -p "$folder"
     sed -E "$3" xschem/make_fdccii.tcl > "$folder/make_fdccii.tcl"
+    cp xschem/symbol_pins.tcl "$folder/"
     said=$(PDK_ROOT=${4:-${PDK_ROOT:-}} tclsh "$folder/make_fdccii.tcl" "$folder/out" 2>&1)
     got=$?
     if [ "$got" -eq 1 ] && [ ! -e "$folder/out/fdccii.sch" ] && echo "$said" | grep -q "$2"; then

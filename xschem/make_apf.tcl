@@ -52,20 +52,7 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem sg13g2_pr]
 
-# Pins of a symbol in file order, NAME {X Y} ...
-proc symbol_pins {file} {
-    if {[catch {open $file} channel]} {
-        fail "can't read $file"
-    }
-    set pins {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)} $line -> x1 y1 x2 y2 pin]} {
-            lappend pins $pin [list [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]]
-        }
-    }
-    close $channel
-    return $pins
-}
+source [file join $here symbol_pins.tcl]
 
 # The parts' pins must be the symbols' own, in the same order
 foreach {symbol instance x y connections} $parts {

@@ -85,20 +85,7 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem sg13g2_pr]
 
-# Pin centres of a kit symbol, NAME -> {X Y}
-proc pin_places {file} {
-    if {[catch {open $file} channel]} {
-        fail "can't read $file"
-    }
-    set places [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)} $line -> x1 y1 x2 y2 pin]} {
-            dict set places $pin [list [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]]
-        }
-    }
-    close $channel
-    return $places
-}
+source [file join $here symbol_pins.tcl]
 
 set symbols {
     n   {sg13_hv_nmos {D G S B} hv_nmos}
@@ -108,7 +95,7 @@ set symbols {
 set pins [dict create]
 dict for {polarity entry} $symbols {
     lassign $entry symbol names
-    set places [pin_places [file join $kit $symbol.sym]]
+    set places [symbol_pins [file join $kit $symbol.sym]]
     foreach name $names {
         if {![dict exists $places $name]} {
             fail "$symbol.sym has no pin $name"
