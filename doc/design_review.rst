@@ -277,12 +277,12 @@ findings, and the last column names what covers each.
      - Measured costs (an operating point and an AC step 5.3 s, a sample 5.25 s, the ``thd`` transient 46 s to 50 s) put the filters' sign-off at about 245 core-minutes against the 100 of the whole CI.
      - high
      - Start values and the shunt let Newton converge in about 45 iterations (0.1 s) in place of about 1000 in gmin stepping. Offset samples run one operating point at the table's VC, and the ``rmres_shift`` row runs at three corners.
-     - The core-minutes of each ``signoff run`` (All-pass filters apf_inv and apf_ninv, section 4) and the CI total.
+     - The core-minutes of each ``signoff run`` (All-pass filters apf_inv and apf_ninv, section 4): 88.9 and 66.3, so CI still takes about 165 core-minutes. Open: ``release:apf:ci_budget``.
    * - G4
      - 40 mismatch samples give RG - VC of -15.7 mV +/- 7.5 mV (ss_hot) and -15.5 mV +/- 8.1 mV (ff_cold), 22.5 mV to 24.2 mV at 3 sigma against the 12 mV of the architecture's budget. Four samples at ff_cold moved the offset by up to 0.09 mV between the table's VC and their own tuned VC, which scales to about 0.24 mV at 3 sigma.
      - medium
-     - VC still holds its range (about 3.00 V at ss_hot with cap_wcs, extraction and the 3 sigma offset). The offset study (All-pass filters apf_inv and apf_ninv, section 6) compares the two VCs with 40 samples at tt, ss_hot and ff_cold.
-     - All-pass filters apf_inv and apf_ninv, section 6.
+     - VC still holds its range (about 3.00 V at ss_hot with cap_wcs, extraction and the 3 sigma offset). The offset study (All-pass filters apf_inv and apf_ninv, section 6) compared the two VCs with 40 samples at tt, ss_hot and ff_cold: single samples move by up to 0.36 mV, the 3 sigma figure by at most 0.034 mV.
+     - Open: ``release:apf:offset_tuning`` and ``release:rmres:servo_offset``.
    * - G5
      - With VDD ramped from 0 V to 3.3 V in 1 us at ss_cold the filter transient stops at 0.5 us to 0.8 us at the conveyor bench's step (timestep too small). With a 0.2 ns step it runs, XP oscillates at 2.1 Vpp to 2.8 Vpp while RG climbs (R_M open, case F1), and the output settles by 8 us within 0.57 mV.
      - medium

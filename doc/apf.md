@@ -72,9 +72,9 @@ tunes within 0.2 mV of filter I at every corner.
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| VC at f0 (V) | 2.849 | 2.836 | 2.877 | 2.903 | 2.950 | 2.767 | 2.804 | 2.869 | 2.913 | 2.802 | 2.841 |
+| VC at f0 (V) | 2.850 | 2.836 | 2.879 | 2.903 | 2.952 | 2.768 | 2.805 | 2.870 | 2.915 | 2.802 | 2.842 |
 
-VC at f0 is thus at most 2.950 V (ss_hot) with cap_typ, inside the 3.0 V
+VC at f0 is thus at most 2.952 V (ss_hot) with cap_typ, inside the 3.0 V
 that the architecture allows before the capacitor corners, extraction and
 the servo's offset take their share. With cap_wcs the tuned VC at ss_hot is
 2.979 V, which leaves 0.32 V to 3.3 V. That run was made by the command
@@ -269,7 +269,14 @@ CORNER`, with the results below.
 | sf_cold | 2.8695 | -0.850 | 0.000 | -15.74 |
 | sf_hot | 2.9152 | -0.620 | -0.001 | -16.57 |
 | fs_cold | 2.8024 | -0.845 | 0.000 | -15.38 |
-| fs_hot | not run | | | |
+| fs_hot | 2.8421 | -0.607 | -0.001 | -16.01 |
+
+The mean of RG moves by -0.61 mV to -0.85 mV, inside the 3 mV of review
+case P1 at every corner, and the last two windows of 12 periods agree
+within 1 uV, so the gate had settled. The servo holds RG 15.3 mV to
+16.8 mV below VC, which the tuning takes up. The rows for tt, tt_cold and
+tt_hot were run at the VC of the table of the six-unit lead, 0.9 mV to
+1.5 mV below today's rows.
 
 `tests/test_rmres_shift.sh` runs the bench on stand-ins of `rmres`
 (`tests/cases/filter/shift`) whose gate sits 15.5 mV below VC at the
