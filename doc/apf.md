@@ -77,7 +77,10 @@ tunes within 0.2 mV of filter I at every corner.
 VC at f0 is thus at most 2.952 V (ss_hot) with cap_typ, inside the 3.0 V
 that the architecture allows before the capacitor corners, extraction and
 the servo's offset take their share. With cap_wcs the tuned VC at ss_hot is
-2.979 V, which leaves 0.32 V to 3.3 V. That run was made by the command
+2.981 V, which leaves 0.32 V to 3.3 V. The same run reads gain_max_db =
+1.369 and f0_rc_error_pct = -10.50, both outside their rows, so the
+capacitor corners, which the specification's corners leave at cap_typ,
+stay open as crossings (review case G6). That run was made by the command
 below.
 
     CAP=wcs APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh ac ss_hot apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
