@@ -20,7 +20,8 @@ if {$seed ne "" && (![string is digit -strict $seed] || $seed < 1)} {
     apf::fail "SIGNOFF_SEED is not a sample number: $seed"
 }
 # APF_SAMPLE_SEARCH=1 gives each sample its own search instead, for the
-# study that compares the two (doc/apf.md).
+# study that compares the two (All-pass filters apf_inv and apf_ninv,
+# section 6).
 set search [expr {[info exists env(APF_SAMPLE_SEARCH)] && $env(APF_SAMPLE_SEARCH) eq "1"}]
 if {$seed eq ""} {
     dict set run stale 1

@@ -677,6 +677,15 @@ else
 fi
 SEED=3 bench dc_sample_no_row dc tt apf_inv $conveyor $cases/tunable_linear.spice
 fallback dc_sample_no_row hand_vc_inv 26 "no row for apf_inv at tt"
+
+# The study setting gives a sample its own search from the row
+SEED=3 APF_SAMPLE_SEARCH=1 vc_table=$(rows sample_search apf_inv tt 2.01) \
+    bench dc_sample_search dc tt apf_inv $conveyor $cases/tunable_linear.spice
+if [ "$(figure dc_sample_search probes)" -gt 0 ] 2> /dev/null; then
+    warm dc_sample_search hand_vc_inv 12
+else
+    miss dc_sample_search "no search: $(tr '\n' ' ' < "$work/dc_sample_search.out")"
+fi
 for seed in x 0 -1; do
     SEED=$seed vc_table=$(rows seed apf_inv tt 2.2) bench dc_seed_$seed dc tt apf_inv $conveyor $cases/tunable_linear.spice
     if grep -q 'SIGNOFF_SEED is not a sample number' "$work/dc_seed_$seed.err"; then

@@ -411,6 +411,7 @@ but table_committed. Its cases are listed below.
 | dc_stale_inside_plus, dc_stale_inside_minus, dc_stale_outside_plus, dc_stale_outside_minus | row 1.9 mV and 2.1 mV below and above the tuned VC | within 1 uV, and refused with the stale message |
 | dc_sample | `SEED=3`, row at 2.2 V, 38 uA into ZP | vc_f0 = 2.2, probes = 0, one analysis in the log, offset_mv within 0.1% of 172.727 |
 | dc_sample_no_row | `SEED=3`, no row | fallback message, 26 probes, VC of the full search |
+| dc_sample_search | `SEED=3`, `APF_SAMPLE_SEARCH=1`, row at 2.01 V | a search from the row, VC within 1 uV of the full search in at most 12 probes |
 | dc_seed_x, dc_seed_0, dc_seed_-1, dc_seed_unset | `SIGNOFF_SEED` not a sample number, or unset | non-zero exit, no figure, a message naming SIGNOFF_SEED |
 | missing_ac, missing_thd, missing_dc | no netlist file | non-zero exit, no figure |
 | garbled_ac, garbled_thd, garbled_dc | netlist cut inside a .subckt | non-zero exit, no figure |
