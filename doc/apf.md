@@ -155,12 +155,14 @@ A mismatch sample costs 3.3 s of one core when the machine is idle (0.7 s
 to load the kit's libraries, 1.3 s to expand the kit subcircuits of about
 750 fingers, 0.8 s to parse, and 45 Newton iterations at about 38 ms each),
 and 4 s to 6 s when eight run at once. The 880 samples of both filters thus
-take 60 to 80 core-minutes alone, and the whole CI takes about 165
-core-minutes, against the 100 that review case Q3 allows for 60 minutes on
-two cores. On this machine CI ends in about 30 minutes. The overrun stays
-open under `release:apf:ci_budget`; fewer kit instances a sample (parallel
-strings of the structures drawn as one device in the netlist that sign-off
-simulates) are the way to close it.
+take 60 to 80 core-minutes alone. The whole `.ci/run` on a clean clone of
+commit af873e3 took 1345 s on this machine's 8 cores and 150 core-minutes
+(user time), with 19 s, 739 s and 481 s for the runs of `kuma`, `apf_inv`
+and `apf_ninv`. That is over the 100 core-minutes that review case Q3
+allows for 60 minutes on two cores, and the overrun stays open under
+`release:apf:ci_budget`. Fewer kit instances a sample (parallel strings of
+the structures drawn as one device in the netlist that sign-off simulates)
+are the way to close it.
 
 ## 5. Specification on the schematic
 
@@ -312,6 +314,6 @@ not built yet.
 | apf_inv:spec:gain_high/schematic, apf_ninv:spec:gain_high/schematic | 1.005 dB and 1.066 dB at ss_hot | the lead trades the hot corners' peak against the THD at ff_cold (section 3.3) |
 | apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -30.4 dB and -30.2 dB at ss_hot | the conveyor sets the figure (section 8) |
 | release:apf:offset_tuning | 0.36 mV of a sample's offset | samples run at the corner's VC (section 6) |
-| release:apf:ci_budget | about 165 core-minutes | the cost of a mismatch sample (section 4) |
+| release:apf:ci_budget | 150 core-minutes | the cost of a mismatch sample (section 4) |
 | release:apf:startup | XP swings 2.1 Vpp to 2.8 Vpp until RG is up | review case G5, no start-up bench of the filters yet |
 | release:rmres:servo_offset | 22.5 mV to 24.2 mV at 3 sigma on the reviewed servo | review case G4 |
