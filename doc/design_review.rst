@@ -38,7 +38,7 @@ says "open" with the part that will cover it.
      - Unit devices at 120 uA give 43 mV of output offset at 3 sigma against the 15 mV row.
      - high
      - Class AB Xp output and Zp copy at 30 uA from series-stacked units, Y pairs of 16 fingers or more, VC tuned in every sample.
-     - The Y pair ``ypair`` has 16 fingers a device and its offset row ``ypair_offset`` is measured by the ``pairmc`` bench. ``kuma::mirror -series`` builds the series-stacked copy (``smir4``), which passes drc, lvs and pex in ``signoff run signoff/kuma.toml``. That run ends SIGNOFF OPEN (the tap strip's lvs stays open), so no cell of it is signed off. The conveyor's own 40-sample row ``fdccii_offset`` of ``signoff/apf_inv.toml`` reads 9.45 mV, 9.08 mV and 9.95 mV at 3 sigma at tt, ss_hot and ff_cold on the schematic; the filter's 40-sample ``dc`` run is open with the filter schematics.
+     - The Y pair ``ypair`` has 16 fingers a device and its offset row ``ypair_offset`` is measured by the ``pairmc`` bench. ``kuma::mirror -series`` builds the series-stacked copy (``smir4``), which passes drc, lvs and pex in ``signoff run signoff/kuma.toml``. That run ends SIGNOFF OPEN (the tap strip's lvs stays open), so no cell of it is signed off. The conveyor's own 40-sample row ``fdccii_offset`` of ``signoff/apf_inv.toml`` reads 9.45 mV, 9.08 mV and 9.95 mV at 3 sigma at tt, ss_hot and ff_cold on the schematic; the filters' 40-sample ``dc`` runs read 9.76 mV at 3 sigma at ff_cold, their worst corner, on the schematics (All-pass filters apf_inv and apf_ninv, section 5).
    * - R5
      - Alpha and beta built to the old magnitude targets give +1.4 dB to +1.6 dB of peaking past f0.
      - high
