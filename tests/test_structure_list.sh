@@ -50,7 +50,7 @@ typed() {
     local said got
     rm -rf "$scratch/tree"
     mkdir -p "$scratch/tree/blocks" "$scratch/tree/netlist"
-    cp netlist/structures.tcl "$scratch/tree/netlist/"
+    cp netlist/structures.tcl netlist/strings.tcl "$scratch/tree/netlist/"
     sed "$3" blocks/structures.tcl > "$scratch/tree/blocks/structures.tcl"
     said=$(tclsh "$scratch/tree/netlist/structures.tcl" "$scratch/tree/out" 2>&1)
     got=$?

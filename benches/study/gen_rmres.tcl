@@ -62,23 +62,7 @@ set unit   "w=9.08u l=9.08u"
 # Structures
 # ----------------------------------------------------------------------------
 
-# Cards of UNITS units, each two strings of SERIES fingers from LOW up to
-# HIGH, numbered on from INDEX. Inner nodes read HIGH__u<unit><half><step>,
-# as kuma names them.
-proc strings {lines_name index_name units series low high gate body model} {
-    global finger
-    upvar 1 $lines_name lines $index_name index
-    for {set number 0} {$number < $units} {incr number} {
-        foreach half {a b} {
-            set below $low
-            for {set step 1} {$step <= $series} {incr step} {
-                set above [expr {$step == $series ? $high : "${high}__u${number}${half}$step"}]
-                lappend lines "XM[incr index] $above $gate $below $body $model $finger"
-                set below $above
-            }
-        }
-    }
-}
+source [file join $root netlist strings.tcl]
 
 # Triode row: the dummies sit on A, as kuma::resistor draws it
 proc row {name model body series units dummies} {
