@@ -77,3 +77,37 @@ proc apf::thd_db {amplitudes} {
     }
     return [expr {10 * log10(max($power, 1e-30) / ($fundamental * $fundamental))}]
 }
+
+# Largest peak-to-peak of a column over windows {from to} of the first
+# column, each window holding at least two rows
+proc apf::swing {rows column windows} {
+    set largest 0.0
+    foreach window $windows {
+        lassign $window from to
+        set low ""
+        set high ""
+        set count 0
+        foreach row $rows {
+            set time [lindex $row 0]
+            if {$time < $from || $time > $to} {
+                continue
+            }
+            set value [lindex $row $column]
+            if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                fail "no finite value at [format %g $time] s: $row"
+            }
+            if {$low eq "" || $value < $low} {
+                set low $value
+            }
+            if {$high eq "" || $value > $high} {
+                set high $value
+            }
+            incr count
+        }
+        if {$count < 2} {
+            fail "[format %g $from] s to [format %g $to] s holds $count samples"
+        }
+        set largest [expr {max($largest, $high - $low)}]
+    }
+    return $largest
+}

@@ -133,6 +133,39 @@ refuses thd_no_fundamental {apf::thd_db {0.0 0.001}} "no fundamental*"
 refuses thd_garbled {apf::thd_db {abc 0.001}} "no fundamental*"
 
 # ----------------------------------------------------------------------------
+# Swing in judging windows
+# ----------------------------------------------------------------------------
+# Rows every 1 ns from 0 to 100 ns, 0 V except for a bump of HEIGHT from
+# FROM to TO in column 1 and a constant 0.5 V in column 2.
+
+proc bumps {args} {
+    set rows {}
+    for {set i 0} {$i <= 100} {incr i} {
+        set time [expr {$i * 1e-9}]
+        set value 0.0
+        foreach {from to height} $args {
+            if {$time >= $from && $time <= $to} {
+                set value $height
+            }
+        }
+        lappend rows [list $time $value 0.5]
+    }
+    return $rows
+}
+set windows {{10e-9 30e-9} {60e-9 80e-9}}
+check swing_first_larger [apf::swing [bumps 15e-9 20e-9 0.003 65e-9 70e-9 -0.001] 1 $windows] 0.003 1e-12
+check swing_last_larger [apf::swing [bumps 15e-9 20e-9 0.001 65e-9 70e-9 -0.003] 1 $windows] 0.003 1e-12
+check swing_outside [apf::swing [bumps 40e-9 50e-9 0.5 85e-9 100e-9 0.5] 1 $windows] 0 1e-12
+check swing_edges [apf::swing [bumps 0 10e-9 0.002 80e-9 100e-9 0.001] 1 $windows] 0.002 1e-12
+check swing_flat [apf::swing [bumps] 2 $windows] 0 1e-12
+set spoiled [bumps]
+lset spoiled 20 1 nan
+refuses swing_nan {apf::swing $spoiled 1 $windows} "no finite value*"
+lset spoiled 20 [list 20e-9]
+refuses swing_short_row {apf::swing $spoiled 1 $windows} "no finite value*"
+refuses swing_empty_window {apf::swing [bumps] 1 {{10.2e-9 10.8e-9}}} "*holds 0 samples"
+
+# ----------------------------------------------------------------------------
 # Finger network and capacitance
 # ----------------------------------------------------------------------------
 

@@ -3,10 +3,11 @@
 # run_bench.sh  Runs a filter bench on study cells at one corner
 # ----------------------------------------------------------------------------
 # Usage: benches/study/run_bench.sh BENCH CORNER CELL FILE...
-# BENCH is ac, thd or dc, CORNER a name of signoff/apf_inv.limits.toml (tt,
-# ss_hot, ff_cold ...), and the FILEs together form the netlist. RUN_DIR,
-# CAP (typ, bcs, wcs), SEED, VDD, TIMEOUT (seconds) and APF_START_LIB
-# override the defaults.
+# BENCH is ac, thd, dc or rest, CORNER a name of signoff/apf_inv.limits.toml
+# (tt, ss_hot, ff_cold ...), and the FILEs together form the netlist.
+# BENCH_ARGS follow the cell on the bench's command line (the stimulus of
+# rest). RUN_DIR, CAP (typ, bcs, wcs), SEED, VDD, TIMEOUT (seconds) and
+# APF_START_LIB override the defaults.
 set -euo pipefail
 
 if [ $# -lt 4 ]; then
@@ -29,7 +30,12 @@ case $process in
 esac
 
 # Run folder with header, netlist and the kit's start-up file
-dir=${RUN_DIR:-$root/build/study/${bench}_${cell}_${corner}}
+read -ra arguments <<< "${BENCH_ARGS:-}"
+label=$bench
+for argument in "${arguments[@]}"; do
+    label=${label}_$argument
+done
+dir=${RUN_DIR:-$root/build/study/${label}_${cell}_${corner}}
 mkdir -p "$dir"
 rm -f "$dir"/*.sp "$dir"/*.log "$dir"/*.dat
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
@@ -61,7 +67,7 @@ cd "$root"
 # its whole process group, so ngspice stops with the bench.
 limit=${TIMEOUT:-1800}
 status=0
-timeout --kill-after=10 "$limit" tclsh "benches/apf_$bench.tcl" "$cell" || status=$?
+timeout --kill-after=10 "$limit" tclsh "benches/apf_$bench.tcl" "$cell" "${arguments[@]}" || status=$?
 if [ "$status" -eq 124 ] || [ "$status" -eq 137 ]; then
     echo "run_bench.sh: $bench at $corner stopped after $limit s" >&2
 fi
