@@ -153,17 +153,17 @@ proc bumps {args} {
     return $rows
 }
 set windows {{10e-9 30e-9} {60e-9 80e-9}}
-check swing_first_larger [apf::swing [bumps 15e-9 20e-9 0.003 65e-9 70e-9 -0.001] 1 $windows] 0.003 1e-12
-check swing_last_larger [apf::swing [bumps 15e-9 20e-9 0.001 65e-9 70e-9 -0.003] 1 $windows] 0.003 1e-12
-check swing_outside [apf::swing [bumps 40e-9 50e-9 0.5 85e-9 100e-9 0.5] 1 $windows] 0 1e-12
-check swing_edges [apf::swing [bumps 0 10e-9 0.002 80e-9 100e-9 0.001] 1 $windows] 0.002 1e-12
-check swing_flat [apf::swing [bumps] 2 $windows] 0 1e-12
+check rest_swing_first_larger [apf::swing [bumps 15e-9 20e-9 0.003 65e-9 70e-9 -0.001] 1 $windows] 0.003 1e-12
+check rest_swing_last_larger [apf::swing [bumps 15e-9 20e-9 0.001 65e-9 70e-9 -0.003] 1 $windows] 0.003 1e-12
+check rest_swing_outside [apf::swing [bumps 40e-9 50e-9 0.5 85e-9 100e-9 0.5] 1 $windows] 0 1e-12
+check rest_swing_edges [apf::swing [bumps 0 10e-9 0.002 80e-9 100e-9 0.001] 1 $windows] 0.002 1e-12
+check rest_swing_flat [apf::swing [bumps] 2 $windows] 0 1e-12
 set spoiled [bumps]
 lset spoiled 20 1 nan
-refuses swing_nan {apf::swing $spoiled 1 $windows} "no finite value*"
+refuses rest_swing_nan {apf::swing $spoiled 1 $windows} "no finite value*"
 lset spoiled 20 [list 20e-9]
-refuses swing_short_row {apf::swing $spoiled 1 $windows} "no finite value*"
-refuses swing_empty_window {apf::swing [bumps] 1 {{10.2e-9 10.8e-9}}} "*holds 0 samples"
+refuses rest_swing_short_row {apf::swing $spoiled 1 $windows} "no finite value*"
+refuses rest_swing_empty_window {apf::swing [bumps] 1 {{10.2e-9 10.8e-9}}} "*holds 0 samples"
 
 # ----------------------------------------------------------------------------
 # Finger network and capacitance

@@ -114,7 +114,9 @@ through `tools/apf_check.tcl`.
 `signoff/apf_inv.toml` and `signoff/apf_ninv.toml` include the locked
 limits of each filter and run the filter benches `ac`, `thd` and `dc`
 (`benches/apf_*.tcl`) at every corner, with 40 mismatch samples at every
-corner for the offset row. `signoff/apf_inv.toml` also holds the
+corner for the offset row. Both also run the rest bench
+(`benches/apf_rest.tcl`) with each of its four stimuli at every corner,
+with stretch rows. `signoff/apf_inv.toml` also holds the
 conveyor's benches (`benches/fdccii_*.sp`) and the gate-shift bench of
 `rmres` (`benches/rmres_shift.tcl`), each with stretch rows. Until the
 layouts exist, every row is judged on the schematic netlists, and CI runs

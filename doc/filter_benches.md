@@ -3,8 +3,8 @@
 ## 1. Benches
 
 The filters `apf_inv` (filter I) and `apf_ninv` (filter II) are measured by
-three command benches, `benches/apf_ac.tcl`, `benches/apf_thd.tcl` and
-`benches/apf_dc.tcl`. Their shared code is loaded by `benches/apf_lib.tcl`
+four command benches, `benches/apf_ac.tcl`, `benches/apf_thd.tcl`,
+`benches/apf_dc.tcl` and `benches/apf_rest.tcl`. Their shared code is loaded by `benches/apf_lib.tcl`
 and lies in `apf_netlist.tcl` (cell netlist), `apf_rc.tcl` (R_M and C),
 `apf_measure.tcl` (figures of a sweep or waveform), `apf_table.tcl` (the
 table of tuned VC) and `apf_ngspice.tcl` (tuning search, deck and ngspice
@@ -16,7 +16,7 @@ netlist, runs ngspice once and prints its figures as `name = value`. The
 same scripts run under `signoff` on the schematic or the extracted netlist,
 and from `benches/study/run_bench.sh` on study cells. The filter type is
 taken from the cell name (`ninv` before `inv`) or from a second argument,
-`inv` or `ninv`.
+`inv` or `ninv`, which follows the stimulus in `rest` (section 5).
 
 Every bench connects the cell as listed below.
 
@@ -26,7 +26,7 @@ Every bench connects the cell as listed below.
 | VSS | 0 V |
 | REF | VDD/2 |
 | IBIAS | 10 uA from the VDD node, so the VDD source carries both currents |
-| VIN | REF, with AC 1 (and the test sine in `thd`) |
+| VIN | REF, with AC 1 (and the test sine in `thd`, the stimulus in `rest`) |
 | VC | set by the tuning search of section 2 |
 | VOUT | 0.5 pF to ground |
 
@@ -39,6 +39,7 @@ and the others are printed for study.
 | `ac` | AC, 100 points a decade from 100 kHz to 100 MHz | vc_f0, gain_max_db, gain_min_db, phase_swing_deg, f0_rc_error_pct | probes, f0_mhz, f0_rc_mhz, rm_ohm, c_pf, c_unit_ff |
 | `thd` | transient, 200 mVpp sine at f0, 8 periods | thd_db | vc_f0, probes, fundamental_mv, k_gate |
 | `dc` | operating point with VIN = REF | idd_ua, offset_mv | vc_f0, probes |
+| `rest` | transient, one of four large inputs (section 5) | rest_mv (stretch rows) | vc_f0, probes, rest_vout_mv, rest_xp_mv |
 
 The figure probes is the number of tuning probes that the run took (section
 2), and shows its cost.
@@ -92,7 +93,7 @@ as low and the upper one as high, the bracket is closed by regula falsi
 a quantity that is positive exactly when a probe counts as low. After three
 steps that have not halved the bracket, the next step bisects. The search
 stops when the bracket is no wider than the resolution, and VC is its
-middle. On the cells of section 8 this takes 5 to 7 probes in place of 26,
+middle. On the cells of section 9 this takes 5 to 7 probes in place of 26,
 and VC agrees with the full search within 0.3 uV.
 
 Without a row, or where the window holds no sign change, the bench says so
@@ -254,7 +255,129 @@ harmonics 2 to 10 / power of the fundamental). Where the cell has an RG
 net, the bench also prints k_gate = 2 |v(RG)/v(ZP)| from an AC step at f0
 at the tuned VC, the bootstrap ratio of the resistor's gate.
 
-## 5. Study stand-in
+## 5. Rest after large inputs
+
+### 5.1 Bench
+
+The `rest` bench shows whether a tuned filter comes to rest under a large
+input. It is started as `tclsh benches/apf_rest.tcl CELL STIMULUS
+[inv|ninv]`, where STIMULUS is `sine`, `square`, `high` or `low`, so
+sign-off runs the four stimuli as four benches side by side. The bench
+tunes VC with VIN at REF (section 2), runs one transient at the tuned VC
+with the stimulus on VIN, and measures VOUT and XP through a high-pass that
+removes the signal and keeps any ringing above 20 MHz. XP is probed as
+v(xdut.xp), so the cell must hold a net named XP.
+
+The stimuli are listed below, with levels given against REF. Each window of
+`square` runs from 300 ns after the start of an edge of the last two
+periods to the start of the next edge.
+
+| stimulus | VIN | operating point | run | judging windows |
+|---|---|---|---|---|
+| `sine` | 100 mV sin(2 pi 100 kHz t), 200 mVpp | VIN at REF | 10 us, one period | 1 us to 10 us |
+| `square` | from 0 V to +100 mV at 0 s, then -100 mV and +100 mV by turns every 500 ns (1 MHz), 10 ns edges | VIN at REF | 3 us, three periods | 1.3 us to 1.5 us, 1.8 us to 2.0 us, 2.3 us to 2.5 us, 2.8 us to 3.0 us |
+| `high` | +100 mV, stepped to +80 mV from 50 ns to 60 ns | VIN at +100 mV | 1.5 us | 1.0 us to 1.5 us |
+| `low` | -100 mV, stepped to -80 mV from 50 ns to 60 ns | VIN at -100 mV | 1.5 us | 1.0 us to 1.5 us |
+
+The square wave starts from its mean, so the gate servo of R_M starts
+where a long square wave holds it on average. A held input stands for the
+DC state with the gate servo settled, so `high` and `low` take the
+operating point with VIN at the held level and VC at the value tuned at
+REF, and the 20 mV step toward REF is the kick. An operating point that does
+not converge stops the bench (ngspice reports the failed transient).
+
+### 5.2 High-pass and figures
+
+Each of VOUT and XP drives an ideal buffer into a unity-gain Sallen-Key
+high-pass with two 10 pF capacitors, 1125.4 ohm to the output and
+2250.8 ohm to ground. This is a second-order Butterworth response with its
+-3 dB point at 10 MHz, |H| = x^2 / sqrt(1 + x^4) at x = f / 10 MHz, whose
+gain is listed below.
+
+| frequency | 100 kHz | 20 MHz | 45 MHz | 50 MHz | 55 MHz | 100 MHz |
+|---|---|---|---|---|---|---|
+| gain | 1.0e-4 | 0.970 | 0.9988 | 0.9992 | 0.9995 | 1.0000 |
+
+The input's own 200 mVpp at 100 kHz thus leaves 20 uVpp, and the all-pass
+response to an edge, which decays with RC = 25 ns, leaves about 2.5 uV of
+its 400 mV after 300 ns. The figures are listed below.
+
+| figure | unit | content |
+|---|---|---|
+| rest_vout_mv | mV | peak-to-peak of the high-passed VOUT in the judging window, the largest of the four windows of `square` |
+| rest_xp_mv | mV | the same for XP |
+| rest_mv | mV | the larger of rest_vout_mv and rest_xp_mv |
+| vc_f0, probes | V, count | tuned VC and tuning probes (section 2) |
+
+The rows `rest_sine`, `rest_square`, `rest_high` and `rest_low` of
+`signoff/apf_inv.toml` and `signoff/apf_ninv.toml` hold rest_mv to at most
+1 mV at every corner. They are stretch rows under the open item
+`release:apf:stability` until they hold at every corner, and then become
+binding. A filter at rest prints microvolts, which signoff would read as a
+figure printed without its unit's prefix, so each bench lists rest_mv under
+`as_printed`.
+
+Besides the refusals of section 1, the bench exits 1 with a message and no
+figure when the cell has no net XP, when the stimulus is missing or
+unknown, when the transient's operating point fails, and when the data file
+of the transient is missing, does not run from 0 s to the stop time, or
+holds a row without a finite value in a window. The data file is read
+before vc_f0 is printed. Where the search finds no VC, vc_f0 = 9.9 is
+printed and the three rest figures are `failed`.
+
+### 5.3 Time step
+
+The transient runs with a maximum step of 0.5 ns, which gives 36 to 44
+points a period from 55 MHz to 45 MHz and 18 to 22 at their second
+harmonics. ngspice keeps this step through the whole run (a run of 1.5 us
+writes 3000 points), so the run cost grows with the stop time. The step was
+compared with 0.2 ns and 1 ns on three cases, with the results below. In
+the first two, filter I at ff_cold rings at full swing through the window.
+In the third, filter II at ss_cold, the ringing starts near 9 us and grows
+about ninefold every 250 ns up to the end of the window.
+
+| case | 0.2 ns | 0.5 ns | 1 ns |
+|---|---|---|---|
+| filter I, ff_cold, `high`, rest_mv | 1679.67 mV | 1682.40 mV | 1674.22 mV |
+| filter I, ff_cold, `sine`, rest_mv | 1899.44 mV | 1888.71 mV | 1886.07 mV |
+| filter II, ss_cold, `sine`, rest_mv | 0.662 mV | 0.830 mV | 3.096 mV |
+| filter I, ff_cold, `high`, wall time | 152 s | 76 s | 60 s |
+| filter I, ff_cold, `sine`, wall time | 667 s | 285 s | 165 s |
+
+The verdict at 0.5 ns is that of 0.2 ns in all three cases, and the figure
+of a full swing lies within 0.6 % of it. Where the ringing grows, the step
+sets the level from which it starts (2.0 uV at 9 us against 1.9 uV at
+0.2 ns and 6.6 uV at 1 ns) but not its growth, so 0.5 ns reads 25 % above
+0.2 ns and 1 ns reads 4.7 times above it, past the limit. The runs were
+made by the command below with `APF_REST_STEP` set to the step (the bench
+reads it for this study only) and BENCH_ARGS, CORNER and the filter's files
+set for each case, three at a time on this machine's 8 cores.
+
+    APF_REST_STEP=2e-10 BENCH_ARGS=high APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh rest ff_cold apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
+
+### 5.4 Run cost
+
+The cost of one run is listed below for each stimulus. Every run also
+spends about 25 s on the tuning search (7 probes from the table's row). The
+wall times come from the 88 runs of both filter schematics at the 11
+corners, made three at a time on this machine's 8 cores beside other work
+by the `run_bench.sh` command of section 5.3 without `APF_REST_STEP`, with
+BENCH_ARGS, CORNER and the filter's files set for each run.
+
+| stimulus | run | time points | filter I at ff_cold | filter II at ff_cold | 22 runs, least / median / most |
+|---|---|---|---|---|---|
+| `sine` | 10 us | 20000 | 290 s | 212 s | 189 s / 248 s / 331 s |
+| `square` | 3 us | 6000 | 112 s | 112 s | 77 s / 100 s / 172 s |
+| `high` | 1.5 us | 3000 | 68 s | 52 s | 52 s / 60 s / 134 s |
+| `low` | 1.5 us | 3000 | 62 s | 85 s | 60 s / 67 s / 155 s |
+
+A run in which the filter rings takes about 10 % to 30 % longer, because
+Newton needs more iterations a step. The 88 runs took 11408 s together
+(190 core-minutes), more than the 155 core-minutes of both whole sign-off
+runs before the rest benches were added (All-pass filters apf_inv and
+apf_ninv, section 4).
+
+## 6. Study stand-in
 
 The ideal conveyor `benches/study/fdccii_ideal.spice` follows the port
 relations of the reference without Zn, V(XP) = V(Y1) - V(Y2) + V(Y3),
@@ -310,13 +433,16 @@ of the conveyor under `xdut.xcc` and `.option klu`), as below.
 exits 124. The script writes a header with the corner's `cornerMOShv` and `cornerCAP`
 sections (`cap_typ` unless CAP is set), the temperature and vdd, joins the
 files into the netlist, copies the kit's `.spiceinit` and runs the bench in
-`build/study/BENCH_CELL_CORNER`.
+`build/study/BENCH_CELL_CORNER`. The words of `BENCH_ARGS` follow the cell
+on the bench's command line and join the folder's name after BENCH, so the
+four stimuli of `rest` run side by side (`BENCH_ARGS=sine` runs in
+`build/study/rest_sine_CELL_CORNER`).
 
-## 6. Figures on the stand-in
+## 7. Figures on the stand-in
 
 The figures of the committed cells (plain NMOS resistor, 3 in series and 2
 in parallel) are listed below, each made by the `run_bench.sh` command of
-section 5 with the bench and corner named in its row. Filter II gives the
+section 6 with the bench and corner named in its row. Filter II gives the
 same figures as filter I to all printed digits.
 
 | corner | vc_f0 | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua |
@@ -334,7 +460,7 @@ f0_rc_error_pct is -0.04% to -0.06%.
 The ngspice time of one run on the stand-in is about 0.3 s for `ac`, 0.7 s
 for `thd` and 0.2 s for `dc`.
 
-## 7. Hand checks
+## 8. Hand checks
 
 The hand checks are listed below. Each is a case of
 `tests/test_filter_benches.sh`, which prints the figures in
@@ -372,7 +498,7 @@ the AC-grounded gate, which sits the measured f0 0.12 % above f0_rc without
 any copied current and takes about 0.016 dB from the all-pass at 20 MHz.
 The gain cases allow 0.03 dB and the f0 cases 0.25 points for that.
 
-## 8. Tests
+## 9. Tests
 
 `tests/test_filter_benches.sh` runs in about 20 s. Every case reads a table
 without rows unless it names its own, so the committed table reaches none
@@ -392,7 +518,7 @@ but table_committed. Its cases are listed below.
 | renamed_vc_f0 | the same cells | equal within 0.01% |
 | idd_33k, idd_66k | `supply_linear.spice` with 33 kohm and 66 kohm from VDD | idd_ua within 0.01 uA of 110 and 60 |
 | offset_plus, offset_minus, offset_ninv_plus | linear fixture with VOUT shifted by +5 mV and -5 mV | offset_mv within 0.001 mV of +5 and -5 |
-| gain_pole_max, gain_pole_min, gain_lead_max, gain_lead_min | `known_cells.spice` with a falling and a rising output network | within 0.03 dB of the hand values of section 7 |
+| gain_pole_max, gain_pole_min, gain_lead_max, gain_lead_min | `known_cells.spice` with a falling and a rising output network | within 0.03 dB of the hand values of section 8 |
 | f0_copy_plus, f0_copy_minus, f0_copy_zero | `known_cells.spice` with 0.1, -0.1 and 0 times the XP current added into ZP | f0_rc_error_pct within 0.25 points of +10, -10 and 0 |
 | thd_known, thd_clean | linear fixture with and without c2 and c3 | -37.246 dB within 0.05 dB, and below -80 dB |
 | k_divider, k_plain | linear fixture with 4 pF over 3 pF at RG, and with RG on VC | k_gate within 0.1% of 8/7, and 0 |
@@ -418,6 +544,30 @@ but table_committed. Its cases are listed below.
 | garbled_card_ac, garbled_card_thd, garbled_card_dc | one finger card cut short | non-zero exit, no figure |
 | no_fingers | linear resistor in place of the fingers | `ac` exits non-zero, no figure |
 
+`tests/test_rest_bench.sh` runs the `rest` bench at tt on the stand-ins of
+`tests/cases/filter/rest/rest_cells.spice`, in about 8 s. They are the
+linear filters of section 8 (0.1 mS per volt of VC, 5 pF, f0 at VC = 2 V)
+with XP as an unloaded copy of the conveyor's port, so a sine planted on
+XP or VOUT stays out of the loop. The planted sine is at 50 MHz, where the
+high-pass passes 25 / sqrt(626) = 0.99920, so P mVpp after the high-pass is
+planted as P / 0.99920 mVpp, and its edges are raised cosines of 40 ns. The
+cases are listed below.
+
+| case | content | passes when |
+|---|---|---|
+| quiet_inv_*, quiet_ninv_* | no ripple, each stimulus, filter I and II | every figure below 0.1 mV (0.020 mV for `sine`, 0.0016 mV for `square`, under 1e-9 mV held) |
+| past_limit, inside_limit | 1.1 mVpp and 0.9 mVpp on VOUT, `high` | rest_mv within 2 % of 1.1 and 0.9, and on its side of 1 mV |
+| vout_larger, xp_larger | 1.1 mVpp on VOUT and 0.5 mVpp on XP, and the reverse on filter II | rest_mv is the larger, each figure within 2 % of its hand value |
+| window_inside_high, window_inside_square | 1.1 mVpp from 1.06 us to 1.44 us on VOUT, and from 2.8 us to 3.0 us on XP | rest_mv within 2 % of 1.1 |
+| window_outside_high, window_outside_square, window_first_period_square, window_outside_sine | 1.1 mVpp from 0.2 us to 0.8 us, from 2.02 us to 2.22 us, from 0.3 us to 0.5 us, and from 0.1 us to 0.9 us | every figure below 0.1 mV |
+| missing_netlist, no_xp, unknown_stimulus, no_stimulus | no netlist file, a cell without XP, stimulus `step`, no stimulus | non-zero exit, no figure, a message naming the fault |
+| op_fails | a cell whose operating point has no solution with VIN 50 mV or more above REF, `high` | non-zero exit, no figure, the failed transient named |
+| garbled_no_data, garbled_cut, garbled_nan, garbled_short_row, garbled_silent | an ngspice that runs the real one and then deletes the data file, cuts it to 1000 rows, puts nan in a row or drops the last column of the last row, and one that runs nothing | non-zero exit, no figure, a message naming the fault |
+
+The planted figures come out as 1.0986 mV, 0.8989 mV and 0.4994 mV for
+1.1 mV, 0.9 mV and 0.5 mV, 0.13 % low, and 1.1025 mV and 1.1026 mV with
+the raised-cosine edges inside the window.
+
 `tests/test_filter_figures.tcl` checks the arithmetic of the benches
 without a simulator, in well under a second. Its cases are listed below.
 
@@ -439,6 +589,8 @@ without a simulator, in well under a second. Its cases are listed below.
 | start_sections, start_section_found, start_section_missing, start_no_file | sections of the start library, a missing section and a missing library (no section, a note) |
 | start_twice, start_nested, start_no_endl, start_outside, start_garbled_value, start_stray_endl | refused start libraries |
 | raw_kept, raw_value, raw_count, raw_value_text, raw_no_cell, raw_missing, start_lines | nodes kept from an ascii raw file of one operating point, refused raw files, and the lines of a section |
+| rest_swing_first_larger, rest_swing_last_larger, rest_swing_outside, rest_swing_edges, rest_swing_flat | swing of the `rest` bench over two windows, the larger in either, a bump outside both, rows on the window edges (inside) |
+| rest_swing_nan, rest_swing_short_row, rest_swing_empty_window | refused data |
 
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted
