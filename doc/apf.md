@@ -316,4 +316,5 @@ not built yet.
 | release:apf:offset_tuning | 0.36 mV of a sample's offset | samples run at the corner's VC (section 6) |
 | release:apf:ci_budget | 150 core-minutes | the cost of a mismatch sample (section 4) |
 | release:apf:startup | XP swings 2.1 Vpp to 2.8 Vpp until RG is up | review case G5, no start-up bench of the filters yet |
+| release:apf:stability | rest_mv above 1 mV in 38 of the 88 runs of the rest bench, up to 1889 mV | the rest rows stay stretch until they hold at every corner (All-pass filter benches, section 5) |
 | release:rmres:servo_offset | 22.5 mV to 24.2 mV at 3 sigma on the reviewed servo | review case G4 |
