@@ -4,8 +4,9 @@ fdccii voltage gains from Y1 to Xp and from Y4 to Xn over frequency
 * ----------------------------------------------------------------------------
 
 * The operating point ends in gmin stepping at every corner, and the first
-* Newton pass costs 5 to 7 times as long at -25 C for the same result.
-.option noopiter
+* Newton pass costs 5 to 7 times as long at -25 C for the same result. A
+* 1 Tohm shunt on every node lets gmin stepping converge at ss_cold.
+.option noopiter klu rshunt=1e12
 
 * device under test
 Xdut Y1 REF REF Y4 XP XN ZP IBIAS VSS VDD VSS fdccii
@@ -27,8 +28,8 @@ Cxn   XN    REF   0.5p
 Vzp   ZP    REF   0
 
 * The cold corners can hang in gmin stepping without these.
-.nodeset v(xdut.gp)=2.04 v(xdut.gn)=0.95 v(xdut.lp)=2.05 v(xdut.gq)=2.8 v(xdut.lq)=2.32
-.nodeset v(xdut.pb)=2.1 v(xdut.nb)=0.92 v(xdut.tpa)=0.6 v(xdut.tpb)=0.6 v(xdut.tna)=0.6 v(xdut.tnb)=0.6
+.nodeset v(xdut.gp)=2.75 v(xdut.lp)=2.76 v(xdut.vpl)=2.3 v(xdut.vpx)=2.4 v(xdut.hp)=2.05 v(xdut.vcp)=1.85 v(xdut.ns)=1.28 v(xdut.gq)=2.8 v(xdut.lq)=2.32
+.nodeset v(xdut.pb)=2.1 v(xdut.tpa)=0.6 v(xdut.tpb)=0.6 v(xdut.tna)=0.6 v(xdut.tnb)=0.6
 .nodeset v(y1)=1.65 v(y4)=1.65 v(xp)=1.65 v(xn)=1.65 v(zp)=1.65
 
 * Each pole is the first frequency where |beta| is 3 dB under its 1 MHz

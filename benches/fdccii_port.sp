@@ -4,8 +4,9 @@ fdccii impedance of the Xp and Xn ports at f0
 * ----------------------------------------------------------------------------
 
 * The operating point ends in gmin stepping at every corner, and the first
-* Newton pass costs 5 to 7 times as long at -25 C for the same result.
-.option noopiter
+* Newton pass costs 5 to 7 times as long at -25 C for the same result. A
+* 1 Tohm shunt on every node lets gmin stepping converge at ss_cold.
+.option noopiter klu rshunt=1e12
 
 * device under test
 Xdut REF REF REF REF XP XN ZP IBIAS VSS VDD VSS fdccii
@@ -26,17 +27,18 @@ Vzp   ZP    REF   0
 Ixp   0     XP    dc 0 ac 1
 Ixn   0     XN    dc 0 ac 0
 
-* The lead that the filters carry across R_M, four cap_cmim units, driven
+* The lead that the filters carry across R_M, five cap_cmim units, driven
 * alone so that its capacitance can be read at f0
 Vlead LEAD  0     dc 0 ac 1
 XC1   LEAD  0     cap_cmim w=9.08u l=9.08u
 XC2   LEAD  0     cap_cmim w=9.08u l=9.08u
 XC3   LEAD  0     cap_cmim w=9.08u l=9.08u
 XC4   LEAD  0     cap_cmim w=9.08u l=9.08u
+XC5   LEAD  0     cap_cmim w=9.08u l=9.08u
 
 * The cold corners can hang in gmin stepping without these.
-.nodeset v(xdut.gp)=2.04 v(xdut.gn)=0.95 v(xdut.lp)=2.05 v(xdut.gq)=2.8 v(xdut.lq)=2.32
-.nodeset v(xdut.pb)=2.1 v(xdut.nb)=0.92 v(xdut.tpa)=0.6 v(xdut.tpb)=0.6 v(xdut.tna)=0.6 v(xdut.tnb)=0.6
+.nodeset v(xdut.gp)=2.75 v(xdut.lp)=2.76 v(xdut.vpl)=2.3 v(xdut.vpx)=2.4 v(xdut.hp)=2.05 v(xdut.vcp)=1.85 v(xdut.ns)=1.28 v(xdut.gq)=2.8 v(xdut.lq)=2.32
+.nodeset v(xdut.pb)=2.1 v(xdut.tpa)=0.6 v(xdut.tpb)=0.6 v(xdut.tna)=0.6 v(xdut.tnb)=0.6
 .nodeset v(xp)=1.65 v(xn)=1.65 v(zp)=1.65
 
 * Z = 1/(1/v - 1/Rload - jwCload) takes the bench's own load off each

@@ -4,8 +4,9 @@ fdccii power-up in the filter-I connection
 * ----------------------------------------------------------------------------
 
 * The operating point ends in gmin stepping at every corner, and the first
-* Newton pass costs 5 to 7 times as long at -25 C for the same result.
-.option noopiter
+* Newton pass costs 5 to 7 times as long at -25 C for the same result. A
+* 1 Tohm shunt on every node lets gmin stepping converge at ss_cold.
+.option noopiter klu rshunt=1e12
 
 * device under test
 Xdut REF REF REF ZP XP XN ZP IBIAS VSS VDD VSS fdccii

@@ -45,7 +45,7 @@ derive cap_removed           1 '/^XCccq_2 /d'
 
 # One gate on another net
 derive gate_moved_single     1 '/^XMtpa_1_1 /s/ NT / VBN /'
-derive gate_moved_series     1 '/^XMypa_a_3_2 /s/ Y1 / Y2 /'
+derive gate_moved_series     1 '/^XMypa_a_3_2 /s/ Y2 / Y1 /'
 
 # Strings sharing an inner node
 derive inner_shared          1 '/^XMypa_a_3_[12] /s/ypa_a_3_1/ypa_a_4_1/'

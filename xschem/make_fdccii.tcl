@@ -18,36 +18,42 @@ set table {
     bdio   {bmir branch 0 (diode)}       n        4      2       IBIAS  IBIAS  VSS
     bpb    {bmir branch 1}               n        4      2       PB     IBIAS  VSS
     pbd    {pmir branch 0 (diode)}       p        4      2       PB     PB     VDD
-    topp   {pmir branch 1}               p        4      4       GP     PB     VDD
-    pvbn   {pmir branch 2}               p        4      4       VBN    PB     VDD
-    pnb    {pmir branch 3}               p        4      2       NB     PB     VDD
-    pnt    {pmir branch 4}               p        4      2       NT     PB     VDD
+    phs    {pmir branch 1}               p        4      8       HP     PB     VDD
+    phz    {pmir branch 2}               p        4      8       ZP     PB     VDD
+    pnt    {pmir branch 3}               p        4      2       NT     PB     VDD
+    pns    {pmir branch 4}               p        4      3       NS     PB     VDD
     pibs   {pmir branch 5}               p        4      1       IBS    PB     VDD
-    nbd    {nmir branch 0 (diode)}       n        4      2       NB     NB     VSS
-    botp   {nmir branch 1}               n        4      4       GN     NB     VSS
+    pcd    {pmir branch 6}               p        4      1       VCP    PB     VDD
+    ncd1   {ncd row 0 (diode)}           n        1      1       VCM    VCM    VSS
+    ncd2   {ncd row 1 (diode)}           n        1      1       VCP    VCP    VCM
     ntd    {ntm branch 0 (diode)}        n        1      2       NT     NT     VSS
-    tvbp   {ntm branch 1}                n        1      4       VBP    NT     VSS
-    txn    {ntm branch 2}                n        1      14      XN     NT     VSS
+    txn    {ntm branch 1}                n        1      14      XN     NT     VSS
+    tcm    {ntm branch 2}                n        1      2       TCM    NT     VSS
+    tbl    {ntm branch 3}                n        1      4       TBL    NT     VSS
     tpa    {tailp branch 0}              n        1      8       TPA    NT     VSS
     tpb    {tailp branch 1}              n        1      8       TPB    NT     VSS
     tna    {tailn branch 0}              n        1      8       TNA    NT     VSS
     tnb    {tailn branch 1}              n        1      8       TNB    NT     VSS
-    ypa_a  {ypa device A}                n        3      8       GP     Y1     TPA
-    ypa_b  {ypa device B}                n        3      8       LP     Y2     TPA
-    ypb_a  {ypb device A}                n        3      8       GP     Y3     TPB
-    ypb_b  {ypb device B}                n        3      8       LP     XP     TPB
-    lpd    {lpm branch 0 (diode)}        p        3      4       LP     LP     VDD
-    lpo    {lpm branch 1}                p        3      4       GP     LP     VDD
-    outp   {zpp branch 0}                p        3      2       XP     GP     VDD
-    cpyp   {zpp branch 1}                p        3      2       ZP     GP     VDD
-    outn   {zpn branch 0}                n        3      2       XP     GN     VSS
-    cpyn   {zpn branch 1}                n        3      2       ZP     GN     VSS
-    abp    {abp row}                     p        1      2       GN     VBP    GP
-    abn    {abn row}                     n        3      2       GP     VBN    GN
-    rp1    {rp1 row (diode)}             p        3      2       RP1    RP1    VDD
-    rp2    {rp2 row (diode)}             p        1      4       VBP    VBP    RP1
-    rn1    {rn1 row (diode)}             n        3      2       RN1    RN1    VSS
-    rn2    {rn2 row (diode)}             n        3      4       VBN    VBN    RN1
+    tblc   {tblc row}                    n        1      4       VPL    VCP    TBL
+    nsd    {nsm branch 0 (diode)}        n        8      1       NS     NS     VSS
+    nsx    {nsm branch 1}                n        8      8       XP     NS     VSS
+    nsz    {nsm branch 2}                n        8      8       ZP     NS     VSS
+    ypa_a  {ypa device A}                n        3      8       GP     Y2     TPA
+    ypa_b  {ypa device B}                n        3      8       LP     Y1     TPA
+    ypb_a  {ypb device A}                n        3      8       GP     XP     TPB
+    ypb_b  {ypb device B}                n        3      8       LP     Y3     TPB
+    lpd    {lpm branch 0 (diode)}        p        2      4       VPL    VPL    VDD
+    lpa    {lpm branch 1}                p        2      8       GP     VPL    VDD
+    lpb    {lpm branch 2}                p        2      8       LP     VPL    VDD
+    lca    {lcp device A}                n        3      1       VPL    GP     TCM
+    lcb    {lcp device B}                n        3      1       VPX    LP     TCM
+    lcd    {lcm branch 0 (diode)}        p        1      1       VPX    VPX    VDD
+    lce    {lcm branch 1}                p        1      1       VPL    VPX    VDD
+    clp    {clp caparray, 3 cmim units}  cap      -      3       LP     -      VPL
+    cgp    {cgp caparray, 2 cmim units}  cap      -      2       GP     -      VDD
+    mf     {mf row}                      n        1      16      HP     GP     XP
+    ms     {zpm branch 0}                p        2      6       XP     HP     VDD
+    mc     {zpm branch 1}                p        2      6       ZP     HP     VDD
     yna_a  {yna device A}                n        3      8       LQ     Y2     TNA
     yna_b  {yna device B}                n        3      8       GQ     Y1     TNA
     ynb_a  {ynb device A}                n        3      8       LQ     Y4     TNB

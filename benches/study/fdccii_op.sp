@@ -15,8 +15,8 @@ RXP  XP REF 4.7k
 RXN  XN REF 4.7k
 VZP  ZP REF 0
 
-* Class AB loop started near its operating point
-.nodeset v(xd.GP)=2.04 v(xd.GN)=0.95 v(xd.LP)=2.05 v(xd.GQ)=2.8 v(xd.LQ)=2.32
+* Follower loops started near their operating point
+.nodeset v(xd.GP)=2.75 v(xd.LP)=2.76 v(xd.VPL)=2.3 v(xd.VPX)=2.4 v(xd.HP)=2.05 v(xd.VCP)=1.85 v(xd.NS)=1.28 v(xd.GQ)=2.8 v(xd.LQ)=2.32
 
 .control
 set num_threads=1

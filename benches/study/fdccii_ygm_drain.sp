@@ -2,6 +2,7 @@
 * Run with: make schematics study-fdccii_ygm_drain (xschem netlist of fdccii, tt, 27 C)
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
+.temp 27
 .include ../../build/xschem/fdccii.spice
 VDD VDD 0 3.3
 VREF REF 0 1.65
@@ -16,8 +17,8 @@ RP XP REF 4.7k
 RN XN REF 4.7k
 CN XN REF 0.5p
 VZP ZP REF 0
-.nodeset v(xd.GP)=2.04 v(xd.GN)=0.95 v(xd.LP)=2.05 v(xd.GQ)=2.8 v(xd.LQ)=2.32 v(xd.PB)=2.15 v(xd.NB)=0.9 v(xd.NT)=0.75
-.option noopiter
+.nodeset v(xd.GP)=2.75 v(xd.LP)=2.76 v(xd.VPL)=2.3 v(xd.VPX)=2.4 v(xd.HP)=2.05 v(xd.VCP)=1.85 v(xd.NS)=1.28 v(xd.GQ)=2.8 v(xd.LQ)=2.32 v(xd.PB)=2.15 v(xd.NT)=0.75
+.option noopiter klu rshunt=1e12
 .save all @n.xd.xmypb_a_1_3.nsg13_hv_nmos[ids] @n.xd.xmypb_b_1_3.nsg13_hv_nmos[ids]
 .control
 set num_threads=1
