@@ -60,7 +60,7 @@ schematics:
 # Generated sources, committed beside their generators
 # ----------------------------------------------------------------------------
 
-SYMBOLS := cap5p nmir12 ypair4 rmres rmres_r rmres_div rmres_sp rmres_sa rmres_sb rmres_nm rmres_st
+SYMBOLS := cap5p nmir12 ypair4 rmres rmres_r rmres_div rmres_sp rmres_sq rmres_sa rmres_sb rmres_nm rmres_st
 generated:
 	rm -rf build/generated
 	tclsh xschem/make_symbols.tcl -out build/generated/xschem $(SYMBOLS)

@@ -37,8 +37,8 @@ if {![dict exists $netlist subckts $cell]} {
     apf::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
 }
 set ports [dict get $netlist subckts $cell ports]
-if {$ports ne {a b zp rg vc ib vdd vss}} {
-    apf::fail "$cell has ports [join $ports], not A B ZP RG VC IB VDD VSS"
+if {$ports ne {a b zp rg vc ref ib vdd vss}} {
+    apf::fail "$cell has ports [join $ports], not A B ZP RG VC REF IB VDD VSS"
 }
 if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
     set apf::table [file normalize $env(APF_VC_TABLE)]
@@ -68,8 +68,9 @@ set lines [list \
     ".include \"[file normalize $env(SIGNOFF_HEADER)]\"" \
     ".include \"[file normalize $env(SIGNOFF_NETLIST)]\"" \
     "" \
-    "Xdut XN XP ZP RG VC IB VDD 0 $cell" \
+    "Xdut XN XP ZP RG VC REF IB VDD 0 $cell" \
     "Vvdd VDD 0 $vdd" \
+    "Vref REF 0 $ref" \
     "Vvc  VC  0 $vc" \
     "Ib   VDD IB $shift::ib" \
     "Vzp  ZP  0 dc $ref sin($ref $zp_amp $apf::f0 0 0 -45)" \

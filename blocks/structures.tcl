@@ -75,25 +75,28 @@ structure rmres_r    resistor study    ptap {-dev hv_nmos -series [dict get $siz
     {hv_nmos, the triode row of R_M, counts from `kuma::size`}
 structure rmres_div  caparray study    {}   {-units [dict get $size divider] -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}} \
     {the gate divider of R_M, counts from `kuma::size`}
-structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 24 -series 12 -pattern ABAB -dummies 1} \
-    {hv_nmos, 24 fingers a device in strings of twelve in series, ABAB, the gate servo pair of R_M}
+structure rmres_sp   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 32 -series 16 -pattern ABAB -dummies 1} \
+    {hv_nmos, 32 fingers a device in strings of sixteen in series, ABAB, the gate servo pair of R_M}
 structure rmres_sa   mirror   study    ptap {-dev hv_pmos -ratio {16 1} -series 2 -dummies 1} \
     {hv_pmos, {16 1}, two fingers in series, the servo's copy of the VC side to RG}
 structure rmres_sb   mirror   study    ptap {-dev hv_pmos -ratio {16 1} -series 2 -dummies 1} \
     {hv_pmos, {16 1}, two fingers in series, the servo's copy of the RG side to M}
-structure rmres_nm   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1} \
-    {hv_nmos, {1 1}, four fingers in series, the servo's sink from RG}
-structure rmres_st   mirror   study    ptap {-dev hv_nmos -ratio {2 1} -interdigitate -dummies 1} \
-    {hv_nmos, {2 1}, interdigitated, the tail of the gate servo at half of IB}
+structure rmres_sq   pair     study    ptap {-dev hv_nmos -w 3.6 -l 0.72 -nf 10 -series 5 -pattern ABAB -dummies 1} \
+    {hv_nmos, 10 fingers a device in strings of five in series, ABAB, the servo's level pair (B against REF)}
+structure rmres_nm   mirror   study    ptap {-dev hv_nmos -ratio {1 1} -series 8 -interdigitate -dummies 1} \
+    {hv_nmos, {1 1}, eight fingers in series, the servo's sink from RG}
+structure rmres_st   mirror   study    ptap {-dev hv_nmos -ratio {8 5 4} -series 2 -interdigitate -dummies 1} \
+    {hv_nmos, {8 5 4}, two fingers in series, interdigitated, the servo tails at 5/8 and 4/8 of IB}
 structure rmres      stack    xschem   {}   {{
-        {rmres_st  {G IB D1 T}}
+        {rmres_st  {G IB D1 T D2 TL}}
         {rmres_nm  {G M D1 RG}}
+        {rmres_sq  {GA B GB REF S TL}}
         {rmres_sp  {GA VC GB RG S T}}
         {rmres_sa  {G DA D1 RG}}
         {rmres_sb  {G DB D1 M}}
         {rmres_r   {G RG}}
         rmres_div
-    } -pins {A B ZP RG VC IB VDD VSS}} \
+    } -pins {A B ZP RG VC REF IB VDD VSS}} \
     {the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch`}
 
 # ----------------------------------------------------------------------------

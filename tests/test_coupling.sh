@@ -57,7 +57,7 @@ checks() {
     esac
 }
 declare -A extracted
-for check in ypair ypair4 npair_abab ppair ypairs4 rmres_sp zmir smir4 cmir cmir_ring; do
+for check in ypair ypair4 npair_abab ppair ypairs4 rmres_sp rmres_sq zmir smir4 cmir cmir_ring; do
     cell=${check%_ring}
     if [ -z "${extracted[$cell]:-}" ]; then
         extracted[$cell]=ok

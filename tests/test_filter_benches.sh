@@ -160,7 +160,7 @@ fi
 # The conveyor's IBS feeds the servo in place of the ideal source
 cell=$work/cells/servo/apf_inv_ideal.spice
 if grep -qx 'Xcc VIN REF REF ZP XP XN ZP IBIAS IBRM VDD VSS fdccii' $cell && [ "$(count $cell '^Irm')" -eq 0 ] \
-        && grep -qx 'Xrm XN XP ZP RG VC IBRM VDD VSS rmres' $cell \
+        && grep -qx 'Xrm XN XP ZP RG VC REF IBRM VDD VSS rmres' $cell \
         && grep -qx 'Irm VDD IBRM 5u' $work/cells/bias/apf_inv_ideal.spice; then
     pass gen_servo_bias
 else
@@ -168,7 +168,7 @@ else
 fi
 
 start=$work/cells/fdccii/fdccii_start.spice
-if [ -f "$start" ] && [ "$(grep -o 'v(xdut\.[A-Za-z.]*)=[0-9.]*' "$start" | wc -l)" -eq 14 ] \
+if [ -f "$start" ] && [ "$(grep -o 'v(xdut\.[A-Za-z.]*)=[0-9.]*' "$start" | wc -l)" -eq 17 ] \
         && [ ! -f $work/cells/tunable/fdccii_start.spice ]; then
     pass gen_start
 else

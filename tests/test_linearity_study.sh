@@ -44,7 +44,7 @@ else
 fi
 
 net=$work/rmres.spice
-if grep -qx '.subckt rmres A B ZP RG VC IB VDD VSS' "$net"; then
+if grep -qx '.subckt rmres A B ZP RG VC REF IB VDD VSS' "$net"; then
     pass rmres_ports
 else
     miss rmres_ports "$(grep '^.subckt rmres ' "$net")"
@@ -87,14 +87,25 @@ else
     miss rmres_sized "kuma_structs sizes '$sized', gen_rmres writes 7 6 8 4"
 fi
 
-# Servo pair: two strings of twelve a device, gates on VC and RG, drains on DA and DB
+# Servo pair: two strings of sixteen a device, gates on VC and RG, drains on DA and DB
 pair=$(cards "$net" rmres_sp | awk '$2 != $4' | wc -l)
 tops=$(cards "$net" rmres_sp | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
 inst=$(awk '$1 == "Xsp"' "$net")
-if [ "$pair" -eq 48 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T  VSS rmres_sp" ]; then
+if [ "$pair" -eq 64 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T   VSS rmres_sp" ]; then
     pass rmres_servo
 else
     miss rmres_servo "$pair pair fingers, $tops string tops, instance '$inst'"
+fi
+
+# Level pair: two strings of five a device, gates on B and REF, on the same
+# drains, its own tail TL
+pair=$(cards "$net" rmres_sq | awk '$2 != $4' | wc -l)
+tops=$(cards "$net" rmres_sq | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
+inst=$(awk '$1 == "Xsq"' "$net")
+if [ "$pair" -eq 20 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsq  DA  DB  B   REF TL  VSS rmres_sq" ]; then
+    pass rmres_level
+else
+    miss rmres_level "$pair pair fingers, $tops string tops, instance '$inst'"
 fi
 
 # Copies: 32 diode strings of two and 2 output strings in each hv_pmos
@@ -116,28 +127,29 @@ else
     miss rmres_copies "$copies, instances '$nets'"
 fi
 
-# Sink: one string of four a side in each half, the dummies on the diode,
-# where kuma splits it around the output
-diode=$(cards "$net" rmres_nm | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u0[ab]3$/' | wc -l)
+# Sink: one string of eight a side in each half, the dummies on the
+# diode, where kuma splits it around the output
+diode=$(cards "$net" rmres_nm | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u0[ab]7$/' | wc -l)
 output=$(cards "$net" rmres_nm | awk '$2 == "D1" && $3 == "G"' | wc -l)
 dummies=$(cards "$net" rmres_nm | awk '$2 == "G" && $3 == "G" && $4 == "G"' | wc -l)
 fingers=$(cards "$net" rmres_nm | wc -l)
-if [ "$diode" -eq 2 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 18 ]; then
+if [ "$diode" -eq 2 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 34 ]; then
     pass rmres_sink
 else
     miss rmres_sink "$diode diode and $output output strings, $dummies dummies on G, $fingers fingers"
 fi
 
-# Tail: two diode units on IB and one output unit on T, so T carries half
-# of IB, the dummies on VSS
-diode=$(cards "$net" rmres_st | awk '$2 == "G" && $3 == "G" && $4 == "VSS"' | wc -l)
-output=$(cards "$net" rmres_st | awk '$2 == "D1" && $3 == "G" && $4 == "VSS"' | wc -l)
+# Tails: eight diode units on IB, five output units on T and four on TL,
+# strings of two, the dummies on VSS
+diode=$(cards "$net" rmres_st | awk '$2 == "G" && $3 == "G" && $4 ~ /^G__u/' | wc -l)
+output=$(cards "$net" rmres_st | awk '$2 == "D1" && $3 == "G" && $4 ~ /^D1__u/' | wc -l)
+level=$(cards "$net" rmres_st | awk '$2 == "D2" && $3 == "G" && $4 ~ /^D2__u/' | wc -l)
 dummies=$(cards "$net" rmres_st | awk '$2 == "VSS" && $3 == "VSS" && $4 == "VSS"' | wc -l)
 fingers=$(cards "$net" rmres_st | wc -l)
-if [ "$diode" -eq 4 ] && [ "$output" -eq 2 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 8 ]; then
+if [ "$diode" -eq 16 ] && [ "$output" -eq 10 ] && [ "$level" -eq 8 ] && [ "$dummies" -eq 2 ] && [ "$fingers" -eq 70 ]; then
     pass rmres_tail
 else
-    miss rmres_tail "$diode diode and $output output fingers, $dummies dummies on VSS, $fingers fingers"
+    miss rmres_tail "$diode diode, $output and $level output strings, $dummies dummies on VSS, $fingers fingers"
 fi
 
 # The old servo at its old counts comes out as it was committed
@@ -149,7 +161,8 @@ else
 fi
 
 # Attempt 5, the first linear servo, at its own counts
-tclsh $study/gen_rmres.tcl -out "$work/linear_attempt5.spice" -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1
+tclsh $study/gen_rmres.tcl -out "$work/linear_attempt5.spice" -upper 4 -lower 2 -pairseries 6 -copyratio 8 -tailratio 1 -vctail 1 \
+    -levelseries 0 -sinkseries 4 -tailseries 1
 if cmp -s "$work/linear_attempt5.spice" $cases/linear_attempt5/rmres.spice; then
     pass rmres_linear_attempt5
 else
@@ -157,7 +170,8 @@ else
 fi
 
 for refused in "dc -dc foo" "upper -upper 0" "dummies -dummies x" "unknown -size 3" \
-    "pairseries -pairseries 0" "copyratio -copyratio 16x" "tailratio -tailratio 0"; do
+    "pairseries -pairseries 0" "copyratio -copyratio 16x" "tailratio -tailratio 0" \
+    "levelseries -levelseries -1" "tailseries -tailseries 0"; do
     set -- $refused
     if tclsh $study/gen_rmres.tcl -out "$work/refused.spice" "$2" "$3" 2> /dev/null; then
         miss "rmres_refused_$1" "accepted $2 $3"

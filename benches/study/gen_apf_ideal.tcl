@@ -246,7 +246,7 @@ proc cell_text {filter options} {
             if {${-conveyor} eq "ideal"} {
                 lappend others "Irm VDD IBRM ${-ib}"
             }
-            lappend lines {*}$others "Xrm XN XP ZP RG VC IBRM VDD VSS rmres" \
+            lappend lines {*}$others "Xrm XN XP ZP RG VC REF IBRM VDD VSS rmres" \
                 "Xcap ZP RG VSS ${cell}_cap" .ends
         } elseif {${-rmres} eq "pseudo"} {
             lappend lines {*}$others "Xrm XN XP ZP RG VC VSS rmres" "Xcap ZP RG VSS ${cell}_cap" .ends
@@ -311,15 +311,17 @@ proc start_text {} {
     set rule "* [string repeat - 76]"
     set lines [list $rule "* fdccii_start.spice  Conveyor start values, written by gen_apf_ideal.tcl" $rule ""]
     set values {
-        GP  2.04  GN  0.95  LP  2.05  GQ  2.8   LQ  2.32  PB  2.1
-        NB  0.92  TPA 0.6   TPB 0.6   TNA 0.6   TNB 0.6
+        GP  2.75  LP  2.76  VPL 2.3   VPX 2.4   HP  2.05  VCP 1.85
+        NS  1.28  GQ  2.8   LQ  2.32  PB  2.1   TPA 0.6   TPB 0.6
+        TNA 0.6   TNB 0.6
     }
     set cards {}
     foreach {net value} $values {
         lappend cards "v(xdut.xcc.$net)=$value"
     }
-    lappend lines ".nodeset [join [lrange $cards 0 5]]" ".nodeset [join [lrange $cards 6 end]]"
-    lappend lines ".nodeset v(xdut.XP)=1.65 v(xdut.XN)=1.65 v(xdut.ZP)=1.65" ".option klu"
+    lappend lines ".nodeset [join [lrange $cards 0 5]]" ".nodeset [join [lrange $cards 6 11]]" \
+        ".nodeset [join [lrange $cards 12 end]]"
+    lappend lines ".nodeset v(xdut.XP)=1.65 v(xdut.XN)=1.65 v(xdut.ZP)=1.65" ".option klu rshunt=1e12"
     return [join $lines \n]\n
 }
 

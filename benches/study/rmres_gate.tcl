@@ -3,7 +3,7 @@
 # rmres_gate.tcl  DC path of the rmres gate against the divider
 # ----------------------------------------------------------------------------
 # Usage: tclsh benches/study/rmres_gate.tcl CORNER VC FILE [IB] [SWING]
-# FILE holds .subckt rmres with ports A B ZP RG VC [IB VDD] VSS. SWING is
+# FILE holds .subckt rmres with ports A B ZP RG VC [REF] [IB VDD] VSS. SWING is
 # 80 mV by default, the gate swing at f0 for 200 mVpp. RUN_DIR sets the
 # run folder.
 
@@ -56,8 +56,11 @@ if {$ports eq {A B ZP RG VC VSS}} {
 } elseif {$ports eq {A B ZP RG VC IB VDD VSS}} {
     set instances [list "Xrm REF REF REF RG VC IB VDD 0 rmres" "Xfree REF REF REF FREE VC IBFREE VDD 0 rmres"]
     set bias [list "Ib VDD IB $ib" "Ibfree VDD IBFREE $ib"]
+} elseif {$ports eq {A B ZP RG VC REF IB VDD VSS}} {
+    set instances [list "Xrm REF REF REF RG VC REF IB VDD 0 rmres" "Xfree REF REF REF FREE VC REF IBFREE VDD 0 rmres"]
+    set bias [list "Ib VDD IB $ib" "Ibfree VDD IBFREE $ib"]
 } else {
-    fail "rmres has ports [join $ports], not A B ZP RG VC \[IB VDD\] VSS"
+    fail "rmres has ports [join $ports], not A B ZP RG VC \[REF\] \[IB VDD\] VSS"
 }
 
 # ----------------------------------------------------------------------------

@@ -597,7 +597,74 @@ the figures above.
 - Filter II, whose `thd` figures are printed by its sign-off run at every
   corner but were not swept in k.
 
-## 11. Conclusion
+## 11. Level tracking of the gate servo
+
+The servo of section 8 holds the DC of RG at VC, while the channel of R_M
+sits at the input's low-frequency level. In a filter held at DC with its
+input at REF + d, both ends of R_M sit at REF + d and ZP at REF + 2 d, and
+the divider bootstraps the gate only above the servo's corner. In that
+state at ff_cold R_M rose from 4.19 kohm at REF to 12.4 kohm at REF +
+100 mV, the XP loop of the first conveyor lost its margin there, and both
+filters oscillated under ordinary inputs.
+
+A second pair on the same drains DA and DB, the level pair `rmres_sq`,
+compares A with REF. At DC the servo then sets RG = VC + (gm2/gm1)(V(A) -
+REF), and R_M keeps its value when gm2/gm1 is near 1.16, the k of the
+divider. A takes the resistor's level on XN, which at DC equals the common
+mode V(ZP)/2, and it swings half as far as ZP, so the level pair can run
+at about the VC pair's inversion and the two pairs compress alike. The
+candidates below were run as a DC study of the cell alone with the filter's
+DC state (A and B at REF + d +/- 1 mV, ZP at REF + 2 d) at seven corners.
+The table gives the largest change of R_M over d = +/-100 mV against R_M
+at REF.
+
+| candidate | largest change of R_M |
+|---|---|
+| servo of section 8 | +205 % (fs_cold) |
+| level pair on ZP, one string of 20, equal tails | +13.7 % |
+| level pair on A, two strings of 8, equal tails, sink strings of 4 | +11.5 % |
+| level pair on A, two strings of 6, equal tails, sink strings of 12 | +4.6 % |
+| level pair on A, two strings of 4, tails 5 to 4, VC pair strings of 12 | +7.1 % |
+| level pair on A, two strings of 5, tails 5 to 4, VC pair strings of 16 (design) | +3.2 % |
+
+The sink `rmres_nm` sets most of the servo's systematic offset, because
+its diode M sits near 0.6 V while its output at RG sits near 2.8 V.
+Strings of four left the VC pair 26 mV off centre, which bent the DC follow
+on the positive side. Strings of eight halve that. With equal tails a level
+pair fully steered by A far below REF asks for more current than the VC
+pair can return, and RG then runs to VSS in some mismatch samples (review
+case L1), so the VC pair's tail is kept a quarter above the level pair's.
+
+The devices of the servo as built are listed below, in the terms of
+section 7.1.
+
+| instance | structure | device | content | dummies | nets |
+|---|---|---|---|---|---|
+| Xsp | rmres_sp | hv_nmos | pair, 2 strings of 16 a device, ABAB (64 fingers) | 2, on S | DA DB VC RG T VSS |
+| Xsq | rmres_sq | hv_nmos | pair, 2 strings of 5 a device, ABAB (20 fingers) | 2, on S | DA DB A REF TL VSS |
+| Xnm | rmres_nm | hv_nmos | mirror {1 1}, 2 strings of 8 a side, interdigitated, diode on M, output on RG (32 fingers) | 2, on M | M RG VSS |
+| Xst | rmres_st | hv_nmos | mirror {8 5 4} in strings of 2, diode on IB, 3.125 uA on T and 2.5 uA on TL | 2, on VSS | IB T TL VSS |
+
+The rows Xr, Xdiv, Xpa and Xpb are those of section 8. The level bench of
+the filters (All-pass filter benches, section 10) drives the cell in the
+same DC state at every corner. The figures below were printed by it on
+`netlist/rmres.spice` at the table's VC.
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| r_high_pct (%) | 1.37 | 3.23 | 0.14 | 3.30 | 0.40 | 3.20 | -0.02 | 3.27 | 0.26 | 3.22 | 0.06 |
+| r_low_pct (%) | 1.78 | 1.37 | 1.74 | 0.98 | 1.42 | 1.79 | 2.03 | 1.20 | 1.59 | 1.54 | 1.87 |
+| r_level_pct (%) | 2.33 | 3.23 | 1.74 | 3.30 | 1.42 | 3.37 | 2.03 | 3.27 | 1.59 | 3.22 | 1.87 |
+| rg_slope | 1.177 | 1.155 | 1.199 | 1.157 | 1.200 | 1.153 | 1.196 | 1.156 | 1.200 | 1.154 | 1.198 |
+
+Over 40 mismatch samples of the cell alone (A, B and ZP at REF, VC at the
+table's value) RG - VC has a mean of -18.9 mV, -20.9 mV and -17.9 mV and a
+sigma of 9.6 mV, 9.2 mV and 9.9 mV at tt, ss_hot and ff_cold, against a
+sigma of 6.6 mV for the servo of section 8 (review case L2). With A held
+at 0.3 V, RG stays 162 mV to 274 mV below VC in every one of 40 samples at
+tt and 40 at ff_cold.
+
+## 12. Conclusion
 
 The resistor circuit is `rmres` of `netlist/rmres.spice`. Attempt 3 (5 x 2
 row, divider 6 over 4, servo at 50 nA) meets -40 dB at the four study
@@ -618,8 +685,8 @@ The unit counts are listed below.
 |---|---|
 | R_M | 7 fingers in series by 6 units (84 hv_nmos fingers), one dummy at each end, both on A (XN) |
 | divider | 8 cmim units from ZP to RG, 4 from RG to VSS, k = 1.201 by the sizing |
-| DC path | linear servo of section 8 |
-| bias | IB = 5 uA, 2.5 uA in the servo's tail |
+| DC path | linear servo of section 8 with the level pair of section 11 |
+| bias | IB = 5 uA, 3.125 uA in the VC pair's tail and 2.5 uA in the level pair's |
 
 The structures drawn for `rmres` are listed below, with the nets of each
 instance in the order of its ports. The row and divider counts come from
@@ -629,11 +696,12 @@ the `kuma::size` call of `blocks/kuma_structs.tcl`.
 |---|---|---|---|
 | Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 7 -units 6 -dummies 1` | A B RG VSS |
 | Xdiv | rmres_div | `kuma::caparray rmres_div -units {8 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
-| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 24 -series 12 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
+| Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 32 -series 16 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
+| Xsq | rmres_sq | `kuma::pair rmres_sq -dev hv_nmos -w 3.6 -l 0.72 -nf 10 -series 5 -pattern ABAB -dummies 1` | DA DB A REF TL VSS |
 | Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DA RG VDD VSS |
 | Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DB M VDD VSS |
-| Xnm | rmres_nm | `kuma::mirror rmres_nm -dev hv_nmos -ratio {1 1} -series 4 -interdigitate -dummies 1` | M RG VSS |
-| Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {2 1} -interdigitate -dummies 1` | IB T VSS |
+| Xnm | rmres_nm | `kuma::mirror rmres_nm -dev hv_nmos -ratio {1 1} -series 8 -interdigitate -dummies 1` | M RG VSS |
+| Xst | rmres_st | `kuma::mirror rmres_st -dev hv_nmos -ratio {8 5 4} -series 2 -interdigitate -dummies 1` | IB T TL VSS |
 
 Each row sits in its own ptap ring (`kuma::guard`). The divider array is 3
 by 4 units inside a ring of dummy units, 18 dummies in all.
@@ -648,8 +716,9 @@ The areas below were printed by `signoff run signoff/kuma.toml`.
 |---|---|---|
 | rmres_r | 1247 | 86 hv_nmos |
 | rmres_div | 4352 | 30 cmim |
-| rmres_sp | 749 | 50 hv_nmos |
+| rmres_sp | 968 | 66 hv_nmos |
+| rmres_sq | 359 | 22 hv_nmos |
 | rmres_sa, rmres_sb | 1069 each | 70 hv_pmos each |
-| rmres_nm | 303 | 18 hv_nmos |
-| rmres_st | 166 | 8 hv_nmos |
-| rmres | 16982 | 162 hv_nmos, 140 hv_pmos, 30 cmim |
+| rmres_nm | 526 | 34 hv_nmos |
+| rmres_st | 1024 | 70 hv_nmos |
+| rmres | 18883 | 278 hv_nmos, 140 hv_pmos, 30 cmim |
