@@ -196,12 +196,12 @@ bias). The plan was changed where the last column says so.
    * - F1
      - With R_M above about 8 kohm the XP loop has no phase margin (PM 11 deg to 29 deg at 4995 ohm, -18 deg to -27 deg at 20 kohm, -36 deg to -40 deg at 1 Mohm, all 11 corners). A 10 mV step with R_M at 100 kohm or 1 Mohm makes XP oscillate at 2.3 Vpp to 2.6 Vpp at tt and ss_hot. Every tuning probe at low VC and a power-up before VC is set put the filter in this state.
      - high
-     - No fix yet. A Miller capacitor on XP is copied into ZP, matched capacitors on XP and ZP made the distortion worse, and a larger quiescent current lowered the margin (``doc/fdccii.md``, section 9). The XP loop must be compensated for an open port without drawing compensation current from XP.
-     - open: ``release:fdccii:open_port`` in ``signoff/pending``. The ``fdccii_ring`` bench prints the ring of XP after a step with R_M open at every corner (stretch row ``ring``).
+     - A Miller capacitor on XP is copied into ZP, matched capacitors on XP and ZP made the distortion worse, and a larger quiescent current lowered the margin. The XP port is now a flipped voltage follower with one dominant pole at GP, which keeps 52.4 deg to 57.1 deg of margin with R_M open (section 6).
+     - The ``fdccii_ring`` bench (stretch row ``ring``, 0 mV at tt, ss_hot and ff_cold) and ``make corners-fdccii_loop`` (FDCCII conveyor datasheet, section 6).
    * - F2
      - Filter I with the transistor conveyor and a linear tuned resistor gives -32.6 dB (ss_hot) to -36.2 dB (ff_cold), against -50 dB for the conveyor's share and -40 dB for the filter row. The second harmonic dominates and grows with amplitude.
      - high
-     - No fix yet. The error comes from the XP follower's loop gain of about eight at f0. Two further attempts are recorded in ``doc/fdccii.md``, section 9.
+     - The error came from the XP follower's loop gain of about eight at f0. The flipped voltage follower (section 6) raises the filter with a linear resistor to the figures of the FDCCII conveyor datasheet, section 8, still short of -50 dB.
      - The THD runs of ``doc/fdccii.md``, section 8, at 11 corners. Open: ``release:fdccii:thd`` and the ``thd`` rows of the filters.
    * - F3
      - With an ideal resistor |H| at 20 MHz reaches 1.05 dB (filter I) and 1.11 dB (filter II) at ss_hot, and filter II passes 1 dB at fs_hot, tt_hot and sf_hot. The port inductance grows from cold to hot, and one fixed lead cannot cover both ends.
@@ -286,7 +286,7 @@ findings, and the last column names what covers each.
    * - G5
      - With VDD ramped from 0 V to 3.3 V in 1 us at ss_cold the filter transient stops at 0.5 us to 0.8 us at the conveyor bench's step (timestep too small). With a 0.2 ns step it runs, XP oscillates at 2.1 Vpp to 2.8 Vpp while RG climbs (R_M open, case F1), and the output settles by 8 us within 0.57 mV.
      - medium
-     - No fix yet, tied to F1.
+     - The XP loop now keeps its margin with R_M open (case F1), which was the cause of the oscillation. The ramp of this case has not been run again, and a start-up bench of the filters is not written yet.
      - open: ``release:apf:startup`` in ``signoff/pending``.
    * - G6
      - f0_rc_error_pct is -10.03 % at ss_hot with cap_wcs (-9.06 % with cap_typ). The divider's load at ZP measures 228 fF to 249 fF against its series value of 167 fF, so the bench's C is about 1.2 % low.
@@ -310,3 +310,121 @@ The reader checked and found sound the servo loop (first order, no peaking,
 every servo node at VC = 3.3 V at ss_hot, the tuning range with cap_wcs,
 the DC path against the divider, and the IBS branch. Extraction, filter II,
 start-up at other corners, the fault runs and area were not checked.
+
+6. Review of the repair of the oscillating filters
+==================================================
+
+Both filters rang at 45 MHz to 55 MHz at their tuned VC after large inputs
+below f0, because R_M followed the input's level and the XP loop then lost
+its margin. The repair plan (a flipped voltage follower at XP, a lead
+chosen with the new loop, and a gate servo whose DC follows the resistor's
+level) was given, with the requirements and the architecture, to a reader
+who had no part in it. The cases below are the findings, and the last
+column names what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The plan gave no saturation margin for the devices between GP and the rails. With the follower's gate near VDD, the XP load and the follower can leave saturation at the slow hot corners with XP 100 mV above REF.
+     - high
+     - A margin of at least 100 mV for the XP load at every corner with XP 100 mV above REF. The load's diode side is held at the level of GP by the level loop (``lca``, ``lcb``), so the load keeps 0.129 V or more at ss_hot. The follower ``mf`` keeps 0.092 V and the XN load output ``lqo`` 0.048 V there.
+     - ``make corners-fdccii_headroom`` (FDCCII conveyor datasheet, section 4). Open: ``release:fdccii:lqo_headroom`` for ``lqo``.
+   * - T2
+     - The offset budget counted the shunt and copy but not their sinks, which the plan fed from separate diodes, and the systematic offset of the load was not bounded.
+     - medium
+     - Both sinks ``nsx`` and ``nsz`` take their gate from one diode ``nsd``, and the systematic offset is held under 1 mV. It measures 0.15 mV to 0.44 mV at the 11 corners. The 40-sample figure is 11.70 mV to 13.38 mV at 3 sigma, against the 10 mV target.
+     - The stretch row ``fdccii_offset`` and the nominal ``offset_mv`` of ``fdccii_dc``. Open: ``release:fdccii:offset``.
+   * - T3
+     - The copy's output resistance was not checked against the R_Zp target of 500 kohm, and strings of two in the copy give less.
+     - medium
+     - None. The copy's strings stay short for the alpha pole. R_Zp is 404 kohm (ff_cold) to 481 kohm (ss_hot).
+     - The stretch row ``rzp``. Open: ``release:fdccii:rzp``.
+   * - T4
+     - The plan named no phase margin for the XP loop, and the lead of five units was sized for the old port, whose inductance the new follower removes.
+     - high
+     - The XP loop is opened at the gate of ``mf`` in filter I, and its margin is printed with R_M tuned and with R_M open. With the lead chosen again for the new loop (five units, All-pass filters apf_inv and apf_ninv, section 3.3) it keeps 50.8 deg to 54.6 deg tuned and 52.4 deg to 57.1 deg open.
+     - ``make corners-fdccii_loop`` (FDCCII conveyor datasheet, section 6), the ``ring`` row of ``fdccii_ring`` (0 mV at tt, ss_hot and ff_cold) and the ``gain_high`` and ``gain_low`` rows.
+   * - T5
+     - A level pair that compares ZP with REF must give 0.58 of pair 1's gm over the full 200 mV swing of ZP. With one long string a device and tails at 0.6 V and 1.8 V, gm2/gm1 read 0.51 to 0.53 and fell further at +/-200 mV, and R_M still rose 23.9 % at ff_cold with the input held 100 mV high.
+     - high
+     - The level pair compares A (XN, the resistor's own level at DC) with REF, so it sees half the swing at a gm ratio of about 1.17. Both tails come from one mirror in strings of two, and the strings of the sink ``rmres_nm`` grow from four to eight fingers, which lowers the servo's systematic offset that had bent the DC follow on the positive side. With the tails of case L1 (section 7) the pairs are strings of 16 (VC pair) and 5 (level pair).
+     - The ``rmres_level`` bench (stretch row ``rm_level``): R_M moves by -0.02 % to +3.37 % over +/-100 mV at the 11 corners on the schematic. ``rmres_level`` of ``tests/test_linearity_study.sh`` checks the cards.
+   * - T6
+     - The second pair adds current in the 16:1 copies and its own mismatch at RG, so the servo's offset budget of 12 mV at 3 sigma is broken further.
+     - medium
+     - None. The offset moves R_M, which the tuning takes up, and VC keeps its range (section 3.1 of the filter datasheet). 40 samples of RG - VC give a mean of -17.9 mV to -20.9 mV and a sigma of 9.2 mV to 9.9 mV at tt, ss_hot and ff_cold.
+     - Open: ``release:rmres:servo_offset``.
+   * - T7
+     - A square-wave window that starts right after an edge judges the filter's own settling as ringing.
+     - medium
+     - The windows of the square wave start 300 ns after each edge, past the 250 ns that a tuned filter needs.
+     - The cases ``window_inside_square`` and ``window_outside_square`` of ``tests/test_rest_bench.sh`` (ripple from 20 ns to 220 ns after an edge is left out, ripple later in the half period is read).
+   * - T8
+     - Filter I bursts on the positive half of the 100 kHz sine and filter II on the negative half, so a window shorter than one period can miss one filter's fault.
+     - high
+     - The sine window spans 1 us to 10 us, a whole period.
+     - The case ``window_late_half_sine`` of ``tests/test_rest_bench.sh`` (ripple from 6.5 us to 9.5 us, in the second half period, is read).
+   * - T9
+     - Four rest runs at 11 corners for each filter cost about 190 core-minutes, more than the rest of CI.
+     - medium
+     - The runs take the table's VC without a search, the held inputs run at every corner and the sine and square wave at tt, ss_hot and ff_cold, and one run of all 11 corners is recorded outside CI (All-pass filter benches, section 5).
+     - The wall time of each ``signoff run`` printed by CI. Open: ``release:apf:ci_budget``.
+   * - T10
+     - A level pair wired with its inputs swapped doubles R_M's motion with the level and nothing in the plan would show it.
+     - medium
+     - The level bench prints R_M's change and the gate's DC follow (rg_slope about 1.17).
+     - The stretch row ``rm_level`` and ``rmres_level`` of ``tests/test_linearity_study.sh``, which checks the level pair's card.
+
+7. Review of the level servo
+============================
+
+The gate servo with its level pair, as first built (level pair of two
+strings of six a device, equal tails of 2.5 uA, sink strings of twelve),
+was given with the filter schematics, the requirements and the
+architecture to a second reader who had no part in it. The reader ran the
+cell alone and in filter I, with the old servo beside it as a control. The
+cases below are the findings, and the last column names what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - With A more than about 200 mV below REF the level pair, fully steered, asks for more than the VC pair's equal tail can return. In 8 of 40 samples at tt and 5 of 18 at ff_cold RG then has no balance and runs to VSS, which turns R_M off. A power-up of filter I at tt (one mismatch sample) left VOUT 132 mV below REF until 75 us, and the filter's operating point at that sample did not converge.
+     - high
+     - The tails come from ``rmres_st`` {8 5 4}: 3.125 uA for the VC pair and 2.5 uA for the level pair, so that no tail mismatch can invert them. The VC pair grows to strings of 16 and the level pair falls to strings of 5, which keeps the DC follow (case T5).
+     - The operating point of ``rmres`` with A at 0.3 V in 40 mismatch samples at tt and 40 at ff_cold: RG stays 162 mV to 274 mV below VC in every sample. Open: ``release:apf:startup`` (no start-up bench of the filters).
+   * - L2
+     - The level pair adds its own offset at RG. 40 samples give a sigma of RG - VC of 9.4 mV to 9.8 mV against 6.6 mV for the old servo, and mean - 3 sigma reaches -45.5 mV against the 12 mV budget.
+     - medium
+     - None. The offset moves R_M, which the tuning takes up. With the tails of L1 the mean is -17.9 mV to -20.9 mV and the sigma 9.2 mV to 9.9 mV at tt, ss_hot and ff_cold.
+     - Open: ``release:rmres:servo_offset``.
+   * - L3
+     - The ``thd`` bench prints k as 2 abs(v(RG)/v(ZP)) at f0. The level pair feeds a little of v(A) into RG at f0, so that reading falls from 1.108 to 1.099 at ff_cold on the schematic, below the window of 1.14 +/- 0.04, while k against the resistor's common mode (v(XP) + v(XN))/2 is 1.141.
+     - medium
+     - None yet. The window and the bench's reading must be brought to one definition of k.
+     - Open: ``release:rmres:k_extracted``.
+
+On the servo as first built, the reader found sound the level pair's
+polarity (dRG/dV(A) = 1.170 to 1.189), R_M over +/-100 mV (-0.8 % to +3.9 %
+at 11 corners, against -46 % to +214 % for the old servo), the headroom of
+both tails and of DA and DB, the rectification under 200 mVpp at f0 (-0.47
+mV at ff_cold), the magnitude of H at ff_cold (-0.19 dB to +0.14 dB), the
+phase of k from 10 kHz to 15 MHz (within 2.5 deg, against 44 deg at 80 kHz
+for the old servo), the 1 MHz square wave and the held inputs at ff_cold (no
+ringing), and a nominal power-up at tt (VOUT within 1 mV of REF at 25 us).
+Corners other than tt and ff_cold in transient, filter II, the 100 kHz sine,
+extracted netlists, the servo loop's small-signal margin and the share of
+mismatch samples that start slowly were not checked.

@@ -155,6 +155,10 @@ rest window_first_period_square square apf_inv "xp_pp=$(planted 1.1)" ripple_on=
 quiet window_first_period_square
 rest window_outside_sine sine apf_ninv "vout_pp=$(planted 1.1)" ripple_on=0.1u ripple_off=0.9u
 quiet window_outside_sine
+rest window_late_half_sine sine apf_inv "vout_pp=$(planted 1.1)" ripple_on=6.5u ripple_off=9.5u
+if expect window_late_half_sine rest_mv 1.1; then
+    pass window_late_half_sine
+fi
 
 # ----------------------------------------------------------------------------
 # Inputs that must fail

@@ -17,7 +17,7 @@ set filters {
 # conveyor's XN is the cell's VOUT, and Y1 to Y4 are filled per filter.
 set parts {
     fdccii Xcc    0   0 {Y1 - Y2 - Y3 - Y4 - XP XP XN VOUT ZP ZP IBIAS IBIAS IBS IBRM VDD VDD VSS VSS}
-    rmres  Xrm  500   0 {A VOUT B XP ZP ZP RG RG VC VC IB IBRM VDD VDD VSS VSS}
+    rmres  Xrm  500   0 {A VOUT B XP ZP ZP RG RG VC VC REF REF IB IBRM VDD VDD VSS VSS}
     cap5p  Xc   500 300 {TOP ZP VSS VSS}
 }
 

@@ -90,11 +90,12 @@ its own ptap ring.
 | tblock | stack | nmir12, ypair4 and cap5p, checked against `xschem/tblock.sch` |
 | rmres_r | resistor | hv_nmos, the triode row of R_M, counts from `kuma::size` |
 | rmres_div | caparray | the gate divider of R_M, counts from `kuma::size` |
-| rmres_sp | pair | hv_nmos, 24 fingers a device in strings of twelve in series, ABAB, the gate servo pair of R_M |
+| rmres_sp | pair | hv_nmos, 32 fingers a device in strings of sixteen in series, ABAB, the gate servo pair of R_M |
+| rmres_sq | pair | hv_nmos, 10 fingers a device in strings of five in series, ABAB, the servo's level pair (B against REF) |
 | rmres_sa | mirror | hv_pmos, {16 1}, two fingers in series, the servo's copy of the VC side to RG |
 | rmres_sb | mirror | hv_pmos, {16 1}, two fingers in series, the servo's copy of the RG side to M |
-| rmres_nm | mirror | hv_nmos, {1 1}, four fingers in series, the servo's sink from RG |
-| rmres_st | mirror | hv_nmos, {2 1}, interdigitated, the tail of the gate servo at half of IB |
+| rmres_nm | mirror | hv_nmos, {1 1}, eight fingers in series, the servo's sink from RG |
+| rmres_st | mirror | hv_nmos, {8 5 4}, two fingers in series, interdigitated, the servo tails at 5/8 and 4/8 of IB |
 | rmres | stack | the bootstrapped R_M of the filters (`doc/linearity_study.md`), checked against `xschem/rmres.sch` |
 
 ## 5. Blocks
@@ -115,10 +116,12 @@ through `tools/apf_check.tcl`.
 limits of each filter and run the filter benches `ac`, `thd` and `dc`
 (`benches/apf_*.tcl`) at every corner, with 40 mismatch samples at every
 corner for the offset row. Both also run the rest bench
-(`benches/apf_rest.tcl`) with each of its four stimuli at every corner,
-with stretch rows. `signoff/apf_inv.toml` also holds the
-conveyor's benches (`benches/fdccii_*.sp`) and the gate-shift bench of
-`rmres` (`benches/rmres_shift.tcl`), each with stretch rows. Until the
+(`benches/apf_rest.tcl`), with the input held 100 mV above and below REF
+at every corner and the 100 kHz sine and the 1 MHz square wave at tt,
+ss_hot and ff_cold. `signoff/apf_inv.toml` also holds the
+conveyor's benches (`benches/fdccii_*.sp`), the gate-shift bench of
+`rmres` (`benches/rmres_shift.tcl`) and its level bench
+(`benches/rmres_level.tcl`). Until the
 layouts exist, every row is judged on the schematic netlists, and CI runs
 both configurations whole and prints the wall time of each run.
 
@@ -126,8 +129,8 @@ The filter benches start from the committed table of tuned VC
 `benches/apf_vc.tsv` and the start library `benches/apf_start.lib`, both
 written by one command from the netlists that sign-off judges. After a
 change to the filter, the conveyor or `rmres`, they are rewritten as below
-(about 4 minutes on 8 cores), and the nominal `dc` run fails while the
-table is stale.
+(about 4 minutes on 8 cores, and 16 minutes when the start values no longer
+fit the netlists), and the nominal `dc` run fails while the table is stale.
 
     make schematics
     JOBS=8 benches/gen_apf_vc.sh benches/apf_vc.tsv build/xschem/apf_inv.spice build/xschem/apf_ninv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice benches/study/apf_start.spice

@@ -23,8 +23,8 @@ The parts of both filters are listed below, each with the nets on its pins.
 
 | instance | part | structure | pins and nets |
 |---|---|---|---|
-| Xcc | `fdccii` | conveyor of 444 unit fingers and 2 cmim units | Y1 to Y4 as above, XP on XP, XN on VOUT, ZP on ZP, IBIAS on IBIAS, IBS on IBRM, VDD, VSS |
-| Xrm | `rmres` | stack of the triode row of R_M, the gate divider and the gate servo | A on VOUT, B on XP, ZP on ZP, RG on RG, VC on VC, IB on IBRM, VDD, VSS |
+| Xcc | `fdccii` | conveyor of 608 unit fingers and 7 cmim units | Y1 to Y4 as above, XP on XP, XN on VOUT, ZP on ZP, IBIAS on IBIAS, IBS on IBRM, VDD, VSS |
+| Xrm | `rmres` | stack of the triode row of R_M, the gate divider and the gate servo | A on VOUT, B on XP, ZP on ZP, RG on RG, VC on VC, REF on REF, IB on IBRM, VDD, VSS |
 | Xc | `cap5p` | caparray of 40 cmim units in a common centroid, 30 dummies | TOP on ZP, VSS on VSS |
 | XClead1 to XClead5 | kit `cap_cmim`, W = L = 9.08 um | one unit an instance | c0 on XP, c1 on VOUT |
 
@@ -32,10 +32,9 @@ The gate servo of `rmres` takes its 5 uA bias at IB from the conveyor's IBS
 output (net IBRM), so the whole filter runs from the 10 uA at IBIAS. The A
 side of R_M, where the dummy fingers of its row sit, is on XN, because every
 current that XP draws, parasitic ones included, is copied into ZP. The lead
-of five cmim units (0.63 pF) across R_M cancels most of the port inductance
-of the conveyor, which grows from the cold to the hot corners (FDCCII
-conveyor datasheet, section 6). Section 3.3 gives the choice.
-Its bottom plates (c1) are on VOUT for the same reason.
+of five cmim units (0.63 pF) across R_M holds the gain peak of the hot
+corners under 1 dB and lowers the distortion at f0. Section 3.3 gives the
+choice. Its bottom plates (c1) are on VOUT for the same reason.
 
 The cells hold no ideal element. The nets ZP, XP and RG keep their names in
 the netlist, because the `ac` bench finds the fingers of R_M by the gate net
@@ -89,47 +88,48 @@ below.
 
 The gate RG takes the AC of ZP through a divider of 8 cmim units from ZP to
 RG and 4 from RG to VSS, with RG on the top plate of every unit
-(`kuma::caparray -toponly {RG}`). Its DC comes from VC through the gate
-servo, an NMOS pair of two strings of 12 fingers a device at a 2.5 uA tail
-whose drain currents are copied at 1/16 into RG (Resistor linearity study,
-sections 7 and 8). The servo loads RG with 786 kohm to 1132 kohm, 85 to 119
-times the reactance at RG at f0, and RG rests about 16 mV below VC. The
-bootstrap ratio k printed by the `thd` bench and the distortion are given
-in section 8, and the shift of the gate's DC under a full signal in
-section 7.
+(`kuma::caparray -toponly {RG}`). Its DC comes from the gate servo, whose
+two NMOS pairs share the diode loads DA and DB. The VC pair (two strings of
+16 fingers a device, 3.125 uA tail) compares VC with RG, and the level pair
+(two strings of 5, 2.5 uA tail) compares A, the resistor's XN end, with
+REF. The drain currents are copied at 1/16 into RG, so at DC the gate sits
+at VC + 1.15 to 1.20 times (V(A) - REF), and R_M keeps its value when the
+input's level moves instead of following it (Resistor linearity study,
+section 11). Both tails come from one mirror of IB, the VC pair's a quarter
+above the level pair's, so that a level pair fully steered by an input far
+below REF can never pull RG to VSS.
+
+The servo loads RG with 864 kohm (ff_cold) to 1206 kohm (ss_hot), 95 to 129
+times the reactance at RG at f0, settles with 2.4 us to 3.2 us, and RG
+rests 18.5 mV to 21.3 mV below VC at REF, which the tuning takes up. These
+figures were printed by `tclsh benches/study/rmres_gate.tcl CORNER VC
+netlist/rmres.spice 5u` at the table's VC. The bootstrap ratio k printed by
+the `thd` bench and the distortion are given in section 8, the shift of
+the gate's DC under a full signal in section 7, and R_M against the input's
+level in section 7 as well.
 
 ### 3.3 Lead
 
-The lead of cmim units from XP to VOUT was chosen from `ac` runs of filter I
-at every corner with four, five and six units. The table gives the largest
-and the smallest |H| in dB from 100 kHz to 20 MHz. The four-unit column is
-the `signoff run signoff/apf_inv.toml` of the first filter schematic, in
-which the `ac` bench lost its log lines at ss_cold and fs_cold to
-interleaved ngspice notes (since mended). The other columns were made by
-`benches/study/run_bench.sh ac CORNER apf_inv` on the same files with the
-lead units changed.
+The lead of cmim units from XP to VOUT was chosen from `ac` and `thd` runs
+of filter I with three to six units, at ss_hot, where the gain peaks
+highest, at ff_cold, where it dips lowest, and at tt. The table gives the
+largest |H| at ss_hot and the smallest at ff_cold from 100 kHz to 20 MHz,
+and the THD for 200 mVpp at f0. The runs were made by
+`benches/study/run_bench.sh ac CORNER apf_inv` (and `thd`) on the filter
+schematic of this landing with the lead units changed, and each run tuned
+its own VC.
 
-| corner | 4 units | 5 units | 6 units |
-|---|---|---|---|
-| tt | 0.328 / -0.040 | -0.011 / -0.245 | -0.038 / -0.544 |
-| tt_cold | -0.041 / -0.226 | -0.041 / -0.539 | -0.041 / -0.875 |
-| tt_hot | 1.135 / -0.034 | 0.856 / -0.034 | 0.566 / -0.096 |
-| ss_cold | no run | -0.039 / -0.453 | -0.040 / -0.778 |
-| ss_hot | 1.258 / -0.033 | 1.005 / -0.033 | 0.743 / -0.056 |
-| ff_cold | -0.042 / -0.314 | -0.043 / -0.640 | -0.043 / -0.988 |
-| ff_hot | 0.967 / -0.035 | 0.667 / -0.036 | 0.355 / -0.170 |
-| sf_cold | -0.041 / -0.224 | -0.041 / -0.536 | -0.041 / -0.872 |
-| sf_hot | 1.123 / -0.034 | 0.848 / -0.035 | 0.563 / -0.099 |
-| fs_cold | no run | -0.041 / -0.545 | -0.041 / -0.882 |
-| fs_hot | 1.137 / -0.034 | 0.853 / -0.034 | 0.559 / -0.098 |
+| lead | gain_max_db, ss_hot | gain_min_db, ff_cold | thd_db, tt | thd_db, ss_hot | thd_db, ff_cold |
+|---|---|---|---|---|---|
+| 3 units | 1.057 | -0.197 | -40.65 | -37.49 | -39.41 |
+| 4 units | 0.795 | -0.459 | -40.87 | -37.95 | -39.59 |
+| 5 units | 0.532 | -0.755 | -41.06 | -38.39 | -39.76 |
+| 6 units | 0.270 | -1.065 | -41.23 | -38.82 | -39.91 |
 
-Four units leave the four hot corners above the 1 dB row. Six units hold
-both gain rows at every corner, with 0.012 dB to the -1 dB row at ff_cold,
-but the dip that they open near 20 MHz at ff_cold comes with a THD of
--24.6 dB there, against -33.0 dB with four units and -33.1 dB with five
-(`run_bench.sh thd ff_cold apf_inv` on the same files). Five units are
-chosen. They miss the 1 dB row at ss_hot by 0.005 dB and meet it at every
-other corner, and the row stays open with that figure (section 9).
+Three units leave ss_hot above the 1 dB row, and six open a dip below
+-1 dB at ff_cold. Each added unit lowers the distortion by 0.15 dB to
+0.45 dB. Five units are chosen, with 0.47 dB to the 1 dB row at ss_hot and
+0.25 dB to the -1 dB row at ff_cold.
 
 ## 4. Benches and run cost
 

@@ -263,9 +263,11 @@ The `rest` bench shows whether a tuned filter comes to rest under a large
 input. It is started as `tclsh benches/apf_rest.tcl CELL STIMULUS
 [inv|ninv]`, where STIMULUS is `sine`, `square`, `high` or `low`, so
 sign-off runs the four stimuli as four benches side by side. The bench
-tunes VC with VIN at REF (section 2), runs one transient at the tuned VC
-with the stimulus on VIN, and measures VOUT and XP through a high-pass that
-removes the signal and keeps any ringing above 20 MHz. XP is probed as
+takes VC from the corner's row of the table of tuned VC (section 2.2)
+without a search, which saves about 25 s a run, runs one transient at that
+VC with the stimulus on VIN, and measures VOUT and XP through a high-pass
+that removes the signal and keeps any ringing above 20 MHz. Where the table
+has no row for the corner, the bench tunes VC with VIN at REF (section 2). XP is probed as
 v(xdut.xp), so the cell must hold a net named XP.
 
 The stimuli are listed below, with levels given against REF. Each window of
@@ -311,9 +313,12 @@ its 400 mV after 300 ns. The figures are listed below.
 
 The rows `rest_sine`, `rest_square`, `rest_high` and `rest_low` of
 `signoff/apf_inv.toml` and `signoff/apf_ninv.toml` hold rest_mv to at most
-1 mV at every corner. They are stretch rows under the open item
-`release:apf:stability` until they hold at every corner, and then become
-binding. A filter at rest prints microvolts, which signoff would read as a
+1 mV, `rest_high` and `rest_low` at every corner and `rest_sine` and
+`rest_square` at tt, ss_hot and ff_cold, because of their run cost
+(section 5.4). Section 5.5 gives all four at the 11 corners. A binding row
+of a cell without a layout fails as not built, so the rows are stretch
+rows under the open item `release:apf:stability` until the filter layouts
+exist. A filter at rest prints microvolts, which signoff would read as a
 figure printed without its unit's prefix, so each bench lists rest_mv under
 `as_printed`.
 
@@ -357,25 +362,24 @@ set for each case, three at a time on this machine's 8 cores.
 
 ### 5.4 Run cost
 
-The cost of one run is listed below for each stimulus. Every run also
-spends about 25 s on the tuning search (7 probes from the table's row). The
-wall times come from the 88 runs of both filter schematics at the 11
-corners, made three at a time on this machine's 8 cores beside other work
-by the `run_bench.sh` command of section 5.3 without `APF_REST_STEP`, with
-BENCH_ARGS, CORNER and the filter's files set for each run.
+The cost of one run is listed below for each stimulus, from runs of both
+filter schematics at tt and ff_cold made six at a time on this machine's 8
+cores by the `run_bench.sh` command of section 5.3 without
+`APF_REST_STEP`, with BENCH_ARGS, CORNER and the filter's files set for
+each run. Since the bench takes VC from the table, a run spends no time on
+the tuning search.
 
-| stimulus | run | time points | filter I at ff_cold | filter II at ff_cold | 22 runs, least / median / most |
-|---|---|---|---|---|---|
-| `sine` | 10 us | 20000 | 290 s | 212 s | 189 s / 248 s / 331 s |
-| `square` | 3 us | 6000 | 112 s | 112 s | 77 s / 100 s / 172 s |
-| `high` | 1.5 us | 3000 | 68 s | 52 s | 52 s / 60 s / 134 s |
-| `low` | 1.5 us | 3000 | 62 s | 85 s | 60 s / 67 s / 155 s |
+| stimulus | run | time points | wall time of one run |
+|---|---|---|---|
+| `sine` | 10 us | 20000 | 365 s to 379 s |
+| `square` | 3 us | 6000 | 130 s to 134 s |
+| `high` | 1.5 us | 3000 | 61 s to 66 s |
+| `low` | 1.5 us | 3000 | 57 s to 61 s |
 
-A run in which the filter rings takes about 10 % to 30 % longer, because
-Newton needs more iterations a step. The 88 runs took 11408 s together
-(190 core-minutes), more than the 155 core-minutes of both whole sign-off
-runs before the rest benches were added (All-pass filters apf_inv and
-apf_ninv, section 4).
+CI therefore runs `high` and `low` at the 11 corners (44 runs, about 45
+core-minutes) and `sine` and `square` at tt, ss_hot and ff_cold (12 runs,
+about 50 core-minutes). The other 32 runs of `sine` and `square` are made
+outside CI (section 5.5).
 
 ## 6. Study stand-in
 
@@ -595,3 +599,101 @@ without a simulator, in well under a second. Its cases are listed below.
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted
 finger shortens the overlap length, which moved R by 0.01% on the stand-in.
+
+## 10. Level of R_M
+
+### 10.1 Bench
+
+The `rmres_level` bench (`benches/rmres_level.tcl CELL [FILTER]`) shows
+how far R_M of `rmres` moves with the DC level of the filter input. In a
+filter held at DC with its input at REF + d, both ends of R_M sit at
+REF + d and ZP at REF + 2 d, and the level pair of the servo should keep
+R_M where it is at REF. The bench drives the cell alone in that state and
+reads R_M from one operating point at each of d = -100, -50, 0, +50 and
++100 mV, changing the three sources with `alter` between them. It runs
+under signoff as `rmres_shift` does, with VC from the row of FILTER
+(`apf_inv` unless given) in the table of section 2.2, and its deck carries
+`.option klu rshunt=1e12` as the filter decks do. The cell must have the
+ports A B ZP RG VC REF IB VDD VSS, which are connected as listed below.
+
+| pin | bench connection |
+|---|---|
+| A (XN) | REF + d + 1 mV |
+| B (XP) | REF + d - 1 mV |
+| ZP | REF + 2 d |
+| RG | open, read |
+| VC | the table's row for FILTER at the corner |
+| REF | VDD/2 |
+| IB | 5 uA from the VDD node |
+| VDD | `$SIGNOFF_VDD` |
+| VSS | 0 V |
+
+R at each level is 2 mV over the current into A. The figures are listed
+below.
+
+| figure | unit | content |
+|---|---|---|
+| vc | V | VC of the table's row |
+| r_ref_ohm | ohm | R at d = 0 |
+| r_high_pct | % | 100 (R(+100 mV) / R(0) - 1) |
+| r_low_pct | % | the same at -100 mV |
+| r_level_pct | % | of the four changes at +/-50 mV and +/-100 mV, the one of largest magnitude, with its sign |
+| rg_slope | V/V | (RG(+100 mV) - RG(-100 mV)) / 0.2 V, the DC follow of the gate |
+
+The stretch row `rm_level` of `signoff/apf_inv.toml` holds r_level_pct
+within -5 % to +5 % at every corner. The bench exits 1 with a message and
+prints no figure when the cell's ports are not those above (in any case),
+the table has no row for the corner, the netlist is missing or cut short,
+an operating point fails, ngspice prints no number for a level, or an R is
+not a positive, finite resistance.
+
+### 10.2 Figures of the schematic
+
+`netlist/rmres.spice` was run at tt and ff_cold by the command below, in
+a folder holding the kit's `.spiceinit` and a header written as
+`run_bench.sh` writes it (section 6), with the corner and header set for
+each run.
+
+    PDK=ihp-sg13g2 SIGNOFF_DIR=$dir SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=netlist/rmres.spice SIGNOFF_VDD=3.3 SIGNOFF_CORNER=tt tclsh benches/rmres_level.tcl rmres apf_inv
+
+The results are listed below. The changes at +/-50 mV are read from the
+deck's log. The wall time spans three runs of each corner on one core,
+beside other work on the machine.
+
+| corner | vc | r_ref_ohm | -50 mV | +50 mV | r_low_pct | r_high_pct | r_level_pct | rg_slope | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.84788 V | 4313.942 | +1.291 % | -0.436 % | +2.3143 | +1.5662 | +2.3143 | 1.18000 | 6.0 s to 7.8 s |
+| ff_cold | 2.76663 V | 4329.236 | +2.177 % | -0.797 % | +3.9482 | +2.5053 | +3.9482 | 1.17302 | 4.8 s to 7.8 s |
+
+R_M is least near +50 mV and rises to either side, most below REF, so
+r_level_pct is the low side at both corners. Each of the five operating
+points ends in dynamic gmin stepping, which takes nearly all of the run
+time.
+
+A separate deck of the same measurement, with an ngspice `foreach` over
+the levels and no shunt, gave R = 4322.05 ohm at REF and 4428.19 ohm at
++100 mV on `rmres` at ff_cold and VC = 2.76663 V. The bench's deck without
+the shunt gives 4322.05 ohm and 4428.27 ohm. The shunt loads the servo's
+inner nodes and holds RG 0.28 mV lower, which puts R 0.17 % higher at REF
+and 0.21 % higher at +100 mV, because R_M moves by 0.67 % per millivolt
+of RG at this corner. r_high_pct and r_low_pct move by 0.05 and 0.08
+points with it.
+
+### 10.3 Tests
+
+`tests/test_rmres_level.sh` runs the bench at tt on the stand-ins of
+`tests/cases/filter/level`, B-source resistors between A and B whose value
+depends on the level, in about 1 s. Its cases are listed below.
+
+| case | content | passes when |
+|---|---|---|
+| hand | R = 5 kohm (1 + 0.2 x + x^2) with x = V(A) - REF, RG moved by 0.6 (V(A) - REF) + 0.1 (V(ZP) - REF) | r_high_pct and r_low_pct within 0.01 of +3.01939 and -1.01980, r_ref_ohm within 0.1 ohm of 5001.005, rg_slope 0.8 |
+| inside_high, past_high, inside_low, past_low | R = 5 kohm (1 + 0.4 m +/- c m^2) with m the mean of A and B less REF | r_level_pct within 0.001 of +4.99, +5.01, -4.99 and -5.01 |
+| high_larger_up, high_larger_down | +4.99 % against -3.01 %, -4 % against +2 % | r_level_pct is the +100 mV figure |
+| low_larger_down, low_larger_up | -5.01 % against +2.99 %, +4 % against -2 % | r_level_pct is the -100 mV figure |
+| middle | +8 % at +50 mV, +/-1 % at +/-100 mV | r_level_pct within 0.001 of 8 |
+| missing, garbled, ports, no_row | no netlist file, a netlist cut inside `rmres`, `rmres` without REF, a corner without a row | non-zero exit, no figure |
+| no_op, reversed, no_value | no operating point above +75 mV, a current of the wrong sign, an ngspice that drops the value at REF | non-zero exit, no figure, a message naming the fault |
+
+The shunt on A draws 1.65 pA against 400 nA through R, so r_ref_ohm reads
+5000.984 ohm on the hand stand-in, 4 ppm under the hand value.
