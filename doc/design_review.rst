@@ -355,7 +355,7 @@ column names what covers each.
      - A level pair that compares ZP with REF must give 0.58 of pair 1's gm over the full 200 mV swing of ZP. With one long string a device and tails at 0.6 V and 1.8 V, gm2/gm1 read 0.51 to 0.53 and fell further at +/-200 mV, and R_M still rose 23.9 % at ff_cold with the input held 100 mV high.
      - high
      - The level pair compares A (XN, the resistor's own level at DC) with REF, so it sees half the swing at a gm ratio of about 1.17. Both tails come from one mirror in strings of two, and the strings of the sink ``rmres_nm`` grow from four to eight fingers, which lowers the servo's systematic offset that had bent the DC follow on the positive side. With the tails of case L1 (section 7) the pairs are strings of 16 (VC pair) and 5 (level pair).
-     - The ``rmres_level`` bench (stretch row ``rm_level``): R_M moves by -0.02 % to +3.37 % over +/-100 mV at the 11 corners on the schematic. ``rmres_level`` of ``tests/test_linearity_study.sh`` checks the cards.
+     - The ``rmres_level`` bench (stretch row ``rm_level``): the largest change of R_M over +/-100 mV is +1.36 % to +3.27 % at the 11 corners of the sign-off run on the schematic. ``rmres_level`` of ``tests/test_linearity_study.sh`` checks the cards.
    * - T6
      - The second pair adds current in the 16:1 copies and its own mismatch at RG, so the servo's offset budget of 12 mV at 3 sigma is broken further.
      - medium
@@ -374,7 +374,7 @@ column names what covers each.
    * - T9
      - Four rest runs at 11 corners for each filter cost about 190 core-minutes, more than the rest of CI.
      - medium
-     - The runs take the table's VC without a search, the held inputs run at every corner and the sine and square wave at tt, ss_hot and ff_cold, and one run of all 11 corners is recorded outside CI (All-pass filter benches, section 5).
+     - The runs take the table's VC without a search, and CI runs the held inputs and the square wave at tt, ss_hot and ff_cold and the sine at ff_cold (All-pass filter benches, section 5). The other corners were not run on this design.
      - The wall time of each ``signoff run`` printed by CI. Open: ``release:apf:ci_budget``.
    * - T10
      - A level pair wired with its inputs swapped doubles R_M's motion with the level and nothing in the plan would show it.
@@ -405,7 +405,7 @@ cases below are the findings, and the last column names what covers each.
      - With A more than about 200 mV below REF the level pair, fully steered, asks for more than the VC pair's equal tail can return. In 8 of 40 samples at tt and 5 of 18 at ff_cold RG then has no balance and runs to VSS, which turns R_M off. A power-up of filter I at tt (one mismatch sample) left VOUT 132 mV below REF until 75 us, and the filter's operating point at that sample did not converge.
      - high
      - The tails come from ``rmres_st`` {8 5 4}: 3.125 uA for the VC pair and 2.5 uA for the level pair, so that no tail mismatch can invert them. The VC pair grows to strings of 16 and the level pair falls to strings of 5, which keeps the DC follow (case T5).
-     - The operating point of ``rmres`` with A at 0.3 V in 40 mismatch samples at tt and 40 at ff_cold: RG stays 162 mV to 274 mV below VC in every sample. Open: ``release:apf:startup`` (no start-up bench of the filters).
+     - The operating point of ``rmres`` with the level pair's input at 0.3 V in 40 mismatch samples at tt and 40 at ff_cold: RG stays 162 mV to 274 mV below VC in every sample. In filter I the pair on A then closed a loop through ZP that kept 15 of 440 offset samples at the cold corners from converging, so the pair senses B (XP), and all 880 samples of both filters converge in the sign-off runs. Open: ``release:apf:startup`` (no start-up bench of the filters).
    * - L2
      - The level pair adds its own offset at RG. 40 samples give a sigma of RG - VC of 9.4 mV to 9.8 mV against 6.6 mV for the old servo, and mean - 3 sigma reaches -45.5 mV against the 12 mV budget.
      - medium

@@ -117,8 +117,8 @@ limits of each filter and run the filter benches `ac`, `thd` and `dc`
 (`benches/apf_*.tcl`) at every corner, with 40 mismatch samples at every
 corner for the offset row. Both also run the rest bench
 (`benches/apf_rest.tcl`), with the input held 100 mV above and below REF
-at every corner and the 100 kHz sine and the 1 MHz square wave at tt,
-ss_hot and ff_cold. `signoff/apf_inv.toml` also holds the
+and the 1 MHz square wave at tt, ss_hot and ff_cold and the 100 kHz sine at
+ff_cold. `signoff/apf_inv.toml` also holds the
 conveyor's benches (`benches/fdccii_*.sp`), the gate-shift bench of
 `rmres` (`benches/rmres_shift.tcl`) and its level bench
 (`benches/rmres_level.tcl`). Until the

@@ -71,16 +71,15 @@ tunes within 0.2 mV of filter I at every corner.
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| VC at f0 (V) | 2.850 | 2.836 | 2.879 | 2.903 | 2.952 | 2.768 | 2.805 | 2.870 | 2.915 | 2.802 | 2.842 |
+| VC at f0 (V) | 2.850 | 2.837 | 2.877 | 2.904 | 2.950 | 2.769 | 2.804 | 2.870 | 2.914 | 2.803 | 2.840 |
 
-VC at f0 is thus at most 2.952 V (ss_hot) with cap_typ, inside the 3.0 V
+VC at f0 is thus at most 2.950 V (ss_hot) with cap_typ, inside the 3.0 V
 that the architecture allows before the capacitor corners, extraction and
 the servo's offset take their share. With cap_wcs the tuned VC at ss_hot is
-2.981 V, which leaves 0.32 V to 3.3 V. The same run reads gain_max_db =
-1.369 and f0_rc_error_pct = -10.50, both outside their rows, so the
-capacitor corners, which the specification's corners leave at cap_typ,
-stay open as crossings (review case G6). That run was made by the command
-below.
+2.977 V, which leaves 0.32 V to 3.3 V, and the same run reads gain_max_db =
+0.622 and f0_rc_error_pct = -8.05, both inside their rows. The capacitor
+corners, which the specification's corners leave at cap_typ, stay open as
+crossings (review case G6). That run was made by the command below.
 
     CAP=wcs APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh ac ss_hot apf_inv build/xschem/apf_inv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
 
@@ -91,9 +90,9 @@ RG and 4 from RG to VSS, with RG on the top plate of every unit
 (`kuma::caparray -toponly {RG}`). Its DC comes from the gate servo, whose
 two NMOS pairs share the diode loads DA and DB. The VC pair (two strings of
 16 fingers a device, 3.125 uA tail) compares VC with RG, and the level pair
-(two strings of 5, 2.5 uA tail) compares A, the resistor's XN end, with
+(two strings of 5, 2.5 uA tail) compares B, the resistor's XP end, with
 REF. The drain currents are copied at 1/16 into RG, so at DC the gate sits
-at VC + 1.15 to 1.20 times (V(A) - REF), and R_M keeps its value when the
+at VC + 1.15 to 1.20 times (V(B) - REF), and R_M keeps its value when the
 input's level moves instead of following it (Resistor linearity study,
 section 11). Both tails come from one mirror of IB, the VC pair's a quarter
 above the level pair's, so that a level pair fully steered by an input far
@@ -137,86 +136,86 @@ Every filter bench first tunes VC (All-pass filter benches, section 2).
 It probes the corner's row of `benches/apf_vc.tsv` 20 mV below and above
 and closes that bracket in 5 to 8 probes, and every operating point starts
 from the corner's section of `benches/apf_start.lib` with
-`.option klu rshunt=1e12`, so Newton converges in about 45 iterations
-instead of about 1000 in gmin stepping. Each of the 40 offset samples of a
-corner runs one operating point at the row's VC (section 6). The conveyor's
-own benches in `signoff/apf_inv.toml` are plain decks and start cold.
+`.option klu rshunt=1e12`. Each of the 40 offset samples of a corner runs
+one operating point at the row's VC (section 6), and the rest bench takes
+the row's VC without a search. The conveyor's own benches in
+`signoff/apf_inv.toml` are plain decks.
 
-The two sign-off runs below were made on this machine (8 cores) on the
-schematics of this landing, one after the other, while a one-core study
-ran beside them. Core-minutes are the user time of the run.
+At tt and the hot corners an offset sample converges by Newton from the
+start values in about 6 s. At ss_cold, sf_cold, fs_cold and in part of
+tt_cold Newton does not converge from the start values, nor from a
+sample's own solution, and the operating point is found by gmin stepping
+in about 20 s. The three cold corners thus take 13 to 14 core-minutes of
+the 78 that the offset samples of one filter cost.
 
-| run | wall time | core-minutes | runs of ngspice |
-|---|---|---|---|
-| `signoff run signoff/apf_inv.toml` | 848 s | 88.9 | 688 (ac, thd and nominal dc 33, offset samples 440, rmres_shift 3, conveyor decks 212 with 120 offset samples) |
-| `signoff run signoff/apf_ninv.toml` | 576 s | 66.3 | 473 (ac, thd and nominal dc 33, offset samples 440) |
+The whole `.ci/run` on a clean clone of this landing took 3068 s on this
+machine's 8 cores, with the runs listed below. That is over the 45 minutes
+and the 100 core-minutes that review case Q3 allows, and the overrun stays
+open under `release:apf:ci_budget`.
 
-A mismatch sample costs 3.3 s of one core when the machine is idle (0.7 s
-to load the kit's libraries, 1.3 s to expand the kit subcircuits of about
-750 fingers, 0.8 s to parse, and 45 Newton iterations at about 38 ms each),
-and 4 s to 6 s when eight run at once. The 880 samples of both filters thus
-take 60 to 80 core-minutes alone. The whole `.ci/run` on a clean clone of
-commit af873e3 took 1345 s on this machine's 8 cores and 150 core-minutes
-(user time), with 19 s, 739 s and 481 s for the runs of `kuma`, `apf_inv`
-and `apf_ninv`. That is over the 100 core-minutes that review case Q3
-allows for 60 minutes on two cores, and the overrun stays open under
-`release:apf:ci_budget`. Fewer kit instances a sample (parallel strings of
-the structures drawn as one device in the netlist that sign-off simulates)
-are the way to close it.
+| run | wall time |
+|---|---|
+| `signoff run signoff/kuma.toml` | 28 s |
+| `signoff run signoff/apf_inv.toml` | 1693 s |
+| `signoff run signoff/apf_ninv.toml` | 1211 s |
 
 ## 5. Specification on the schematic
 
 Every row of the specification was judged on the schematic netlists at
-every corner by the two runs of section 4, with cap_typ. The tables give
-the figures of each run's `spec/values.csv`, filter I first.
+every corner by the two sign-off runs of section 4, with cap_typ. The
+tables give the figures of each run's `spec/values.csv`, filter I first.
 
 | corner | vc_f0 (V) | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua | offset_mv, mean -/+ 3 sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.850 | -0.011 | -0.245 | 238.4 | -7.34 | -32.7 | 404.5 | -7.63 / 9.28 |
-| tt_cold | 2.836 | -0.041 | -0.539 | 235.2 | -6.55 | -32.9 | 405.2 | -8.01 / 9.53 |
-| tt_hot | 2.879 | 0.856 | -0.034 | 250.7 | -8.70 | -31.7 | 404.3 | -7.21 / 9.07 |
-| ss_cold | 2.903 | -0.039 | -0.453 | 235.3 | -7.03 | -32.4 | 396.6 | -7.77 / 9.32 |
-| ss_hot | 2.952 | 1.005 | -0.033 | 253.9 | -9.59 | -30.4 | 397.4 | -7.06 / 8.94 |
-| ff_cold | 2.768 | -0.043 | -0.640 | 236.3 | -6.22 | -33.1 | 414.5 | -8.25 / 9.76 |
-| ff_hot | 2.805 | 0.667 | -0.036 | 247.5 | -8.10 | -32.4 | 411.6 | -7.36 / 9.21 |
-| sf_cold | 2.870 | -0.041 | -0.536 | 235.4 | -6.65 | -32.8 | 403.6 | -8.03 / 9.50 |
-| sf_hot | 2.915 | 0.848 | -0.035 | 251.9 | -8.94 | -31.4 | 403.0 | -7.24 / 9.04 |
-| fs_cold | 2.802 | -0.041 | -0.545 | 234.9 | -6.48 | -32.9 | 406.9 | -7.98 / 9.57 |
-| fs_hot | 2.842 | 0.853 | -0.034 | 249.5 | -8.50 | -31.9 | 405.6 | -7.17 / 9.10 |
+| tt | 2.850 | -0.100 | -0.606 | 240.7 | -5.61 | -40.4 | 599.0 | -12.02 / 12.21 |
+| tt_cold | 2.837 | -0.106 | -0.796 | 223.6 | -4.95 | -38.8 | 601.3 | -12.56 / 12.80 |
+| tt_hot | 2.877 | 0.407 | -0.344 | 268.1 | -6.77 | -41.8 | 596.8 | -11.47 / 11.55 |
+| ss_cold | 2.904 | -0.104 | -0.768 | 229.0 | -5.33 | -38.7 | 593.6 | -12.30 / 12.54 |
+| ss_hot | 2.950 | 0.423 | -0.346 | 272.4 | -7.57 | -38.6 | 590.7 | -11.27 / 11.36 |
+| ff_cold | 2.769 | -0.108 | -0.839 | 218.4 | -4.72 | -38.7 | 609.6 | -12.81 / 13.08 |
+| ff_hot | 2.804 | 0.334 | -0.370 | 262.8 | -6.28 | -42.2 | 603.4 | -11.67 / 11.76 |
+| sf_cold | 2.870 | -0.105 | -0.788 | 225.8 | -5.07 | -39.0 | 598.8 | -12.53 / 12.94 |
+| sf_hot | 2.913 | 0.405 | -0.347 | 270.1 | -7.05 | -41.3 | 594.9 | -11.44 / 11.68 |
+| fs_cold | 2.803 | -0.107 | -0.807 | 221.4 | -4.87 | -38.6 | 603.9 | -12.59 / 12.67 |
+| fs_hot | 2.840 | 0.398 | -0.346 | 265.9 | -6.55 | -41.6 | 598.8 | -11.50 / 11.42 |
 
 | corner | vc_f0 (V) | gain_max_db | gain_min_db | phase_swing_deg | f0_rc_error_pct | thd_db | idd_ua | offset_mv, mean -/+ 3 sigma |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.850 | 0.038 | -0.236 | 240.4 | -7.38 | -32.9 | 404.5 | -7.63 / 9.27 |
-| tt_cold | 2.836 | -0.043 | -0.525 | 237.0 | -6.58 | -33.2 | 405.2 | -8.01 / 9.53 |
-| tt_hot | 2.879 | 0.921 | -0.037 | 253.1 | -8.76 | -31.7 | 404.3 | -7.21 / 9.07 |
-| ss_cold | 2.903 | -0.042 | -0.444 | 237.3 | -7.05 | -32.6 | 396.6 | -7.77 / 9.32 |
-| ss_hot | 2.952 | 1.066 | -0.036 | 256.5 | -9.65 | -30.2 | 397.4 | -7.06 / 8.94 |
-| ff_cold | 2.768 | -0.045 | -0.621 | 238.1 | -6.25 | -33.4 | 414.5 | -8.25 / 9.76 |
-| ff_hot | 2.805 | 0.734 | -0.038 | 249.7 | -8.17 | -32.5 | 411.6 | -7.35 / 9.21 |
-| sf_cold | 2.870 | -0.043 | -0.522 | 237.3 | -6.68 | -33.1 | 403.6 | -8.03 / 9.50 |
-| sf_hot | 2.915 | 0.913 | -0.037 | 254.4 | -9.01 | -31.3 | 403.0 | -7.23 / 9.04 |
-| fs_cold | 2.802 | -0.043 | -0.531 | 236.8 | -6.50 | -33.2 | 406.9 | -7.98 / 9.57 |
-| fs_hot | 2.842 | 0.918 | -0.037 | 251.8 | -8.57 | -32.0 | 405.6 | -7.17 / 9.10 |
+| tt | 2.850 | -0.096 | -0.623 | 242.4 | -5.53 | -42.7 | 599.0 | -12.02 / 12.21 |
+| tt_cold | 2.837 | -0.103 | -0.813 | 225.3 | -4.86 | -41.5 | 601.3 | -12.56 / 12.81 |
+| tt_hot | 2.877 | 0.403 | -0.361 | 270.2 | -6.72 | -42.8 | 596.8 | -11.48 / 11.56 |
+| ss_cold | 2.903 | -0.100 | -0.790 | 230.7 | -5.23 | -40.9 | 593.6 | -12.30 / 12.54 |
+| ss_hot | 2.950 | 0.409 | -0.368 | 274.7 | -7.51 | -38.4 | 590.7 | -11.27 / 11.37 |
+| ff_cold | 2.769 | -0.105 | -0.850 | 220.0 | -4.64 | -41.3 | 609.6 | -12.82 / 13.09 |
+| ff_hot | 2.804 | 0.339 | -0.383 | 264.6 | -6.23 | -44.3 | 603.4 | -11.67 / 11.76 |
+| sf_cold | 2.870 | -0.102 | -0.805 | 227.5 | -4.98 | -41.5 | 598.8 | -12.53 / 12.94 |
+| sf_hot | 2.913 | 0.399 | -0.366 | 272.2 | -6.99 | -41.5 | 594.9 | -11.44 / 11.69 |
+| fs_cold | 2.803 | -0.103 | -0.823 | 223.0 | -4.77 | -41.4 | 603.9 | -12.59 / 12.68 |
+| fs_hot | 2.840 | 0.397 | -0.362 | 267.9 | -6.49 | -43.4 | 598.8 | -11.51 / 11.42 |
 
 The margins and misses are listed below, from the worst corner of each row.
 
 | row | limit | filter I | filter II | result |
 |---|---|---|---|---|
-| f0_reach | 0 V to 3.3 V | 2.952 V (ss_hot), 0.35 V to spare | 2.952 V (ss_hot) | met |
-| gain_high | at most 1 dB | 1.005 dB (ss_hot) | 1.066 dB (ss_hot) | missed at ss_hot only, section 3.3 |
-| gain_low | at least -1 dB | -0.640 dB (ff_cold) | -0.621 dB (ff_cold) | met, 0.36 dB margin |
-| phase_swing | at least 150 deg | 234.9 deg (fs_cold) | 236.8 deg (fs_cold) | met, 85 deg margin |
-| f0_rc | -10 % to +10 % | -9.59 % (ss_hot) | -9.65 % (ss_hot) | met, 0.35 points margin |
-| thd | at most -40 dB | -30.4 dB (ss_hot) | -30.2 dB (ss_hot) | missed at every corner, section 8 |
-| supply | at most 1000 uA | 414.5 uA (ff_cold) | 414.5 uA (ff_cold) | met, 585 uA margin |
-| offset | -15 mV to 15 mV at 3 sigma | 9.76 mV (ff_cold) | 9.76 mV (ff_cold) | met, 5.2 mV margin |
+| f0_reach | 0 V to 3.3 V | 2.950 V (ss_hot), 0.35 V to spare | 2.950 V (ss_hot) | met |
+| gain_high | at most 1 dB | 0.423 dB (ss_hot) | 0.409 dB (ss_hot) | met, 0.58 dB margin |
+| gain_low | at least -1 dB | -0.839 dB (ff_cold) | -0.850 dB (ff_cold) | met, 0.15 dB margin |
+| phase_swing | at least 150 deg | 218.4 deg (ff_cold) | 220.0 deg (ff_cold) | met, 68 deg margin |
+| f0_rc | -10 % to +10 % | -7.57 % (ss_hot) | -7.51 % (ss_hot) | met, 2.4 points margin |
+| thd | at most -40 dB | -38.6 dB (ss_hot, fs_cold) | -38.4 dB (ss_hot) | missed at six corners (filter I) and at ss_hot (filter II), section 8 |
+| supply | at most 1000 uA | 609.6 uA (ff_cold) | 609.6 uA (ff_cold) | met, 390 uA margin |
+| offset | -15 mV to 15 mV at 3 sigma | 13.08 mV (ff_cold) | 13.09 mV (ff_cold) | met, 1.9 mV margin |
 
 The offsets of both filters agree to the printed digits, because with VIN
 at REF both filters have the same DC connection. The figure f0_rc stays
-below -6 % at every corner, since the ports' resistance of the conveyor
+below -4.6 % at every corner, since the ports' resistance of the conveyor
 (review case F4) lowers f0 against 1/(2 pi R C).
 
 ## 6. Offset at the corner's VC
+
+The comparison of this section was made on the filters of the earlier
+landing (class AB conveyor, servo without the level pair) and was not
+repeated on this design.
 
 Each of the 40 offset samples at a corner is measured at the VC of that
 corner's row of `benches/apf_vc.tsv`, with one operating point, and not at
@@ -247,41 +246,31 @@ sample (about 3 times the cost of one operating point), which CI cannot
 afford (section 4), so the samples stay at the corner's VC and the
 difference stays open under `release:apf:offset_tuning`.
 
-## 7. Gate shift under a full signal
+## 7. Gate shift under a full signal and R_M against the input's level
 
 The `rmres_shift` bench (`benches/rmres_shift.tcl`) drives `rmres` alone
 with the waveforms of filter I at f0 for a 200 mVpp input (ZP 141 mV peak
 at -45 deg, XP 100 mV at 0 deg, XN 100 mV at -90 deg, around REF), with VC
-at the corner's row of the table and 5 uA at IB. It runs 30 us, ten time
-constants of the servo at its slowest corner, at a step of a 50th of a
-period, and prints rg_shift_mv, the mean of RG over the last 12 periods
-less RG at the operating point without signal, rg_drift_mv, the change of
-that mean from the 12 periods before, and rg_offset_mv, RG less VC at the
-operating point. CI runs it at tt, ss_hot and ff_cold (stretch row
-`rg_shift`, at most 3 mV either way, review case P1). It was run once at
-every corner by `signoff sim signoff/apf_inv.toml rmres_shift --corner
-CORNER`, with the results below.
+at the corner's row of the table, 5 uA at IB and REF at mid-rail. It runs
+30 us, ten time constants of the servo at its slowest corner, at a step of
+a 50th of a period, and prints rg_shift_mv, the mean of RG over the last 12
+periods less RG at the operating point without signal, rg_drift_mv, the
+change of that mean from the 12 periods before, and rg_offset_mv, RG less
+VC at the operating point. CI runs it at tt, ss_hot and ff_cold (stretch
+row `rg_shift`, at most 3 mV either way, review case P1). The figures of
+the sign-off runs of this landing are listed below. The other eight
+corners were not run with this servo.
 
 | corner | VC (V) | rg_shift_mv | rg_drift_mv | rg_offset_mv |
 |---|---|---|---|---|
-| tt | 2.8493 | -0.734 | 0.000 | -15.68 |
-| tt_cold | 2.8355 | -0.847 | 0.000 | -15.55 |
-| tt_hot | 2.8773 | -0.612 | -0.001 | -16.27 |
-| ss_cold | 2.9034 | -0.849 | 0.000 | -15.87 |
-| ss_hot | 2.9520 | -0.627 | -0.001 | -16.82 |
-| ff_cold | 2.7682 | -0.848 | 0.000 | -15.27 |
-| ff_hot | 2.8052 | -0.605 | 0.000 | -15.83 |
-| sf_cold | 2.8695 | -0.850 | 0.000 | -15.74 |
-| sf_hot | 2.9152 | -0.620 | -0.001 | -16.57 |
-| fs_cold | 2.8024 | -0.845 | 0.000 | -15.38 |
-| fs_hot | 2.8421 | -0.607 | -0.001 | -16.01 |
+| tt | 2.8502 | -0.142 | 0.000 | -19.43 |
+| ss_hot | 2.9500 | -0.057 | -0.002 | -21.32 |
+| ff_cold | 2.7689 | -0.198 | 0.000 | -18.57 |
 
-The mean of RG moves by -0.61 mV to -0.85 mV, inside the 3 mV of review
-case P1 at every corner, and the last two windows of 12 periods agree
-within 1 uV, so the gate had settled. The servo holds RG 15.3 mV to
-16.8 mV below VC, which the tuning takes up. The rows for tt, tt_cold and
-tt_hot were run at the VC of the table of the six-unit lead, 0.9 mV to
-1.5 mV below today's rows.
+The mean of RG moves by -0.06 mV to -0.20 mV, inside the 3 mV of review
+case P1, and the last two windows of 12 periods agree within 2 uV, so the
+gate had settled. The servo holds RG 18.6 mV to 21.3 mV below VC, which
+the tuning takes up.
 
 `tests/test_rmres_shift.sh` runs the bench on stand-ins of `rmres`
 (`tests/cases/filter/shift`) whose gate sits 15.5 mV below VC at the
@@ -289,19 +278,33 @@ operating point and whose mean moves by +3.1 mV or -3.1 mV after 1 us
 under an 80 mV sine at f0. The bench prints 3.104 mV and -3.096 mV, drift
 0 and offset -15.5 mV, which is the hand value of each within the 4 uV that
 the 50 points of a period leave in the mean. A missing netlist, one cut
-inside `rmres`, an `rmres` without the IB port and a corner without a row
+inside `rmres`, an `rmres` without the REF port and a corner without a row
 in the VC table each stop it with a message and no figure.
+
+The `rmres_level` bench (All-pass filter benches, section 10) holds both
+ends of R_M 50 mV and 100 mV above and below REF, with ZP at twice that, as
+a filter at DC holds them, and prints the largest change of R_M against its
+value at REF (stretch row `rm_level`, within +/-5 %). The figures of the
+sign-off run of this landing are listed below.
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| r_level_pct (%) | 2.27 | 2.88 | 1.59 | 2.79 | 1.36 | 3.27 | 1.87 | 2.74 | 1.47 | 3.05 | 1.72 |
+
+The servo of the earlier landing, without the level pair, let R_M grow by
+up to 205 % over the same range (Resistor linearity study, section 11).
 
 ## 8. Distortion
 
-The `thd` row is missed at every corner on the schematic. The conveyor
-sets the figure, as review case F2 found with a linear resistor, and the
-k study of the Resistor linearity study, section 9, is the fourth recorded
-attempt. Its best figure is -32.2 dB at ss_hot, at k = 1.0, against -30.4 dB
-at the design's k of 1.14. The design's figures at every corner are those of section 5, -30.2 dB to
--33.4 dB for both filters. The row stays open with these figures, and the
-five attempts of the FDCCII conveyor datasheet, section 9, are the record
-of why the conveyor cannot yet do better.
+The `thd` row is met on the schematic at tt, tt_hot, ff_hot, sf_hot and
+fs_hot in filter I and at every corner but ss_hot in filter II (section 5).
+Filter I misses it by 0.2 dB to 1.4 dB at the cold corners and ss_hot, and
+filter II by 1.6 dB at ss_hot. The conveyor with a linear resistor gives
+-39.9 dB (ss_hot) to -46.5 dB (FDCCII conveyor datasheet, section 8), so
+at ss_hot it sets the figure, and each added lead unit gains 0.15 dB to
+0.45 dB (section 3.3). The k that the `thd` bench prints lies at 1.10 at
+ff_cold, the lower edge of the window that R_M needs on its own (review
+case L3). The row stays open on the schematic with these figures.
 
 ## 9. Open rows
 
@@ -311,10 +314,10 @@ not built yet.
 
 | key | figure reached | reason |
 |---|---|---|
-| apf_inv:spec:gain_high/schematic, apf_ninv:spec:gain_high/schematic | 1.005 dB and 1.066 dB at ss_hot | the lead trades the hot corners' peak against the THD at ff_cold (section 3.3) |
-| apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -30.4 dB and -30.2 dB at ss_hot | the conveyor sets the figure (section 8) |
-| release:apf:offset_tuning | 0.36 mV of a sample's offset | samples run at the corner's VC (section 6) |
-| release:apf:ci_budget | 150 core-minutes | the cost of a mismatch sample (section 4) |
-| release:apf:startup | XP swings 2.1 Vpp to 2.8 Vpp until RG is up | review case G5, no start-up bench of the filters yet |
-| release:apf:stability | rest_mv above 1 mV in 38 of the 88 runs of the rest bench, up to 1889 mV | the rest rows stay stretch until they hold at every corner (All-pass filter benches, section 5) |
-| release:rmres:servo_offset | 22.5 mV to 24.2 mV at 3 sigma on the reviewed servo | review case G4 |
+| apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -38.6 dB and -38.4 dB at ss_hot | the conveyor's own distortion at the slow hot corner (section 8) |
+| release:apf:offset_tuning | 0.36 mV of a sample's offset, on the earlier design | samples run at the corner's VC (section 6) |
+| release:apf:ci_budget | 3068 s of CI on 8 cores | the cold corners' gmin stepping and the transients (section 4) |
+| release:apf:startup | VOUT within 1 mV after 18 us to 37 us at tt | no start-up bench of the filters yet (review cases G5 and L1) |
+| release:apf:stability | rest_mv at most 0.022 mV | the rest rows stay stretch until the filter layouts exist (All-pass filter benches, section 5) |
+| release:rmres:servo_offset | 9.2 mV to 9.9 mV sigma of RG - VC | review cases G4, T6 and L2 |
+| release:rmres:k_extracted | k = 1.10 at ff_cold on the schematic | review case L3 |

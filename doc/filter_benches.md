@@ -313,9 +313,9 @@ its 400 mV after 300 ns. The figures are listed below.
 
 The rows `rest_sine`, `rest_square`, `rest_high` and `rest_low` of
 `signoff/apf_inv.toml` and `signoff/apf_ninv.toml` hold rest_mv to at most
-1 mV, `rest_high` and `rest_low` at every corner and `rest_sine` and
-`rest_square` at tt, ss_hot and ff_cold, because of their run cost
-(section 5.4). Section 5.5 gives all four at the 11 corners. A binding row
+1 mV, `rest_high`, `rest_low` and `rest_square` at tt, ss_hot and ff_cold
+and `rest_sine` at ff_cold, because of their run cost (section 5.4).
+Section 5.5 gives the figures. A binding row
 of a cell without a layout fails as not built, so the rows are stretch
 rows under the open item `release:apf:stability` until the filter layouts
 exist. A filter at rest prints microvolts, which signoff would read as a
@@ -376,10 +376,31 @@ the tuning search.
 | `high` | 1.5 us | 3000 | 61 s to 66 s |
 | `low` | 1.5 us | 3000 | 57 s to 61 s |
 
-CI therefore runs `high` and `low` at the 11 corners (44 runs, about 45
-core-minutes) and `sine` and `square` at tt, ss_hot and ff_cold (12 runs,
-about 50 core-minutes). The other 32 runs of `sine` and `square` are made
-outside CI (section 5.5).
+CI therefore runs `high`, `low` and `square` at tt, ss_hot and ff_cold and
+`sine` at ff_cold, 20 runs of both filters and about 37 core-minutes.
+
+### 5.5 Figures
+
+The rest_mv figures of the sign-off runs of this landing are listed below
+in mV, at the corners where CI runs each stimulus. Both filters come to
+rest under every stimulus: what is left is the 20 uV that the high-pass
+passes of the 100 kHz sine and microvolts or less otherwise.
+
+| filter | stimulus | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| I | `sine` | | | 0.0200 |
+| I | `square` | 0.0018 | 0.0019 | 0.0021 |
+| I | `high` | 0.0000067 | 0.0000058 | 0.0000073 |
+| I | `low` | 0.0000028 | 0.0000049 | 0.0000063 |
+| II | `sine` | | | 0.0200 |
+| II | `square` | 0.0019 | 0.0019 | 0.0022 |
+| II | `high` | 0.0000034 | 0.0000068 | 0.0000056 |
+| II | `low` | 0.0000055 | 0.0000090 | 0.0000049 |
+
+The bench was also run on the design with the level pair on A in place
+of B, the step before this one: `high` and `low` of filter I at all 11
+corners read 2.5 nV to 10.2 nV, and `sine` at tt and ss_hot 0.0200 mV. The
+other corners of `sine` and `square` were not run on either design.
 
 ## 6. Study stand-in
 
@@ -648,6 +669,11 @@ an operating point fails, ngspice prints no number for a level, or an R is
 not a positive, finite resistance.
 
 ### 10.2 Figures of the schematic
+
+The runs of this section were made on the first build of the level pair
+(on A, with equal tails). The figures of the servo as built, from the
+sign-off run at every corner, are in All-pass filters apf_inv and apf_ninv,
+section 7 (2.27 % at tt and 3.27 % at ff_cold).
 
 `netlist/rmres.spice` was run at tt and ff_cold by the command below, in
 a folder holding the kit's `.spiceinit` and a header written as

@@ -608,11 +608,11 @@ state at ff_cold R_M rose from 4.19 kohm at REF to 12.4 kohm at REF +
 filters oscillated under ordinary inputs.
 
 A second pair on the same drains DA and DB, the level pair `rmres_sq`,
-compares A with REF. At DC the servo then sets RG = VC + (gm2/gm1)(V(A) -
-REF), and R_M keeps its value when gm2/gm1 is near 1.16, the k of the
-divider. A takes the resistor's level on XN, which at DC equals the common
-mode V(ZP)/2, and it swings half as far as ZP, so the level pair can run
-at about the VC pair's inversion and the two pairs compress alike. The
+compares one end of R_M with REF. At DC the servo then sets RG = VC +
+(gm2/gm1)(V - REF), and R_M keeps its value when gm2/gm1 is near 1.16, the
+k of the divider. Either end of R_M sits at the common mode V(ZP)/2 at DC
+and swings half as far as ZP, so the level pair can run at about the VC
+pair's inversion and the two pairs compress alike. The
 candidates below were run as a DC study of the cell alone with the filter's
 DC state (A and B at REF + d +/- 1 mV, ZP at REF + 2 d) at seven corners.
 The table gives the largest change of R_M over d = +/-100 mV against R_M
@@ -625,7 +625,7 @@ at REF.
 | level pair on A, two strings of 8, equal tails, sink strings of 4 | +11.5 % |
 | level pair on A, two strings of 6, equal tails, sink strings of 12 | +4.6 % |
 | level pair on A, two strings of 4, tails 5 to 4, VC pair strings of 12 | +7.1 % |
-| level pair on A, two strings of 5, tails 5 to 4, VC pair strings of 16 (design) | +3.2 % |
+| level pair on A, two strings of 5, tails 5 to 4, VC pair strings of 16 (the design, whose input then moved to B) | +3.2 % |
 
 The sink `rmres_nm` sets most of the servo's systematic offset, because
 its diode M sits near 0.6 V while its output at RG sits near 2.8 V.
@@ -641,14 +641,20 @@ section 7.1.
 | instance | structure | device | content | dummies | nets |
 |---|---|---|---|---|---|
 | Xsp | rmres_sp | hv_nmos | pair, 2 strings of 16 a device, ABAB (64 fingers) | 2, on S | DA DB VC RG T VSS |
-| Xsq | rmres_sq | hv_nmos | pair, 2 strings of 5 a device, ABAB (20 fingers) | 2, on S | DA DB A REF TL VSS |
+| Xsq | rmres_sq | hv_nmos | pair, 2 strings of 5 a device, ABAB (20 fingers) | 2, on S | DA DB B REF TL VSS |
 | Xnm | rmres_nm | hv_nmos | mirror {1 1}, 2 strings of 8 a side, interdigitated, diode on M, output on RG (32 fingers) | 2, on M | M RG VSS |
 | Xst | rmres_st | hv_nmos | mirror {8 5 4} in strings of 2, diode on IB, 3.125 uA on T and 2.5 uA on TL | 2, on VSS | IB T TL VSS |
 
-The rows Xr, Xdiv, Xpa and Xpb are those of section 8. The level bench of
-the filters (All-pass filter benches, section 10) drives the cell in the
-same DC state at every corner. The figures below were printed by it on
-`netlist/rmres.spice` at the table's VC.
+The rows Xr, Xdiv, Xpa and Xpb are those of section 8. The level pair
+first took its input from A (XN). In filter I that closed a loop through
+ZP which kept 15 of 440 offset samples at the cold corners from
+converging, so it takes B (XP), which the conveyor holds at the input's
+level whether R_M conducts or not. The level bench of the filters
+(All-pass filter benches, section 10) drives the cell in the same DC state
+at every corner. The figures below were printed by it on
+`netlist/rmres.spice` at the table's VC with the pair on A; the sign-off
+run with the pair on B reads 1.36 % to 3.27 % for r_level_pct (All-pass
+filters apf_inv and apf_ninv, section 7).
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -660,9 +666,9 @@ same DC state at every corner. The figures below were printed by it on
 Over 40 mismatch samples of the cell alone (A, B and ZP at REF, VC at the
 table's value) RG - VC has a mean of -18.9 mV, -20.9 mV and -17.9 mV and a
 sigma of 9.6 mV, 9.2 mV and 9.9 mV at tt, ss_hot and ff_cold, against a
-sigma of 6.6 mV for the servo of section 8 (review case L2). With A held
-at 0.3 V, RG stays 162 mV to 274 mV below VC in every one of 40 samples at
-tt and 40 at ff_cold.
+sigma of 6.6 mV for the servo of section 8 (review case L2). With the
+level pair's input held at 0.3 V, RG stays 162 mV to 274 mV below VC in
+every one of 40 samples at tt and 40 at ff_cold.
 
 ## 12. Conclusion
 
@@ -675,9 +681,14 @@ while the divider keeps k, and the servo of section 7 holds it without
 rectifying the gate swing. The servo of section 8 raises that DC path to 85
 times the reactance at RG or more. The row follows the sizing on the
 transistor-level conveyor (Filter sizing), and the sizing takes the
-divider of section 8 as fixed. On the filter schematic (attempt 4) the
-filter misses -40 dB at every corner, with -30.4 dB to -33.1 dB at the
-design's k and -32.2 dB at best, because the conveyor sets the figure.
+divider of section 8 as fixed. On the filter schematic with the first
+conveyor (attempt 4) the filter missed -40 dB at every corner, with
+-30.4 dB to -33.1 dB at the design's k and -32.2 dB at best, because the
+conveyor set the figure. The level pair of section 11 keeps R_M within
+3.3 % of its value over +/-100 mV of the input's level. With the flipped
+follower of the conveyor and a lead of five units, filter I meets -40 dB
+at five corners and filter II at ten, and both miss at ss_hot (-38.6 dB
+and -38.4 dB, All-pass filters apf_inv and apf_ninv, section 8).
 
 The unit counts are listed below.
 
@@ -697,7 +708,7 @@ the `kuma::size` call of `blocks/kuma_structs.tcl`.
 | Xr | rmres_r | `kuma::resistor rmres_r -dev hv_nmos -series 7 -units 6 -dummies 1` | A B RG VSS |
 | Xdiv | rmres_div | `kuma::caparray rmres_div -units {8 4} -centroid -nets {{ZP RG} {RG VSS}} -toponly {RG}` | ZP RG VSS |
 | Xsp | rmres_sp | `kuma::pair rmres_sp -dev hv_nmos -w 3.6 -l 0.72 -nf 32 -series 16 -pattern ABAB -dummies 1` | DA DB VC RG T VSS |
-| Xsq | rmres_sq | `kuma::pair rmres_sq -dev hv_nmos -w 3.6 -l 0.72 -nf 10 -series 5 -pattern ABAB -dummies 1` | DA DB A REF TL VSS |
+| Xsq | rmres_sq | `kuma::pair rmres_sq -dev hv_nmos -w 3.6 -l 0.72 -nf 10 -series 5 -pattern ABAB -dummies 1` | DA DB B REF TL VSS |
 | Xpa | rmres_sa | `kuma::mirror rmres_sa -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DA RG VDD VSS |
 | Xpb | rmres_sb | `kuma::mirror rmres_sb -dev hv_pmos -ratio {16 1} -series 2 -dummies 1` | DB M VDD VSS |
 | Xnm | rmres_nm | `kuma::mirror rmres_nm -dev hv_nmos -ratio {1 1} -series 8 -interdigitate -dummies 1` | M RG VSS |
