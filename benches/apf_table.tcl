@@ -54,3 +54,34 @@ proc apf::table_vc {rows cell corner} {
     }
     return ""
 }
+
+# Cell, filter, VDD and the table's VC of a bench on rmres alone, from its
+# arguments CELL [FILTER] and the signoff environment
+proc apf::rmres_setup {arguments} {
+    global env
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        apf::fail "usage: tclsh benches/$apf::bench.tcl CELL \[FILTER\]"
+    }
+    lassign $arguments cell filter
+    if {$filter eq ""} {
+        set filter apf_inv
+    }
+    set vdd [apf::environment]
+    set netlist [apf::read_netlist $env(SIGNOFF_NETLIST)]
+    set cell [string tolower $cell]
+    if {![dict exists $netlist subckts $cell]} {
+        apf::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
+    }
+    set ports [dict get $netlist subckts $cell ports]
+    if {$ports ne {a b zp rg vc ref ib vdd vss}} {
+        apf::fail "$cell has ports [join $ports], not A B ZP RG VC REF IB VDD VSS"
+    }
+    if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
+        set apf::table [file normalize $env(APF_VC_TABLE)]
+    }
+    set vc [apf::table_vc [apf::read_table $apf::table] $filter $env(SIGNOFF_CORNER)]
+    if {$vc eq ""} {
+        apf::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
+    }
+    return [list $cell $filter $vdd $vc]
+}

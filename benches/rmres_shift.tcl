@@ -23,30 +23,7 @@ namespace eval shift {
 # ----------------------------------------------------------------------------
 
 global env
-if {$argc < 1 || $argc > 2} {
-    apf::fail "usage: tclsh benches/rmres_shift.tcl CELL \[FILTER\]"
-}
-lassign $argv cell filter
-if {$filter eq ""} {
-    set filter apf_inv
-}
-set vdd [apf::environment]
-set netlist [apf::read_netlist $env(SIGNOFF_NETLIST)]
-set cell [string tolower $cell]
-if {![dict exists $netlist subckts $cell]} {
-    apf::fail "no subcircuit $cell in $env(SIGNOFF_NETLIST)"
-}
-set ports [dict get $netlist subckts $cell ports]
-if {$ports ne {a b zp rg vc ref ib vdd vss}} {
-    apf::fail "$cell has ports [join $ports], not A B ZP RG VC REF IB VDD VSS"
-}
-if {[info exists env(APF_VC_TABLE)] && $env(APF_VC_TABLE) ne ""} {
-    set apf::table [file normalize $env(APF_VC_TABLE)]
-}
-set vc [apf::table_vc [apf::read_table $apf::table] $filter $env(SIGNOFF_CORNER)]
-if {$vc eq ""} {
-    apf::fail "the tuned-VC table has no row for $filter at $env(SIGNOFF_CORNER)"
-}
+lassign [apf::rmres_setup $argv] cell filter vdd vc
 
 # ----------------------------------------------------------------------------
 # Deck
