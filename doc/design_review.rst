@@ -194,10 +194,10 @@ bias). The plan was changed where the last column says so.
      - fix
      - covered by
    * - F1
-     - With R_M above about 8 kohm the XP loop has no phase margin (PM 11 deg to 29 deg at 4995 ohm, -18 deg to -27 deg at 20 kohm, -36 deg to -40 deg at 1 Mohm, all 11 corners). A 10 mV step with R_M at 100 kohm or 1 Mohm makes XP oscillate at 2.3 Vpp to 2.6 Vpp at tt and ss_hot. Every tuning probe at low VC and a power-up before VC is set put the filter in this state.
+     - The XP loop keeps 11 deg to 29 deg of phase margin at 4995 ohm and none at higher R_M (-18 deg to -27 deg at 20 kohm, -36 deg to -40 deg at 1 Mohm, all 11 corners), and the filter oscillates with R_M a little above its tuned value at ff_cold. A 10 mV step with R_M at 100 kohm or 1 Mohm makes XP oscillate at 2.3 Vpp to 2.6 Vpp at tt and ss_hot. Every tuning probe at low VC and a power-up before VC is set put the filter in this state.
      - high
      - A Miller capacitor on XP is copied into ZP, matched capacitors on XP and ZP made the distortion worse, and a larger quiescent current lowered the margin. The XP port is now a flipped voltage follower with one dominant pole at GP, which keeps 52.4 deg to 57.1 deg of margin with R_M open (section 6).
-     - The ``fdccii_ring`` bench (stretch row ``ring``, 0 mV at tt, ss_hot and ff_cold) and ``make corners-fdccii_loop`` (FDCCII conveyor datasheet, section 6).
+     - The ``fdccii_ring`` bench (stretch row ``ring``, 0 mV at tt, ss_hot and ff_cold), ``make corners-fdccii_loop`` (FDCCII conveyor datasheet, section 6), and the ``rest`` bench with VC 15 mV and 60 mV below its tuned value (200 mV for filter I), at rest at tt, ss_hot and ff_cold (All-pass filter benches, section 5.6).
    * - F2
      - Filter I with the transistor conveyor and a linear tuned resistor gives -32.6 dB (ss_hot) to -36.2 dB (ff_cold), against -50 dB for the conveyor's share and -40 dB for the filter row. The second harmonic dominates and grows with amplitude.
      - high
@@ -374,7 +374,7 @@ column names what covers each.
    * - T9
      - Four rest runs at 11 corners for each filter cost about 190 core-minutes, more than the rest of CI.
      - medium
-     - The runs take the table's VC without a search, and CI runs the held inputs and the square wave at tt, ss_hot and ff_cold and the sine at ff_cold (All-pass filter benches, section 5). The other corners were not run on this design.
+     - The runs take the table's VC without a search, and CI runs the held inputs and the square wave at tt, ss_hot and ff_cold and the sine at ff_cold (All-pass filter benches, section 5). The other corners were run outside CI, and both filters come to rest at every corner (All-pass filter benches, section 5.5).
      - The wall time of each ``signoff run`` printed by CI. Open: ``release:apf:ci_budget``.
    * - T10
      - A level pair wired with its inputs swapped doubles R_M's motion with the level and nothing in the plan would show it.
@@ -428,3 +428,24 @@ ringing), and a nominal power-up at tt (VOUT within 1 mV of REF at 25 us).
 Corners other than tt and ff_cold in transient, filter II, the 100 kHz sine,
 extracted netlists, the servo loop's small-signal margin and the share of
 mismatch samples that start slowly were not checked.
+
+8. Datasheet conditions
+=======================
+
+The filter datasheet was compared with runs on the laid-out arrays and
+with a resistive REF. The case below came from that comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - Laid-out rmres and cap5p give f0_rc of -11.02 % (ss_hot). REF from two 10 kohm resistors gives gain_low of -1.87 dB (filter I, ff_cold).
+     - medium
+     - The datasheet states both.
+     - All-pass filters apf_inv and apf_ninv, sections 5.2 and 5.3.

@@ -49,10 +49,10 @@ The pins are listed below in the order of the cell's subcircuit.
 |---|---|---|
 | VDD | supply | 3.3 V |
 | VSS | supply | ground |
-| REF | input | mid-rail reference |
+| REF | input | mid-rail reference from a low-impedance source. The rows are measured with an ideal source, and a divider of two 10 kohm resistors fails gain_low of filter I at tt and at the five cold corners, -1.87 dB at ff_cold (section 5.3) |
 | IBIAS | input | 10 uA bias current into the block |
-| VIN | input | filter input, biased at REF |
-| VC | input | resistor control voltage, 0 V to 3.3 V |
+| VIN | input | filter input, biased at REF. Held 100 mV above or below REF, or driven with a 200 mVpp sine at 100 kHz or a 200 mVpp square wave at 1 MHz, the filter comes to rest at every corner (All-pass filter benches, section 5.5) |
+| VC | input | resistor control voltage, 0 V to 3.3 V. Set 15 mV or 60 mV below its tuned value, either filter still comes to rest at tt, ss_hot and ff_cold, and filter I also 200 mV below (All-pass filter benches, section 5.6) |
 | VOUT | output | filter output (XN), rated for 0.5 pF |
 
 ## 3. Resistor, bootstrap and lead
@@ -128,7 +128,11 @@ its own VC.
 Three units leave ss_hot above the 1 dB row, and six open a dip below
 -1 dB at ff_cold. Each added unit lowers the distortion by 0.15 dB to
 0.45 dB. Five units are chosen, with 0.47 dB to the 1 dB row at ss_hot and
-0.25 dB to the -1 dB row at ff_cold.
+0.25 dB to the -1 dB row at ff_cold. With the laid-out `rmres` and `cap5p`
+in place of their schematics, the five units keep the largest |H| at
+0.442 dB (filter I, ss_hot) and the smallest at -0.824 dB (filter II,
+ff_cold), so both gain rows hold at every corner of both filters
+(section 5.2).
 
 ## 4. Benches and run cost
 
@@ -159,7 +163,9 @@ open under `release:apf:ci_budget`.
 | `signoff run signoff/apf_inv.toml` | 1693 s |
 | `signoff run signoff/apf_ninv.toml` | 1211 s |
 
-## 5. Specification on the schematic
+## 5. Specification
+
+### 5.1 Rows on the schematic
 
 Every row of the specification was judged on the schematic netlists at
 every corner by the two sign-off runs of section 4, with cap_typ. The
@@ -198,10 +204,10 @@ The margins and misses are listed below, from the worst corner of each row.
 | row | limit | filter I | filter II | result |
 |---|---|---|---|---|
 | f0_reach | 0 V to 3.3 V | 2.950 V (ss_hot), 0.35 V to spare | 2.950 V (ss_hot) | met |
-| gain_high | at most 1 dB | 0.423 dB (ss_hot) | 0.409 dB (ss_hot) | met, 0.58 dB margin |
+| gain_high | at most 1 dB | 0.423 dB (ss_hot) | 0.409 dB (ss_hot) | met, 0.58 dB margin, and 0.56 dB with the laid-out rmres and cap5p (section 5.2) |
 | gain_low | at least -1 dB | -0.839 dB (ff_cold) | -0.850 dB (ff_cold) | met, 0.15 dB margin |
 | phase_swing | at least 150 deg | 218.4 deg (ff_cold) | 220.0 deg (ff_cold) | met, 68 deg margin |
-| f0_rc | -10 % to +10 % | -7.57 % (ss_hot) | -7.51 % (ss_hot) | met, 2.4 points margin |
+| f0_rc | -10 % to +10 % | -7.57 % (ss_hot) | -7.51 % (ss_hot) | met, 2.4 points margin. With the laid-out rmres and cap5p the row fails at tt_hot, ss_hot and sf_hot, since the wiring at ZP and RG is not in C (section 5.2) |
 | thd | at most -40 dB | -38.6 dB (ss_hot, fs_cold) | -38.4 dB (ss_hot) | missed at six corners (filter I) and at ss_hot (filter II), section 8 |
 | supply | at most 1000 uA | 609.6 uA (ff_cold) | 609.6 uA (ff_cold) | met, 390 uA margin |
 | offset | -15 mV to 15 mV at 3 sigma | 13.08 mV (ff_cold) | 13.09 mV (ff_cold) | met, 1.9 mV margin |
@@ -210,6 +216,78 @@ The offsets of both filters agree to the printed digits, because with VIN
 at REF both filters have the same DC connection. The figure f0_rc stays
 below -4.6 % at every corner, since the ports' resistance of the conveyor
 (review case F4) lowers f0 against 1/(2 pi R C).
+
+### 5.2 Rows with the laid-out rmres and cap5p
+
+The `ac` bench was run on both filters with `rmres` and `cap5p` extracted
+from their layouts in place of their schematics, the conveyor on its
+schematic, the bench's ideal sources and 0.5 pF on VOUT. Each run tuned
+its own VC, and its operating point started cold, because the start values
+name the nets of the schematics. The layouts were built and extracted and
+the runs made on this landing by the commands below, with FILTER and
+CORNER set for each run.
+
+    make layout
+    signoff extract signoff/kuma.toml rmres
+    signoff extract signoff/kuma.toml cap5p
+    benches/study/run_bench.sh ac CORNER FILTER build/xschem/FILTER.spice build/xschem/fdccii.spice build/extracted/rmres.spice build/extracted/cap5p.spice
+
+The figures are listed below, filter I (I) and filter II (II) in turn.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vc_f0 (V), I | 2.857 | 2.843 | 2.887 | 2.910 | 2.960 | 2.774 | 2.813 | 2.876 | 2.923 | 2.808 | 2.850 |
+| vc_f0 (V), II | 2.857 | 2.843 | 2.887 | 2.910 | 2.960 | 2.774 | 2.813 | 2.876 | 2.923 | 2.808 | 2.849 |
+| gain_max_db, I | -0.096 | -0.101 | 0.428 | -0.099 | 0.442 | -0.103 | 0.357 | -0.100 | 0.425 | -0.102 | 0.420 |
+| gain_max_db, II | -0.092 | -0.098 | 0.426 | -0.095 | 0.429 | -0.099 | 0.362 | -0.097 | 0.421 | -0.098 | 0.419 |
+| gain_min_db, I | -0.581 | -0.769 | -0.324 | -0.740 | -0.325 | -0.813 | -0.349 | -0.760 | -0.327 | -0.781 | -0.326 |
+| gain_min_db, II | -0.598 | -0.785 | -0.340 | -0.762 | -0.347 | -0.824 | -0.362 | -0.778 | -0.345 | -0.796 | -0.341 |
+| f0_rc_error_pct, I | -9.07 | -8.42 | -10.21 | -8.83 | -11.02 | -8.15 | -9.69 | -8.55 | -10.49 | -8.31 | -9.97 |
+| f0_rc_error_pct, II | -8.99 | -8.33 | -10.15 | -8.73 | -10.95 | -8.07 | -9.64 | -8.46 | -10.44 | -8.22 | -9.92 |
+
+Both gain rows hold at every corner with the laid-out parts, and VC at f0
+rises by at most 10 mV, to 2.960 V at ss_hot. The f0_rc row fails at
+tt_hot, ss_hot and sf_hot in both filters, down to -11.02 % (filter I,
+ss_hot), and fs_hot keeps 0.03 points in filter I. The bench counts C from
+the drawn units (All-pass filter benches, section 3), while the extracted
+parts add 177.9 fF of wiring from ZP to VSS and the substrate (40.1 fF in
+`rmres`, 137.8 fF in `cap5p`) and 91.1 fF from RG to VSS. The wiring at ZP
+alone is 3.33 % of the 5.339 pF that the bench counts, which lowers f0 by
+3.2 %. Against the schematic, f0 over 1/(2 pi R C) falls by 3.6 % to 3.7 %
+at every corner, and the rest comes from the wiring at RG and in R_M. The
+f0_rc rows stay open for this (section 9). The `ac` bench prints no k, so k
+on the extracted `rmres` is still not measured in the filter.
+
+### 5.3 REF from a divider
+
+REF drives Y2 and Y3 of filter I, Y1 and Y3 of filter II and the level pair
+of the gate servo, and carries the signal currents of their gates. Every
+bench drives it from an ideal source. The `ac` bench was run with REF taken
+inside the cell from a divider of two 10 kohm resistors across the supply
+(5 kohm at 1.65 V), on the filter schematics at every corner. The bench's
+own REF source then drives the REF pin alone, and VIN stays at 1.65 V.
+The netlist copies and the runs were made on this landing by the commands
+below, with FILTER and CORNER set for each run.
+
+    sed -e '/^X/s/\bREF\b/REFD/g' -e 's/^\.ends/RD1 VDD REFD 10k\nRD2 REFD VSS 10k\n.ends/' build/xschem/FILTER.spice > build/study/FILTER_refdiv.spice
+    APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh ac CORNER FILTER build/study/FILTER_refdiv.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
+
+The figures are listed below.
+
+| figure | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| gain_max_db, I | -0.098 | -0.104 | -0.092 | -0.102 | -0.092 | -0.106 | -0.093 | -0.103 | -0.092 | -0.105 | -0.093 |
+| gain_max_db, II | 0.285 | -0.102 | 0.917 | -0.052 | 0.932 | -0.104 | 0.846 | -0.097 | 0.909 | -0.103 | 0.914 |
+| gain_min_db, I | -1.352 | -1.741 | -0.824 | -1.634 | -0.790 | -1.869 | -0.908 | -1.695 | -0.812 | -1.791 | -0.847 |
+| gain_min_db, II | -0.460 | -0.636 | -0.231 | -0.618 | -0.239 | -0.667 | -0.246 | -0.631 | -0.236 | -0.643 | -0.231 |
+| f0_rc_error_pct, I | -7.59 | -7.05 | -8.59 | -7.33 | -9.28 | -6.92 | -8.20 | -7.12 | -8.82 | -7.02 | -8.42 |
+| f0_rc_error_pct, II | -5.80 | -5.17 | -6.95 | -5.49 | -7.70 | -4.99 | -6.50 | -5.27 | -7.21 | -5.09 | -6.74 |
+
+With the divider, filter I fails gain_low at tt and at the five cold
+corners, down to -1.87 dB at ff_cold, and filter II lifts its largest |H|
+by up to 0.52 dB, to 0.932 dB at ss_hot. REF must therefore come from a
+low-impedance source, as the pin table states. The response above 20 MHz
+and sources between 0 and 5 kohm were not run.
 
 ## 6. Offset at the corner's VC
 
@@ -315,9 +393,10 @@ not built yet.
 | key | figure reached | reason |
 |---|---|---|
 | apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -38.6 dB and -38.4 dB at ss_hot | the conveyor's own distortion at the slow hot corner (section 8) |
+| apf_inv:spec:f0_rc, apf_ninv:spec:f0_rc | -11.02 % and -10.95 % at ss_hot with the laid-out rmres and cap5p, met on the schematic | the wiring at ZP and RG is not in C (section 5.2) |
 | release:apf:offset_tuning | 0.36 mV of a sample's offset, on the earlier design | samples run at the corner's VC (section 6) |
 | release:apf:ci_budget | 3068 s of CI on 8 cores | the cold corners' gmin stepping and the transients (section 4) |
 | release:apf:startup | VOUT within 1 mV after 18 us to 37 us at tt | no start-up bench of the filters yet (review cases G5 and L1) |
-| release:apf:stability | rest_mv at most 0.022 mV | the rest rows stay stretch until the filter layouts exist (All-pass filter benches, section 5) |
+| release:apf:stability | rest_mv at most 0.020 mV at every corner, and at rest with VC 15 mV and 60 mV below its tuned value at tt, ss_hot and ff_cold | the rest rows stay stretch until the filter layouts exist (All-pass filter benches, sections 5.5 and 5.6) |
 | release:rmres:servo_offset | 9.2 mV to 9.9 mV sigma of RG - VC | review cases G4, T6 and L2 |
 | release:rmres:k_extracted | k = 1.10 at ff_cold on the schematic | review case L3 |

@@ -336,9 +336,10 @@ The transient runs with a maximum step of 0.5 ns, which gives 36 to 44
 points a period from 55 MHz to 45 MHz and 18 to 22 at their second
 harmonics. ngspice keeps this step through the whole run (a run of 1.5 us
 writes 3000 points), so the run cost grows with the stop time. The step was
-compared with 0.2 ns and 1 ns on three cases, with the results below. In
-the first two, filter I at ff_cold rings at full swing through the window.
-In the third, filter II at ss_cold, the ringing starts near 9 us and grows
+compared with 0.2 ns and 1 ns on three cases of the earlier landing's
+conveyor, on which the filters still rang, with the results below. In the
+first two, filter I at ff_cold rang at full swing through the window. In
+the third, filter II at ss_cold, the ringing started near 9 us and grew
 about ninefold every 250 ns up to the end of the window.
 
 | case | 0.2 ns | 0.5 ns | 1 ns |
@@ -362,45 +363,78 @@ set for each case, three at a time on this machine's 8 cores.
 
 ### 5.4 Run cost
 
-The cost of one run is listed below for each stimulus, from runs of both
-filter schematics at tt and ff_cold made six at a time on this machine's 8
-cores by the `run_bench.sh` command of section 5.3 without
-`APF_REST_STEP`, with BENCH_ARGS, CORNER and the filter's files set for
-each run. Since the bench takes VC from the table, a run spends no time on
-the tuning search.
+The cost of one run is listed below for each stimulus, from the runs of
+section 5.5 on both filter schematics at the eight corners that CI leaves
+out (ten for `sine`), made eight at a time on this machine's 8 cores by the
+`run_bench.sh` command of section 5.3 without `APF_REST_STEP`. Since the
+bench takes VC from the table, a run spends no time on the tuning search.
 
 | stimulus | run | time points | wall time of one run |
 |---|---|---|---|
-| `sine` | 10 us | 20000 | 365 s to 379 s |
-| `square` | 3 us | 6000 | 130 s to 134 s |
-| `high` | 1.5 us | 3000 | 61 s to 66 s |
-| `low` | 1.5 us | 3000 | 57 s to 61 s |
+| `sine` | 10 us | 20000 | 274 s to 315 s |
+| `square` | 3 us | 6000 | 87 s to 111 s |
+| `high` | 1.5 us | 3000 | 42 s to 60 s |
+| `low` | 1.5 us | 3000 | 42 s to 62 s |
 
 CI therefore runs `high`, `low` and `square` at tt, ss_hot and ff_cold and
-`sine` at ff_cold, 20 runs of both filters and about 37 core-minutes.
+`sine` at ff_cold, 20 runs of both filters and about 30 core-minutes.
 
 ### 5.5 Figures
 
-The rest_mv figures of the sign-off runs of this landing are listed below
-in mV, at the corners where CI runs each stimulus. Both filters come to
-rest under every stimulus: what is left is the 20 uV that the high-pass
-passes of the 100 kHz sine and microvolts or less otherwise.
+Both filters come to rest under every stimulus at every corner. What is
+left is the 20 uV that the high-pass passes of the 100 kHz sine, about
+1 uV to 2.6 uV of the all-pass response to the last edge of the square
+wave, and nanovolts after the held inputs. The rest_mv figures are listed
+below, given here in uV. Those marked * are from the sign-off runs of this
+landing (the corners of CI, section 5.2), and the others from runs of this
+landing made by the `run_bench.sh` command of section 5.3 without
+`APF_REST_STEP`, with BENCH_ARGS, CORNER and the filter's files set for
+each run.
 
-| filter | stimulus | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| I | `sine` | | | 0.0200 |
-| I | `square` | 0.0018 | 0.0019 | 0.0021 |
-| I | `high` | 0.0000067 | 0.0000058 | 0.0000073 |
-| I | `low` | 0.0000028 | 0.0000049 | 0.0000063 |
-| II | `sine` | | | 0.0200 |
-| II | `square` | 0.0019 | 0.0019 | 0.0022 |
-| II | `high` | 0.0000034 | 0.0000068 | 0.0000056 |
-| II | `low` | 0.0000055 | 0.0000090 | 0.0000049 |
+| filter | stimulus | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| I | `sine` | 20.0 | 20.0 | 20.0 | 20.0 | 20.0 | 20.0* | 20.0 | 20.0 | 20.0 | 20.0 | 20.0 |
+| I | `square` | 1.8* | 2.2 | 1.2 | 2.6 | 1.9* | 2.1* | 1.0 | 2.3 | 1.3 | 2.1 | 1.2 |
+| I | `high` | 0.0067* | 0.0072 | 0.0037 | 0.0069 | 0.0058* | 0.0073* | 0.0062 | 0.0080 | 0.0070 | 0.0069 | 0.0055 |
+| I | `low` | 0.0028* | 0.0065 | 0.0049 | 0.0060 | 0.0049* | 0.0063* | 0.0056 | 0.0069 | 0.0042 | 0.0051 | 0.0040 |
+| II | `sine` | 20.0 | 20.0 | 20.0 | 20.0 | 20.0 | 20.0* | 20.0 | 20.0 | 20.0 | 20.0 | 20.0 |
+| II | `square` | 1.9* | 2.2 | 1.2 | 2.6 | 1.9* | 2.2* | 1.1 | 2.3 | 1.3 | 2.2 | 1.2 |
+| II | `high` | 0.0034* | 0.0061 | 0.0056 | 0.0076 | 0.0068* | 0.0056* | 0.0064 | 0.0057 | 0.0058 | 0.0072 | 0.0075 |
+| II | `low` | 0.0055* | 0.0075 | 0.0064 | 0.0065 | 0.0090* | 0.0049* | 0.0046 | 0.0062 | 0.0059 | 0.0076 | 0.0053 |
 
-The bench was also run on the design with the level pair on A in place
-of B, the step before this one: `high` and `low` of filter I at all 11
-corners read 2.5 nV to 10.2 nV, and `sine` at tt and ss_hot 0.0200 mV. The
-other corners of `sine` and `square` were not run on either design.
+### 5.6 VC below its tuned value
+
+A filter whose VC sits below its tuned value has a larger R_M, the state
+in which the XP loop of the earlier conveyor lost its margin (review case
+F1). The bench was run with every row of the VC table lowered by 15 mV and
+by 60 mV, on both filters at tt, ss_hot and ff_cold, and lowered by 200 mV
+with `high` on filter I at the same corners. The lowered tables were
+written and the runs made on this landing by the commands below, with
+DELTA in volts and BENCH_ARGS, CORNER and the filter's files set as in
+section 5.3.
+
+    awk -v d=DELTA 'BEGIN {FS = OFS = "\t"} /^#/ || $1 == "cell" {print; next} {printf "%s\t%s\t%.4f\n", $1, $2, $3 - d}' benches/apf_vc.tsv > build/study/vc_low.tsv
+    APF_VC_TABLE=$PWD/build/study/vc_low.tsv APF_START_LIB=$PWD/benches/apf_start.lib benches/study/run_bench.sh rest CORNER FILTER build/xschem/FILTER.spice build/xschem/fdccii.spice netlist/rmres.spice netlist/structures/cap5p.spice
+
+The rest_mv figures are listed below in uV.
+
+| filter | stimulus | 15 mV, tt | 15 mV, ss_hot | 15 mV, ff_cold | 60 mV, tt | 60 mV, ss_hot | 60 mV, ff_cold |
+|---|---|---|---|---|---|---|---|
+| I | `high` | 0.0064 | 0.0071 | 0.0064 | 0.0078 | 0.0089 | 0.0053 |
+| II | `high` | 0.0050 | 0.0079 | 0.0068 | 0.0081 | 0.0078 | 0.0046 |
+| I | `low` | 0.0028 | 0.0064 | 0.0043 | 0.0016 | 0.0069 | 0.0044 |
+| II | `low` | 0.0067 | 0.0066 | 0.0072 | 0.0072 | 0.0057 | 0.0065 |
+| I | `square` | 5.7 | 4.5 | 7.7 | 48.7 | 24.7 | 87.5 |
+| II | `square` | 5.8 | 4.6 | 7.9 | 49.9 | 25.0 | 89.1 |
+
+With VC 200 mV low, `high` on filter I reads 1.31 uV (tt), 0.024 uV
+(ss_hot) and 3.58 uV (ff_cold). Every run comes to rest. The square wave
+reads more as VC falls because the all-pass response to an edge decays
+more slowly with the larger R_M. At ff_cold with VC 60 mV low, the
+high-passed VOUT of filter I falls from 79 uV to 88 uV at the start of each
+of the four windows to under 1 uV at its end without a change of sign,
+which is a decay and not ringing, and XP moves by 0.24 uV. VC above its
+tuned value was not run.
 
 ## 6. Study stand-in
 
