@@ -73,6 +73,8 @@ generated:
 	mkdir -p build/generated/study
 	tclsh benches/study/gen_apf_ideal.tcl -out build/generated/study
 	tclsh benches/study/gen_fdccii_headroom.tcl build/generated/study/fdccii_headroom.sp
+	tclsh benches/study/gen_fdccii_loop.tcl build/generated/study/fdccii_loop.sp
+	tclsh benches/study/gen_fdccii_loop.tcl build/generated/study/fdccii_loop_level.sp lcb
 
 # ----------------------------------------------------------------------------
 # Sizing table, committed as kuma/data/unit_triode.tsv

@@ -24,7 +24,18 @@ proc apf::fail {message} {
     exit 1
 }
 
+# Tcl reads nan and inf as doubles, so a number must also pass abs() < Inf
+proc apf::finite {text} {
+    if {![string is double -strict $text]} {
+        return 0
+    }
+    return [expr {![catch {expr {abs($text) < Inf}} bounded] && $bounded}]
+}
+
 proc apf::figure {name value {format %.6g}} {
+    if {![finite $value]} {
+        fail "$name is not a finite number: $value"
+    }
     puts "$name = [format $format $value]"
 }
 

@@ -68,7 +68,7 @@ proc apf::harmonics {samples points count} {
 # THD in dB, the fundamental first
 proc apf::thd_db {amplitudes} {
     set fundamental [lindex $amplitudes 0]
-    if {![string is double -strict $fundamental] || $fundamental <= 0} {
+    if {![finite $fundamental] || $fundamental <= 0} {
         fail "no fundamental at the output"
     }
     set power 0.0

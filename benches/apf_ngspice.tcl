@@ -15,7 +15,7 @@ proc apf::environment {} {
         }
     }
     set vdd $env(SIGNOFF_VDD)
-    if {![string is double -strict $vdd] || $vdd <= 0} {
+    if {![finite $vdd] || $vdd <= 0} {
         fail "SIGNOFF_VDD is not a voltage: $vdd"
     }
     if {![file isdirectory $env(SIGNOFF_DIR)]} {
@@ -75,7 +75,7 @@ proc apf::start {name arguments} {
     variable window
     if {[info exists env(APF_VC_WINDOW)] && $env(APF_VC_WINDOW) ne ""} {
         set window $env(APF_VC_WINDOW)
-        if {![string is double -strict $window] || $window <= 0 || $window > 1} {
+        if {![finite $window] || $window <= 0 || $window > 1} {
             fail "APF_VC_WINDOW is not a window of more than 0 V and at most 1 V: $window"
         }
     }
@@ -355,8 +355,8 @@ proc apf::tuned {run values names} {
 }
 
 proc apf::value {values name} {
-    if {![dict exists $values $name] || ![string is double -strict [dict get $values $name]]} {
-        fail "ngspice printed no number for $name"
+    if {![dict exists $values $name] || ![finite [dict get $values $name]]} {
+        fail "ngspice printed no finite number for $name"
     }
     return [dict get $values $name]
 }
@@ -373,7 +373,7 @@ proc apf::read_columns {run name} {
     foreach line [lrange $lines 1 end] {
         set row [regexp -all -inline {\S+} $line]
         foreach number $row {
-            if {![string is double -strict $number]} {
+            if {![finite $number]} {
                 fail "garbled data in $name: $line"
             }
         }

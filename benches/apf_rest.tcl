@@ -97,7 +97,7 @@ if {$stimulus ni $rest::stimuli} {
 # APF_REST_STEP sets another maximum step, for the step study only
 if {[info exists env(APF_REST_STEP)] && $env(APF_REST_STEP) ne ""} {
     set rest::step $env(APF_REST_STEP)
-    if {![string is double -strict $rest::step] || $rest::step <= 0 || $rest::step > 1e-9} {
+    if {![apf::finite $rest::step] || $rest::step <= 0 || $rest::step > 1e-9} {
         apf::fail "APF_REST_STEP is not a step of more than 0 s and at most 1 ns: $rest::step"
     }
 }

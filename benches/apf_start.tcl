@@ -120,7 +120,7 @@ proc apf::raw_nodes {path} {
 
     set nodes {}
     foreach name $names value $values {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             fail "$path: garbled value $value of $name"
         }
         regexp {^v\((.*)\)$} $name -> name

@@ -33,7 +33,7 @@ proc apf::read_table {path} {
         }
         lassign $fields cell corner vc
         if {[llength $fields] != 3 || ![regexp {^\w+$} $cell] || ![regexp {^\w+$} $corner]
-                || ![string is double -strict $vc] || $vc < $vc_low || $vc > $vc_high} {
+                || ![finite $vc] || $vc < $vc_low || $vc > $vc_high} {
             fail "$path line $number: garbled row: $line"
         }
         if {[dict exists $rows [list $cell $corner]]} {

@@ -58,6 +58,7 @@ each() {
                 > "$work/$phase/$name.out" 2> "$work/$phase/$name.err" || status=$?
             echo "$status" > "$work/$phase/$name.exit"
         ) &
+        # Throttle only, each job's status is read from its .exit file below
         while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do
             wait -n || true
         done

@@ -82,15 +82,11 @@ set index 0
 foreach d $level::levels {
     incr index
     set resistance [apf::value $values level_r$index]
-    if {!($resistance > 0 && $resistance < Inf)} {
+    if {$resistance <= 0} {
         apf::fail "R_M at a level of $d V is not a positive resistance: $resistance ohm"
     }
-    set gate [apf::value $values level_rg$index]
-    if {!($gate > -Inf && $gate < Inf)} {
-        apf::fail "RG at a level of $d V is not a voltage: $gate"
-    }
     dict set r $d $resistance
-    dict set rg $d $gate
+    dict set rg $d [apf::value $values level_rg$index]
 }
 
 # Change against the level 0

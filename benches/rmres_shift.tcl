@@ -75,20 +75,11 @@ close $channel
 # Run and figures
 # ----------------------------------------------------------------------------
 
-lassign [ngspice::run $deck] text fault
-if {$fault ne ""} {
-    apf::fail $fault
+set values [apf::run_deck $deck shift]
+foreach name {rg0 early late} {
+    set $name [apf::value $values shift_$name]
 }
-if {![regexp -line {^shift_done} $text]} {
-    apf::fail "ngspice did not finish the deck (see [file rootname $deck].log)"
-}
-foreach name {shift_rg0 shift_early shift_late} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
-        apf::fail "ngspice printed no number for $name"
-    }
-    set $name $value
-}
-puts [format "rg_shift_mv = %.4f" [expr {($shift_late - $shift_rg0) * 1e3}]]
-puts [format "rg_drift_mv = %.4f" [expr {($shift_late - $shift_early) * 1e3}]]
-puts [format "rg_offset_mv = %.4f" [expr {($shift_rg0 - $vc) * 1e3}]]
-puts [format "vc = %.6g" $vc]
+apf::figure rg_shift_mv [expr {($late - $rg0) * 1e3}] %.4f
+apf::figure rg_drift_mv [expr {($late - $early) * 1e3}] %.4f
+apf::figure rg_offset_mv [expr {($rg0 - $vc) * 1e3}] %.4f
+apf::figure vc $vc

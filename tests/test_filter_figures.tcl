@@ -280,6 +280,8 @@ refuses table_no_header {apf::read_table [table no_header "apf_inv\ttt\t3.0\n"]}
 refuses table_header_spaces {apf::read_table [table spaces "cell corner vc_f0\napf_inv\ttt\t3.0\n"]} "*line 1: the header is not*"
 refuses table_short_row {apf::read_table [table short "${header}apf_inv\ttt\n"]} "*line 3: garbled row*"
 refuses table_long_row {apf::read_table [table long "${header}apf_inv\ttt\t3.0\t1\n"]} "*line 3: garbled row*"
+refuses table_nan_row {apf::read_table [table nan "${header}apf_inv\ttt\tnan\n"]} "*line 3: garbled row*"
+refuses table_inf_row {apf::read_table [table inf "${header}apf_inv\ttt\tInf\n"]} "*line 3: garbled row*"
 refuses table_spaced_row {apf::read_table [table spaced "${header}apf_inv tt 3.0\n"]} "*line 3: garbled row*"
 refuses table_text_vc {apf::read_table [table text "${header}apf_inv\ttt\tthree\n"]} "*line 3: garbled row*"
 refuses table_vc_above {apf::read_table [table above "${header}apf_inv\ttt\t5.001\n"]} "*line 3: garbled row*"
@@ -323,9 +325,30 @@ check raw_value [dict get $nodes xdut.rg] 2.93 0
 refuses raw_count {apf::raw_nodes [table raw_count "No. Variables: 3\nVariables:\n\t0\tvout\tvoltage\nValues:\n 0\t1.65\n"]} \
     "*not the ascii raw file of one operating point"
 refuses raw_value_text {apf::raw_nodes [raw raw_text {vout one}]} "*garbled value one of vout"
+refuses raw_value_nan {apf::raw_nodes [raw raw_nan {vout nan}]} "*garbled value nan of vout"
 refuses raw_no_cell {apf::raw_nodes [raw raw_none {vdd 3.3 ref 1.65}]} "*holds no node of the cell"
 refuses raw_missing {apf::raw_nodes [file join $root build tests filter_figures nosuch.raw]} "can't read the operating point*"
 same start_lines [apf::start_lines s [dict create b 2 a 1 c 3 d 4 e 5 f 6 g 7]] \
     [list ".lib s" ".nodeset v(a)=1 v(b)=2 v(c)=3 v(d)=4 v(e)=5 v(f)=6" ".nodeset v(g)=7" .endl]
+
+# ----------------------------------------------------------------------------
+# Finite numbers
+# ----------------------------------------------------------------------------
+
+set finite {}
+foreach text {1.5 -2e-3 0 nan NaN -nan inf -Inf 1e400 one ""} {
+    lappend finite [apf::finite $text]
+}
+same finite_numbers $finite {1 1 1 0 0 0 0 0 0 0 0}
+same value_finite [apf::value {kuma_x 1.25} kuma_x] 1.25
+refuses value_nan {apf::value {kuma_x nan} kuma_x} "ngspice printed no finite number for kuma_x"
+refuses value_inf {apf::value {kuma_x -inf} kuma_x} "ngspice printed no finite number for kuma_x"
+refuses value_missing {apf::value {kuma_y 1} kuma_x} "ngspice printed no finite number for kuma_x"
+refuses figure_nan {apf::figure gain_max_db nan} "gain_max_db is not a finite number: nan"
+refuses figure_inf {apf::figure rest_mv Inf} "rest_mv is not a finite number: Inf"
+refuses thd_nan_fundamental {apf::thd_db {nan 0.001}} "no fundamental*"
+set columns [table columns_inf "time v(a)\n0 1\n1e-9 inf\n"]
+refuses columns_inf {apf::read_columns [dict create dir [file dirname $columns]] [file tail $columns]} \
+    "garbled data in columns_inf.tsv: 1e-9 inf"
 
 exit [expr {$failures > 0}]

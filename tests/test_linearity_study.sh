@@ -87,26 +87,26 @@ else
     miss rmres_sized "kuma_structs sizes '$sized', gen_rmres writes 7 6 8 4"
 fi
 
-# Servo pair: two strings of sixteen a device, gates on VC and RG, drains on DA and DB
-pair=$(cards "$net" rmres_sp | awk '$2 != $4' | wc -l)
-tops=$(cards "$net" rmres_sp | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
-inst=$(awk '$1 == "Xsp"' "$net")
-if [ "$pair" -eq 64 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsp  DA  DB  VC  RG  T   VSS rmres_sp" ]; then
-    pass rmres_servo
-else
-    miss rmres_servo "$pair pair fingers, $tops string tops, instance '$inst'"
-fi
+# servo_pair NAME CELL FINGERS INSTANCE: FINGERS pair fingers, four string
+# tops on the drains DA and DB, and the instance line INSTANCE
+servo_pair() {
+    local pair tops inst
+    pair=$(cards "$net" "$2" | awk '$2 != $4' | wc -l)
+    tops=$(cards "$net" "$2" | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
+    inst=$(awk -v name="${4%% *}" '$1 == name' "$net")
+    if [ "$pair" -eq "$3" ] && [ "$tops" -eq 4 ] && [ "$inst" = "$4" ]; then
+        pass "$1"
+    else
+        miss "$1" "$pair pair fingers, $tops string tops, instance '$inst'"
+    fi
+}
+
+# Servo pair: two strings of sixteen a device, gates on VC and RG
+servo_pair rmres_servo rmres_sp 64 "Xsp  DA  DB  VC  RG  T   VSS rmres_sp"
 
 # Level pair: two strings of five a device, gates on B and REF, on the same
 # drains, its own tail TL
-pair=$(cards "$net" rmres_sq | awk '$2 != $4' | wc -l)
-tops=$(cards "$net" rmres_sq | awk '($2 == "DA" && $3 == "GA") || ($2 == "DB" && $3 == "GB")' | wc -l)
-inst=$(awk '$1 == "Xsq"' "$net")
-if [ "$pair" -eq 20 ] && [ "$tops" -eq 4 ] && [ "$inst" = "Xsq  DA  DB  B   REF TL  VSS rmres_sq" ]; then
-    pass rmres_level
-else
-    miss rmres_level "$pair pair fingers, $tops string tops, instance '$inst'"
-fi
+servo_pair rmres_level rmres_sq 20 "Xsq  DA  DB  B   REF TL  VSS rmres_sq"
 
 # Copies: 32 diode strings of two and 2 output strings in each hv_pmos
 # mirror, the VC side sourced into RG and the RG side into M, which sinks

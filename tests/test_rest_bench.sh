@@ -212,7 +212,7 @@ for fake in no_data cut nan short_row silent; do
 done
 refused garbled_no_data "no data file rest.dat"
 refused garbled_cut "rest.dat runs from 0 s to"
-refused garbled_nan "no finite value"
+refused garbled_nan "garbled data in rest.dat: .* nan"
 refused garbled_short_row "no finite value"
 refused garbled_silent "did not finish the deck"
 

@@ -356,8 +356,9 @@ operating point and whose mean moves by +3.1 mV or -3.1 mV after 1 us
 under an 80 mV sine at f0. The bench prints 3.104 mV and -3.096 mV, drift
 0 and offset -15.5 mV, which is the hand value of each within the 4 uV that
 the 50 points of a period leave in the mean. A missing netlist, one cut
-inside `rmres`, an `rmres` without the REF port and a corner without a row
-in the VC table each stop it with a message and no figure.
+inside `rmres`, an `rmres` without the REF port, a corner without a row
+in the VC table and an ngspice that prints the late mean as inf each stop
+it with a message and no figure.
 
 The `rmres_level` bench (All-pass filter benches, section 10) holds both
 ends of R_M 50 mV and 100 mV above and below REF, with ZP at twice that, as

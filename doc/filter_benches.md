@@ -51,7 +51,10 @@ that passes -180 deg is not folded back. The offset is v(VOUT) - REF. A
 bench exits 1 with a message when the netlist or the VC table is missing or
 cannot be read, when ngspice reports an error or stops early, when the `ac`
 bench cannot find R_M or C, or when the nominal `dc` run finds the table
-stale (section 2.3). It then prints no figure.
+stale (section 2.3). It then prints no figure. Tcl reads nan and inf as
+numbers, so every value that a bench reads from ngspice, a data file, the VC
+table or the start library, and every figure it prints, must also be
+finite, or the bench stops in the same way.
 
 ## 2. Tuning search
 
@@ -325,8 +328,9 @@ figure printed without its unit's prefix, so each bench lists rest_mv under
 Besides the refusals of section 1, the bench exits 1 with a message and no
 figure when the cell has no net XP, when the stimulus is missing or
 unknown, when the transient's operating point fails, and when the data file
-of the transient is missing, does not run from 0 s to the stop time, or
-holds a row without a finite value in a window. The data file is read
+of the transient is missing, does not run from 0 s to the stop time,
+holds a value that is not finite, or holds a row short of a value in a
+window. The data file is read
 before vc_f0 is printed. Where the search finds no VC, vc_f0 = 9.9 is
 printed and the three rest figures are `failed`.
 
@@ -644,12 +648,13 @@ without a simulator, in well under a second. Its cases are listed below.
 | units_m, units_m_zero, units_m_text, finger_m, own_subckt_m, own_subckt_plain | m= on units, fingers and own subcircuits |
 | table_inv_tt, table_ninv_tt, table_inv_ss_hot, table_no_row, table_no_cell, table_row_first, table_row_last, table_ends | rows of the VC table, comments and blank lines, 0 V and 5 V |
 | table_second_row_low_first, table_second_row_high_first | two unequal rows for one cell and corner, either order, refused |
-| table_missing, table_empty, table_no_header, table_header_spaces, table_short_row, table_long_row, table_spaced_row, table_text_vc, table_vc_above, table_vc_below, table_garbled_other_row | refused tables |
+| table_missing, table_empty, table_no_header, table_header_spaces, table_short_row, table_long_row, table_nan_row, table_inf_row, table_spaced_row, table_text_vc, table_vc_above, table_vc_below, table_garbled_other_row | refused tables |
 | start_sections, start_section_found, start_section_missing, start_no_file | sections of the start library, a missing section and a missing library (no section, a note) |
 | start_twice, start_nested, start_no_endl, start_outside, start_garbled_value, start_stray_endl | refused start libraries |
-| raw_kept, raw_value, raw_count, raw_value_text, raw_no_cell, raw_missing, start_lines | nodes kept from an ascii raw file of one operating point, refused raw files, and the lines of a section |
+| raw_kept, raw_value, raw_count, raw_value_text, raw_value_nan, raw_no_cell, raw_missing, start_lines | nodes kept from an ascii raw file of one operating point, refused raw files, and the lines of a section |
 | rest_swing_first_larger, rest_swing_last_larger, rest_swing_outside, rest_swing_edges, rest_swing_flat | swing of the `rest` bench over two windows, the larger in either, a bump outside both, rows on the window edges (inside) |
 | rest_swing_nan, rest_swing_short_row, rest_swing_empty_window | refused data |
+| finite_numbers, value_finite, value_nan, value_inf, value_missing, figure_nan, figure_inf, thd_nan_fundamental, columns_inf | numbers that are not finite (nan, inf, 1e400) refused as values read, as figures printed and in a data file |
 
 The renamed netlist keeps its dummies on VSS and leaves out pre_layout=0,
 because both change the circuit. The kit's pre_layout=0 of an extracted
@@ -699,8 +704,8 @@ The stretch row `rm_level` of `signoff/apf_inv.toml` holds r_level_pct
 within -5 % to +5 % at every corner. The bench exits 1 with a message and
 prints no figure when the cell's ports are not those above (in any case),
 the table has no row for the corner, the netlist is missing or cut short,
-an operating point fails, ngspice prints no number for a level, or an R is
-not a positive, finite resistance.
+an operating point fails, ngspice prints no finite number for a level, or
+an R is not positive.
 
 ### 10.2 Figures of the schematic
 
@@ -753,7 +758,7 @@ depends on the level, in about 1 s. Its cases are listed below.
 | low_larger_down, low_larger_up | -5.01 % against +2.99 %, +4 % against -2 % | r_level_pct is the -100 mV figure |
 | middle | +8 % at +50 mV, +/-1 % at +/-100 mV | r_level_pct within 0.001 of 8 |
 | missing, garbled, ports, no_row | no netlist file, a netlist cut inside `rmres`, `rmres` without REF, a corner without a row | non-zero exit, no figure |
-| no_op, reversed, no_value | no operating point above +75 mV, a current of the wrong sign, an ngspice that drops the value at REF | non-zero exit, no figure, a message naming the fault |
+| no_op, reversed, no_value, nan_value | no operating point above +75 mV, a current of the wrong sign, an ngspice that drops the value at REF or prints it as nan | non-zero exit, no figure, a message naming the fault |
 
 The shunt on A draws 1.65 pA against 400 nA through R, so r_ref_ohm reads
 5000.984 ohm on the hand stand-in, 4 ppm under the hand value.
