@@ -152,16 +152,18 @@ sample's own solution, and the operating point is found by gmin stepping
 in about 20 s. The three cold corners thus take 13 to 14 core-minutes of
 the 78 that the offset samples of one filter cost.
 
-The whole `.ci/run` on a clean clone of this landing took 3068 s on this
-machine's 8 cores, with the runs listed below. That is over the 45 minutes
-and the 100 core-minutes that review case Q3 allows, and the overrun stays
-open under `release:apf:ci_budget`.
+Two runs of the whole `.ci/run` on clean clones of this design, at commits
+e31aa6c and 4caf82e, took 3068 s and 2657 s on this machine's 8 cores, with
+the runs listed below. The first is over the 45 minutes that review case Q3
+allows and the second is 43 s under them, and both are far over its 100
+core-minutes, so the overrun stays open under `release:apf:ci_budget`.
 
-| run | wall time |
-|---|---|
-| `signoff run signoff/kuma.toml` | 28 s |
-| `signoff run signoff/apf_inv.toml` | 1693 s |
-| `signoff run signoff/apf_ninv.toml` | 1211 s |
+| run | wall time, e31aa6c | wall time, 4caf82e |
+|---|---|---|
+| `signoff run signoff/kuma.toml` | 28 s | 24 s |
+| `signoff run signoff/apf_inv.toml` | 1693 s | 1358 s |
+| `signoff run signoff/apf_ninv.toml` | 1211 s | 1143 s |
+| whole `.ci/run` | 3068 s | 2657 s |
 
 ## 5. Specification
 
@@ -396,7 +398,7 @@ not built yet.
 | apf_inv:spec:thd/schematic, apf_ninv:spec:thd/schematic | -38.6 dB and -38.4 dB at ss_hot | the conveyor's own distortion at the slow hot corner (section 8) |
 | apf_inv:spec:f0_rc, apf_ninv:spec:f0_rc | -11.02 % and -10.95 % at ss_hot with the laid-out rmres and cap5p, met on the schematic | the wiring at ZP and RG is not in C (section 5.2) |
 | release:apf:offset_tuning | 0.36 mV of a sample's offset, on the earlier design | samples run at the corner's VC (section 6) |
-| release:apf:ci_budget | 3068 s of CI on 8 cores | the cold corners' gmin stepping and the transients (section 4) |
+| release:apf:ci_budget | 2657 s and 3068 s of CI on 8 cores | the cold corners' gmin stepping and the transients (section 4) |
 | release:apf:startup | VOUT within 1 mV after 18 us to 37 us at tt | no start-up bench of the filters yet (review cases G5 and L1) |
 | release:apf:stability | rest_mv at most 0.020 mV at every corner, and at rest with VC 15 mV and 60 mV below its tuned value at tt, ss_hot and ff_cold | the rest rows stay stretch until the filter layouts exist (All-pass filter benches, sections 5.5 and 5.6) |
 | release:rmres:servo_offset | 9.2 mV to 9.9 mV sigma of RG - VC | review cases G4, T6 and L2 |
